@@ -285,8 +285,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
     def fit_stage(self):
         """Which topologies can be placed at all: each multiplier alone, plain OpenROAD on the LEF of every
         row (pending ones too), floorplan at 35 %, our tapcell.tcl (taps at the template's maximum pitch),
-        global + detailed placement, check_placement. A compressor wider than the gap between two taps of a
-        row cannot be legalized. Needs no Liberty."""
+        global + detailed placement, check_placement, then the template deck's R5 (tap distance) on the placed
+        block. A compressor wider than the gap between two taps of a row cannot be legalized between taps:
+        tapcell.tcl pre-places it FIRM and puts a tap at each side. Needs no Liberty."""
         d = os.path.join(self.base, "fit")
         os.makedirs(d, exist_ok=True)
         env = dict(self.env(), NT_C42_PENDING="all")
@@ -316,6 +317,7 @@ global_placement -skip_initial_place -density 0.6
 detailed_placement
 check_placement -verbose
 puts "FIT: legal"
+write_def {os.path.join(d, f"fit_{topo}.def")}
 """)
             rc, log = self.sh(["openroad", "-no_init", "-no_splash", "-exit", tcl], f"fit_{topo}")
             with open(log) as f:
@@ -323,11 +325,17 @@ puts "FIT: legal"
             m = re.search(r"Total Placement Failures:\s+(\d+)", text)
             fits[topo] = dict(legal=rc == 0 and "FIT: legal" in text, failures=int(m.group(1)) if m else 0,
                               width_um=cell_width(os.path.join(d, "all.lef"), G.COMPRESSORS[topo]))
+            if fits[topo]["legal"]:
+                gds = placed_gds(os.path.join(d, f"fit_{topo}.def"), os.path.join(d, "gds", "nibbletree.gds"),
+                                 os.path.join(d, f"fit_{topo}.gds"), "mul8")
+                r5, n, per = tap_distance(gds, "mul8", os.path.join(d, f"r5_{topo}"))
+                fits[topo].update(r5=r5, r5_markers=n)
         self.result["fit_topologies"] = fits
         self.save()
-        ok = fits[self.topo]["legal"]
-        return ok, "placeable with taps at the maximum pitch: " + ", ".join(
-            f"{t} ({v['width_um']:.2f} um) {'yes' if v['legal'] else 'NO, ' + str(v['failures']) + ' unplaced'}"
+        ok = fits[self.topo]["legal"] and fits[self.topo].get("r5", False)
+        return ok, "placeable with taps at the maximum pitch (placement legal, R5): " + ", ".join(
+            f"{t} ({v['width_um']:.2f} um) " + (("yes" if v["r5"] else f"NO R5, {v['r5_markers']} markers")
+                                                if v["legal"] else f"NO, {v['failures']} unplaced")
             for t, v in fits.items())
 
     def mulonly_stage(self):
@@ -415,6 +423,45 @@ def cell_usage(def_path, gds, library):
     ours = set(library)
     foreign = sorted((set(used) | {c for c in cells if not c.startswith("VIA_")}) - ours)
     return used, sorted(ours - set(used)), foreign
+
+
+def placed_gds(def_path, lib_gds, out_gds, top):
+    """A GDS of a placed DEF (components only, no routing): every component an instance of its cell from
+    the library GDS (cells drawn at the origin, prBoundary = the LEF size), for the template deck's R5."""
+    import klayout.db as db
+    import template as T
+    with open(def_path) as f:
+        text = f.read()
+    scale = 1.0 / int(re.search(r"^UNITS DISTANCE MICRONS (\d+)", text, re.M).group(1))
+    comp = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S).group(1)
+    ly = db.Layout()
+    ly.read(lib_gds)
+    pr = ly.layer(*T.LAYERS["prBoundary"])
+    cell = ly.create_cell(top)
+    for m in re.finditer(r"^\s*-\s+\S+\s+(\S+)[^;]*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)",
+                         comp, re.M):
+        master, x, y, orient = m.group(1), int(m.group(2)) * scale, int(m.group(3)) * scale, m.group(4)
+        src = ly.cell(master)
+        if src is None:
+            raise RuntimeError(f"{master} not in {lib_gds}")
+        b = src.dbbox_per_layer(pr)      # the prBoundary is the LEF size; the drawing reaches past it
+        w, h = b.width(), b.height()
+        rot, mirror, dx, dy = {"N": (0, False, 0, 0), "FS": (0, True, 0, h), "S": (180, False, w, h),
+                               "FN": (180, True, w, 0)}[orient]
+        t = db.DCplxTrans(1.0, rot, mirror, db.DVector(x + dx, y + dy))
+        cell.insert(db.DCellInstArray(src.cell_index(), t))
+    ly.write(out_gds)
+    return out_gds
+
+
+def tap_distance(gds, top, run_dir):
+    """The template deck's rule R5 (every transistor within LU_MAX of a tie of its type) on a block GDS;
+    (ok, n markers, {category: n})."""
+    sys.path.insert(0, os.path.join(ROOT, "verification", "template"))
+    import run_template as RT
+    os.makedirs(run_dir, exist_ok=True)
+    ok, n, per, rc = RT.run_deck(gds, top, "array", os.path.join(run_dir, "r5.lyrdb"))
+    return ok, n, per
 
 
 def block_metrics(run, nick):

@@ -100,7 +100,8 @@ def test_remove_via_takes_out_one_router_via(tmp_path):
 def test_tapcell_distance_is_half_the_template_pitch():
     import template as T
     text = read_platform("tapcell.tcl")
-    assert f"-distance {T.TAP_PITCH_MAX / 2:g}" in text and "-tapcell_master nt_tap" in text
+    assert f"variable distance {T.TAP_PITCH_MAX / 2:g}\n" in text and "variable master nt_tap\n" in text
+    assert "tapcell -distance $distance -tapcell_master $master" in text
 
 
 def read_platform(name):
@@ -108,17 +109,39 @@ def read_platform(name):
         return f.read()
 
 
-def test_fit_default_compressor_placeable_and_wide_ones_caught(tmp_path):
-    """Placement with taps at the maximum pitch (run_demo.py fit): the default topology is legal; a
-    compressor wider than the gap between two taps is reported unplaceable (the check can fail)."""
+def test_fit_every_compressor_placeable_and_lu_clean(tmp_path):
+    """Placement with taps at the maximum pitch (run_demo.py fit): every topology, the compressors wider than
+    the gap between two taps of a row included (tapcell.tcl pre-places them), is legal and passes R5. The
+    checks can fail: without the pre-placement (plain cut_rows + tapcell) x2 cannot be legalized, and the
+    placed block with its taps taken out fails R5."""
     env = dict(os.environ, NT_BUILD=str(tmp_path))
     r = subprocess.run([sys.executable, "demo/run_demo.py", "--stages", "fit", "--out", str(tmp_path)], cwd=ROOT,
                        env=env, capture_output=True, text=True)
     print(r.stdout + r.stderr)
     with open(tmp_path / G.DEFAULT_COMPRESSOR / "result.json") as f:
         fit = json.load(f)["fit_topologies"]
-    assert r.returncode == 0 and fit[G.DEFAULT_COMPRESSOR]["legal"]
-    assert not fit["x2"]["legal"] and fit["x2"]["failures"] > 0 and fit["x2"]["width_um"] > 28.8
+    assert r.returncode == 0 and sorted(fit) == sorted(G.COMPRESSORS)
+    for topo, v in fit.items():
+        assert v["legal"] and v["failures"] == 0 and v["r5"] and v["r5_markers"] == 0, topo
+    assert fit["x2"]["width_um"] > 28.8 and fit["cfa"]["width_um"] > 28.8
+
+    fitdir = tmp_path / "fit"
+    plain = (fitdir / "fit_x2.tcl").read_text()
+    src = next(line for line in plain.splitlines() if line.endswith("tapcell.tcl"))
+    import template as T
+    plain = plain.replace(src, f"cut_rows\ntapcell -distance {T.TAP_PITCH_MAX / 2:g} -tapcell_master nt_tap")
+    (tmp_path / "plain_x2.tcl").write_text(plain.replace("fit_x2.def", "plain_x2.def"))
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tmp_path / "plain_x2.tcl")],
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and "FIT: legal" not in p.stdout
+
+    placed = (fitdir / "fit_x2.def").read_text()
+    notaps = "\n".join(line for line in placed.splitlines() if " nt_tap " not in line) + "\n"
+    (tmp_path / "notaps.def").write_text(notaps)
+    gds = R.placed_gds(str(tmp_path / "notaps.def"), str(fitdir / "gds" / "nibbletree.gds"),
+                       str(tmp_path / "notaps.gds"), "mul8")
+    ok, n, per = R.tap_distance(gds, "mul8", str(tmp_path / "r5_notaps"))
+    assert not ok and n > 0
 
 
 def test_cell_usage_catches_a_kit_cell_and_a_missing_cell(tmp_path):
