@@ -15,9 +15,9 @@ COMPRESSORS = {   # topology -> cell name (pins X1 X2 X3 X4 CI -> S C CO)
 }
 LOGIC = {"p28r": "p28"}       # topologies sharing the logic of another (compressors/logic.TOPOLOGIES)
 # The default: the fastest topology that passes every check. Placement with taps at the template's maximum
-# pitch is one (run_demo.py fit stage): x2 (38.40 um), xm3 (36.48) and cfa (30.72) are wider than the 28.80 um
-# gap between two taps of a row and cannot be legalized; p28 (23.04) is not full swing (compressors/rows.py);
-# p28r (28.80) is the one left.
+# pitch is one (run_demo.py fit stage): x2, xm3 and cfa are wider than the 28.80 um gap between two taps of a
+# row; demo/platform/tapcell.tcl pre-places such cells before the taps, so all five now place (fit stage), but
+# only the default's views are in the routed demo so far; p28 (23.04) is not full swing (compressors/rows.py).
 DEFAULT_COMPRESSOR = "p28r"
 AND2, FA, HA, TIELO = "nt_and2_1", "nt_fa_1", "nt_ha_1", "nt_tielo"
 

@@ -49,16 +49,20 @@ def render(rows, ref, demo, png, cond):
     if fit:
         L += ["## Which compressor can be placed", "",
               "Every topology placed alone with taps at the maximum pitch (stage `fit`, plain OpenROAD, no Liberty "
-              "needed). The gap between two taps of a row is 28.80 um; a wider cell cannot be legalized.", "",
-              "| topology | cell width (um) | placeable |", "|---|---|---|"]
-        L += [f"| {t} | {v['width_um']:.2f} | {'yes' if v['legal'] else 'no (' + str(v['failures']) + ' instances unplaced)'} |"
+              "needed). The gap between two taps of a row is 28.80 um; a wider cell cannot be legalized between "
+              "taps, so demo/platform/tapcell.tcl pre-places every such instance (FIRM, where a quick global "
+              "placement wants it) before the taps and puts a tap at each side. R5 = the template deck's tap-distance "
+              "rule on the placed block.", "",
+              "| topology | cell width (um) | placeable | R5 |", "|---|---|---|---|"]
+        L += [f"| {t} | {v['width_um']:.2f} | {'yes' if v['legal'] else 'no (' + str(v['failures']) + ' instances unplaced)'} | "
+              f"{('pass' if v['r5'] else str(v['r5_markers']) + ' markers') if 'r5' in v else '-'} |"
               for t, v in fit.items()]
-        L += ["", "Default compressor: p28r, the only topology that can be placed and is not flagged (p28 is "
+        L += ["", "Default compressor: p28r, chosen when it was the only topology that could be placed and is not flagged (p28 is "
               "flagged not full swing in compressors/rows.py, and characterization/char.py confirms it: C settles at "
               "0.85 V / 0.36 V instead of 1.2 V / 0 V at typ, so it gets no Liberty and is not routed; p28r is its "
               "restored variant). Whether p28r passes "
-              "every library check is the compressor owner's verdict (the row is still pending). x2, xm3 and cfa need a tap inside the cell (or a "
-              "narrower layout) before they can enter a block; that is the compressor owner's work.", ""]
+              "every library check is the compressor owner's verdict (the row is still pending). x2, xm3 and cfa place (see the table) "
+              "but need their Liberty in the platform before a routed, timed block.", ""]
     L += ["## Comparison", "",
           f"Combinational 8x8 unsigned product, virtual clock {cond['period']:g} ns (input/output delay 0), input "
           f"transition {cond['in_slew']} ns on every input. Critical path = OpenSTA with the SPEF OpenROAD wrote, "

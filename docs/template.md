@@ -206,6 +206,10 @@ keeps every device Activ, gate and implant edge clear of the rail bands (`N_ACT_
 template deck's R5 checks them (tests/test_template_deck.py takes one out and R5 fails). A placer that
 puts tap cells at fixed positions every `TAP_PITCH_MAX` leaves at most 28.80 between them, where these
 cells do not fit: a flow using them must place taps around them (inside their own span they need none).
+The demo does so in `demo/platform/tapcell.tcl`: any instance wider than the gap is placed FIRM before
+`tapcell` (at the nearest site-aligned row position to a quick global placement, a full tap pitch clear
+of the core edge and of other wide cells), and a tap abuts each of its sides; `run_demo.py` stage `fit`
+checks placement and R5 on the placed block for every topology.
 
 ## 10. Layers
 
