@@ -60,17 +60,22 @@ ROWS += [
              "36 T; S already comes restored from the last XOR pair's feedback. Green at typ; RED at slow: the chained 6 T "
              "pairs (h3 from h1/h2, S from h3) regenerate in more than a hold of 2 ns once extracted (S 0.56 V for a 0, "
              "h3n stuck near 0.5 V), the same failure that made nt_c42xm3_1 and nt_c42x2_1 drop pass pairs at their later "
-             "levels; giving this cell static later levels would make it one of those."),
+             "levels; giving this cell static later levels would make it one of those. Studied at schematic level with 3 fF on "
+             "every internal node at slow (session 4): the 6 T pairs fail (S 0.04 V for a 1: the pair's latch holds the "
+             "old state, nothing drives h1 low at X1 = X2 = 1 but its keeper); TG muxes on h/hn fix C and CO; 10 T "
+             "pairs (the 6 T pair plus a series nMOS pull-down of the XOR and a series pMOS pull-up of the XNOR: every "
+             "state driven, no inverter) pass all 1025 vectors at slow even with 6 fF (worst high 0.88 V), 48 T in all, "
+             "but no piece order routes in the six Metal1 channel tracks of one row (compressors/search.py, 6 x 400 s)."),
 ]
 
 
 # Rows enter the library (cells/celltable.CELLS) only once the cell is green in every check of
-# `make checks` (drc, lvs, template, kitxor, pex, sim typ and slow). Green: cfa, xm3, x2. PENDING keeps
-# the others buildable by name for the work in progress (see each row's 'why' and docs/compressors.md).
-# They join the library table together with their views: a row in CELLS must have its Liberty, and
-# characterizing a 5-input cell (144 arcs, 3 corners) did not fit the session that made them green.
+# `make checks` (drc, lvs, template, kitxor, pex, sim typ and slow) and has its views (Liberty typ/slow/fast,
+# LEF, Verilog, datasheet). Green and in the library: cfa, xm3, x2 (characterized in session 4, ~94 min on 7
+# workers for the three). PENDING keeps the others buildable by name for the work in progress (see each
+# row's 'why' and docs/compressors.md).
 GREEN_NAMES = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1"]
-READY_NAMES = []
+READY_NAMES = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1"]
 # Work-in-progress runs of the real checks on pending cells (the compressor bench, the mutation tests
 # of tests/test_compressors.py, single stages by hand): NT_C42_PENDING=all (or a comma list of names)
 # in the environment adds those rows to the table for that process only; unset, the library is unchanged.

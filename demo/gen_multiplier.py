@@ -14,11 +14,11 @@ COMPRESSORS = {   # topology -> cell name (pins X1 X2 X3 X4 CI -> S C CO)
     "p28r": "nt_c42p28r_1",
 }
 LOGIC = {"p28r": "p28"}       # topologies sharing the logic of another (compressors/logic.TOPOLOGIES)
-# The default: the fastest topology that passes every check. Placement with taps at the template's maximum
-# pitch is one (run_demo.py fit stage): x2, xm3 and cfa are wider than the 28.80 um gap between two taps of a
-# row; demo/platform/tapcell.tcl pre-places such cells before the taps, so all five now place (fit stage), but
-# only the default's views are in the routed demo so far; p28 (23.04) is not full swing (compressors/rows.py).
-DEFAULT_COMPRESSOR = "p28r"
+# The default: the fastest topology that passes every check: nt_c42cfa_1 (docs/compressors.md: 527 ps typ,
+# 837 ps slow, lowest power; xm3 654/1033, x2 665/1196). cfa, xm3 and x2 are wider than the 28.80 um gap
+# between two taps of a row; demo/platform/tapcell.tcl pre-places such cells before the taps (fit stage:
+# all five place). p28 is not full swing and p28r fails at the slow corner (compressors/rows.py).
+DEFAULT_COMPRESSOR = "cfa"
 AND2, FA, HA, TIELO = "nt_and2_1", "nt_fa_1", "nt_ha_1", "nt_tielo"
 
 
