@@ -580,7 +580,7 @@ def summary_table(cells, topo):
             ls = [v["worst_low"] for n, v in lsw["nodes"].items() if not v["output"] and v["worst_low"] is not None]
             inner = f"{min(hs):.2f} / {max(ls):.2f}" if hs and ls else "-"
         fs = " / ".join("-" if x is None else ("yes" if x else "**NO (flagged)**") for x in (full_swing(lt), full_swing(lsw)))
-        lib = "kit reference" if c == REF else ("READY" if c in rows.READY_NAMES else "green, joins with its Liberty" if c in rows.GREEN_NAMES else "pending (see its row)")
+        lib = "kit reference" if c == REF else ("yes" if c in rows.READY_NAMES else "green, joins with its Liberty" if c in rows.GREEN_NAMES else "pending (see its row)")
         L.append(f"| {c} | {topo[c]} | {transistors(c)} | {cell_area(c):.2f} | {d(dt)} | {d(ds)} | {p} | {inner} | {fs} | "
                  f"{lib} |")
     return L
