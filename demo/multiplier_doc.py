@@ -42,8 +42,8 @@ def render(rows, ref, demo, png, cond):
          "* ORFS platform built at run time in build/ (demo/make_platform.sh): our LEF (from the GDS rebuilt from "
          "source), our Liberty (typ, slow), our CDL, tracks, PDN for 5.04 um rows, `tapcell` at half the "
          "template's maximum tap pitch (checkerboard: 29.76 um between the taps of one row), our fill and tie "
-         "cells. The compressor is not yet in the library table: its LEF, Liberty (ngspice characterization of "
-         "that cell alone) and Verilog model are generated at run time into build/.",
+         "cells. A compressor still pending (p28, p28r: not in the library table) gets its LEF, Liberty (ngspice "
+         "characterization of that cell alone) and Verilog model generated at run time into build/.",
          "* No kit standard cell in the block (the platform's LEF, Liberty and GDS hold only our cells).", ""]
     fit = demo.get("fit_topologies") or {}
     if fit:
@@ -57,12 +57,9 @@ def render(rows, ref, demo, png, cond):
         L += [f"| {t} | {v['width_um']:.2f} | {'yes' if v['legal'] else 'no (' + str(v['failures']) + ' instances unplaced)'} | "
               f"{('pass' if v['r5'] else str(v['r5_markers']) + ' markers') if 'r5' in v else '-'} |"
               for t, v in fit.items()]
-        L += ["", "Default compressor: p28r, chosen when it was the only topology that could be placed and is not flagged (p28 is "
-              "flagged not full swing in compressors/rows.py, and characterization/char.py confirms it: C settles at "
-              "0.85 V / 0.36 V instead of 1.2 V / 0 V at typ, so it gets no Liberty and is not routed; p28r is its "
-              "restored variant). Whether p28r passes "
-              "every library check is the compressor owner's verdict (the row is still pending). x2, xm3 and cfa place (see the table) "
-              "but need their Liberty in the platform before a routed, timed block.", ""]
+        L += ["", "Default compressor: cfa, the fastest of the compressors that pass every library check (cfa, xm3, "
+              "x2 are in the library; docs/compressors.md and the comparison below). p28 is flagged not full swing "
+              "and p28r fails the slow corner (compressors/rows.py), so neither is routed here.", ""]
     L += ["## Comparison", "",
           f"Combinational 8x8 unsigned product, virtual clock {cond['period']:g} ns (input/output delay 0), input "
           f"transition {cond['in_slew']} ns on every input. Critical path = OpenSTA with the SPEF OpenROAD wrote, "
@@ -72,9 +69,9 @@ def render(rows, ref, demo, png, cond):
           "(6_report.json).", ""]
     L += metrics_table(rows, ref)
     L += ["", "Reading: the kit mapping is a Yosys/ABC netlist of ~450 small cells; ours keeps the generated "
-          "structure (AND2 + 4-2 compressors + ripple adder, SYNTH_ARGS=-noabc). The pass-transistor "
-          "compressor is slow (about 1.3-1.5 ns per level at typ) and its inputs are heavy (Liberty input "
-          "capacitance up to 0.13 pF in some states), so the resizer adds many buffers.", ""]
+          "structure (AND2 + 4-2 compressors + ripple adder, SYNTH_ARGS=-noabc) and the compressors are big "
+          "single cells (155-223 um^2 each, inputs of 15-22 fF), so it is larger, slower and draws more power than "
+          "the kit mapping; among ours the ranking follows the cells' own delays (docs/compressors.md).", ""]
     L += ["## Sign-off of the every-cell block (`nibble_demo`, " + demo.get("compressor", "?") + ")", "",
           "| check | verdict | detail | time (s) |", "|---|---|---|---|"]
     for st in ("orfs", "drc", "lvs", "sim", "sta", "spice", "mutations"):
@@ -94,12 +91,12 @@ def render(rows, ref, demo, png, cond):
           "| stage | " + " | ".join(t for t, _ in times) + " | total |",
           "|---|" + "---|" * (len(times) + 1),
           "| s | " + " | ".join(f"{v:.0f}" for _, v in times) + f" | {sum(v for _, v in times):.0f} |", "",
-          "`views` reuses the compressor's characterization when the method and the extracted netlist are "
-          "unchanged; from a clean clone it runs char.py on that one cell at typ and slow first (measured here: "
-          "1773 s for typ alone on 3 workers, 5295 s for typ + slow on 3 workers with the machine at a load of "
-          "about 50), which disappears once the compressor's Liberty is committed with the library."]
+          "`views` rebuilds the GDS, LEF and Verilog from source and takes the committed Liberty of the library's "
+          "compressors; only a pending one (C42=p28 or p28r) is characterized first (1773 s for typ alone on 3 "
+          "workers, measured)."]
     L += ["", "Notes:", "",
-          "* LVS runs the kit deck in deep mode. Our cells hold no well or substrate tie, so in deep mode each "
+          "* LVS runs the kit deck in deep mode. Our cells hold no well or substrate tie (except the compressors "
+          "wider than a tap stretch, which keep VDD/VSS as bulk: `self_tied`), so in deep mode each "
           "cell's NWell and substrate are pins of its circuit, joined to VDD/VSS by the tap cells of the block; "
           "the block CDL (written by OpenROAD with fillers and taps) declares the same pins (demo/run_demo.py "
           "`bulk_pins`). Flat mode is not usable for a block: it turns every cell pin label into a top port.",
@@ -109,7 +106,7 @@ def render(rows, ref, demo, png, cond):
           "of different weight (S with C), and it does.",
           "* Critical-path SPICE: each stage's side inputs are held at the sensitizing state whose Liberty arc is "
           "the slowest at the path's slew and load (OpenSTA takes the worst conditional arc); the supplies ramp "
-          "from 0 and the input edge comes at 3 ns (pass-transistor cells with every input held give ngspice no "
-          "DC operating point).", "",
+          "from 0 and the input edge comes once the start value has crossed the path (at 1 ns + twice the STA "
+          "arrival, at least 3 ns; pass-transistor cells with every input held give ngspice no DC operating point).", "",
           f"![routed block](" + png + ")", ""]
     return "\n".join(L).replace(ROOT + os.sep, "")

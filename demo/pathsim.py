@@ -26,7 +26,8 @@ import libparse  # noqa: E402
 import spice  # noqa: E402
 
 RAMP = 1.0       # ns, supply ramp from 0 at the start of the transient
-T_EDGE = 3.0     # ns, start of the input edge (everything settled)
+T_EDGE = 3.0     # ns, earliest start of the input edge; later for slow paths (t_edge): the start value
+                 # itself travels the whole path after the supply ramp (at slow, 6 ns through 13 cells)
 _LINE = re.compile(r"^\s*(?:(?P<cap>[-\d.]+)\s+)?(?P<slew>[-\d.]+)\s+(?P<delay>[-\d.]+)\s+(?P<time>[-\d.]+)\s+"
                    r"(?P<edge>[\^v])\s+(?P<pin>\S+)\s+\((?P<cell>[^)]+)\)\s*$")
 
@@ -176,7 +177,12 @@ def node(n):
     return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", n)
 
 
-def deck(pts, spef, lib, rows, pex, corner, tstop):
+def t_edge(arrival):
+    """Start of the input edge (ns): after the ramp, twice the path's STA arrival for the start value to settle."""
+    return max(T_EDGE, RAMP + 2 * arrival)
+
+
+def deck(pts, spef, lib, rows, pex, corner, tstop, edge=T_EDGE):
     """ngspice deck text of the path pts (parse_path) on the SPEF nets; pex: {cell: extracted netlist}."""
     cv = spice.CORNERS[corner]
     vdd = cv["vdd"]
@@ -240,13 +246,13 @@ def deck(pts, spef, lib, rows, pex, corner, tstop):
     start, end = pts[0], pts[-1]
     ramp = start["slew"] / (spice.SLEW_HI - spice.SLEW_LO)
     v0, v1 = (0, vdd) if start["rise"] else (vdd, 0)
-    lines.append(f"VIN {node(start['port'])} 0 PWL(0 {v0} {T_EDGE}n {v0} {T_EDGE + ramp:.6g}n {v1})")
-    trig = f"TRIG v({node(start['port'])}) VAL={vdd / 2} {'RISE' if start['rise'] else 'FALL'}=1 TD={T_EDGE}n"
-    lines.append(f".tran {spice.TSTEP}n {T_EDGE + tstop:.4g}n uic")
+    lines.append(f"VIN {node(start['port'])} 0 PWL(0 {v0} {edge:.6g}n {v0} {edge + ramp:.6g}n {v1})")
+    trig = f"TRIG v({node(start['port'])}) VAL={vdd / 2} {'RISE' if start['rise'] else 'FALL'}=1 TD={edge:.6g}n"
+    lines.append(f".tran {spice.TSTEP}n {edge + tstop:.4g}n uic")
     for i, p in enumerate(pts[1:], 1):     # arrival at every pin of the path (the last is the end port)
         n = node(p["port"] if p["inst"] is None else f"{p['inst']}:{p['port']}")
         lines.append(f".measure tran t{i} {trig} TARG v({n}) VAL={vdd / 2} {'RISE' if p['rise'] else 'FALL'}=1 "
-                     f"TD={T_EDGE}n")
+                     f"TD={edge:.6g}n")
     lines.append(".end")
     return "\n".join(lines) + "\n", sts
 
@@ -255,7 +261,8 @@ def simulate(report, spef_path, lib_path, rows, pex, corner, workdir):
     """(spice delay ns, sta arrival ns, per-pin list of (pin, sta ns, spice ns)) of the first path in the
     OpenSTA report."""
     pts, arrival = parse_path(report)
-    text, _ = deck(pts, read_spef(spef_path), Lib(lib_path), rows, pex, corner, tstop=2 * arrival + 2)
+    text, _ = deck(pts, read_spef(spef_path), Lib(lib_path), rows, pex, corner, tstop=2 * arrival + 2,
+                   edge=t_edge(arrival))
     rc, out = spice.run_ngspice(text, workdir)
     got = {int(k): float(v) * 1e9 for k, v in re.findall(r"^t(\d+)\s*=\s*(\S+)", out, re.M)}
     last = len(pts) - 1

@@ -99,7 +99,8 @@ class Demo:
         if r.returncode:
             raise RuntimeError(r.stderr)
         return self.write_config(self.design, TOP, self.nick, v,
-                                 f"export PLATFORM_DIR = {self.platform}\nexport SYNTH_ARGS = -noabc\n")
+                                 f"export PLATFORM_DIR = {self.platform}\nexport SYNTH_ARGS = -noabc\n"
+                                 f"export PRE_FLOORPLAN_TCL = {os.path.join(ROOT, 'demo', 'platform', 'keep_every_cell.tcl')}\n")
 
     def orfs(self, cfg, work, log):
         shutil.rmtree(work, ignore_errors=True)
@@ -139,7 +140,7 @@ class Demo:
         if rc or not os.path.exists(out + ".top"):
             raise RuntimeError(f"write_cdl failed, see {log}")
         with open(out + ".top") as f, open(masters) as g:
-            top, lib = bulk_pins(f.read(), g.read())
+            top, lib = bulk_pins(f.read(), g.read(), self_tied(os.path.join(self.platform, "lef", "nibbletree.lef")))
         with open(out, "w") as f:
             f.write(top + "\n" + lib + "\n")
         return out
@@ -346,7 +347,8 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         subprocess.run([sys.executable, os.path.join(ROOT, "demo", "gen_multiplier.py"), "--compressor", self.topo,
                         "--name", "mul8", "-o", v], env=self.env(), check=True, capture_output=True)
         cfg = self.write_config(d, "mul8", f"mul8_{self.topo}", v,
-                                f"export PLATFORM_DIR = {self.platform}\nexport SYNTH_ARGS = -noabc\n")
+                                f"export PLATFORM_DIR = {self.platform}\nexport SYNTH_ARGS = -noabc\n"
+                                 f"export PRE_FLOORPLAN_TCL = {os.path.join(ROOT, 'demo', 'platform', 'keep_every_cell.tcl')}\n")
         rc, log = self.orfs(cfg, os.path.join(d, "run"), "mulonly")
         res = os.path.join(d, "run", "results", "ihp-sg13g2", f"mul8_{self.topo}", "base")
         if rc or not os.path.exists(os.path.join(res, "6_final.odb")):
@@ -494,9 +496,19 @@ def netlist_top(path):
         return re.findall(r"^\s*module\s+(\w+)", f.read(), re.M)[-1]
 
 
-def bulk_pins(top, lib):
-    """Our cells hold no well or substrate tie: their NWell and substrate reach VDD/VSS only through the
-    tap cells of the row. The kit LVS in deep mode (the mode for blocks: flat mode makes every cell pin
+def self_tied(lef):
+    """Cells wider than a tap stretch carry ties of the tap primitive inside (cells/build.inner_tie_x): their
+    well and substrate are VDD/VSS inside the cell, so they keep the rails as bulk (no VNW/VSUB pins)."""
+    sys.path.insert(0, os.path.join(ROOT, "cells"))
+    import build
+    import celltable
+    return {r["name"] for r in celltable.CELLS if r["kind"] in ("core", "tie")
+            and build.inner_tie_x(cell_width(lef, r["name"]))}
+
+
+def bulk_pins(top, lib, self_tied=()):
+    """Our cells hold no well or substrate tie (except the wide ones, self_tied: those keep VDD/VSS as
+    their bulk): their NWell and substrate reach VDD/VSS only through the tap cells of the row. The kit LVS in deep mode (the mode for blocks: flat mode makes every cell pin
     label a top-level port) extracts each cell as a circuit of its own, so a cell's pMOS bulk (NWell) and
     nMOS bulk (substrate) are pins of that circuit, joined to VDD/VSS at the block level through the taps.
     This writes that same structure on the schematic side: in every subckt with MOS devices, the nMOS
@@ -513,7 +525,7 @@ def bulk_pins(top, lib):
         if cur is not None:
             if w and w[0].upper() == ".ENDS":
                 head, body = cur
-                if any(b.split()[0][0].upper() == "M" for b in body if b.split()):
+                if head.split()[1] not in self_tied and any(b.split()[0][0].upper() == "M" for b in body if b.split()):
                     with_bulk.add(head.split()[1])
                     head += " VNW VSUB"
                     body = [_bulk(b) for b in body]

@@ -13,9 +13,6 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "views"))
 
-# tests/pending/ holds the checks of views still being built; they join the suite when their views land.
-collect_ignore = ["pending"]
-
 
 @pytest.fixture(scope="session")
 def library_build(tmp_path_factory):

@@ -1,9 +1,7 @@
-"""Issue 6 end to end: the demonstrator block placed, routed and signed off (demo/run_demo.py).
-
-Pending (tests/pending is not collected, see tests/conftest.py) until the compressor joins the library
-with its committed Liberty: until then every run characterizes the compressor at typ and slow first
-(about 60 CPU-minutes per corner on this machine), which the CI budget cannot hold. Run by hand:
-    python3 -m pytest -q -s tests/pending/test_demo.py
+"""Issue 6 end to end: the demonstrator block placed, routed and signed off (demo/run_demo.py), with the
+default compressor (gen_multiplier.DEFAULT_COMPRESSOR), whose Liberty is committed: no characterization here.
+The longest test of the suite (route + sign-off, ~20-30 min on the 8-core CI machine; it runs beside the
+others under xdist). By hand: python3 -m pytest -q -s tests/test_demo.py
 Stages and their verdicts come from the runner's result.json; each check's ability to fail is asserted
 on its mutation (compressor S/C swapped in the routed netlist -> products fail; a routed via removed
 from the merged GDS -> LVS fails)."""
@@ -14,7 +12,7 @@ import sys
 
 import pytest
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "demo"))
 import gen_multiplier as G  # noqa: E402
 

@@ -2,7 +2,7 @@
 deep LVS, the netlist pin swap of the mutation test, the OpenSTA path reader of the critical-path SPICE,
 the via removal of the LVS mutation, and the placement fit of the compressors with taps at the template's
 maximum pitch. The full `make demo` (place and route, sign-off, 65536 products, STA, SPICE) is
-tests/pending/test_demo.py."""
+tests/test_demo.py."""
 import json
 import os
 import subprocess
@@ -35,6 +35,26 @@ def test_bulk_pins_turn_wells_into_pins_tied_in_the_block():
     assert ".SUBCKT nt_inv_1 Y A VDD VSS VNW VSUB" in lib
     assert "MN0 Y A VSS VSUB sg13_lv_nmos" in lib and "MP0 Y A VDD VNW sg13_lv_pmos" in lib
     assert ".SUBCKT nt_fill_1 VDD VSS\n" in lib
+
+
+def test_bulk_pins_leave_self_tied_cells_on_the_rails():
+    """A cell with in-cell ties (wider than a tap stretch) has VDD/VSS as bulk inside: no VNW/VSUB pins."""
+    top, lib = R.bulk_pins(*split_cdl(read("demo_block.cdl")), self_tied={"nt_inv_1"})
+    assert "Xu1 y a VDD VSS nt_inv_1" in top
+    assert ".SUBCKT nt_inv_1 Y A VDD VSS\n" in lib and "MN0 Y A VSS VSS sg13_lv_nmos" in lib
+
+
+def test_self_tied_are_the_cells_wider_than_a_tap_stretch(tmp_path):
+    lef = tmp_path / "t.lef"
+    lef.write_text("MACRO nt_inv_1\n  SIZE 1.44 BY 5.04 ;\nEND nt_inv_1\nMACRO nt_c42cfa_1\n  SIZE 30.72 BY 5.04 ;\n"
+                   "END nt_c42cfa_1\n" + "".join(f"MACRO {c}\n  SIZE 2.4 BY 5.04 ;\nEND {c}\n" for c in other_cells()))
+    assert R.self_tied(str(lef)) == {"nt_c42cfa_1"}
+
+
+def other_cells():
+    sys.path.insert(0, os.path.join(ROOT, "cells"))
+    import celltable
+    return [r["name"] for r in celltable.CELLS if r["name"] not in ("nt_inv_1", "nt_c42cfa_1")]
 
 
 def test_bulk_pins_reject_an_unexpected_bulk():

@@ -11,7 +11,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.abspath(__file__))
-while not os.path.exists(os.path.join(ROOT, "cells", "celltable.py")):   # tests/ or tests/pending/
+while not os.path.exists(os.path.join(ROOT, "cells", "celltable.py")):
     ROOT = os.path.dirname(ROOT)
 sys.path[:0] = [os.path.join(ROOT, "views"), os.path.join(ROOT, "views", "lef"), os.path.join(ROOT, "cells"),
                 os.path.join(ROOT, "characterization"), os.path.join(ROOT, "tech")]

@@ -8,7 +8,8 @@ Magic and simulated in ngspice at typical and slow corners.
 
 ```sh
 make            # installs what the project needs (scripts/setup.sh, idempotent), builds the library, runs every check, writes docs/report.md
-make test       # the test suite (what CI runs via .ci/run)
+make test       # the test suite (what CI runs via .ci/run): the library checks once, then pytest, the demo's
+                # route + sign-off (tests/test_demo.py) among the tests; about 25-30 min on 8 cores
 ```
 
 Stages (each prints one verdict line per cell; everything generated goes to `build/`, never committed):
@@ -31,7 +32,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make datasheets` | `docs/datasheets/<cell>.md`: layout, delay plot, ours vs the nearest kit cell at typ and slow |
 | `make report` | `docs/report.md` from the verdicts |
 | `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists; not part of `make test` |
-| `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow, critical-path SPICE, mutations, `docs/multiplier.md`; `C42=<topology>` chooses the compressor (see `demo/demo.mk`) |
+| `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow, critical-path SPICE, mutations, `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
 
 ## Folders (the flow, left to right)
 - `tech/template.py` — the row template, the single source of truth for every number (explained in `docs/template.md`).
