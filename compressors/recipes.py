@@ -114,6 +114,10 @@ ORDERS = {
     "c42p28r": "-Bo Ao -P1/_h1n J:_h1n M1/X3 J:X3 -R1 -P2/_h2 J:_h2 R2 P3/_h3 J:_h3 M2/CI J:CI R3 -Ac/_mcb J:_mcb Bc P4 R4",
     "c42x2": "PH R12 -N12 -RH J3 TO1 -I34/_o34 Oo TO2 J4 -RK XX/_x -PK N34 -R34/_o34n -J1 -TC1/_mc J:_mc -Oc Ix/_xn -J2 "
              "TC2/_mc TS1 TS2 -Os Ici",
+    # hand-built (session 5): every pair as pass piece + series piece with its y/yn S/D on aliases
+    # (two non-gate levels), joined to the keeper by jumps; the muxes' second TG split into rows
+    "c42p48": "P1/_h1,_h1n S1/_h1,_h1n J:_h1 J:_h1n K1 T1 -T2p -T2n P2/_h2,_h2n S2/_h2,_h2n J:_h2 J:_h2n K2 "
+              "P3/_h3,_h3n S3/_h3,_h3n J:_h3 J:_h3n K3 T3 T4p P4/S,_sn S4/S,_sn J:S J:_sn T4n K4",
 }
 
 
@@ -233,7 +237,42 @@ def c42p28r(**kw):
     return assemble_x(p28_pieces(restore=True, **kw), _order("c42p28r", ""))
 
 
-RECIPES = {"c42cfa": c42cfa, "c42xm3": c42xm3, "c42x2": c42x2, "c42p28": c42p28, "c42p28r": c42p28r}
+def p48_pieces(x1="X1", x2="X2", x3="X3", x4="X4", ci="CI", s="S", c="C", co="CO",
+               wn_="0.96u", wp_="1.34u"):
+    """10 T XOR/XNOR pairs (the 6 T pair of p28 plus a series nMOS (A, B) pulling Y low and a series
+    pMOS (A, B) pulling YN high: every state driven, not only held by the keepers) and TG muxes
+    selected by the pairs' true and complement outputs; no inverter anywhere.
+    Piece forms chosen for the one-row channel: the series piece puts the nMOS stack's drain (Y) and
+    the pMOS stack's drain (YN) at opposite ends, each above/below a rail, so it adds no level order
+    (Y over YN in one column would contradict the pass piece's YN-under-Y); each mux has one TG
+    whose split gate (nMOS HN, pMOS H) keeps the keepers' order (HN under H) and its other TG split
+    into an nMOS-only and a pMOS-only piece (as one TG its split gate would need H under HN)."""
+    wn_, wp_ = wn(wn_), wp(wp_)
+    h1, h1n, h2, h2n, h3, h3n, sn = "_h1", "_h1n", "_h2", "_h2n", "_h3", "_h3n", "_sn"
+    p = {}
+    for t, (a, b, y, yn) in enumerate([(x1, x2, h1, h1n), (x3, x4, h2, h2n), (h1, h2, h3, h3n), (h3, ci, s, sn)], 1):
+        p[f"P{t}"] = _xp6_pass(a, b, y, yn, wn_, wp_)
+        p[f"K{t}"] = _xp6_restore(y, yn, wn_, wp_, True)
+        # n row VSS -A- ~ -B- Y (pulls Y low at A = B = 1), p row YN -A- ~ -B- VDD (pulls YN high at A = B = 0)
+        p[f"S{t}"] = [SD("VSS", yn), G(a, a, wn_, wp_), SD(f"~_s{t}n", f"~_s{t}p"), G(b, b, wn_, wp_), SD(y, "VDD")]
+    # CO = H1 ? X3 : X1: X1 through nMOS g=H1N / pMOS g=H1, X3 through nMOS g=H1 / pMOS g=H1N
+    p["T1"] = tg(x1, co, h1n, h1, wn_, wp_)
+    p["T2n"] = [SD(co, None), G(h1, None, wn_, None), SD(x3, None)]
+    p["T2p"] = [SD(None, x3), G(None, h1n, None, wp_), SD(None, co)]
+    # C = H3 ? CI : X4
+    p["T3"] = tg(x4, c, h3n, h3, wn_, wp_)
+    p["T4n"] = [SD(c, None), G(h3, None, wn_, None), SD(ci, None)]
+    p["T4p"] = [SD(None, ci), G(None, h3n, None, wp_), SD(None, c)]
+    return p
+
+
+def c42p48(**kw):
+    """Pass-logic form without inverters made full swing: four 10 T XOR/XNOR pairs (H1, H2, H3,
+    S = H3^CI) and two TG muxes CO = H1 ? X3 : X1, C = H3 ? CI : X4 selected by the pairs' H/HN, 48 T."""
+    return assemble_x(p48_pieces(**kw), _order("c42p48", ""))
+
+
+RECIPES = {"c42cfa": c42cfa, "c42xm3": c42xm3, "c42x2": c42x2, "c42p28": c42p28, "c42p28r": c42p28r, "c42p48": c42p48}
 PIECES = {"c42xm3": xm3_pieces, "c42x2": x2_pieces, "c42p28": p28_pieces,
-          "c42p28r": lambda: p28_pieces(restore=True)}
+          "c42p28r": lambda: p28_pieces(restore=True), "c42p48": p48_pieces}
 P.PRIMITIVES.update(RECIPES)

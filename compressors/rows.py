@@ -68,6 +68,22 @@ ROWS += [
              "but no piece order routes in the six Metal1 channel tracks of one row (compressors/search.py, 6 x 400 s)."),
 ]
 
+ROWS += [
+    dict(name="nt_c42p48_1", kind="core", drive=1, kit=None, **PINS,
+         function={"S": f"{H3} ^ CI", "C": f"{H3} ? CI : X4", "CO": "(X1 ^ X2) ? X3 : X1"},
+         recipe=("c42p48", dict(wn_="0.96u", wp_="1.34u")),
+         why="The 28 T pass-logic form kept without inverters but made full swing, 48 T: each 6 T XOR/XNOR pair gets a "
+             "series nMOS (A, B) pulling the XOR low and a series pMOS (A, B) pulling the XNOR high (10 T pairs: every "
+             "state driven, where the 6 T pair leaves one state to its keeper, whose latch holds the old state at the slow "
+             "corner once extracted: nt_c42p28r_1), and the two 2 T pass muxes become TG muxes selected by the pairs' "
+             "H/HN (the 2 T muxes pass weak levels: nt_c42p28_1). Schematic study at slow with extra load on every node: "
+             "10 T at pairs 1, 2 only passes with 3 fF but fails with 6 fF (S 0.44 V for a 0), all four 10 T pass with "
+             "6 fF. Layout: the series stacks put Y and YN at opposite ends over rails (no level order), the pairs' outputs "
+             "ride two non-gate aliases over their pass and series pieces, each mux's second TG is split into its nMOS and "
+             "pMOS device (its split gate would need H under HN, the keepers need HN under H). 87 columns, 42.24 um: a tie "
+             "inside (cells/build.inner_tie_x)."),
+]
+
 
 # Rows enter the library (cells/celltable.CELLS) only once the cell is green in every check of
 # `make checks` (drc, lvs, template, kitxor, pex, sim typ and slow) and has its views (Liberty typ/slow/fast,
