@@ -238,7 +238,7 @@ def c42p28r(**kw):
 
 
 def p48_pieces(x1="X1", x2="X2", x3="X3", x4="X4", ci="CI", s="S", c="C", co="CO",
-               wn_="0.96u", wp_="1.34u"):
+               wn_="0.96u", wp_="1.34u", wnk="0.48u", wpk="0.48u"):
     """10 T XOR/XNOR pairs (the 6 T pair of p28 plus a series nMOS (A, B) pulling Y low and a series
     pMOS (A, B) pulling YN high: every state driven, not only held by the keepers) and TG muxes
     selected by the pairs' true and complement outputs; no inverter anywhere.
@@ -246,13 +246,17 @@ def p48_pieces(x1="X1", x2="X2", x3="X3", x4="X4", ci="CI", s="S", c="C", co="CO
     the pMOS stack's drain (YN) at opposite ends, each above/below a rail, so it adds no level order
     (Y over YN in one column would contradict the pass piece's YN-under-Y); each mux has one TG
     whose split gate (nMOS HN, pMOS H) keeps the keepers' order (HN under H) and its other TG split
-    into an nMOS-only and a pMOS-only piece (as one TG its split gate would need H under HN)."""
+    into an nMOS-only and a pMOS-only piece (as one TG its split gate would need H under HN).
+    wnk/wpk: the keepers, weak (0.48/0.48): every state of a 10 T pair is driven, the keepers only
+    top up pass levels, and at full size they fight each transition (pair 4 at slow: the XNOR pass
+    nMOS against the keeper pMOS, S 0.68 V for a 1 once extracted)."""
     wn_, wp_ = wn(wn_), wp(wp_)
+    wnk, wpk = wn(wnk, "wnk"), wp(wpk, "wpk")
     h1, h1n, h2, h2n, h3, h3n, sn = "_h1", "_h1n", "_h2", "_h2n", "_h3", "_h3n", "_sn"
     p = {}
     for t, (a, b, y, yn) in enumerate([(x1, x2, h1, h1n), (x3, x4, h2, h2n), (h1, h2, h3, h3n), (h3, ci, s, sn)], 1):
         p[f"P{t}"] = _xp6_pass(a, b, y, yn, wn_, wp_)
-        p[f"K{t}"] = _xp6_restore(y, yn, wn_, wp_, True)
+        p[f"K{t}"] = _xp6_restore(y, yn, wnk, wpk, True)
         # n row VSS -A- ~ -B- Y (pulls Y low at A = B = 1), p row YN -A- ~ -B- VDD (pulls YN high at A = B = 0)
         p[f"S{t}"] = [SD("VSS", yn), G(a, a, wn_, wp_), SD(f"~_s{t}n", f"~_s{t}p"), G(b, b, wn_, wp_), SD(y, "VDD")]
     # CO = H1 ? X3 : X1: X1 through nMOS g=H1N / pMOS g=H1, X3 through nMOS g=H1 / pMOS g=H1N

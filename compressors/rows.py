@@ -71,17 +71,18 @@ ROWS += [
 ROWS += [
     dict(name="nt_c42p48_1", kind="core", drive=1, kit=None, **PINS,
          function={"S": f"{H3} ^ CI", "C": f"{H3} ? CI : X4", "CO": "(X1 ^ X2) ? X3 : X1"},
-         recipe=("c42p48", dict(wn_="0.96u", wp_="1.34u")),
+         recipe=("c42p48", dict(wn_="0.96u", wp_="1.34u", wnk="0.48u", wpk="0.48u")),
          why="The 28 T pass-logic form kept without inverters but made full swing, 48 T: each 6 T XOR/XNOR pair gets a "
              "series nMOS (A, B) pulling the XOR low and a series pMOS (A, B) pulling the XNOR high (10 T pairs: every "
              "state driven, where the 6 T pair leaves one state to its keeper, whose latch holds the old state at the slow "
              "corner once extracted: nt_c42p28r_1), and the two 2 T pass muxes become TG muxes selected by the pairs' "
-             "H/HN (the 2 T muxes pass weak levels: nt_c42p28_1). Schematic study at slow with extra load on every node: "
-             "10 T at pairs 1, 2 only passes with 3 fF but fails with 6 fF (S 0.44 V for a 0), all four 10 T pass with "
-             "6 fF. Layout: the series stacks put Y and YN at opposite ends over rails (no level order), the pairs' outputs "
-             "ride two non-gate aliases over their pass and series pieces, each mux's second TG is split into its nMOS and "
-             "pMOS device (its split gate would need H under HN, the keepers need HN under H). 87 columns, 42.24 um: a tie "
-             "inside (cells/build.inner_tie_x)."),
+             "H/HN (the 2 T muxes pass weak levels: nt_c42p28_1). Keepers weak (0.48/0.48): at full size they fight every "
+             "transition and the extracted cell failed at slow (S 0.68 V for a 1 after a glitch of pair 4). Schematic study "
+             "at slow with junction areas and extra load on every node: 10 T at pairs 1, 2 only fails; four 10 T pairs with "
+             "weak keepers pass with 12 fF per node. Layout: the series stacks put Y and YN at opposite ends over rails "
+             "(no level order), the pairs' outputs ride two non-gate aliases over their pass and series pieces, each mux's "
+             "second TG is split into its nMOS and pMOS device (its split gate would need H under HN, the keepers need HN "
+             "under H). 87 columns, 42.24 um: a tie inside (cells/build.inner_tie_x)."),
 ]
 
 
