@@ -65,7 +65,8 @@ ROWS += [
              "old state, nothing drives h1 low at X1 = X2 = 1 but its keeper); TG muxes on h/hn fix C and CO; 10 T "
              "pairs (the 6 T pair plus a series nMOS pull-down of the XOR and a series pMOS pull-up of the XNOR: every "
              "state driven, no inverter) pass all 1025 vectors at slow even with 6 fF (worst high 0.88 V), 48 T in all, "
-             "but no piece order routes in the six Metal1 channel tracks of one row (compressors/search.py, 6 x 400 s)."),
+             "but no piece order of those pieces routes in the six Metal1 channel tracks of one row (compressors/search.py, 6 x 400 s); "
+             "other piece forms do: nt_c42p48_1."),
 ]
 
 ROWS += [
