@@ -65,7 +65,25 @@ ROWS += [
              "old state, nothing drives h1 low at X1 = X2 = 1 but its keeper); TG muxes on h/hn fix C and CO; 10 T "
              "pairs (the 6 T pair plus a series nMOS pull-down of the XOR and a series pMOS pull-up of the XNOR: every "
              "state driven, no inverter) pass all 1025 vectors at slow even with 6 fF (worst high 0.88 V), 48 T in all, "
-             "but no piece order routes in the six Metal1 channel tracks of one row (compressors/search.py, 6 x 400 s)."),
+             "but no piece order of those pieces routes in the six Metal1 channel tracks of one row (compressors/search.py, 6 x 400 s); "
+             "other piece forms do: nt_c42p48_1."),
+]
+
+ROWS += [
+    dict(name="nt_c42p48_1", kind="core", drive=1, kit=None, **PINS,
+         function={"S": f"{H3} ^ CI", "C": f"{H3} ? CI : X4", "CO": "(X1 ^ X2) ? X3 : X1"},
+         recipe=("c42p48", dict(wn_="0.96u", wp_="1.34u", wnk="0.48u", wpk="0.48u")),
+         why="The 28 T pass-logic form kept without inverters but made full swing, 48 T: each 6 T XOR/XNOR pair gets a "
+             "series nMOS (A, B) pulling the XOR low and a series pMOS (A, B) pulling the XNOR high (10 T pairs: every "
+             "state driven, where the 6 T pair leaves one state to its keeper, whose latch holds the old state at the slow "
+             "corner once extracted: nt_c42p28r_1), and the two 2 T pass muxes become TG muxes selected by the pairs' "
+             "H/HN (the 2 T muxes pass weak levels: nt_c42p28_1). Keepers weak (0.48/0.48): at full size they fight every "
+             "transition and the extracted cell failed at slow (S 0.68 V for a 1 after a glitch of pair 4). Schematic study "
+             "at slow with junction areas and extra load on every node: 10 T at pairs 1, 2 only fails; four 10 T pairs with "
+             "weak keepers pass with 12 fF per node. Layout: the series stacks put Y and YN at opposite ends over rails "
+             "(no level order), the pairs' outputs ride two non-gate aliases over their pass and series pieces, each mux's "
+             "second TG is split into its nMOS and pMOS device (its split gate would need H under HN, the keepers need HN "
+             "under H). 87 columns, 42.24 um: a tie inside (cells/build.inner_tie_x)."),
 ]
 
 
