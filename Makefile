@@ -14,7 +14,7 @@ setup:                      ## install everything the project needs (idempotent)
 	bash scripts/setup.sh
 
 gds: $(GDS) $(ARRAYS)
-$(GDS): $(wildcard tech/*.py pcells/*.py cells/*.py)
+$(GDS): $(wildcard tech/*.py pcells/*.py cells/*.py compressors/*.py)
 	$(PY) cells/build.py $(BUILD)/gds
 $(ARRAYS): $(GDS) verification/drc/arrays.py
 	$(PY) verification/drc/arrays.py $(GDS) $@

@@ -49,7 +49,7 @@ import common as C  # noqa: E402
 import run_sim as RS  # noqa: E402
 import celltable  # noqa: E402
 
-CELLS = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1", "nt_c42p28_1", "nt_c42p28r_1"]
+CELLS = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1", "nt_c42p48_1", "nt_c42p28_1", "nt_c42p28r_1"]
 REF = "kit_c42"
 INPUTS = ["X1", "X2", "X3", "X4", "CI"]
 OUTPUTS = ["S", "C", "CO"]
@@ -74,7 +74,8 @@ KIT_REF_TRANSISTORS = 4 * 10 + 2 * 12     # xor2_1: 10 T, mux2_1: 12 T (kit CDL)
 PAPER_OF = {"nt_c42cfa_1": ("[19] (cascaded adders, there in pass logic)", 64),
             "nt_c42xm3_1": ("[20] (XOR/XNOR + MUX)", 60), "nt_c42x2_1": ("the review's 2-XOR-level form", 66),
             "nt_c42p28_1": ("the 28 T pass-logic compressor", 28),
-            "nt_c42p28r_1": ("the 28 T pass-logic compressor (+ our restoring stages)", 28)}
+            "nt_c42p28r_1": ("the 28 T pass-logic compressor (+ our restoring stages)", 28),
+            "nt_c42p48_1": ("the 28 T pass-logic compressor (our full-swing form)", 28)}
 # where each count comes from (the CDL headers say the same)
 WHY_COUNT = {
     "nt_c42cfa_1": "2 x 28 T mirror adders",
@@ -83,6 +84,7 @@ WHY_COUNT = {
                   "the X3+X4 inverter + 3 TG muxes x 4 T + 3 output inverters",
     "nt_c42p28_1": "4 x 6 T pass XOR/XNOR pairs + 2 x 2 T pass muxes, no inverter",
     "nt_c42p28r_1": "nt_c42p28_1 + 2 inverters behind each pass mux",
+    "nt_c42p48_1": "4 x 10 T XOR/XNOR pairs (6 T pass pair + series nMOS/pMOS stacks) + 2 TG muxes x 4 T, no inverter",
 }
 
 
@@ -606,7 +608,8 @@ def write_doc(cells, path):
          "## Summary", ""]
     topo = {"nt_c42cfa_1": "two cascaded mirror FAs", "nt_c42xm3_1": "XOR/XNOR + MUX, 3 static XOR levels",
             "nt_c42x2_1": "2 XOR levels (6 T pass XOR/XNOR pairs, static XOR2), MUX outputs", "nt_c42p28_1": "28 T pass logic, no inverters",
-            "nt_c42p28r_1": "28 T pass logic + restoring output inverters", REF: "kit cells: 4 xor2_1 + 2 mux2_1 "
+            "nt_c42p28r_1": "28 T pass logic + restoring output inverters",
+            "nt_c42p48_1": "pass logic, no inverters, full swing (10 T pairs, TG muxes)", REF: "kit cells: 4 xor2_1 + 2 mux2_1 "
             "(schematic, not extracted)"}
     L += summary_table(cells, topo)
     L += ["", ranking(cells)]

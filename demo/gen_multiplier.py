@@ -11,9 +11,9 @@ import sys
 SUPPORTED_WIDTHS = (8,)
 COMPRESSORS = {   # topology -> cell name (pins X1 X2 X3 X4 CI -> S C CO)
     "x2": "nt_c42x2_1", "xm3": "nt_c42xm3_1", "cfa": "nt_c42cfa_1", "p28": "nt_c42p28_1",
-    "p28r": "nt_c42p28r_1",
+    "p28r": "nt_c42p28r_1", "p48": "nt_c42p48_1",
 }
-LOGIC = {"p28r": "p28"}       # topologies sharing the logic of another (compressors/logic.TOPOLOGIES)
+LOGIC = {"p28r": "p28", "p48": "p28"}       # topologies sharing the logic of another (compressors/logic.TOPOLOGIES)
 # The default: the fastest topology that passes every check: nt_c42cfa_1 (docs/compressors.md: 527 ps typ,
 # 837 ps slow, lowest power; xm3 654/1033, x2 665/1196). cfa, xm3 and x2 are wider than the 28.80 um gap
 # between two taps of a row; demo/platform/tapcell.tcl pre-places such cells before the taps (fit stage:

@@ -30,7 +30,7 @@ KIT_COMPOSITES = {
 }
 # a 4-2 compressor from the kit: two of the full adders above (the kit reference of compressors/bench.py)
 KIT_COMPOSITES.update({c: ["sg13g2_xor2_1"] * 4 + ["sg13g2_mux2_1"] * 2
-                       for c in ("nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1", "nt_c42p28_1", "nt_c42p28r_1")})
+                       for c in ("nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1", "nt_c42p48_1", "nt_c42p28_1", "nt_c42p28r_1")})
 
 
 def kit_areas():

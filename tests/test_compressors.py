@@ -18,7 +18,7 @@ import recipes as R  # noqa: E402
 import gatematrix as GM  # noqa: E402
 
 PY = sys.executable
-CELLS = {"nt_c42cfa_1": "cfa", "nt_c42xm3_1": "xm3", "nt_c42x2_1": "x2", "nt_c42p28_1": "p28", "nt_c42p28r_1": "p28"}
+CELLS = {"nt_c42cfa_1": "cfa", "nt_c42xm3_1": "xm3", "nt_c42x2_1": "x2", "nt_c42p28_1": "p28", "nt_c42p28r_1": "p28", "nt_c42p48_1": "p28"}
 INPUTS = ["X1", "X2", "X3", "X4", "CI"]
 ROW = {r["name"]: r for r in rows.ROWS}      # pending rows too (the library table takes rows.READY only)
 WIP = {"NT_C42_PENDING": "all"}              # lets the check scripts see the pending rows
