@@ -90,9 +90,13 @@ ROWS += [
 # Rows enter the library (cells/celltable.CELLS) only once the cell is green in every check of
 # `make checks` (drc, lvs, template, kitxor, pex, sim typ and slow) and has its views (Liberty typ/slow/fast,
 # LEF, Verilog, datasheet). Green and in the library: cfa, xm3, x2 (characterized in session 4, ~94 min on 7
-# workers for the three). PENDING keeps the others buildable by name for the work in progress (see each
+# workers for the three). nt_c42p48_1 is green in every check but not yet in the table: its Liberty (made in
+# session 4) has pass-through arcs (C, CO through one TG from an input) whose fall_transition is flat with load
+# at the largest input slews, and ngspice noise (< 0.05 %) makes some rows non-monotone, which the Liberty test
+# rejects; it needs a finer characterization time step for such arcs (a method change: full `make lib`).
+# PENDING keeps the others buildable by name for the work in progress (see each
 # row's 'why' and docs/compressors.md).
-GREEN_NAMES = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1"]
+GREEN_NAMES = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1", "nt_c42p48_1"]
 READY_NAMES = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1"]
 # Work-in-progress runs of the real checks on pending cells (the compressor bench, the mutation tests
 # of tests/test_compressors.py, single stages by hand): NT_C42_PENDING=all (or a comma list of names)
