@@ -171,3 +171,24 @@ def test_cout_made_to_depend_on_cin_caught_by_independence_check(tmp_path):
     res = bench_levels(tmp_path, cell, tmp_path / "pex" / cell / f"{cell}_pex.spice")
     print("caught by: Cout independence,", res["indep_fails"][:2])
     assert not res["cout_independent"]
+
+
+@pytest.mark.parametrize("cell", sorted(set(rows.GREEN_NAMES) - set(rows.READY_NAMES)))
+def test_green_compressor_outside_the_table_passes_every_check(tmp_path, cell):
+    """A row counted green (rows.GREEN_NAMES) but not yet in the library table (no Liberty) is not in
+    `make checks`; here it goes through the same scripts: kit DRC, LVS, template deck, kitxor, pex, sim typ/slow.
+    (Each script's ability to fail is shown by the mutation tests of the library checks and of this file.)"""
+    arrays = tmp_path / "arrays.gds"
+    gds = tmp_path / "gds" / "nibbletree.gds"
+    assert run(["cells/build.py", str(tmp_path / "gds"), cell, "nt_inv_1", "nt_tap"], tmp_path).returncode == 0
+    assert run(["verification/drc/arrays.py", str(gds), str(arrays), cell, "nt_inv_1"], tmp_path).returncode == 0
+    steps = [("drc", ["verification/drc/run_drc.py", str(arrays), cell]),
+             ("lvs", ["verification/lvs/run_lvs.py", str(arrays), cell]),
+             ("template", ["verification/template/run_template.py", str(gds), str(arrays), cell]),
+             ("kitxor", ["verification/kitxor/run_kitxor.py", str(gds), cell]),
+             ("pex", ["verification/pex/run_pex.py", str(arrays), cell]),
+             ("sim", ["verification/sim/run_sim.py", cell])]
+    for stage, args in steps:
+        r = run(args, tmp_path)
+        lines = [ln for ln in r.stdout.splitlines() if cell in ln]
+        assert r.returncode == 0 and lines and all(" pass " in ln for ln in lines), (stage, r.stdout[-2000:], r.stderr[-2000:])
