@@ -116,7 +116,32 @@ def instance(name, netlist, conn, cell):
     return f"X{name} {' '.join(nodes)} {sub}"
 
 
-def ngspice(workdir, corner, includes, body, tstop, probes, tstep="5p", tmax=None):
+# Numerical aids of the retries (power, chain): the pass networks of nt_c42p28_1/p28r (keeper latches fed by
+# pass transistors, no restoring stage) have no DC operating point in a chain and make ngspice cut its step
+# to the double-precision floor at some input edges of the 32 us power run ("Timestep too small"). A retry
+# puts 1 Tohm from every node to ground (rshunt: <= 1.3 pA per node, so < 0.05 nW on the leakage column for
+# the ~40 nodes of a compressor), first with the plain run's step, then with a 200 ps largest step. Only a run
+# that failed the plain way is retried, and the tables say which numbers come from a retry.
+AIDS = [dict(options="rshunt=1e12", tmax=None), dict(options="rshunt=1e12", tmax="200p")]
+
+
+def ngspice_with_aid(workdir, corner, includes, body, tstop, probes, tstep="5p", tmax=None):
+    """ngspice(); after a failed run, once more with each of AIDS in turn. Returns (times, waves, aid used or None)."""
+    errors = []
+    for k, aid in enumerate([None] + AIDS):
+        try:
+            if aid is None:
+                return ngspice(workdir, corner, includes, body, tstop, probes, tstep, tmax) + (None,)
+            ts, w = ngspice(f"{workdir}_aid{k}", corner, includes, body, tstop, probes, tstep, aid["tmax"] or tmax,
+                            aid["options"])
+            return ts, w, dict(options=aid["options"], tmax=aid["tmax"], first_error=errors[0])
+        except RuntimeError as e:
+            errors.append(str(e).split(" in /")[0])
+    raise RuntimeError(errors[0] + "; with " + "; with ".join(f"{a['options']} {a['tmax'] or ''}: {e}"
+                                                           for a, e in zip(AIDS, errors[1:])))
+
+
+def ngspice(workdir, corner, includes, body, tstop, probes, tstep="5p", tmax=None, options=""):
     """Run a deck, return (times, {probe: values})."""
     if os.path.isdir(workdir):
         shutil.rmtree(workdir)
@@ -126,7 +151,7 @@ def ngspice(workdir, corner, includes, body, tstop, probes, tstep="5p", tmax=Non
     lines = [f"* compressor bench {os.path.basename(workdir)}", f".lib cornerMOSlv.lib {cv['lib']}"]
     lines += [f".include {os.path.abspath(i)}" for i in includes]
     lines += [f".temp {cv['temp']}", f"Vdd vdd 0 {cv['vdd']}", "Vss vss 0 0"] + body
-    lines.append(f".option minbreak={RS._fmt(RS.MINBREAK)}")   # as run_sim: no abort at a PWL breakpoint
+    lines.append(f".option minbreak={RS._fmt(RS.MINBREAK)}" + (" " + options if options else ""))   # as run_sim: no abort at a PWL breakpoint
     lines += [f".tran {tstep} {tstop:.4g}" + (f" 0 {tmax}" if tmax else ""), ".control", "run",
               "wrdata wave.txt " + " ".join(probes), ".endc", ".end"]
     with open(os.path.join(workdir, "deck.sp"), "w") as f:
@@ -414,7 +439,8 @@ def power(cell, corner="typ"):
     body.append("Vmeas vdd vdd_dut 0")
     body.append(instance("DUT", net, conn, cell))
     wd = os.path.join(OUT(), "power", f"{cell}_{corner}")
-    ts, w = ngspice(wd, corner, extra + inc, body, len(vecs) * period, ["i(Vmeas)"], tstep="20p", tmax="2n")
+    ts, w, aid = ngspice_with_aid(wd, corner, extra + inc, body, len(vecs) * period, ["i(Vmeas)"], tstep="20p",
+                                  tmax="2n")
     i = w["i(Vmeas)"]
 
     def mean(t0, t1):
@@ -425,7 +451,7 @@ def power(cell, corner="typ"):
     avg = mean(ts[0], ts[-1])
     # leakage: over the second half of the last vector (everything settled)
     leak = mean(ts[-1] - period / 2, ts[-1])
-    return dict(cell=cell, corner=corner, vectors=len(vecs), period=period, vdd=vdd,
+    return dict(cell=cell, corner=corner, vectors=len(vecs), period=period, vdd=vdd, aid=aid,
                 avg_power_w=abs(avg) * vdd, leak_w=abs(leak) * vdd,
                 sequence=[f"{v:05b}" for v in vecs])
 
@@ -463,8 +489,8 @@ def chain(cell, corner="typ", n=8, netlist=None):
     body.append(f"CLco ci{n} 0 5f")
     probes = [f"v(ci{k + 1})" for k in range(n)]
     wd = os.path.join(OUT(), "chain", f"{cell}_{corner}")
-    ts, w = ngspice(wd, corner, inc, body, len(steps) * hold, probes)
-    res = dict(cell=cell, corner=corner, n=n, stages=[], ok=True, xa=xa, xb=xb)
+    ts, w, aid = ngspice_with_aid(wd, corner, inc, body, len(steps) * hold, probes)
+    res = dict(cell=cell, corner=corner, n=n, stages=[], ok=True, xa=xa, xb=xb, aid=aid)
     for k in range(n):
         v = w[f"v(ci{k + 1})"]
         want_a = value(cell, xa[k] << 1)["CO"]
@@ -557,6 +583,15 @@ def ps(x):
     return "-" if x is None else f"{x * 1e12:.0f}"
 
 
+def aid_mark(r):
+    """Table mark of a number from a retry with one of AIDS (see ngspice_with_aid)."""
+    a = r.get("aid")
+    if not a:
+        return ""
+    step = f", {a['tmax']} step" if a.get("tmax") else ""
+    return f" (retry {a['options']}{step}; plain run: {a['first_error'].replace('ngspice failed ', '')})"
+
+
 def full_swing(r):
     """Outputs of a levels run within the library thresholds (>= 0.8 VDD / <= 0.2 VDD); None if not run."""
     if not r or "error" in r:
@@ -575,7 +610,7 @@ def summary_table(cells, topo):
         dt, ds, pw = load("delay", c, "typ"), load("delay", c, "slow"), load("power", c, "typ")
         lt, lsw = load("levels", c, "typ"), load("levels", c, "slow")
         d = lambda r: "-" if not r or "error" in r or not r["worst"] else f"{r['worst'][0] * 1e12:.0f}"  # noqa: E731
-        p = "-" if not pw or "error" in pw else f"{pw['avg_power_w'] * 1e6:.2f}"
+        p = "-" if not pw or "error" in pw else f"{pw['avg_power_w'] * 1e6:.2f}" + (" (retry, see Power)" if pw.get("aid") else "")
         inner = "-"
         if lsw and "error" not in lsw:
             hs = [v["worst_high"] for n, v in lsw["nodes"].items() if not v["output"] and v["worst_high"] is not None]
@@ -693,14 +728,15 @@ def write_doc(cells, path):
     # power
     L += ["", "## Average power at 1 MHz (typ)", "",
           "32 vectors of a 5-bit maximal LFSR (x^5 + x^3 + 1, seed 00001, then 00000), 1 us each, through the "
-          "nt_buf_2 drivers into the nt_buf_4 loads; the compressor's own VDD current only.", "",
+          "nt_buf_2 drivers into the nt_buf_4 loads; the compressor's own VDD current only. A run ngspice aborts is "
+          "retried with 1 Tohm from every node to ground, then also with a 200 ps largest step (marked; bench.AIDS).", "",
           "| cell | average power uW | leakage (last vector) nW |", "|---|---|---|"]
     for c in cells:
         p = load("power", c, "typ")
         if p is None or "error" in p:
             L.append(f"| {c} | {'not run' if p is None else 'error: ' + p['error'].split(' in /')[0]} | - |")
         else:
-            L.append(f"| {c} | {p['avg_power_w'] * 1e6:.3f} | {p['leak_w'] * 1e9:.2f} |")
+            L.append(f"| {c} | {p['avg_power_w'] * 1e6:.3f}{aid_mark(p)} | {p['leak_w'] * 1e9:.2f} |")
     # chain
     L += ["", "## Chain of 8 (CO -> CI of the next), typ", "",
           "X inputs of every stage fixed, CI of stage 0 toggled twice; then every X changed and CI toggled again. Each "
@@ -713,7 +749,7 @@ def write_doc(cells, path):
         if r is None or "error" in r:
             L.append(f"| {c} | {'not run' if r is None else 'error'} | - | - |")
             continue
-        L.append(f"| {c} | {'yes' if r['ok'] else '**NO**'} | "
+        L.append(f"| {c} | {'yes' if r['ok'] else '**NO**'}{aid_mark(r)} | "
                  f"{max(s['excursion_at_cin_toggles'] for s in r['stages']) * 1000:.0f} mV | "
                  + " ".join(f"{s['settle_s'] * 1e12:.0f}" for s in r["stages"]) + " |")
     L.append("")
