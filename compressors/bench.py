@@ -56,6 +56,12 @@ OUTPUTS = ["S", "C", "CO"]
 HOLD = 2e-9
 EDGE = 50e-12
 OUT = lambda: os.path.join(C.BUILD, "compressors", "bench")  # noqa: E731
+# one line per cell in the tables and the datasheets
+TOPOLOGY = {"nt_c42cfa_1": "two cascaded mirror FAs", "nt_c42xm3_1": "XOR/XNOR + MUX, 3 static XOR levels",
+            "nt_c42x2_1": "2 XOR levels (6 T pass XOR/XNOR pairs, static XOR2), MUX outputs", "nt_c42p28_1": "28 T pass logic, no inverters",
+            "nt_c42p28r_1": "28 T pass logic + restoring output inverters",
+            "nt_c42p48_1": "pass logic, no inverters, full swing (10 T pairs, TG muxes)", "kit_c42": "kit cells: 4 xor2_1 + 2 mux2_1 "
+            "(schematic, not extracted)"}
 
 KIT_REF_SUBCKT = """.subckt kit_c42 S C CO X1 X2 X3 X4 CI VDD VSS
 * FA1(X1, X2, X3) -> s1, CO; FA2(s1, X4, CI) -> S, C; FA = xor2, xor2, mux2 (CO = (A^B) ? CI : A)
@@ -583,6 +589,25 @@ def ps(x):
     return "-" if x is None else f"{x * 1e12:.0f}"
 
 
+def delay_text(r):
+    """Worst delay of a delay run: 'ps (path edge, problems)'."""
+    if r is None:
+        return "not run"
+    if "error" in r:
+        return "error"
+    if not r["worst"]:
+        return "-"
+    x = r["worst"]
+    n = len(r["problems"])
+    return f"{x[0] * 1e12:.0f} ({x[1]} {x[2]}{f', {n} paths without a crossing' if n else ''})"
+
+
+def level_text(d):
+    """'worst high / worst low' of one node of a levels run, V."""
+    f = lambda x: "-" if x is None else f"{x:.3f}"  # noqa: E731
+    return f"{f(d['worst_high'])} / {f(d['worst_low'])}" + ("" if d["full_swing"] else " (not full swing)")
+
+
 def aid_mark(r):
     """Table mark of a number from a retry with one of AIDS (see ngspice_with_aid)."""
     a = r.get("aid")
@@ -641,11 +666,7 @@ def write_doc(cells, path):
          "method in the script's docstring, summarised with each table. Cells: compressors/rows.py, recipes: "
          "compressors/recipes.py, hand CDL: cdl/nt_c42*.cdl, logic: compressors/logic.py.", "",
          "## Summary", ""]
-    topo = {"nt_c42cfa_1": "two cascaded mirror FAs", "nt_c42xm3_1": "XOR/XNOR + MUX, 3 static XOR levels",
-            "nt_c42x2_1": "2 XOR levels (6 T pass XOR/XNOR pairs, static XOR2), MUX outputs", "nt_c42p28_1": "28 T pass logic, no inverters",
-            "nt_c42p28r_1": "28 T pass logic + restoring output inverters",
-            "nt_c42p48_1": "pass logic, no inverters, full swing (10 T pairs, TG muxes)", REF: "kit cells: 4 xor2_1 + 2 mux2_1 "
-            "(schematic, not extracted)"}
+    topo = TOPOLOGY
     L += summary_table(cells, topo)
     L += ["", ranking(cells)]
     L += ["", "## Size", "",
@@ -707,17 +728,8 @@ def write_doc(cells, path):
     for c in cells:
         t, s = load("delay", c, "typ"), load("delay", c, "slow")
 
-        def w(r):
-            if r is None:
-                return "not run"
-            if "error" in r:
-                return "error"
-            if not r["worst"]:
-                return "-"
-            x = r["worst"]
-            return f"{x[0] * 1e12:.0f} ({x[1]} {x[2]}{', ' + str(len(r['problems'])) + ' paths without a crossing' if r['problems'] else ''})"
         n = (t or s or {}).get("transitions", "-")
-        L.append(f"| {c} | {n} | {w(t)} | {w(s)} |")
+        L.append(f"| {c} | {n} | {delay_text(t)} | {delay_text(s)} |")
     L += ["", "Per path, worst of rise/fall, typ / slow (ps):", ""]
     for c in cells:
         t, s = load("delay", c, "typ"), load("delay", c, "slow")
@@ -773,6 +785,59 @@ def prepare(cells):
             raise SystemExit(f"{' '.join(cmd[:1])} failed:\n{r.stdout}{r.stderr}")
 
 
+def study_datasheets(outdir=os.path.join(ROOT, "docs", "datasheets")):
+    """One page per compressor outside the library table (no Liberty, so no `make datasheets` page): what the
+    bench measured, and the full-swing flag first. Layout picture from this bench's GDS (docs/make_pictures.py)."""
+    import rows
+    names = [c for c in CELLS if c not in rows.READY_NAMES]
+    gds = os.path.join(OUT(), "gds", "nibbletree.gds")
+    if os.path.exists(gds):
+        subprocess.run([sys.executable, os.path.join(ROOT, "docs", "make_pictures.py"), "--only", gds] + names,
+                       cwd=ROOT, check=True, capture_output=True)
+    row = {r["name"]: r for r in rows.ROWS}
+    for c in names:
+        lv = {k: load("levels", c, k) for k in ("typ", "slow")}
+        dl = {k: load("delay", c, k) for k in ("typ", "slow")}
+        pw, ch = load("power", c, "typ"), load("chain", c, "typ")
+        fs = {k: full_swing(lv[k]) for k in lv}
+        status = ("green in every library check, not in the library table (no Liberty: see its row)"
+                  if c in rows.GREEN_NAMES else "not green (see its row), not in the library")
+        L = [f"# {c} (study cell: {status})", ""]
+        if False in fs.values():
+            bad = ", ".join(f"{k}: {lv[k]['fails'][0]}" for k in ("typ", "slow") if fs[k] is False)
+            L += [f"**FLAGGED: outputs not full swing at 1.2 V** (library thresholds 0.8/0.2 VDD; first failing "
+                  f"sample {bad}). Not for use as a library cell.", ""]
+        elif None in fs.values():
+            L += ["**Output levels not measured** (levels run missing or failed).", ""]
+        else:
+            L += ["Outputs full swing at typ and slow (every node below).", ""]
+        L += [f"Function: {', '.join(f'{o} = {f}' for o, f in row[c]['function'].items())}. Topology: {TOPOLOGY[c]}.",
+              "", f"Why: {row[c]['why']}", "", f"![layout of {c}](../img/cells/{c}.png)", "",
+              "From `make compressors` (compressors/bench.py, extracted netlists; method and every other cell in "
+              "[docs/compressors.md](../compressors.md)).", "",
+              "| quantity | typ (1.2 V 25 C) | slow (1.08 V 125 C) |", "|---|---|---|",
+              f"| transistors (CDL) | {transistors(c)} | |", f"| area (um^2) | {cell_area(c):.2f} | |"]
+
+        L.append(f"| worst delay, ps (path) | {delay_text(dl['typ'])} | {delay_text(dl['slow'])} |")
+        p = "-" if not pw or "error" in pw else f"{pw['avg_power_w'] * 1e6:.3f}{aid_mark(pw)}"
+        L.append(f"| average power at 1 MHz, uW | {p} | |")
+        yn = {True: "yes", False: "**NO**", None: "-"}
+        L.append(f"| outputs full swing | {yn[fs['typ']]} | {yn[fs['slow']]} |")
+        ex = [("-" if not r or "error" in r else f"{r['co_worst_excursion_at_ci_toggle'] * 1e3:.0f} mV, "
+               + ("independent" if r["cout_independent"] else "**depends on CI**")) for r in (lv["typ"], lv["slow"])]
+        L.append(f"| CO at CI toggles | {ex[0]} | {ex[1]} |")
+        if ch and "error" not in ch:
+            L.append(f"| chain of 8, every CO right and still at CI toggles | {'yes' if ch['ok'] else '**NO**'}"
+                     f"{aid_mark(ch)} | |")
+        if lv["slow"] and "error" not in lv["slow"]:
+            L += ["", "Worst high / worst low level of every node at slow (VDD 1.08 V):", ""]
+            L += [f"- {n}: {level_text(d)}" for n, d in lv["slow"]["nodes"].items()]
+        L.append("")
+        with open(os.path.join(outdir, c + ".md"), "w") as f:
+            f.write("\n".join(L))
+        print(f"wrote docs/datasheets/{c}.md")
+
+
 def main(argv):
     args = [a for a in argv[1:] if not a.startswith("--")]
     parts = [a for a in args if a in ("levels", "delay", "power", "chain")] or ["levels", "delay", "power", "chain"]
@@ -783,6 +848,7 @@ def main(argv):
         run_parts(parts, cells)
     write_doc(CELLS + [REF], os.path.join(ROOT, "docs", "compressors.md"))
     print("wrote docs/compressors.md")
+    study_datasheets()
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 (docs/img/cells/<cell>.png), drawn with the kit layer properties (sg13g2.lyp).
 
 usage: python3 docs/make_pictures.py [BUILD]        (BUILD defaults to build/)
+       python3 docs/make_pictures.py --only GDS CELL...   (those cells of an existing GDS, no row picture)
   1. python3 cells/build.py BUILD/gds               (the library GDS)
   2. writes BUILD/pictures/row.gds: tap inv_1 xor2_1 fill_1 tap, and the same row FS-flipped above
      (sharing VDD), plus a guide layer with the Metal1 tracks (y = k*0.42) and the device columns
@@ -116,7 +117,7 @@ def render_all():
     row = os.environ["NT_PIC_ROW"]
     cells = os.environ["NT_PIC_CELLS"].split(",")
     os.makedirs(os.path.join(IMG, "cells"), exist_ok=True)
-    out = [render(row, "ROW", os.path.join(IMG, "row.png"), width_px=1000, margin=0.7)]
+    out = [render(row, "ROW", os.path.join(IMG, "row.png"), width_px=1000, margin=0.7)] if row else []
     for c in cells:
         out.append(render(lib, c, os.path.join(IMG, "cells", c + ".png"), height_px=300, margin=0.3))
     for p in out:
@@ -137,7 +138,24 @@ def shrink(png):
     im.save(png, optimize=True)
 
 
+def only(gds, cells):
+    """Pictures of the named cells of an existing GDS, no row picture (the compressor bench's study cells)."""
+    klayout = shutil.which("klayout")
+    if not klayout:
+        sys.exit("klayout not found on PATH (needed for pya.LayoutView)")
+    env = dict(os.environ, NT_PIC_LIB=os.path.abspath(gds), NT_PIC_ROW="", QT_QPA_PLATFORM="offscreen",
+               NT_PIC_CELLS=",".join(cells))
+    subprocess.run([klayout, "-zz", "-nc", "-rx", "-r", os.path.abspath(__file__)], check=True, env=env)
+    for c in cells:
+        shrink(os.path.join(IMG, "cells", c + ".png"))
+    return [os.path.join(IMG, "cells", c + ".png") for c in cells]
+
+
 def main(argv):
+    if len(argv) > 2 and argv[1] == "--only":      # make_pictures.py --only GDS CELL...
+        for p in only(argv[2], argv[3:]):
+            print(f"{os.path.relpath(p, ROOT):32s} {os.path.getsize(p) / 1000:6.1f} kB")
+        return
     build = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build"))
     subprocess.run([sys.executable, os.path.join(ROOT, "cells", "build.py"), os.path.join(build, "gds")], check=True)
     lib = os.path.join(build, "gds", "nibbletree.gds")
@@ -161,7 +179,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    if "NT_PIC_ROW" in os.environ:     # second pass, inside klayout -zz (set only by main())
+    if "NT_PIC_CELLS" in os.environ:   # second pass, inside klayout -zz (set only by main())
         render_all()
     else:
         main(sys.argv)

@@ -125,6 +125,25 @@ def plot(row, ours, kit, kit_cell, png):
     plt.close(fig)
 
 
+COMPRESSORS_DOC = os.path.join(ROOT, "docs", "compressors.md")
+
+
+def compressor_swing(name):
+    """'yes / yes' (typ / slow) from the summary of docs/compressors.md (`make compressors`, which measures the
+    levels on the extracted netlist) for a compressor; None for other cells. A compressor of the library
+    table missing there is an error: its datasheet must say whether its outputs swing fully."""
+    if not name.startswith("nt_c42"):
+        return None
+    head = None
+    for line in open(C.need_file(COMPRESSORS_DOC, "compressor bench report")):
+        cols = [x.strip() for x in line.strip().strip("|").split("|")]
+        if line.startswith("| cell |") and head is None:
+            head = cols
+        elif head and cols[0] == name:
+            return cols[head.index("outputs full swing (typ / slow)")].replace("**", "").replace(" (flagged)", "")
+    raise SystemExit(f"datasheets: {name} has no row in {os.path.relpath(COMPRESSORS_DOC, ROOT)} (run make compressors)")
+
+
 def page(row, ours, kit, areas, trans, outdir):
     name = row["name"]
     kit_cell, kit_list = kit_names(row)
@@ -137,6 +156,10 @@ def page(row, ours, kit, areas, trans, outdir):
                  "(area and transistors summed below; no timing comparison).")
     else:
         L.append("No kit counterpart.")
+    swing = compressor_swing(name)
+    if swing:
+        L += ["", f"Output levels (extracted, all 32 vectors, [docs/compressors.md](../compressors.md)): full swing "
+                  f"typ / slow: {swing}" + (" **FLAGGED: not full swing**" if "NO" in swing else "") + "."]
     L += ["", f"![layout of {name}](../img/cells/{name}.png)", ""]
     if row["kind"] in ("core",):
         L += [f"![delay of {name}](img/{name}_delay.png)", ""]
@@ -198,6 +221,15 @@ def main(argv):
                      f"{kc or (' + '.join(kl) + ' (composite)' if kl else '-')} |")
         print(f"datasheet {row['name']:16s} -> {os.path.relpath(os.path.join(outdir, row['name'] + '.md'), ROOT)}",
               flush=True)
+    import rows    # compressors/rows.py (on sys.path through celltable): the compressor rows, in the table or not
+    study = [r for r in rows.ROWS if r["name"] not in {c["name"] for c in celltable.CELLS}
+             and os.path.exists(os.path.join(outdir, r["name"] + ".md"))]
+    if study:
+        index += ["", "Study cells outside the library table (no Liberty; pages written by `make compressors` from its "
+                  "extracted-netlist bench):", "", "| cell | function |", "|---|---|"]
+        index += [f"| [{r['name']}]({r['name']}.md) | "
+                  f"{', '.join(f'{o} = {f}' for o, f in r['function'].items()).replace('|', chr(92) + '|')} |"
+                  for r in study]
     index.append("")
     with open(os.path.join(outdir, "README.md"), "w") as f:
         f.write("\n".join(index))

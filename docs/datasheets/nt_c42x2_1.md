@@ -4,6 +4,8 @@ Function: S = (X1 ^ X2 ^ X3 ^ X4) ? ~CI : CI, C = (X1 ^ X2 ^ X3 ^ X4) ? CI : (X3
 
 The kit has no single cell for this function; a netlist would use sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 + sg13g2_mux2_1 (area and transistors summed below; no timing comparison).
 
+Output levels (extracted, all 32 vectors, [docs/compressors.md](../compressors.md)): full swing typ / slow: yes / yes.
+
 ![layout of nt_c42x2_1](../img/cells/nt_c42x2_1.png)
 
 ![delay of nt_c42x2_1](img/nt_c42x2_1_delay.png)
