@@ -44,6 +44,24 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 - `demo/` — the demonstrator: multiplier generator, ORFS platform sources (`platform/`), runner (`run_demo.py`), critical-path SPICE (`pathsim.py`).
 - `tests/` — pytest suite; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
 
+- `compressors/` — the 4-2 compressors: logic readings (`logic.py`, proven on all 32 vectors), recipes, rows, the bench (`bench.py`).
+
+## The 4-2 compressors (issue 4; numbers in `docs/compressors.md`)
+
+| cell | form | T | in the library | note |
+|---|---|---|---|---|
+| `nt_c42cfa_1` | two cascaded mirror full adders | 56 | yes (demo default, fastest) | |
+| `nt_c42xm3_1` | XOR/XNOR + MUX, 3 XOR levels | 60 | yes | static XOR2 levels (6 T pass pairs regenerated too slowly at slow) |
+| `nt_c42x2_1` | review's equations (2)-(4), 2 XOR levels | 62 | yes | level 1 pass XOR/XNOR pairs with feedback, level 2 static, muxes restored: the paper's non-full-swing gates fail the slow corner even as a schematic |
+| `nt_c42p48_1` | the 28 T pass-logic form without inverters, made full swing | 48 | green in every check, no Liberty | its C/CO are single TGs from inputs: their transition tables are flat in load, which the Liberty check (grows with load) rejects, so it is not offered to the placer |
+| `nt_c42p28_1` | the 28 T pass-logic form as published | 28 | no: **flagged** | 2 T pass muxes pass weak levels (C 0.77 V for a 1 at typ); kept as the measured reference |
+| `nt_c42p28r_1` | p28 + restoring inverters | 36 | no | red at slow (chained 6 T pairs) |
+
+Every row meets X1+X2+X3+X4+Cin = Sum + 2(Carry+Cout) with Cout independent of Cin on its Verilog model (all 32
+vectors); the four green ones (cfa, xm3, x2, p48) also on the extracted netlist at typ and slow (`verification/sim/run_sim.py`,
+every vector after every other: `make sim` for the library, tests/test_compressors.py for p48; `make compressors`:
+levels and Cout at every Cin toggle).
+
 Adding a cell: a row in `cells/celltable.py` (with a recipe from `pcells/primitives.py`) plus its hand CDL in `cdl/`.
 
 ## Notes
