@@ -90,10 +90,15 @@ ROWS += [
 # Rows enter the library (cells/celltable.CELLS) only once the cell is green in every check of
 # `make checks` (drc, lvs, template, kitxor, pex, sim typ and slow) and has its views (Liberty typ/slow/fast,
 # LEF, Verilog, datasheet). Green and in the library: cfa, xm3, x2 (characterized in session 4, ~94 min on 7
-# workers for the three). nt_c42p48_1 is green in every check but not yet in the table: its Liberty (made in
-# session 4) has pass-through arcs (C, CO through one TG from an input) whose fall_transition is flat with load
-# at the largest input slews, and ngspice noise (< 0.05 %) makes some rows non-monotone, which the Liberty test
-# rejects; it needs a finer characterization time step for such arcs (a method change: full `make lib`).
+# workers for the three). nt_c42p48_1 is green in every check but not in the table: its CO and C are TG muxes
+# straight from the inputs (no inverter, as the form asks), and their output transition at slow input slews falls as
+# the load grows. Measured with characterization/monotone.py on its extracted netlist (session 5, typ, loads
+# 0.5..80 fF): X3->CO fall_transition at 1.5 ns input slew 1.492 1.491 1.488 1.484 1.476 1.464 1.461 ns, X1->CO
+# fall 0.344 0.341 0.336 0.331 then up, 54 non-increasing steps over the CO arcs: steady and up to 2-4 %, so
+# physical (the input ramp passes through the TG, whose resistance changes over the swing), not simulator noise
+# as first thought: a 10x finer largest step (5 ps instead of spice.TSTEP 50 ps) gives the same X3->CO row within
+# 0.4 ps. The Liberty check (delay and transition grow with the
+# load) rejects such tables, so the cell is not offered to the placer.
 # PENDING keeps the others buildable by name for the work in progress (see each
 # row's 'why' and docs/compressors.md).
 GREEN_NAMES = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1", "nt_c42p48_1"]

@@ -9,7 +9,7 @@ Magic and simulated in ngspice at typical and slow corners.
 ```sh
 make            # installs what the project needs (scripts/setup.sh, idempotent), builds the library, runs every check, writes docs/report.md
 make test       # the test suite (what CI runs via .ci/run): the library checks once, then pytest, the demo's
-                # route + sign-off (tests/test_demo.py) among the tests; about 25-30 min on 8 cores
+                # route + sign-off (tests/test_demo.py) among the tests; 13 min on 8 cores (clean clone, measured)
 ```
 
 Stages (each prints one verdict line per cell; everything generated goes to `build/`, never committed):
@@ -53,7 +53,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `nt_c42cfa_1` | two cascaded mirror full adders | 56 | yes (demo default, fastest) | |
 | `nt_c42xm3_1` | XOR/XNOR + MUX, 3 XOR levels | 60 | yes | static XOR2 levels (6 T pass pairs regenerated too slowly at slow) |
 | `nt_c42x2_1` | review's equations (2)-(4), 2 XOR levels | 62 | yes | level 1 pass XOR/XNOR pairs with feedback, level 2 static, muxes restored: the paper's non-full-swing gates fail the slow corner even as a schematic |
-| `nt_c42p48_1` | the 28 T pass-logic form without inverters, made full swing | 48 | green in every check, no Liberty | its C/CO are single TGs from inputs: their transition tables are flat in load, which the Liberty check (grows with load) rejects, so it is not offered to the placer |
+| `nt_c42p48_1` | the 28 T pass-logic form without inverters, made full swing | 48 | green in every check, no Liberty | its C/CO are TG muxes straight from the inputs: at slow input slews their output transition falls as the load grows (X3->CO at 1.5 ns: 1.492 -> 1.461 ns from 0.5 to 80 fF, physical), which the Liberty check (grows with load) rejects, so it is not offered to the placer |
 | `nt_c42p28_1` | the 28 T pass-logic form as published | 28 | no: **flagged** | 2 T pass muxes pass weak levels (C 0.77 V for a 1 at typ); kept as the measured reference |
 | `nt_c42p28r_1` | p28 + restoring inverters | 36 | no | red at slow (chained 6 T pairs) |
 
