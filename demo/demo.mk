@@ -3,7 +3,8 @@
 # make demo [C42=x2|xm3|cfa|p48|p28|p28r] [DEMO_THREADS=3] [DEMO_STAGES=fit,views,...,doc] (stages: demo/run_demo.py)
 # Cost with the default cfa (Liberty committed), shared machine: fit..mutations (route + sign-off, what CI runs)
 # 6.2 min pinned to 2 cores (taskset -c 0,1, DEMO_THREADS=2: ORFS 201 s, kit DRC 54 s, path SPICE 76 s);
-# all stages incl. mulonly per topology and the stock-ORFS reference about 10 min on 8 cores. The default
+# all stages (the multiplier alone with every library compressor: mulonly + others, and the stock-ORFS reference)
+# 11 min + 4 min (others) on 8 cores from a clean clone. The default
 # compressor (cfa) is in the library with its committed Liberty; a pending one (C42=p28r, p28) is characterized
 # first: 30-90 min per corner here. CI runs tests/test_demo.py (fit..mutations) and tests/test_demo_units.py.
 .PHONY: demo demo-doc

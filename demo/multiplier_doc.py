@@ -84,14 +84,16 @@ def render(rows, ref, demo, png, cond):
               "| corner | OpenSTA (ns) | ngspice (ns) | difference |", "|---|---|---|---|"]
         L += [f"| {c} | {v['sta']:.3f} | {v['spice']:.3f} | {100 * v['error']:+.1f} % |" for c, v in sp.items()]
     times = [(st, demo[st]["seconds"]) for st in ("fit", "views", "platform", "orfs", "drc", "lvs", "sim", "sta",
-                                                  "spice", "mutations", "mulonly", "reference", "doc") if demo.get(st)]
+                                                  "spice", "mutations", "mulonly", "others", "reference", "doc")
+             if demo.get(st)]
     L += ["", "## Run time", "",
           f"Wall time per stage of the last `make demo` (ORFS with {cond.get('threads', 3)} threads, shared 8-core "
           "machine, so the numbers move with its load):", "",
           "| stage | " + " | ".join(t for t, _ in times) + " | total |",
           "|---|" + "---|" * (len(times) + 1),
           "| s | " + " | ".join(f"{v:.0f}" for _, v in times) + f" | {sum(v for _, v in times):.0f} |", "",
-          "`views` rebuilds the GDS, LEF and Verilog from source and takes the committed Liberty of the library's "
+          "`others` routes the multiplier alone with each other compressor of the library (the comparison's other "
+          "columns, two processes at once). `views` rebuilds the GDS, LEF and Verilog from source and takes the committed Liberty of the library's "
           "compressors; only a pending one (C42=p28 or p28r) is characterized first (1773 s for typ alone on 3 "
           "workers, measured)."]
     L += ["", "Notes:", "",

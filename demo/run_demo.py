@@ -4,7 +4,8 @@ repository, place and route with OpenROAD-flow-scripts, then sign off the merged
 Icarus, and time it with OpenSTA on the SPEF at typ and slow.
 
 usage: python3 demo/run_demo.py [--compressor TOPO] [--stages a,b,..] [--threads 3]
-stages (in order): views platform orfs drc lvs sim sta spice ; results in build/demo/<topo>/,
+stages (in order): fit views platform orfs drc lvs sim sta spice mutations mulonly others reference doc;
+results in build/demo/<topo>/ (`others`: mulonly of every other library compressor, for the comparison),
 one verdict line per stage, times in build/demo/<topo>/result.json.
 """
 import argparse
@@ -30,7 +31,8 @@ FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 IN_SLEW = 0.08          # ns, input transition at every input port (OpenSTA and the path SPICE ramp)
 ACTIVITY = 0.2          # toggles per input per cycle of the 10 ns virtual clock (100 MHz) for report_power
 SPICE_TOL = 0.10        # issue 6: extracted SPICE of the critical path within 10 % of OpenSTA
-STAGES = ["fit", "views", "platform", "orfs", "drc", "lvs", "sim", "sta", "spice", "mutations", "mulonly", "reference", "doc"]
+STAGES = ["fit", "views", "platform", "orfs", "drc", "lvs", "sim", "sta", "spice", "mutations", "mulonly", "others",
+          "reference", "doc"]
 TOP = "nibble_demo"
 SDC = ("# combinational block: a virtual clock times input -> output paths\n"
        "set clk_period 10.0\ncreate_clock -name vclk -period $clk_period\n"
@@ -361,6 +363,26 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         self.result["mulonly_metrics"] = m
         return True, f"{m['cells']} cells, {m['logic_area']:.0f} um^2, typ {m['typ']['arrival']:.3f} ns, " \
                      f"slow {m['slow']['arrival']:.3f} ns"
+
+    def others_stage(self):
+        """The comparison's other columns: the multiplier alone (views, platform, mulonly) with every other
+        compressor of the library table, each in its own run_demo.py process (same build folder), two at a time."""
+        sys.path.insert(0, os.path.join(ROOT, "cells"))
+        import celltable
+        lib = {c["name"] for c in celltable.CELLS}
+        others = [t for t, cell in sorted(G.COMPRESSORS.items()) if cell in lib and t != self.topo]
+        cmd = lambda t: [sys.executable, os.path.abspath(__file__), "--compressor", t, "--stages",  # noqa: E731
+                         "views,platform,mulonly", "--threads", str(max(1, self.threads // 2)), "--out", self.base]
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(2) as ex:
+            runs = list(ex.map(lambda t: (t, subprocess.run(cmd(t), cwd=ROOT, capture_output=True, text=True)), others))
+        bad = [t for t, r in runs if r.returncode]
+        os.makedirs(self.logs, exist_ok=True)
+        for t, r in runs:
+            with open(os.path.join(self.logs, f"others_{t}.log"), "w") as f:
+                f.write(r.stdout + r.stderr)
+        return not bad, (f"multiplier alone with {', '.join(others)}" if not bad else
+                         f"failed: {', '.join(bad)} (logs {self.logs}/others_*.log)")
 
     def reference_sta(self):
         run = os.path.join(self.base, "reference", "run")
