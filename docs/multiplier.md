@@ -17,6 +17,7 @@ Every topology placed alone with taps at the maximum pitch (stage `fit`, plain O
 | cfa | 30.72 | yes | pass |
 | p28 | 23.04 | yes | pass |
 | p28r | 28.80 | yes | pass |
+| p48 | 42.24 | yes | pass |
 | x2 | 44.16 | yes | pass |
 | xm3 | 43.20 | yes | pass |
 
@@ -43,30 +44,30 @@ Reading: the kit mapping is a Yosys/ABC netlist of ~450 small cells; ours keeps 
 
 | check | verdict | detail | time (s) |
 |---|---|---|---|
-| orfs | pass | routed, merged GDS build/demo/cfa/run/results/ihp-sg13g2/nibble_demo_cfa/base/6_final.gds; every one of the 30 library cells placed | 200 |
-| drc | pass | 0 errors (kit run_drc.py --no_density, log build/demo/cfa/drc/drc.log) | 46 |
+| orfs | pass | routed, merged GDS build/demo/cfa/run/results/ihp-sg13g2/nibble_demo_cfa/base/6_final.gds; every one of the 30 library cells placed | 183 |
+| drc | pass | 0 errors (kit run_drc.py --no_density, log build/demo/cfa/drc/drc.log) | 44 |
 | lvs | pass | match (kit run_lvs.py deep, netlist with fillers and taps, log build/demo/cfa/lvs/run/lvs.log) | 7 |
 | sim | pass | 65536 passed, 0 failed of 65536 products | 1 |
-| sta | pass | critical path typ 3.886 ns (b[3] -> p[15], 13 cells), slow 6.138 ns (b[3] -> p[15], 13 cells) | 1 |
-| spice | pass | typ: SPICE 3.780 ns vs OpenSTA 3.886 ns (-2.7 %), slow: SPICE 6.075 ns vs OpenSTA 6.138 ns (-1.0 %) (tolerance 10 %) | 52 |
-| mutations | pass | S/C swapped in \mul.u66: caught (27648 passed, 37888 failed of 65536 products; MISMATCH a=1 b=8 p=16 want 8; MISMATCH a=1 b=9 p=17 want 9; MISMATCH a=1 b=10 p=18 want 10); X4/CI swapped: 65536 passed, 0 failed of 65536 products (weight-1 inputs); via at (94.08, 92.82) removed: LVS caught: mismatch nibble_demo:NoMatch | 10 |
+| sta | pass | critical path typ 3.886 ns (b[3] -> p[15], 13 cells), slow 6.138 ns (b[3] -> p[15], 13 cells) | 0 |
+| spice | pass | typ: SPICE 3.780 ns vs OpenSTA 3.886 ns (-2.7 %), slow: SPICE 6.075 ns vs OpenSTA 6.138 ns (-1.0 %) (tolerance 10 %) | 43 |
+| mutations | pass | S/C swapped in \mul.u66: caught (27648 passed, 37888 failed of 65536 products; MISMATCH a=1 b=8 p=16 want 8; MISMATCH a=1 b=9 p=17 want 9; MISMATCH a=1 b=10 p=18 want 10); X4/CI swapped: 65536 passed, 0 failed of 65536 products (weight-1 inputs); via at (94.08, 92.82) removed: LVS caught: mismatch nibble_demo:NoMatch | 8 |
 
 Critical path, extracted SPICE vs OpenSTA (tolerance 10 %):
 
 | corner | OpenSTA (ns) | ngspice (ns) | difference |
 |---|---|---|---|
-| slow | 6.138 | 6.075 | -1.0 % |
 | typ | 3.886 | 3.780 | -2.7 % |
+| slow | 6.138 | 6.075 | -1.0 % |
 
 ## Run time
 
 Wall time per stage of the last `make demo` (ORFS with 3 threads, shared 8-core machine, so the numbers move with its load):
 
-| stage | fit | views | platform | orfs | drc | lvs | sim | sta | spice | mutations | mulonly | reference | doc | total |
+| stage | fit | views | platform | orfs | drc | lvs | sim | sta | spice | mutations | mulonly | others | reference | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| s | 20 | 9 | 0 | 200 | 46 | 7 | 1 | 1 | 52 | 10 | 65 | 143 | 1 | 556 |
+| s | 12 | 5 | 0 | 183 | 44 | 7 | 1 | 0 | 43 | 8 | 63 | 226 | 148 | 741 |
 
-`views` rebuilds the GDS, LEF and Verilog from source and takes the committed Liberty of the library's compressors; only a pending one (C42=p28 or p28r) is characterized first (1773 s for typ alone on 3 workers, measured).
+`others` routes the multiplier alone with each other compressor of the library (the comparison's other columns, two processes at once). `views` rebuilds the GDS, LEF and Verilog from source and takes the committed Liberty of the library's compressors; only a pending one (C42=p28 or p28r) is characterized first (1773 s for typ alone on 3 workers, measured).
 
 Notes:
 
