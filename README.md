@@ -9,7 +9,7 @@ Magic and simulated in ngspice at typical and slow corners.
 ```sh
 make            # installs what the project needs (scripts/setup.sh, idempotent), builds the library, runs every check, writes docs/report.md
 make test       # the test suite (what CI runs via .ci/run): the library checks once, then pytest, the demo's
-                # route + sign-off (tests/test_demo.py) among the tests; 13 min on 8 cores (clean clone, measured)
+                # route + sign-off (tests/test_demo.py) among the tests; 9.5 min on 8 cores, 31 min pinned to 2 cores (clean clone, measured)
 ```
 
 Stages (each prints one verdict line per cell; everything generated goes to `build/`, never committed):
