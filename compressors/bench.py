@@ -624,7 +624,7 @@ def full_swing(r):
     return all(d["full_swing"] for d in r["nodes"].values() if d["output"])
 
 
-def summary_table(cells, topo):
+def summary_table(cells):
     """One row per cell: topology, transistors, area, delay typ/slow, 1 MHz power, worst internal levels
     at slow, output full-swing flag and library status (READY or why not)."""
     import rows
@@ -643,7 +643,7 @@ def summary_table(cells, topo):
             inner = f"{min(hs):.2f} / {max(ls):.2f}" if hs and ls else "-"
         fs = " / ".join("-" if x is None else ("yes" if x else "**NO (flagged)**") for x in (full_swing(lt), full_swing(lsw)))
         lib = "kit reference" if c == REF else ("yes" if c in rows.READY_NAMES else "green, joins with its Liberty" if c in rows.GREEN_NAMES else "pending (see its row)")
-        L.append(f"| {c} | {topo[c]} | {transistors(c)} | {cell_area(c):.2f} | {d(dt)} | {d(ds)} | {p} | {inner} | {fs} | "
+        L.append(f"| {c} | {TOPOLOGY[c]} | {transistors(c)} | {cell_area(c):.2f} | {d(dt)} | {d(ds)} | {p} | {inner} | {fs} | "
                  f"{lib} |")
     return L
 
@@ -666,13 +666,12 @@ def write_doc(cells, path):
          "method in the script's docstring, summarised with each table. Cells: compressors/rows.py, recipes: "
          "compressors/recipes.py, hand CDL: cdl/nt_c42*.cdl, logic: compressors/logic.py.", "",
          "## Summary", ""]
-    topo = TOPOLOGY
-    L += summary_table(cells, topo)
+    L += summary_table(cells)
     L += ["", ranking(cells)]
     L += ["", "## Size", "",
           "| cell | topology | transistors (CDL) | area um^2 |", "|---|---|---|---|"]
     for c in cells:
-        L.append(f"| {c} | {topo[c]} | {transistors(c)} | {cell_area(c):.2f} |")
+        L.append(f"| {c} | {TOPOLOGY[c]} | {transistors(c)} | {cell_area(c):.2f} |")
     L += ["", "Transistor counts beside the 0.18 um counts the references quote (compared, not pass marks): " +
           "; ".join(f"{c}: {transistors(c)} T against {PAPER_OF[c][1]} T of {PAPER_OF[c][0]}" for c in CELLS) +
           ". (The review also quotes 68 T for [21] and 70 T for [22], designs we did not build.) Our counts, read from "

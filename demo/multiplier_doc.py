@@ -83,9 +83,7 @@ def render(rows, ref, demo, png, cond):
         L += ["", f"Critical path, extracted SPICE vs OpenSTA (tolerance {100 * cond['tol']:.0f} %):", "",
               "| corner | OpenSTA (ns) | ngspice (ns) | difference |", "|---|---|---|---|"]
         L += [f"| {c} | {v['sta']:.3f} | {v['spice']:.3f} | {100 * v['error']:+.1f} % |" for c, v in sp.items()]
-    times = [(st, demo[st]["seconds"]) for st in ("fit", "views", "platform", "orfs", "drc", "lvs", "sim", "sta",
-                                                  "spice", "mutations", "mulonly", "others", "reference", "doc")
-             if demo.get(st)]
+    times = [(st, demo[st]["seconds"]) for st in cond["stages"] if demo.get(st)]
     L += ["", "## Run time", "",
           f"Wall time per stage of the last `make demo` (ORFS with {cond.get('threads', 3)} threads, shared 8-core "
           "machine, so the numbers move with its load):", "",

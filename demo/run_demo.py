@@ -100,9 +100,7 @@ class Demo:
                            capture_output=True, text=True)
         if r.returncode:
             raise RuntimeError(r.stderr)
-        return self.write_config(self.design, TOP, self.nick, v,
-                                 f"export PLATFORM_DIR = {self.platform}\nexport SYNTH_ARGS = -noabc\n"
-                                 f"export PRE_FLOORPLAN_TCL = {os.path.join(ROOT, 'demo', 'platform', 'keep_every_cell.tcl')}\n")
+        return self.write_config(self.design, TOP, self.nick, v, self.our_platform())
 
     def orfs(self, cfg, work, log):
         shutil.rmtree(work, ignore_errors=True)
@@ -157,6 +155,11 @@ class Demo:
         ok, summary = exhaustive(netlist or self.final("v"), os.path.join(self.views, "verilog", "nibbletree.v"),
                                  os.path.join(self.d, tag))
         return ok, summary
+
+    def our_platform(self):
+        """config.mk lines of a design on our platform: generated structure kept (no abc), wrapper cells kept."""
+        return (f"export PLATFORM_DIR = {self.platform}\nexport SYNTH_ARGS = -noabc\n"
+                f"export PRE_FLOORPLAN_TCL = {os.path.join(ROOT, 'demo', 'platform', 'keep_every_cell.tcl')}\n")
 
     def write_config(self, d, name, nick, verilog, extra):
         os.makedirs(d, exist_ok=True)
@@ -348,9 +351,7 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         os.makedirs(d, exist_ok=True)
         subprocess.run([sys.executable, os.path.join(ROOT, "demo", "gen_multiplier.py"), "--compressor", self.topo,
                         "--name", "mul8", "-o", v], env=self.env(), check=True, capture_output=True)
-        cfg = self.write_config(d, "mul8", f"mul8_{self.topo}", v,
-                                f"export PLATFORM_DIR = {self.platform}\nexport SYNTH_ARGS = -noabc\n"
-                                 f"export PRE_FLOORPLAN_TCL = {os.path.join(ROOT, 'demo', 'platform', 'keep_every_cell.tcl')}\n")
+        cfg = self.write_config(d, "mul8", f"mul8_{self.topo}", v, self.our_platform())
         rc, log = self.orfs(cfg, os.path.join(d, "run"), "mulonly")
         res = os.path.join(d, "run", "results", "ihp-sg13g2", f"mul8_{self.topo}", "base")
         if rc or not os.path.exists(os.path.join(res, "6_final.odb")):
@@ -411,7 +412,7 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         png = os.path.join(ROOT, "docs", "img", f"multiplier_{self.topo}.png")
         shrink_png(os.path.join(self.work, "reports", "ihp-sg13g2", self.nick, "base", "final_routing.webp.png"), png)
         text = multiplier_doc.render(rows, ref, self.result, os.path.relpath(png, os.path.join(ROOT, "docs")),
-                                     dict(in_slew=IN_SLEW, activity=ACTIVITY, period=10.0, tol=SPICE_TOL,
+                                     dict(in_slew=IN_SLEW, activity=ACTIVITY, period=10.0, tol=SPICE_TOL, stages=STAGES,
                                           threads=self.threads))
         with open(os.path.join(ROOT, "docs", "multiplier.md"), "w") as f:
             f.write(text)

@@ -24,6 +24,7 @@ import libparse  # noqa: E402
 import spice  # noqa: E402
 import celltable  # noqa: E402
 import compare_kit  # noqa: E402
+import rows  # noqa: E402   compressors/rows.py (on sys.path through celltable): every compressor row, in the table or not
 
 SLEW, LOAD = 0.08, 0.005          # ns, pF: the stated condition (as the Verilog specify delays)
 CORNERS = ("typ", "slow")
@@ -132,7 +133,7 @@ def compressor_swing(name):
     """'yes / yes' (typ / slow) from the summary of docs/compressors.md (`make compressors`, which measures the
     levels on the extracted netlist) for a compressor; None for other cells. A compressor of the library
     table missing there is an error: its datasheet must say whether its outputs swing fully."""
-    if not name.startswith("nt_c42"):
+    if name not in {r["name"] for r in rows.ROWS}:
         return None
     head = None
     for line in open(C.need_file(COMPRESSORS_DOC, "compressor bench report")):
@@ -221,7 +222,6 @@ def main(argv):
                      f"{kc or (' + '.join(kl) + ' (composite)' if kl else '-')} |")
         print(f"datasheet {row['name']:16s} -> {os.path.relpath(os.path.join(outdir, row['name'] + '.md'), ROOT)}",
               flush=True)
-    import rows    # compressors/rows.py (on sys.path through celltable): the compressor rows, in the table or not
     study = [r for r in rows.ROWS if r["name"] not in {c["name"] for c in celltable.CELLS}
              and os.path.exists(os.path.join(outdir, r["name"] + ".md"))]
     if study:

@@ -73,9 +73,9 @@ def verilog_proof(cell, models, tmp_path):
 
 
 def library_compressors():
-    sys.path.insert(0, os.path.join(ROOT, "cells"))
-    import celltable
-    return [c["name"] for c in celltable.CELLS if c["name"].startswith("nt_c42")]
+    """The compressor rows of the library table (celltable.CELLS takes rows.READY), so those with a Verilog model."""
+    import rows
+    return [r["name"] for r in rows.READY]
 
 
 def test_iverilog_is_there():
