@@ -18,12 +18,9 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "flow"))
 import common as C  # noqa: E402
+import signoff as S  # noqa: E402
 
-CORNERS = {   # kit Liberty corners (libs.ref/sg13g2_stdcell/lib) and cornerMOSlv.lib sections
-    "typ": dict(lib="mos_tt", vdd=1.20, temp=25, libname="typ_1p20V_25C"),
-    "slow": dict(lib="mos_ss", vdd=1.08, temp=125, libname="slow_1p08V_125C"),
-    "fast": dict(lib="mos_ff", vdd=1.32, temp=-40, libname="fast_1p32V_m40C"),
-}
+CORNERS = S.CORNERS   # kit Liberty corners and cornerMOSlv.lib sections (tech/signoff.py)
 SLEW_LO, SLEW_HI = 0.2, 0.8     # kit: slew_lower/upper_threshold_pct 20/80 (slew_derate_from_library 1)
 DELAY_TH = 0.5                  # kit: input/output_threshold_pct 50
 MIN_LOAD = 0.001                # pF on outputs that are not measured
@@ -42,9 +39,6 @@ def subckt_line(path):
 
 def _n(x):
     return f"{x:.6g}"
-
-
-TIMEOUT = 3600     # s per ngspice process
 
 
 def _canonical(path):
@@ -114,13 +108,9 @@ def run_ngspice(deck_text, workdir, netlist=None):
     shutil.copyfile(C.NGSPICE_INIT, os.path.join(workdir, ".spiceinit"))
     with open(os.path.join(workdir, "deck.sp"), "w") as f:
         f.write(deck_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=C.PDK_ROOT, OMP_NUM_THREADS="1",
-               OMP_WAIT_POLICY="passive")   # ngspice OpenMP threads spin otherwise: 10-40x slower in parallel
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=env, capture_output=True,
-                           text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"ngspice did not finish within {TIMEOUT} s ({workdir})")
+    # one thread per ngspice run (C.spice_env); no time limit: a run ends by its own step count
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=C.spice_env(), capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
     out = p.stdout + p.stderr
     with open(logf, "w") as f:
         f.write(out)
@@ -213,6 +203,17 @@ def toggling_outputs(row, pin, side):
     return out
 
 
+def settled(v, want, vdd):
+    """The output has reached its rail at the end of a window: within S.SETTLE_TOL * VDD of it
+    (compared in ppm of VDD, so that a level exactly at the limit is not decided by float rounding)."""
+    return round(abs(v - want) / vdd, 6) <= S.SETTLE_TOL
+
+
+def leak_settled(a, b):
+    """The two leakage windows (pW) agree: within S.LEAK_SETTLED of the last, or S.LEAK_SETTLED_ABS pW."""
+    return round(abs(a - b), 9) <= max(S.LEAK_SETTLED_ABS, round(S.LEAK_SETTLED * abs(b), 9))
+
+
 def measure(netlist, corner, row, pin, out, side, positive, points, settle, workdir, tries=4):
     """Simulate `points` [(slew ns, load pF)] of one arc in one ngspice process. Per point: dict with
     times in ns, caps in pF, energies in pJ (= V*pF, the Liberty internal-power unit for 1V/1pF).
@@ -234,7 +235,7 @@ def measure(netlist, corner, row, pin, out, side, positive, points, settle, work
             slew, load = points[k]
             hold_s = (slew / (SLEW_HI - SLEW_LO) + settle) * 1e-9
             want1, want2 = (vdd, 0.0) if positive else (0.0, vdd)
-            if bad or abs(m["f1"] - want1) > 0.02 * vdd or abs(m["f2"] - want2) > 0.02 * vdd:
+            if bad or not settled(m["f1"], want1, vdd) or not settled(m["f2"], want2, vdd):
                 if attempt == tries - 1:
                     raise RuntimeError(
                         f"{row['name']} {pin}->{out} {side} at {points[k]}: " +
@@ -272,7 +273,6 @@ def measure(netlist, corner, row, pin, out, side, positive, points, settle, work
 LEAK_RAMP = 1.0                      # ns: supply and inputs ramp up
 LEAK_WINDOWS = ((90e3, 100e3), (900e3, 1000e3))   # ns: mean I(VDD) over each; the last one is the leakage
 LEAK_STEP = 1000.0                   # ns: .tran step (the steps grow once the circuit is quiet)
-LEAK_SETTLED = 0.01                  # the two windows agree within 1 % (or 0.01 pW), else an error
 
 
 def leakage(netlist, corner, row, workdir):
@@ -282,7 +282,7 @@ def leakage(netlist, corner, row, workdir):
     charge by subthreshold current: a window 20 ns after the ramp read 90x the .op leakage of a
     nand2 with A=1, B=0 (at 50 and 100 us: within 0.03 % of the .op value); a full adder state still
     drifts 2 % between 50 and 100 us and is settled by 0.5 ms. Both windows are measured and must
-    agree (LEAK_SETTLED)."""
+    agree (leak_settled)."""
     subckt, ports = subckt_line(netlist)
     vdd = CORNERS[corner]["vdd"]
     import boolexpr
@@ -310,6 +310,6 @@ def leakage(netlist, corner, row, workdir):
         raise RuntimeError(f"leakage: ngspice rc {rc}, {len(got)}/{len(states) * len(LEAK_WINDOWS)} currents ({workdir})")
     for k, st in enumerate(states):
         a, b = got[(last - 1, k)], got[(last, k)]
-        if abs(a - b) > max(0.01, LEAK_SETTLED * abs(b)):
+        if not leak_settled(a, b):
             raise RuntimeError(f"leakage of {row['name']} {st} not settled: {a:.4g} pW then {b:.4g} pW ({workdir})")
     return [(st, got[(last, k)]) for k, st in enumerate(states)]

@@ -13,7 +13,8 @@ for sub in ("tech", "pcells", "cells", "flow"):
 
 BUILD = os.environ.get("NT_BUILD", os.path.join(ROOT, "build"))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+KIT_NAME = os.environ.get("NT_KIT", "ihp-sg13g2")   # the process kit under PDK_ROOT (a test points it at 'nokit')
+KIT = os.path.join(PDK_ROOT, KIT_NAME)
 KIT_DRC = os.path.join(KIT, "libs.tech/klayout/tech/drc/run_drc.py")
 KIT_LVS = os.path.join(KIT, "libs.tech/klayout/tech/lvs/run_lvs.py")
 KIT_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
@@ -34,7 +35,7 @@ def jobs():
 def spice_env():
     """Environment of an ngspice run: the kit's .spiceinit needs PDK; OpenMP threads of ngspice
     spin (10-40x slower next to other jobs) unless passive and single."""
-    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_WAIT_POLICY="passive", OMP_NUM_THREADS="1")
+    return dict(os.environ, PDK=KIT_NAME, PDK_ROOT=PDK_ROOT, OMP_WAIT_POLICY="passive", OMP_NUM_THREADS="1")
 
 
 class ToolMissing(RuntimeError):

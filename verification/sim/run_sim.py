@@ -27,11 +27,9 @@ from concurrent.futures import ThreadPoolExecutor
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "flow"))
 import common as C  # noqa: E402
+import signoff as S  # noqa: E402
 
-CORNERS = {
-    "typ": dict(lib="mos_tt", vdd=1.2, temp=25),
-    "slow": dict(lib="mos_ss", vdd=1.08, temp=125),
-}
+CORNERS = {k: S.CORNERS[k] for k in S.SIM_CORNERS}   # typ and slow (tech/signoff.py)
 HOLD = 2e-9        # each vector held this long
 EDGE = 50e-12      # input rise/fall time
 SAMPLE = 100e-12   # sample this long before the end of a vector
@@ -44,7 +42,7 @@ CLOAD = "5f"
 # between any two PWL corners, so no breakpoint is dropped.
 TSTEP, TMAX, MINBREAK = 5e-12, 20e-12, 1e-12
 SIMULATED = ("core", "tie")   # kinds with an output: logic cells, and ties (no inputs: one vector, the level)
-HIGH, LOW = 0.8, 0.2
+HIGH, LOW = S.LEVEL_HIGH, S.LEVEL_LOW
 
 
 # --- Verilog expression evaluator: ~ ! & | ^ ~^ ^~ ( ) ?: , identifiers, 0/1, 1'b0/1'b1 ----------

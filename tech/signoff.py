@@ -1,0 +1,71 @@
+"""Sign-off spec: the one place for the numbers the library is simulated, characterized, checked and timed with.
+
+Corners (kit model section, VDD, temperature, Liberty name), the demo's SDC, timing derates, the
+transition/capacitance limits the STA checks, the corner-to-RC pairing, and the limits of every
+numeric gate. Every script reads them from here; tests compare what the flow writes and applies
+(SDC, derates, limits, RC pairs) with these values. docs/report.md lists each gate with its limit.
+"""
+
+# --- corners: kit cornerMOSlv.lib sections and the kit's Liberty corner names (libs.ref/sg13g2_stdcell/lib)
+CORNERS = {
+    "typ": dict(lib="mos_tt", vdd=1.20, temp=25, libname="typ_1p20V_25C"),
+    "slow": dict(lib="mos_ss", vdd=1.08, temp=125, libname="slow_1p08V_125C"),
+    "fast": dict(lib="mos_ff", vdd=1.32, temp=-40, libname="fast_1p32V_m40C"),
+}
+SIM_CORNERS = ("typ", "slow")            # functional check of every extracted cell (verification/sim)
+STA_CORNERS = ("typ", "slow", "fast")    # the demo block is timed at each (the fast corner for hold-side figures)
+
+# --- the demo's SDC: a combinational block timed input -> output against a virtual clock
+SDC = dict(
+    clock="vclk",
+    period=10.0,            # ns (100 MHz): the multiplier is combinational; this only frames the paths
+    input_delay=0.0,        # ns, every input, relative to vclk
+    output_delay=0.0,       # ns, every output
+    input_transition=0.08,  # ns, every input port (also the ramp of the path SPICE)
+    output_load=0.005,      # pF on every output port (about two x1 input pins and a short wire)
+)
+
+# --- derates: stated even where they change nothing (1.0 is a value)
+DERATES = dict(early=1.0, late=1.0)      # set_timing_derate -early / -late, cells and nets alike
+
+# --- design-rule limits the STA checks (report_check_types -max_slew -max_capacitance): taken from the
+# Liberty, whose default_max_transition is the largest slew of the characterization grid and whose
+# max_capacitance per output pin is its largest characterized load. The test reads both back.
+MAX_TRANSITION = 1.5                     # ns = characterization/char.py SLEWS[-1]
+
+# --- parasitics: the kit ships ONE OpenRCX rule set (platforms/ihp-sg13g2/rcx_patterns.rules, nominal
+# interconnect). Every Liberty corner is timed with that one SPEF: slow devices with nominal wires, fast
+# devices with nominal wires. No min/max RC exists to pair; this states the pairing, the test checks it.
+RCX_RULES = "rcx_patterns.rules"
+CORNER_RC = {"typ": "nominal", "slow": "nominal", "fast": "nominal"}
+
+# --- numeric gate limits (docs/report.md: each with the tests that fail just past it)
+LEVEL_HIGH = 0.8         # a logic 1 at >= 0.8 VDD (verification/sim, compressors/bench)
+LEVEL_LOW = 0.2          # a logic 0 at <= 0.2 VDD
+RESIM_TOL = 0.10         # Liberty vs an off-grid re-simulation, relative to the simulation
+PATH_SPICE_TOL = 0.10    # demo: critical path in SPICE vs OpenSTA, relative to OpenSTA
+COUT_EXCURSION = 0.1     # compressors: CO moves at most 0.1 VDD when CI toggles
+SETTLE_TOL = 0.02        # characterization: output within 0.02 VDD of its rail at the end of a window
+LEAK_SETTLED = 0.01      # characterization: leakage windows agree within 1 % (or LEAK_SETTLED_ABS pW)
+LEAK_SETTLED_ABS = 0.01  # pW
+
+
+def corner(name):
+    """The corner's dict; a clear error naming the allowed ones."""
+    if name not in CORNERS:
+        raise KeyError(f"corner={name!r} is not a sign-off corner; allowed: {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def sdc_text():
+    """The demo's constraint file, written from SDC and DERATES alone."""
+    s = SDC
+    return ("# combinational block: a virtual clock times input -> output paths (tech/signoff.py)\n"
+            f"set clk_period {s['period']}\n"
+            f"create_clock -name {s['clock']} -period $clk_period\n"
+            f"set_input_delay {s['input_delay']} -clock {s['clock']} [all_inputs]\n"
+            f"set_output_delay {s['output_delay']} -clock {s['clock']} [all_outputs]\n"
+            f"set_input_transition {s['input_transition']} [all_inputs]\n"
+            f"set_load {s['output_load']} [all_outputs]\n"
+            f"set_timing_derate -early {DERATES['early']}\n"
+            f"set_timing_derate -late {DERATES['late']}\n")
