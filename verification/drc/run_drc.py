@@ -1,5 +1,6 @@
-"""Kit DRC (run_drc.py, --no_density, main + extra rules) on each cell between taps and on the
-abutment array. Verdict from the lyrdb marker count (the exit code is also checked).
+"""Kit DRC (run_drc.py, --no_density --antenna, main + antenna + extra rules) on each cell between taps and on
+the abutment array. Verdict from the lyrdb marker count, the exit code, and the log: a run in which any deck
+did not complete fails (see deck_problems). kit_drc() is the one kit-DRC call of the project (the demo uses it).
 
 Every kit DRC run pays a fixed start-up of the whole deck (~15 s for a lone cell, the same for 20
 cells), so the lone placements ALONE_<cell> are checked GROUP_SIZE to a run: each group is one top cell
@@ -78,25 +79,106 @@ def group_layout(gds, cells, out):
     return groups
 
 
-def drc(gds, top, tag, mode="deep"):
-    run_dir = os.path.join(C.BUILD, "drc", tag)
-    os.makedirs(run_dir, exist_ok=True)
-    for f in os.listdir(run_dir):
-        if f.endswith(".lyrdb"):
-            os.remove(os.path.join(run_dir, f))
-    rc = C.run([C.KIT_PY, C.KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-                "--no_density", f"--run_mode={mode}"], os.path.join(run_dir, "drc.log"))
+# The kit runner (run_drc.py) runs one KLayout per rule deck: 'main' (ihp-sg13g2.drc), then 'antenna'
+# (--antenna) and 'sg13g2_maximal' (the extra rules, unless --disable_extra_rules). With --mp=1 it runs them one
+# after the other and a deck that crashes raises out of the runner (exit 1, the same code as markers, and the
+# decks after it never run); with --mp>1 it logs "<deck> generated an exception", merges the other reports and
+# exits 0 when they are clean. So the verdict never trusts the exit code alone: every deck the options ask for
+# must have started and completed according to the log, the runner must have reached its verdict, and no
+# traceback or exception may appear. kit_drc always passes --mp=1.
+DECK_DONE = "KLayout DRC run for"            # the last log line of the main and maximal decks (their own .log)
+
+
+def expected_decks(antenna=True, extra=True):
+    """The decks run_drc.py --mp=1 --no_density runs, in its order."""
+    return ["main"] + (["antenna"] if antenna else []) + (["sg13g2_maximal"] if extra else [])
+
+
+def deck_problems(run_dir, log, decks):
+    """[(deck, why)] for every deck of the run that did not complete, plus ('runner', why) when the runner
+    did not reach its verdict; [] for a complete run. Read from the runner's log (stdout + stderr) and
+    each deck's own log (<stem>_<top>_<deck>.log in run_dir)."""
+    text = open(log, errors="replace").read() if os.path.exists(log) else ""
+    logs = [f for f in os.listdir(run_dir) if f.endswith(".log")] if os.path.isdir(run_dir) else []
+    bad = []
+    for d in decks:
+        own = [f for f in logs if f.endswith(f"_{d}.log")]
+        own_text = "".join(open(os.path.join(run_dir, f), errors="replace").read() for f in own)
+        if f"Running IHP-SG13G2 {d} checks on design" not in text:
+            bad.append((d, "never started"))
+        elif f"{d} generated an exception" in text:
+            bad.append((d, "raised an exception"))
+        elif not own:
+            bad.append((d, "wrote no log"))
+        elif DECK_DONE not in own_text and f"Completed running {d.capitalize()} checks." not in text:
+            bad.append((d, "did not complete"))
+    if "Total DRC Run time" not in text:
+        bad.append(("runner", "did not finish"))
+    elif "Check Passed" not in text and "Violated rules are" not in text:
+        bad.append(("runner", "reached no verdict"))
+    for line in text.splitlines():
+        if "Traceback (most recent call last)" in line or "CalledProcessError" in line or "ERROR: " in line:
+            bad.append(("runner", line.strip()[:200]))
+            break
+    return bad
+
+
+def _kit_drc(gds, top, run_dir, mode="deep", antenna=True, extra=True, threads=1):
+    """One kit run_drc.py run (--no_density, --mp=1, --density_thr=THREADS: the runner gives that thread count to
+    every deck; its default is every core) into RUN_DIR (emptied first). Returns a dict: ok, n, per, log,
+    summary, problems ([(deck, why)], empty when every deck completed), rc, decks, seconds."""
+    import shutil
+    import time
+    shutil.rmtree(run_dir, ignore_errors=True)
+    os.makedirs(run_dir)
+    log = os.path.join(run_dir, "drc.log")
+    decks = expected_decks(antenna, extra)
+    cmd = [C.KIT_PY, C.KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density",
+           f"--run_mode={mode}", "--mp=1", f"--density_thr={int(threads)}"]
+    cmd += ["--antenna"] if antenna else []
+    cmd += [] if extra else ["--disable_extra_rules"]
+    t0 = time.time()
+    rc = C.run(cmd, log)
+    seconds = time.time() - t0
     n, per = count_markers(run_dir)
-    ok = rc == 0 and n == 0
-    summary = "0 errors" if ok else f"{n} errors {per} (exit {rc})"
-    return ok, n, per, summary
+    problems = deck_problems(run_dir, log, decks)
+    if n is None:
+        problems.append(("report", "no .lyrdb written"))
+    ok = not problems and rc == 0 and n == 0
+    if problems:
+        summary = "run incomplete: " + "; ".join(f"deck {d} {why}" for d, why in problems) + f" (exit {rc}, log {log})"
+    elif ok:
+        summary = "0 errors"
+    elif n == 0:
+        summary = f"exit {rc} without markers (log {log})"
+    else:
+        summary = f"{n} errors {per}"
+    return dict(ok=ok, n=n, per=per, log=log, summary=summary, problems=problems, rc=rc, decks=decks,
+                seconds=seconds)
 
 
-def group_verdicts(bands, run_dir, run_ok, n):
-    """One verdict per cell of a group run from the markers in its band; returns the number of red cells."""
+def kit_drc(gds, top, run_dir, mode="deep", antenna=True, extra=True, threads=1):
+    """The project's one kit-DRC call (per-cell groups, array parts, the demo's routed block):
+    run_drc.py --no_density [--antenna] --mp=1 --density_thr=THREADS --run_mode=MODE on TOP of GDS in RUN_DIR
+    (emptied first). Returns (ok, n_markers, {rule: n}, log_path, summary); ok only when every deck (main,
+    antenna, maximal) completed, the runner reached its verdict, it exited 0 and the reports hold no marker.
+    n_markers is None when no report was written."""
+    r = _kit_drc(gds, top, run_dir, mode, antenna, extra, threads)
+    return r["ok"], r["n"], r["per"], r["log"], r["summary"]
+
+
+def drc(gds, top, tag, mode="deep"):
+    """kit_drc of TOP in build/drc/TAG; returns the _kit_drc dict."""
+    return _kit_drc(gds, top, os.path.join(C.BUILD, "drc", tag), mode)
+
+
+def group_verdicts(bands, run_dir, res):
+    """One verdict per cell of a group run (res: the _kit_drc dict) from the markers in its band; a run in
+    which any deck did not complete fails every cell of the group, whatever markers the other decks found.
+    Returns the number of red cells."""
     from collections import Counter
-    failed = n is None or (n == 0 and not run_ok)   # no report, or a non-zero exit without markers
-    marks = (marker_boxes(run_dir) or []) if n else []
+    failed = bool(res["problems"]) or res["n"] is None or (res["n"] == 0 and res["rc"] != 0)
+    marks = (marker_boxes(run_dir) or []) if res["n"] else []
     stray_c = Counter(cat for cat, box in marks if not any(y0 <= box.center().y < y1 for _, y0, y1 in bands))
     bad = 0
     for c, y0, y1 in bands:
@@ -104,8 +186,9 @@ def group_verdicts(bands, run_dir, run_ok, n):
         total = sum(mine.values()) + sum(stray_c.values())
         ok = not failed and total == 0
         per = dict(mine + stray_c)
-        summary = "0 errors" if ok else (f"run failed ({run_dir}/drc.log)" if failed else f"{total} errors {per}")
-        C.write_verdict("drc", c, ok, errors=total, rules=per, summary=summary)
+        summary = "0 errors" if ok else (res["summary"] if failed else f"{total} errors {per}")
+        C.write_verdict("drc", c, ok, errors=total, rules=per, summary=summary,
+                        incomplete=[f"{d}: {why}" for d, why in res["problems"]])
         bad += not ok
     return bad
 
@@ -127,22 +210,25 @@ def main(argv):
     jobs = ([(gds, p, "array_" + p[6:]) for p in parts] +
             [(ggds, g, "group_" + g[len("DRC_GROUP_"):]) for g in groups])
     bad = 0
-    arr = dict(ok=True, n=0, per={}, parts=[])
+    arr = dict(ok=True, n=0, per={}, parts=[], incomplete=[])
     with ThreadPoolExecutor(max_workers=C.jobs()) as ex:
         futs = {ex.submit(drc, f, top, tag, "flat"): (top, tag) for f, top, tag in jobs}
         for fut, (top, tag) in futs.items():
-            ok, n, per, summary = fut.result()
+            res = fut.result()
             if tag.startswith("array_"):
-                arr["ok"] &= ok
-                arr["n"] += n or 0
-                for k, v in per.items():
+                arr["ok"] &= res["ok"]
+                arr["n"] += res["n"] or 0
+                for k, v in res["per"].items():
                     arr["per"][k] = arr["per"].get(k, 0) + v
-                arr["parts"].append(f"{tag}: {summary}")
+                arr["parts"].append(f"{tag}: {res['summary']}")
+                arr["incomplete"] += [f"{tag} {d}: {why}" for d, why in res["problems"]]
                 continue
-            bad += group_verdicts(groups[top], os.path.join(C.BUILD, "drc", tag), ok, n)
+            bad += group_verdicts(groups[top], os.path.join(C.BUILD, "drc", tag), res)
+    red = "; ".join(p for p in arr["parts"] if "0 errors" != p.split(": ", 1)[1])
     summary = (f"0 errors in {len(parts)} parts" if arr["ok"] else
-               f"{arr['n']} errors {arr['per']} (" + "; ".join(p for p in arr["parts"] if "0 errors" != p.split(": ", 1)[1]) + ")")
-    C.write_verdict("drc", "array", arr["ok"], errors=arr["n"], rules=arr["per"], parts=arr["parts"], summary=summary)
+               (f"run incomplete ({red})" if arr["incomplete"] else f"{arr['n']} errors {arr['per']} ({red})"))
+    C.write_verdict("drc", "array", arr["ok"], errors=arr["n"], rules=arr["per"], parts=arr["parts"],
+                    incomplete=arr["incomplete"], summary=summary)
     bad += not arr["ok"]
     print(f"drc: {len(cells) + 1 - bad}/{len(cells) + 1} clean (array in {len(parts)} parts)")
     return 1 if bad else 0
