@@ -11,7 +11,9 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "pcells"))
 sys.path.insert(0, os.path.join(HERE, "..", "tech"))
-db = pytest.importorskip("klayout.db")
+sys.path.insert(0, os.path.join(HERE, "..", "flow"))
+import klayout.db as db  # noqa: E402  (the klayout module: scripts/setup.sh installs it; missing = ImportError naming it)
+import common as C  # noqa: E402
 import library as L  # noqa: E402
 import primitives as P  # noqa: E402
 import template as T  # noqa: E402
@@ -137,6 +139,76 @@ def test_bad_parameter_shown_by_klayout(layout, name, params, err, words):
     assert count(layout, cell, "Activ") == 0
 
 
+# --- every width parameter and the finger count just past each end (issue 11) ---------------------
+# The ends come from tech/template.py only. The step is one manufacturing grid step (GRID, 0.005 um):
+# a width between grid points is refused for being off the grid (the BAD list above), so the first
+# width past an end that tests the range itself is the end -/+ GRID.
+W_LO = round(T.W_MIN, 3)        # template.W_MIN is the float 0.30000000000000004
+WIDTHS = [   # (pcell, width parameter, fixed parameters, upper end)
+    ("MosStack", "w", {"dev": "n", "source": "VSS"}, T.WN_MAX),
+    ("MosStack", "w", {"dev": "p", "source": "VDD"}, T.WP_MAX),
+    ("Inverter", "wn", {}, T.WN_MAX),
+    ("Inverter", "wp", {}, T.WP_MAX),
+    ("TGate", "wn", {}, T.WN_MAX),
+    ("TGate", "wp", {}, T.WP_MAX),
+    ("StaticXor2", "wn", {}, T.WN_MAX),
+    ("StaticXor2", "wp", {}, T.WP_MAX),
+]
+WIDTH_IDS = [f"{n}-{w}{'-' + f['dev'] if 'dev' in f else ''}" for n, w, f, _ in WIDTHS]
+
+
+def _width_cases(side):
+    """side 'out': one GRID step past each end; 'in': the ends themselves."""
+    out = []
+    for (name, par, fixed, hi), ident in zip(WIDTHS, WIDTH_IDS):
+        step = T.GRID if side == "out" else 0.0
+        for end, v in (("min", W_LO - step), ("max", hi + step)):
+            out.append(pytest.param(name, par, fixed, hi, round(v, 3), id=f"{ident}-{end}"))
+    return out
+
+
+@pytest.mark.parametrize("name,par,fixed,hi,value", _width_cases("out"))
+def test_width_one_grid_step_past_each_end_raises(layout, name, par, fixed, hi, value):
+    params = dict(fixed, **{par: f"{value}u"})
+    with pytest.raises(P.ParamError) as ei:
+        L.check(name, params)
+    msg = str(ei.value)
+    assert f"{par}={value} um" in msg, f"message does not name {par}={value}: {msg!r}"
+    assert f"{W_LO} .. {hi} um" in msg, f"message does not give the range {W_LO} .. {hi}: {msg!r}"
+    # the same through the Library API: the error text on the cell, no devices drawn
+    cell = layout.create_cell(name, L.LIB_NAME, params)
+    shown = L.pcell_error(layout, cell)
+    assert shown is not None and "ParamError" in shown and f"{par}={value} um" in shown, shown
+    assert count(layout, cell, "Activ") == 0
+
+
+@pytest.mark.parametrize("name,par,fixed,hi,value", _width_cases("in"))
+def test_width_at_each_end_passes(layout, name, par, fixed, hi, value):
+    params = dict(fixed, **{par: f"{value}u"})
+    L.check(name, params)                                  # draws into a scratch layout too
+    cell = layout.create_cell(name, L.LIB_NAME, params)
+    assert L.pcell_error(layout, cell) is None
+    assert count(layout, cell, "GatPoly") > 0
+
+
+# fingers: 1 .. 8 is primitives.inverter's own range (no template number); 0 and 9 are one past it
+@pytest.mark.parametrize("fingers,ok", [(0, False), (1, True), (8, True), (9, False)])
+def test_inverter_fingers_ends(layout, fingers, ok):
+    params = {"fingers": str(fingers)}
+    cell = layout.create_cell("Inverter", L.LIB_NAME, params)
+    if ok:
+        L.check("Inverter", params)
+        assert L.pcell_error(layout, cell) is None
+        assert count(layout, cell, "GatPoly") >= fingers          # at least one gate line per finger
+        return
+    with pytest.raises(P.ParamError) as ei:
+        L.check("Inverter", params)
+    msg = str(ei.value)
+    assert f"fingers={fingers}" in msg and "1 .. 8" in msg, msg
+    assert "fingers=" in (L.pcell_error(layout, cell) or ""), "KLayout did not record the error"
+    assert count(layout, cell, "Activ") == 0
+
+
 def test_declaration_coerce_raises(lib, layout):
     """The GUI calls coerce_parameters when the dialog changes: it raises with the message."""
     decl = lib.layout().pcell_declaration("MosStack")
@@ -155,7 +227,6 @@ def test_all_parameters_are_strings(lib):
 
 
 # --- registration outside plain python ---------------------------------------------------------
-KLAYOUT = __import__("shutil").which("klayout")
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
 PROBE = """
 import pya
@@ -167,22 +238,22 @@ print("PROBE", sorted(lib.layout().pcell_names()), c.shapes(ly.layer(1, 0)).size
 
 
 def _run_klayout(args, script, env_extra, tmp_path):
+    """The klayout binary (a missing one fails the test naming it: common.need_tool); no time limit."""
     import subprocess
+    klayout = C.need_tool("klayout")
     f = tmp_path / "probe.py"
     f.write_text(script)
     env = dict(os.environ, QT_QPA_PLATFORM="offscreen", **env_extra)
-    r = subprocess.run([KLAYOUT, *args, "-r", str(f)], capture_output=True, text=True, env=env, timeout=120)
+    r = subprocess.run([klayout, *args, "-r", str(f)], capture_output=True, text=True, env=env)
     return r.stdout + r.stderr
 
 
-@pytest.mark.skipif(KLAYOUT is None, reason="klayout binary not installed")
 def test_batch_klayout_import(tmp_path):
     out = _run_klayout(["-b"], f"import sys\nsys.path.insert(0, {os.path.join(ROOT, 'pcells')!r})\n"
                        "import library\nlibrary.register()\n" + PROBE, {}, tmp_path)
     assert "PROBE ['Inverter', 'MosStack', 'StaticXor2', 'SubTap', 'TGate', 'Tap', 'WellTap'] 2" in out, out
 
 
-@pytest.mark.skipif(KLAYOUT is None, reason="klayout binary not installed")
 def test_autorun_macro(tmp_path):
     """KLAYOUT_PATH=pcells/klayout: the autorun macro registers the library (-zz runs autorun)."""
     out = _run_klayout(["-zz"], PROBE, {"KLAYOUT_PATH": os.path.join(ROOT, "pcells", "klayout")}, tmp_path)
