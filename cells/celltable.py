@@ -144,10 +144,7 @@ CELLS = [
 # the 4-2 compressors keep their rows beside their recipes (compressors/rows.py)
 import os as _os, sys as _sys  # noqa: E401,E402
 _sys.path.insert(0, _os.path.join(_os.path.dirname(_os.path.abspath(__file__)), "..", "compressors"))
-try:
-    from rows import READY as _C42  # noqa: E402   (rows whose cells are green in every check)
-except ImportError:      # not yet there
-    _C42 = []
+from rows import READY as _C42  # noqa: E402   (rows whose cells are green in every check)
 CELLS += _C42
 
 BY_NAME = {c["name"]: c for c in CELLS}

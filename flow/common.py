@@ -38,8 +38,24 @@ def spice_env():
     return dict(os.environ, PDK=KIT_NAME, PDK_ROOT=PDK_ROOT, OMP_WAIT_POLICY="passive", OMP_NUM_THREADS="1")
 
 
-class ToolMissing(RuntimeError):
-    pass
+class ToolMissing(SystemExit):
+    """A missing tool, kit or kit file: stops the run with its name (a SystemExit: no traceback, exit 1
+    with the message on stderr when nothing catches it)."""
+
+    def __init__(self, msg):
+        super().__init__(msg)
+        self.msg = msg
+
+    def __str__(self):
+        return self.msg
+
+
+def need_kit():
+    """The process kit itself: PDK_ROOT/NT_KIT must be a folder (a wrong name stops the run naming it)."""
+    if not os.path.isdir(KIT):
+        raise ToolMissing(f"process kit '{KIT_NAME}' not found: no folder {KIT} (PDK_ROOT={PDK_ROOT}, "
+                          f"NT_KIT={KIT_NAME}); this library is drawn for ihp-sg13g2")
+    return KIT
 
 
 def need_tool(name):
@@ -50,6 +66,8 @@ def need_tool(name):
 
 
 def need_file(path, what):
+    if os.path.abspath(path).startswith(KIT + os.sep):
+        need_kit()
     if not os.path.exists(path):
         raise ToolMissing(f"{what} not found at {path}; check PDK_ROOT ({PDK_ROOT})")
     return path

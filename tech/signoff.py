@@ -48,6 +48,7 @@ COUT_EXCURSION = 0.1     # compressors: CO moves at most 0.1 VDD when CI toggles
 SETTLE_TOL = 0.02        # characterization: output within 0.02 VDD of its rail at the end of a window
 LEAK_SETTLED = 0.01      # characterization: leakage windows agree within 1 % (or LEAK_SETTLED_ABS pW)
 LEAK_SETTLED_ABS = 0.01  # pW
+VIEW_MAX_BYTES = 1_000_000  # a committed LEF or Liberty file stays under 1 MB (the project's size check)
 
 
 def corner(name):

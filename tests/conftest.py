@@ -13,6 +13,13 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "views"))
 
+# Under xdist the workers already fill the cores (`make test` sizes them): every pool a test starts
+# (NT_JOBS: per-cell stages, ngspice runs) gets one worker, so workers x pools never exceed the cores.
+if os.environ.get("PYTEST_XDIST_WORKER"):
+    os.environ["NT_JOBS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"          # one thread per ngspice run, everywhere
+os.environ["OMP_WAIT_POLICY"] = "passive"
+
 
 @pytest.fixture(scope="session")
 def library_build(tmp_path_factory):

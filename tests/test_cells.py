@@ -18,7 +18,7 @@ import gatematrix as GM  # noqa: E402
 import template as T  # noqa: E402
 import run_sim  # noqa: E402
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402
 NAMES = [r["name"] for r in celltable.CELLS]
 KINDS = ("core", "tie", "tap", "fill")
 

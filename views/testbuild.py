@@ -28,10 +28,10 @@ def build(build_dir, pex=True):
 
 
 def pex_build(library_build):
-    """Fixture body: the shared library build of tests/conftest.py (its extracted netlists), skipped
-    without magic/ngspice."""
-    import shutil
-    import pytest
-    if not (shutil.which("magic") and shutil.which("ngspice")):
-        pytest.skip("magic and ngspice are needed (make setup)")
+    """Fixture body: the shared library build of tests/conftest.py (its extracted netlists); magic and
+    ngspice are required (a missing one stops the test with its name, never skips it)."""
+    sys.path.insert(0, os.path.join(ROOT, "flow"))
+    import common as C
+    C.need_tool("magic")
+    C.need_tool("ngspice")
     return dict(build=library_build["build"], env=library_build["env"], gds=library_build["gds"])
