@@ -4,7 +4,6 @@ places a block of our cells on our site. Mutations: a moved LEF pin and swapped 
 are caught."""
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -14,9 +13,11 @@ ROOT = os.path.dirname(os.path.abspath(__file__))
 while not os.path.exists(os.path.join(ROOT, "cells", "celltable.py")):
     ROOT = os.path.dirname(ROOT)
 sys.path[:0] = [os.path.join(ROOT, "views"), os.path.join(ROOT, "views", "lef"), os.path.join(ROOT, "cells"),
-                os.path.join(ROOT, "characterization"), os.path.join(ROOT, "tech")]
+                os.path.join(ROOT, "characterization"), os.path.join(ROOT, "tech"), os.path.join(ROOT, "flow")]
 import celltable  # noqa: E402
 import checks  # noqa: E402
+import common as C  # noqa: E402
+import template as T  # noqa: E402
 import testbuild  # noqa: E402
 
 LEF = os.path.join(ROOT, "views", "lef", "nibbletree.lef")
@@ -67,31 +68,64 @@ def test_lef_has_every_cell_with_the_right_class():
                 assert any(a[0] == "ANTENNADIFFAREA" and float(a[1]) > 0 for a in m["pins"][p]["antenna"]), (r["name"], p)
 
 
-def _move_first_signal_rect(text, dx=0.48):
-    """Shift the first RECT of the first signal pin of the first core cell by dx (a mutation)."""
+def _move_signal_rects(text, dx, dy, nth):
+    """A mutation: in every macro, shift the nth RECT of each signal pin's layer by (dx, dy) um.
+    Returns the new text and the set of (macro, pin, layer) that got a moved RECT."""
     lines = text.split("\n")
-    in_pin = None
+    macro = pin = layer = None
+    seen, moved = {}, set()
     for k, line in enumerate(lines):
         w = line.split()
-        if w[:1] == ["PIN"] and w[1] not in ("VDD", "VSS"):
-            in_pin = w[1]
-        if in_pin and w[:1] == ["RECT"]:
-            x0, y0, x1, y1 = (float(v) for v in w[1:5])
-            lines[k] = line.replace(" ".join(w), f"RECT {x0 + dx:g} {y0:g} {x1 + dx:g} {y1:g} ;")
-            return "\n".join(lines), in_pin
-    raise AssertionError("no signal pin RECT found")
+        if w[:1] == ["MACRO"]:
+            macro, pin = w[1], None
+        elif w[:1] == ["PIN"]:
+            pin = w[1] if w[1] not in ("VDD", "VSS") else None
+        elif w[:1] == ["END"] and pin is not None and w[1:2] == [pin]:
+            pin = None
+        elif w[:1] == ["LAYER"]:
+            layer = w[1]
+        elif w[:1] == ["RECT"] and pin is not None:
+            key = (macro, pin, layer)
+            i = seen.get(key, 0)
+            seen[key] = i + 1
+            if i == nth:
+                x0, y0, x1, y1 = (float(v) for v in w[1:5])
+                new = f"RECT {x0 + dx:.3f} {y0 + dy:.3f} {x1 + dx:.3f} {y1 + dy:.3f} ;"
+                lines[k] = line[:len(line) - len(line.lstrip())] + new
+                moved.add(key)
+    return "\n".join(lines), moved
 
 
-def test_mutation_lef_pin_moved_is_caught(gds_build, tmp_path):
-    bad, pin = _move_first_signal_rect(open(LEF).read())
-    p = tmp_path / "moved.lef"
-    p.write_text(bad)
-    errs = checks.lef_vs_gds(str(p), gds_build["gds"])
-    assert any(f"/{pin} Metal" in e and "differ from the layout pin shapes" in e for e in errs), errs
+# one database unit, the finest move a LEF (DATABASE MICRONS 1000) can state: a pin off by less is
+# the same pin, one off by exactly this much is a different one
+LEF_STEP = T.DBU
+
+
+@pytest.mark.parametrize("dx,dy", [(LEF_STEP, 0), (-LEF_STEP, 0), (0, LEF_STEP), (0, -LEF_STEP)],
+                         ids=["x+1dbu", "x-1dbu", "y+1dbu", "y-1dbu"])
+def test_mutation_lef_pin_moved_one_dbu_is_caught(gds_build, tmp_path, dx, dy):
+    """Every signal pin RECT of every cell, one at a time per (cell, pin, layer), moved by one dbu:
+    lef_vs_gds must name each moved pin."""
+    text = open(LEF).read()
+    nth, total = 0, 0
+    while True:
+        bad, moved = _move_signal_rects(text, dx, dy, nth)
+        if not moved:
+            break
+        p = tmp_path / f"moved{nth}.lef"
+        p.write_text(bad)
+        errs = checks.lef_vs_gds(str(p), gds_build["gds"])
+        missed = sorted(f"{m}/{pin} {lay}" for m, pin, lay in moved
+                        if not any(e.startswith(f"{m}/{pin} {lay}: LEF pin shapes differ from the layout pin shapes")
+                                   for e in errs))
+        assert not missed, f"RECT #{nth} moved by ({dx}, {dy}) um not caught in: {missed}"
+        total += len(moved)
+        nth += 1
+    print(f"{total} signal pin RECTs moved by ({dx}, {dy}) um: every one caught")
+    assert total > 0, "no signal pin RECT found in the LEF"
 
 
 def test_tracks_follow_the_template():
-    import template as T
     tcl = open(TRACKS[0]).read()
     assert re.search(rf"make_tracks Metal1 -x_offset 0 -x_pitch {T.M2_PITCH:g} -y_offset {T.M1_TRACK_OFFSET:g} -y_pitch {T.M1_PITCH:g}", tcl)
     assert re.search(rf"make_tracks Metal2 -x_offset {T.M2_TRACK_OFFSET:g} -x_pitch {T.M2_PITCH:g}", tcl)
@@ -115,9 +149,8 @@ endmodule
 """
 
 
-@pytest.mark.skipif(not shutil.which("openroad"), reason="openroad not on PATH")
 def test_openroad_places_a_block_on_our_site(tmp_path):
-    import template as T
+    openroad = C.need_tool("openroad")      # missing: the test fails naming it (scripts/setup.sh stops on it too)
     (tmp_path / "blk.v").write_text(BLOCK)
     script = f"""read_lef {TECH_LEF}
 read_lef {LEF}
@@ -135,8 +168,7 @@ foreach row [$block getRows] {{ puts "ROW [[$row getSite] getName] [$row getOrie
 foreach inst [$block getInsts] {{ puts "INST [$inst getName] [[$inst getMaster] getName] [$inst getPlacementStatus] [$inst getLocation] [$inst getOrient]" }}
 """
     (tmp_path / "place.tcl").write_text(script)
-    p = subprocess.run(["openroad", "-exit", "-no_init", "place.tcl"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=600)
+    p = subprocess.run([openroad, "-exit", "-no_init", "place.tcl"], cwd=tmp_path, capture_output=True, text=True)
     log = p.stdout + p.stderr
     print(log[-3000:])
     assert p.returncode == 0, log[-3000:]
@@ -162,19 +194,19 @@ def test_verilog_committed_equals_regenerated(tmp_path):
     assert out.read_text() == open(VLOG).read(), "views/verilog/nibbletree.v is stale: run `make verilog`"
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not on PATH")
 def test_verilog_compiles_in_iverilog(tmp_path):
+    iverilog = C.need_tool("iverilog")
     for flags in ([], ["-gspecify"]):
-        p = subprocess.run(["iverilog"] + flags + ["-o", str(tmp_path / "a.vvp"), VLOG], capture_output=True, text=True)
+        p = subprocess.run([iverilog] + flags + ["-o", str(tmp_path / "a.vvp"), VLOG], capture_output=True, text=True)
         assert p.returncode == 0 and not p.stderr.strip(), p.stdout + p.stderr
 
 
-@pytest.mark.skipif(not shutil.which("yosys"), reason="yosys not on PATH")
 def test_verilog_reads_in_yosys():
+    yosys = C.need_tool("yosys")
     names = " ".join(r["name"] for r in celltable.CELLS)
     for cmd in (f"read_verilog {VLOG}; hierarchy -check; check -assert",
                 f"read_verilog -specify {VLOG}; hierarchy -check"):
-        p = subprocess.run(["yosys", "-p", cmd], capture_output=True, text=True)
+        p = subprocess.run([yosys, "-p", cmd], capture_output=True, text=True)
         log = p.stdout + p.stderr
         assert p.returncode == 0 and "ERROR" not in log, log[-2000:]
         assert "Warning" not in log, [line for line in log.splitlines() if "Warning" in line][:5]
@@ -218,7 +250,7 @@ def _swap_pair():
             if (a["inputs"], a["outputs"]) == (b["inputs"], b["outputs"]) and \
                     checks.table_truth(a) != checks.table_truth(b):
                 return a["name"], b["name"]
-    pytest.skip("no two cells with equal pins and different functions")
+    raise AssertionError("no two core cells with equal pins and different functions: the swap mutation has no pair")
 
 
 def test_mutation_swapped_verilog_functions_are_caught(pex_build, tmp_path, monkeypatch):

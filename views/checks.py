@@ -1,7 +1,8 @@
 """Checks of the generated views against the layout, the cell table and the extracted netlists.
 
   lef_vs_gds(lef, gds)          every LEF pin rectangle set equals the layout pin shapes of that net
-                                (per layer, XOR empty), pins + OBS cover exactly the cell's Metal1/Metal2,
+                                (per layer, XOR empty, and each RECT is one of the drawn pin rectangles),
+                                pins + OBS cover exactly the cell's Metal1/Metal2,
                                 SIZE = prBoundary, CLASS/SITE/directions as the cell table
   verilog_truth(v)              truth table of every cell model, simulated in iverilog over all vectors
   verilog_vs_table(v)           ... equals the cell-table function
@@ -151,13 +152,14 @@ def lef_vs_gds(lef_path, gds_path):
             errs.append(f"{name}: SITE {m['attrs'].get('SITE')}")
         ex = make_lef.Extract(ly, cell)
         layer_key = {"Metal1": "m1", "Metal2": "m2"}
-        gds_pins = {}
+        gds_pins, gds_rects = {}, {}
         for metal, pinl, _ in make_lef.PIN_LAYERS:
             for it in cell.begin_shapes_rec(L(pinl)).each():
                 b = it.shape().bbox().transformed(it.trans())
                 net = ex.net_at(layer_key[metal], b)
                 pname = net.name if net is not None and net.name else f"<unlabelled {b}>"
                 gds_pins.setdefault(pname, {}).setdefault(metal, db.Region()).insert(b)
+                gds_rects.setdefault((pname, metal), set()).add((b.left, b.bottom, b.right, b.top))
         pins_wanted = list(row["inputs"]) + list(row["outputs"]) + ["VDD", "VSS"]
         if sorted(m["pins"]) != sorted(pins_wanted):
             errs.append(f"{name}: LEF pins {sorted(m['pins'])}, cell table {sorted(pins_wanted)}")
@@ -175,6 +177,15 @@ def lef_vs_gds(lef_path, gds_path):
                 if not x.is_empty():
                     errs.append(f"{name}/{p} {metal}: LEF pin shapes differ from the layout pin shapes "
                                 f"(XOR {x.area() * ly.dbu ** 2:.4f} um^2 at {x.bbox().to_dtype(ly.dbu)})")
+                # rectangle by rectangle too: a RECT moved inside the union of the others (a connector
+                # between two pads) leaves the XOR empty, so each LEF RECT must be a drawn pin rectangle
+                drawn = gds_rects.get((p, metal), set())
+                strays = [r for r in pin["ports"].get(metal, [])
+                          if tuple(round(v / ly.dbu) for v in r) not in drawn]
+                if strays:
+                    errs.append(f"{name}/{p} {metal}: LEF pin shapes differ from the layout pin shapes "
+                                f"(RECT {', '.join(' '.join(f'{v:g}' for v in r) for r in strays)} "
+                                f"is not a drawn pin rectangle of {p})")
             other = set(pin["ports"]) - {"Metal1", "Metal2"}
             if other:
                 errs.append(f"{name}/{p}: port layers {sorted(other)}")
