@@ -2,6 +2,7 @@
 per cell re-simulated at an off-grid point against the new tables (resim.py).
 
 usage: python3 characterization/bench.py [--jobs N] [--seed N] [--corners typ,slow,fast] [--keep-cache]
+  --jobs: default flow/common.jobs() (NT_JOBS); --seed: default NT_RESIM_SEED, else resim.DEFAULT_SEED (1).
   needs make pex; writes build/char (as `make lib`), the Liberty to build/bench/lib and the summary
   to build/bench/bench.json. Without --keep-cache the ngspice run cache of each corner is removed
   first, so the time is that of a full characterization.
@@ -11,7 +12,6 @@ Prints per corner: wall time, ngspice runs, workers, and the worst table-vs-re-s
 import argparse
 import json
 import os
-import random
 import shutil
 import sys
 import time
@@ -38,12 +38,12 @@ def worst(results):
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("NT_JOBS") or os.cpu_count() or 2))
+    ap.add_argument("--jobs", type=int, default=C.jobs())
     ap.add_argument("--seed", type=int, default=None)
     ap.add_argument("--corners", default=",".join(spice.CORNERS))
     ap.add_argument("--keep-cache", action="store_true", help="reuse finished ngspice runs (not a benchmark)")
     a = ap.parse_args(argv[1:])
-    seed = a.seed if a.seed is not None else random.SystemRandom().randrange(1 << 30)
+    seed = resim.seed_from(a.seed)
     import celltable
     cells = [r["name"] for r in celltable.CELLS]
     libdir = os.path.join(C.BUILD, "bench", "lib")

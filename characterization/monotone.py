@@ -6,7 +6,8 @@ usage: python3 characterization/monotone.py [--corners typ,slow] [--slews 0.03,0
                                             [--netlist PATH] cell
   loads in fF (x drive label, as char.py), slews in ns (20-80 %); default netlist
   build/pex/<cell>/<cell>_pex.spice (make pex). Prints one table per arc and corner, marks each
-  non-increasing step with '!', exits 1 if any quantity is not strictly increasing in the load.
+  non-increasing step with '!', exits 1 if any quantity is not strictly increasing in the load (the
+  judge of the Liberty check, views/lib/libchecks.non_increasing_steps).
 Uses the characterization decks (spice.measure), so the numbers are those char.py would record.
 """
 import argparse
@@ -15,11 +16,12 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path[:0] = [HERE, os.path.join(HERE, "..", "flow")]
-import common as C  # noqa: E402,F401   (sys.path for celltable)
+sys.path[:0] = [HERE, os.path.join(HERE, "..", "flow"), os.path.join(HERE, "..", "views", "lib")]
+import common as C  # noqa: E402   (also sys.path for celltable)
 import boolexpr  # noqa: E402
 import spice  # noqa: E402
 import char  # noqa: E402
+import libchecks  # noqa: E402   (the judge of tests/test_liberty_table.py)
 
 QUANT = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -38,7 +40,7 @@ def main(argv):
     ap.add_argument("--loads", default="0.5,2,5,10,20,40,80", help="fF at drive 1")
     ap.add_argument("--outputs", default="")
     ap.add_argument("--netlist", default="")
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, default=C.jobs(), help="default flow/common.jobs() (NT_JOBS)")
     ap.add_argument("cell")
     a = ap.parse_args(argv)
     import celltable
@@ -65,7 +67,8 @@ def main(argv):
             print(f"{corner:4s} {char.arc_key(arc):18s} slew {slew:g} ns")
             for q in QUANT:
                 v = [r[q] for r in res]
-                marks = ["!" if v[k + 1] <= v[k] else " " for k in range(len(v) - 1)] + [" "]
+                steps = libchecks.non_increasing_steps(v)
+                marks = ["!" if k in steps else " " for k in range(len(v))]
                 bad += marks.count("!")
                 print(f"    {q:16s}" + "".join(f"{x:7.3f}{m}" for x, m in zip(v, marks)))
     print(f"monotone {a.cell}: {'pass' if not bad else 'FAIL'} ({bad} non-increasing steps)")

@@ -1,12 +1,13 @@
 """Re-simulate one timing arc per cell at a random off-grid point and compare with the Liberty.
 
 usage: python3 characterization/resim.py [--seed N] [--corner typ] [--lib FILE] [cell ...]
-For each cell with timing arcs: pick (with the printed seed) one conditional arc of the Liberty
-(its `when` gives the side inputs; an arc without `when` uses its only sensitizing state), one
-input slew and one output load strictly between grid points, simulate the extracted netlist there
-(characterization/spice.py, the same deck as the characterization) and compare cell_rise,
-cell_fall, rise_transition and fall_transition with the bilinear table interpolation: each within
-TOL (10 %). Exit 1 when any cell is off.
+For each cell with timing arcs: pick (with the printed seed: --seed, else NT_RESIM_SEED, else
+DEFAULT_SEED) one conditional arc of the Liberty (its `when` gives the side inputs; an arc without
+`when` uses its only sensitizing state), one input slew and one output load strictly between grid
+points, simulate the extracted netlist there (characterization/spice.py, the same deck as the
+characterization) and compare cell_rise, cell_fall, rise_transition and fall_transition with the
+bilinear table interpolation: each within TOL (tech/signoff.py RESIM_TOL, 10 %) of the simulation,
+the independent side (judge()). Exit 1 when any cell is off. Pool: flow/common.jobs() (NT_JOBS).
 """
 import argparse
 import os
@@ -21,10 +22,33 @@ import common as C  # noqa: E402
 import libparse  # noqa: E402
 import boolexpr  # noqa: E402
 import spice  # noqa: E402
+import signoff  # noqa: E402   (tech/, on sys.path through common)
 
-TOL = 0.10
+TOL = signoff.RESIM_TOL
+DEFAULT_SEED = 1       # fixed: every run and every xdist worker picks the same arcs unless told otherwise
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
+
+
+def seed_from(arg=None):
+    """The resim seed: `arg` (--seed), else NT_RESIM_SEED, else DEFAULT_SEED."""
+    if arg is not None:
+        return int(arg)
+    return int(os.environ.get("NT_RESIM_SEED") or DEFAULT_SEED)
+
+
+def rel_err(lib, sim):
+    """|lib - sim| / |sim|: the Liberty's error relative to the re-simulation (the independent side)."""
+    return abs(lib - sim) / abs(sim)
+
+
+def judge(sim, lib, tol=None):
+    """(ok, {quantity: relative error}) of Liberty values `lib` against re-simulated `sim` (dicts over
+    QUANTITIES): each error within tol (default TOL), compared to 9 digits so that an error exactly at
+    the limit is not decided by float rounding."""
+    tol = TOL if tol is None else tol
+    errs = {q: rel_err(lib[q], sim[q]) for q in QUANTITIES}
+    return all(round(e, 9) <= tol for e in errs.values()), errs
 
 
 def default_lib(corner):
@@ -73,28 +97,41 @@ def pick(lib, cell, seed):
     return (i, o, side, sense, tg), off_grid(rng, tb.index_1), off_grid(rng, tb.index_2)
 
 
-def check_cell(lib, cell, corner, seed, netlist=None, workdir=None):
+def simulate(cell, corner, arc, slew, load, netlist, workdir):
+    """The re-simulation of one picked arc at (slew, load): {quantity: ns}."""
     import celltable
-    row = celltable.get(cell)
+    import char
+    i, o, side, sense, _ = arc
+    r = spice.measure(netlist, corner, celltable.get(cell), i, o, side, sense == "positive_unate", [(slew, load)],
+                      char.SETTLE, workdir)[0]
+    return {q: r[q] for q in QUANTITIES}
+
+
+def compare(lib, cell, seed, sim):
+    """The comparison of check_cell for a re-simulation `sim` already made (the arc and point that
+    pick(lib, cell, seed) chooses): the table interpolation of `lib` judged against it."""
+    (i, o, side, sense, tg), slew, load = pick(lib, cell, seed)
+    tmpl = libparse.templates(lib)
+    want = {q: libparse.Table(tg.one(q), tmpl)(slew, load) for q in QUANTITIES}
+    ok, errs = judge(sim, want)
+    when = boolexpr.when_expr(side) or "-"
+    summary = (f"{i}->{o} when {when} ({sense}) at slew {slew} ns, load {load} pF: " +   # signed: lib above/below sim
+               ", ".join(f"{q} sim {sim[q]:.4f} lib {want[q]:.4f} ({100 * (want[q] - sim[q]) / sim[q]:+.1f}%)"
+                         for q in QUANTITIES))
+    return dict(cell=cell, ok=ok, arc=(i, o, when), slew=slew, load=load, sim=sim, lib=want, err=errs,
+                summary=summary)
+
+
+def check_cell(lib, cell, corner, seed, netlist=None, workdir=None, build=None):
+    """Pick, re-simulate and compare one arc of `cell`. build: the folder with pex/ (default
+    common.BUILD); workdir: where ngspice runs (default a new folder under <common.BUILD>/resim)."""
     p = pick(lib, cell, seed)
     if p is None:
         return dict(cell=cell, ok=True, skipped=True, summary="no timing arcs")
-    (i, o, side, sense, tg), slew, load = p
-    tmpl = libparse.templates(lib)
-    want = {q: libparse.Table(tg.one(q), tmpl)(slew, load) for q in QUANTITIES}
-    netlist = netlist or os.path.join(C.BUILD, "pex", cell, cell + "_pex.spice")
+    arc, slew, load = p
+    netlist = netlist or os.path.join(build or C.BUILD, "pex", cell, cell + "_pex.spice")
     workdir = workdir or tempfile.mkdtemp(prefix=f"resim_{cell}_", dir=_tmpdir())
-    import char
-    r = spice.measure(netlist, corner, row, i, o, side, sense == "positive_unate", [(slew, load)], char.SETTLE,
-                      workdir)[0]
-    got = {q: r[q] for q in QUANTITIES}
-    errs = {q: abs(got[q] - want[q]) / abs(want[q]) for q in QUANTITIES}
-    ok = all(e <= TOL for e in errs.values())
-    when = boolexpr.when_expr(side) or "-"
-    summary = (f"{i}->{o} when {when} ({sense}) at slew {slew} ns, load {load} pF: " +
-               ", ".join(f"{q} sim {got[q]:.4f} lib {want[q]:.4f} ({100 * errs[q]:+.1f}%)" for q in QUANTITIES))
-    return dict(cell=cell, ok=ok, arc=(i, o, when), slew=slew, load=load, sim=got, lib=want, err=errs,
-                summary=summary)
+    return compare(lib, cell, seed, simulate(cell, corner, arc, slew, load, netlist, workdir))
 
 
 def _tmpdir():
@@ -103,13 +140,16 @@ def _tmpdir():
     return d
 
 
-def run(lib_path, corner, seed, cells=None, jobs=None):
+def run(lib_path, corner, seed, cells=None, jobs=None, build=None, workroot=None):
+    """check_cell for every core cell of the Liberty (or `cells`) in a pool of jobs (default
+    common.jobs()); workroot: a folder for the ngspice runs (one subfolder per cell)."""
     import celltable
     lib = libparse.read(lib_path)
     names = {g.args[0] for g in lib.sub("cell")}
     cells = cells or [r["name"] for r in celltable.CELLS if r["name"] in names and r["kind"] in ("core",)]
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as ex:
-        futs = [ex.submit(check_cell, lib, c, corner, seed) for c in cells]
+    wd = (lambda c: os.path.join(workroot, c)) if workroot else (lambda c: None)  # noqa: E731
+    with ThreadPoolExecutor(max_workers=jobs or C.jobs()) as ex:
+        futs = [ex.submit(check_cell, lib, c, corner, seed, workdir=wd(c), build=build) for c in cells]
         return [f.result() for f in futs]
 
 
@@ -120,15 +160,15 @@ def main(argv):
     ap.add_argument("--lib", default=None)
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv[1:])
-    seed = a.seed if a.seed is not None else random.SystemRandom().randrange(1 << 30)
+    seed_ = seed_from(a.seed)
     lib = a.lib or default_lib(a.corner)
-    print(f"resim seed {seed} corner {a.corner} lib {lib}", flush=True)
-    res = run(lib, a.corner, seed, a.cells or None)
+    print(f"resim seed {seed_} corner {a.corner} lib {lib} (--seed / NT_RESIM_SEED repeats or changes it)", flush=True)
+    res = run(lib, a.corner, seed_, a.cells or None)
     bad = 0
     for r in res:
         print(f"resim {r['cell']:14s} {'pass' if r['ok'] else 'FAIL'}  {r['summary']}")
         bad += not r["ok"]
-    print(f"resim: {len(res) - bad}/{len(res)} cells within {TOL:.0%} (seed {seed})")
+    print(f"resim: {len(res) - bad}/{len(res)} cells within {TOL:.0%} (seed {seed_})")
     return 1 if bad else 0
 
 

@@ -48,6 +48,7 @@ sys.path[:0] = [HERE, os.path.join(ROOT, "flow"), os.path.join(ROOT, "verificati
 import common as C  # noqa: E402
 import run_sim as RS  # noqa: E402
 import celltable  # noqa: E402
+import signoff  # noqa: E402   (tech/, on sys.path through common)
 
 CELLS = ["nt_c42cfa_1", "nt_c42xm3_1", "nt_c42x2_1", "nt_c42p48_1", "nt_c42p28_1", "nt_c42p28r_1"]
 REF = "kit_c42"
@@ -283,6 +284,19 @@ def labelled_netlist(cell):
     return rc
 
 
+def co_at_ci_toggle(before, after, seg, vdd):
+    """The one Cout-independence judge (levels and chain): at a CI toggle CO keeps its logic value (before
+    and after the toggle on the same side of VDD/2) and never moves more than signoff.COUT_EXCURSION * VDD
+    from its value before the toggle (compared in ppm of VDD). seg: CO's samples over the toggle's step.
+    Returns (ok, excursion in V, why or None)."""
+    dev = max(abs(v - before) for v in seg) if seg else 0.0
+    if (before > vdd / 2) != (after > vdd / 2):
+        return False, dev, "CO flips its logic value"
+    if round(dev / vdd, 6) > signoff.COUT_EXCURSION:
+        return False, dev, f"excursion over {signoff.COUT_EXCURSION:g} VDD"
+    return True, dev, None
+
+
 def gray_vectors():
     return [k ^ (k >> 1) for k in range(32)]
 
@@ -328,14 +342,13 @@ def levels(cell, corner, netlist=None, labelled=True):
                 hi = s if hi is None else min(hi, s)
             else:
                 lo = s if lo is None else max(lo, s)
-        res["nodes"][p] = dict(worst_high=hi, worst_low=lo,
-                               full_swing=(hi is None or hi >= 0.8 * vdd) and (lo is None or lo <= 0.2 * vdd),
-                               output=p in OUTPUTS)
+        swing = (hi is None or RS.level_ok(hi, 1, vdd)) and (lo is None or RS.level_ok(lo, 0, vdd))
+        res["nodes"][p] = dict(worst_high=hi, worst_low=lo, full_swing=swing, output=p in OUTPUTS)
         if p in OUTPUTS:
             for k, vec in enumerate(vecs):
                 want = value(cell, vec)[p]
                 s = samples[k]
-                if (want and s < 0.8 * vdd) or (not want and s > 0.2 * vdd):
+                if not RS.level_ok(s, want, vdd):
                     res["fails"].append(f"{p}={s:.3f} V want {want} at vector {vec:05b}")
     # Cout independence: at each CI toggle (odd Gray steps) CO keeps its value, no excursion > 0.1 VDD
     co = w[f"v({conn['CO']})"]
@@ -346,11 +359,11 @@ def levels(cell, corner, netlist=None, labelled=True):
         before = at(ts, co, k * HOLD - 100e-12)
         after = at(ts, co, (k + 1) * HOLD - 100e-12)
         seg = [v for t, v in zip(ts, co) if k * HOLD <= t <= (k + 1) * HOLD]
-        dev = max(abs(v - before) for v in seg) if seg else 0.0
+        ok, dev, why = co_at_ci_toggle(before, after, seg, vdd)
         worst_dev = max(worst_dev, dev)
-        if (before > vdd / 2) != (after > vdd / 2) or dev > 0.1 * vdd:
+        if not ok:
             res["indep_fails"].append(f"CI toggle at step {k} ({vecs[k - 1]:05b}->{vecs[k]:05b}): CO {before:.3f} -> "
-                                      f"{after:.3f} V, excursion {dev:.3f} V")
+                                      f"{after:.3f} V, excursion {dev:.3f} V: {why}")
     res["co_worst_excursion_at_ci_toggle"] = worst_dev
     res["functional_ok"] = not res["fails"]
     res["cout_independent"] = not res["indep_fails"]
@@ -504,18 +517,19 @@ def chain(cell, corner="typ", n=8, netlist=None):
         st = dict(stage=k, co_a=at(ts, v, 3 * hold - 100e-12), co_b=at(ts, v, 6 * hold - 100e-12), want_a=want_a,
                   want_b=want_b)
         # CI toggles at steps 1, 2, 4, 5: CO must not move (excursion from its value before the toggle)
-        dev = 0.0
+        dev, still = 0.0, True
         for s in (1, 2, 4, 5):
-            before = at(ts, v, s * hold - 100e-12)
+            before, after = at(ts, v, s * hold - 100e-12), at(ts, v, (s + 1) * hold - 100e-12)
             seg = [x for t, x in zip(ts, v) if s * hold <= t <= (s + 1) * hold]
-            dev = max([dev] + [abs(x - before) for x in seg])
+            ok, d, _ = co_at_ci_toggle(before, after, seg, vdd)
+            dev, still = max(dev, d), still and ok
         st["excursion_at_cin_toggles"] = dev
         # settling after the X change at step 3: last time CO is outside 10 % of its final value
         fin = st["co_b"]
         seg = [(t, x) for t, x in zip(ts, v) if 3 * hold <= t <= 4 * hold]
         late = [t for t, x in seg if abs(x - fin) > 0.1 * vdd]
         st["settle_s"] = (max(late) - 3 * hold) if late else 0.0
-        ok = (st["co_a"] > vdd / 2) == bool(want_a) and (st["co_b"] > vdd / 2) == bool(want_b) and dev <= 0.1 * vdd
+        ok = (st["co_a"] > vdd / 2) == bool(want_a) and (st["co_b"] > vdd / 2) == bool(want_b) and still
         st["ok"] = ok
         res["ok"] &= ok
         res["stages"].append(st)

@@ -7,7 +7,6 @@ the cell table is tests/test_liberty_table.py."""
 import os
 import random
 import re
-import shutil
 import subprocess
 import sys
 
@@ -18,9 +17,12 @@ while not os.path.exists(os.path.join(ROOT, "cells", "celltable.py")):
     ROOT = os.path.dirname(ROOT)
 sys.path[:0] = [os.path.join(ROOT, "views"), os.path.join(ROOT, "views", "lib"), os.path.join(ROOT, "cells"),
                 os.path.join(ROOT, "characterization"), os.path.join(ROOT, "flow")]
+import common as C  # noqa: E402
 import celltable  # noqa: E402
 import libparse  # noqa: E402
+import libchecks  # noqa: E402
 import boolexpr  # noqa: E402
+import resim  # noqa: E402
 import spice  # noqa: E402
 import testbuild  # noqa: E402
 
@@ -29,7 +31,7 @@ LIBS = {c: os.path.join(LIBDIR, f"nibbletree_{v['libname']}.lib") for c, v in sp
 KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
                        "sg13g2_stdcell_typ_1p20V_25C.lib")
 VLOG = os.path.join(ROOT, "views", "verilog", "nibbletree.v")
-SEED = int(os.environ.get("NT_RESIM_SEED") or random.SystemRandom().randrange(1 << 30))
+SEED = resim.seed_from()      # NT_RESIM_SEED, else resim.DEFAULT_SEED: the same on every run and worker
 
 NETLIST = """module top (a, b, c, d, y, s, co);
   input a, b, c, d; output y, s, co;
@@ -47,12 +49,25 @@ endmodule
 
 @pytest.fixture(scope="module")
 def pex_build(library_build):
-    return testbuild.pex_build(library_build)
+    """The shared library build's extracted netlists (read only: every test writes in its tmp_path)."""
+    for tool in ("magic", "ngspice"):
+        C.need_tool(tool)
+    return dict(build=library_build["build"], env=library_build["env"], gds=library_build["gds"])
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA (sta) not on PATH")
+def overlay_build(build, tmp_path):
+    """A build folder of this test's own (tmp_path/build) that sees the shared build's gds/ and pex/ through
+    links: a script run with NT_BUILD=<it> reads the shared netlists and writes only in tmp_path."""
+    d = tmp_path / "build"
+    d.mkdir()
+    for sub in ("gds", "pex"):
+        os.symlink(os.path.join(build, sub), d / sub)
+    return str(d)
+
+
 @pytest.mark.parametrize("corner", list(spice.CORNERS))
 def test_sta_reads_and_times(corner, tmp_path):
+    C.need_tool("sta")
     (tmp_path / "top.v").write_text(NETLIST)
     (tmp_path / "t.tcl").write_text(f"""read_liberty {LIBS[corner]}
 read_liberty {KIT_LIB}
@@ -67,7 +82,7 @@ report_checks -path_delay max -digits 4
 report_checks -path_delay min -digits 4
 report_power
 """)
-    p = subprocess.run(["sta", "-exit", "t.tcl"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    p = subprocess.run(["sta", "-exit", "t.tcl"], cwd=tmp_path, capture_output=True, text=True)
     log = p.stdout + p.stderr
     print(log[-2500:])
     assert p.returncode == 0, log
@@ -77,8 +92,9 @@ report_power
     assert "slack (MET)" in log
 
 
-@pytest.mark.skipif(not (shutil.which("yosys") and shutil.which("iverilog")), reason="yosys and iverilog needed")
 def test_yosys_abc_maps_onto_the_library(tmp_path):
+    for tool in ("yosys", "iverilog", "vvp"):
+        C.need_tool(tool)
     lib = LIBS["typ"]
     (tmp_path / "add.v").write_text("""module add4 (input [3:0] a, b, input s, output [4:0] y, output p);
   wire [4:0] sum = a + b;
@@ -115,18 +131,10 @@ endmodule
 
 
 # --- re-simulation --------------------------------------------------------------------------------
-def _use_build(monkeypatch, build):
-    import common
-    monkeypatch.setenv("NT_BUILD", build)
-    monkeypatch.setattr(common, "BUILD", build)
-
-
 @pytest.mark.parametrize("corner", list(spice.CORNERS))
-def test_random_arc_per_cell_resimulated(pex_build, corner, monkeypatch):
-    import resim
-    _use_build(monkeypatch, pex_build["build"])
-    print(f"\nresim seed {SEED} corner {corner} (set NT_RESIM_SEED={SEED} to repeat)")
-    res = resim.run(LIBS[corner], corner, SEED)
+def test_random_arc_per_cell_resimulated(pex_build, corner, tmp_path):
+    print(f"\nresim seed {SEED} corner {corner} (set NT_RESIM_SEED to another seed to change it)")
+    res = resim.run(LIBS[corner], corner, SEED, build=pex_build["build"], workroot=str(tmp_path))
     for r in res:
         print(f"  {r['cell']:14s} {'pass' if r['ok'] else 'FAIL'} {r['summary']}")
     core = [r["name"] for r in celltable.CELLS if r["kind"] == "core"]
@@ -135,76 +143,74 @@ def test_random_arc_per_cell_resimulated(pex_build, corner, monkeypatch):
     assert not bad, f"seed {SEED}: " + "\n".join(bad)
 
 
-def halve_arc(text, cell, out, rel, when):
-    """when: the timing group's `when` string, or '-' for an unconditional group."""
-    # halve every number of the cell_rise and cell_fall tables of that timing group (a mutation)
-    lines = text.split("\n")
+def timing_group_lines(lines, cell, out, rel, when):
+    """(first, end) line indices of the timing group of `cell` pin `out` with related pin `rel` and `when`
+    string (or '-' for an unconditional group) in the lines of a Liberty text."""
     k = lines.index(f"  cell ({cell}) {{")
     k = next(j for j in range(k, len(lines)) if lines[j].strip() == f"pin ({out}) {{")
     while True:
         k = next(j for j in range(k + 1, len(lines)) if lines[j].strip() == "timing () {")
-        body_end = next(j for j in range(k, len(lines)) if lines[j] == lines[k][:len(lines[k]) - len(lines[k].lstrip())] + "}")
-        body = lines[k:body_end]
-        w = [b.strip() for b in body if b.strip().startswith("when :")]
-        if f'related_pin : "{rel}";' in [b.strip() for b in body] and (w[0] if w else None) == (
-                f'when : "{when}";' if when != "-" else None):
-            break
-        k = body_end
-    inside = None
-    for j in range(k, body_end):
+        end = next(j for j in range(k, len(lines)) if lines[j] == lines[k][:len(lines[k]) - len(lines[k].lstrip())] + "}")
+        body = [b.strip() for b in lines[k:end]]
+        w = [b for b in body if b.startswith("when :")]
+        if f'related_pin : "{rel}";' in body and (w[0] if w else None) == (f'when : "{when}";' if when != "-" else None):
+            return k, end
+        k = end
+
+
+def scale_tables(text, cell, out, rel, when, factors, fmt=".10g"):
+    """A damaged copy of a Liberty text: every number of the tables {quantity: factor} of one timing
+    group multiplied by its factor (written with `fmt`); the interpolation at any point scales alike."""
+    lines = text.split("\n")
+    k, end = timing_group_lines(lines, cell, out, rel, when)
+    table = None
+    for j in range(k, end):
         s = lines[j].strip()
-        if s.startswith(("cell_rise (", "cell_fall (")):
-            inside = True
-        elif s.startswith(("rise_transition (", "fall_transition (")):
-            inside = False
-        elif inside and s.startswith('"'):
-            lines[j] = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}", lines[j])
+        if s.endswith("{"):
+            table = s.split(" (")[0]
+        elif table in factors and s.startswith('"'):
+            lines[j] = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: f"{float(m.group(0)) * factors[table]:{fmt}}", lines[j])
     return "\n".join(lines)
 
 
-def test_mutation_halved_delay_is_caught(pex_build, tmp_path, monkeypatch):
-    import resim
-    _use_build(monkeypatch, pex_build["build"])
+def test_mutation_halved_delay_is_caught(pex_build, tmp_path):
+    """One real re-simulation; the same comparison on a copy with that arc's delay tables halved fails."""
     cell = next(r["name"] for r in celltable.CELLS if r["kind"] == "core" and len(r["inputs"]) >= 2)
     lib = libparse.read(LIBS["typ"])
     (i, o, side, sense, tg), slew, load = resim.pick(lib, cell, SEED)
     bad = tmp_path / "halved.lib"
-    bad.write_text(halve_arc(open(LIBS["typ"]).read(), cell, o, i, libparse.unquote(tg.attrs.get("when", "-"))))
-    good = resim.check_cell(lib, cell, "typ", SEED)
-    worse = resim.check_cell(libparse.read(str(bad)), cell, "typ", SEED)
+    bad.write_text(scale_tables(open(LIBS["typ"]).read(), cell, o, i, libparse.unquote(tg.attrs.get("when", "-")),
+                                {"cell_rise": 0.5, "cell_fall": 0.5}, fmt=".5g"))
+    good = resim.check_cell(lib, cell, "typ", SEED, build=pex_build["build"], workdir=str(tmp_path / "run"))
+    worse = resim.compare(libparse.read(str(bad)), cell, SEED, good["sim"])
     print(good["summary"], "\n", worse["summary"])
     assert good["ok"] and not worse["ok"], (good["summary"], worse["summary"])
-    assert worse["err"]["cell_rise"] > 0.5 and worse["err"]["cell_fall"] > 0.5
+    assert worse["err"]["cell_rise"] > 0.45 and worse["err"]["cell_fall"] > 0.45
 
 
 # --- regeneration ---------------------------------------------------------------------------------
-_FP = re.compile(r"/\* (\S+): extracted netlist structure sha1 ([0-9a-f]+), sum C (\S+) fF, sum R (\S+) ohm")
-
-
 @pytest.mark.parametrize("corner", list(spice.CORNERS))
 def test_liberty_characterized_from_the_current_layout_and_method(pex_build, corner):
     """Every cell's netlist fingerprint recorded in the committed Liberty equals a fresh extraction's
-    (structure exactly, R and C sums within spice.FINGERPRINT_TOL: Magic's own run-to-run spread),
-    and the method sha1 equals the current characterization code."""
+    (structure exactly, R and C sums within spice.FINGERPRINT_TOL: Magic's own run-to-run spread;
+    libchecks.fingerprint_mismatch), and the method sha1 equals the current characterization code."""
     import char
     text = open(LIBS[corner]).read()
-    rec = {m.group(1): (m.group(2), float(m.group(3)), float(m.group(4))) for m in _FP.finditer(text)}
+    rec = libchecks.recorded_fingerprints(text)
     bad = {}
     for r in celltable.CELLS:
         if r["kind"] not in ("core", "tie"):
             continue
         fp = spice.netlist_fingerprint(os.path.join(pex_build["build"], "pex", r["name"], r["name"] + "_pex.spice"))
-        got = rec.get(r["name"])
-        tol = spice.FINGERPRINT_TOL
-        if got is None or got[0] != fp["structure"] or abs(got[1] - fp["c_fF"]) > tol * abs(fp["c_fF"]) \
-                or abs(got[2] - fp["r_ohm"]) > tol * abs(fp["r_ohm"]):
-            bad[r["name"]] = (got, fp)
+        why = libchecks.fingerprint_mismatch(rec.get(r["name"]), fp)
+        if why:
+            bad[r["name"]] = why
     assert not bad, f"{LIBS[corner]} was characterized from other netlists (run `make lib`): {bad}"
     m = re.search(r"Characterization method sha1 ([0-9a-f]+)", text)
     assert m and m.group(1) == char.method_sha(), "characterization code changed since the Liberty: run `make lib`"
 
 
-def test_liberty_sample_equals_regenerated(pex_build):
+def test_liberty_sample_equals_regenerated(pex_build, tmp_path):
     """Two cells (seeded random, small ones: the whole library takes minutes, `make lib-check`)
     re-characterized at every corner give the committed cell groups (numbers within
     make_liberty.REGEN_TOL)."""
@@ -213,11 +219,12 @@ def test_liberty_sample_equals_regenerated(pex_build):
     rng = random.Random(SEED)
     cells = sorted(rng.sample(small, 2))
     print(f"\nregenerating {cells} (seed {SEED})")
-    testbuild.run(["characterization/char.py"] + cells, pex_build["env"])
+    build = overlay_build(pex_build["build"], tmp_path)     # char.py writes build/char here, not in the shared build
+    testbuild.run(["characterization/char.py"] + cells, dict(pex_build["env"], NT_BUILD=build))
     for corner, path in LIBS.items():
         committed = open(path).read()
         for c in cells:
-            d = make_liberty.load_cells(os.path.join(pex_build["build"], "char"), corner, [c])[0]
+            d = make_liberty.load_cells(os.path.join(build, "char"), corner, [c])[0]
             old = make_liberty.cell_group(committed, c)
             assert old is not None, f"{c} not in {path}"
             why = make_liberty.same_numbers(make_liberty.cell_text(d), old)

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from test_liberty import LIBS, boolexpr, celltable, libparse, spice  # noqa: E402
+from test_liberty import LIBS, boolexpr, celltable, libchecks, libparse, spice  # noqa: E402
 
 
 @pytest.mark.parametrize("corner", list(spice.CORNERS))
@@ -63,8 +63,15 @@ def test_liberty_follows_the_cell_table(corner):
                 for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     tb = libparse.Table(t.one(q), tmpl)
                     assert len(tb.index_1) == 7 and len(tb.index_2) == 7 and len(tb.values) == 7
-                    for row in tb.values:      # delay and slew grow with the load
-                        assert all(y > x for x, y in zip(row, row[1:])), (r["name"], q, row)
+
+
+@pytest.mark.parametrize("corner", list(spice.CORNERS))
+def test_delay_and_transition_grow_with_the_load(corner):
+    """Every row of every cell_rise/cell_fall/rise_transition/fall_transition table grows strictly with the
+    load (libchecks.load_monotonicity, the judge characterization/monotone.py uses too)."""
+    bad = libchecks.load_monotonicity(libparse.read(LIBS[corner]))
+    assert not bad, "\n".join(f"{c} {o} from {i} when {w} {q} row {k}: {row} (steps {st} do not grow)"
+                              for c, o, i, w, q, k, row, st in bad)
 
 
 def _lib_expr(f):

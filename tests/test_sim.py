@@ -2,31 +2,24 @@
 that the simulation catches a cut node and a wrong function. Builds into a temporary NT_BUILD."""
 import json
 import os
-import shutil
-import subprocess
 import sys
 
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path.insert(0, os.path.join(ROOT, "verification", "sim"))
+sys.path[:0] = [os.path.join(ROOT, "verification", "sim"), os.path.join(ROOT, "flow")]
+import common as C  # noqa: E402
 import run_sim  # noqa: E402
 
 CELLS = ["nt_inv_1", "nt_xor2_1"]
-PY = sys.executable
-
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("ngspice")),
-                                reason="magic and ngspice are needed (make setup)")
-
-
-def _run(args, env):
-    p = subprocess.run([PY] + args, cwd=ROOT, env=env, capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr
 
 
 @pytest.fixture(scope="session")
 def built(library_build):
-    """The shared library build (conftest.py): its pex and sim stages ran on every cell."""
+    """The shared library build (conftest.py): its pex and sim stages ran on every cell. Without magic or
+    ngspice this fails naming the tool."""
+    for tool in ("magic", "ngspice"):
+        C.need_tool(tool)
     lb = library_build
     return dict(build=lb["build"], pex_rc=lb["rc"], pex_out=lb["log"], sim_rc=lb["rc"], sim_out=lb["log"])
 

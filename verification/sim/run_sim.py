@@ -45,6 +45,14 @@ SIMULATED = ("core", "tie")   # kinds with an output: logic cells, and ties (no 
 HIGH, LOW = S.LEVEL_HIGH, S.LEVEL_LOW
 
 
+def level_ok(v, want, vdd):
+    """The one level judge (run_sim.simulate, compressors/bench.py): a logic 1 at >= LEVEL_HIGH * VDD, a 0 at
+    <= LEVEL_LOW * VDD (tech/signoff.py), compared in ppm of VDD so that a level exactly at the limit is not
+    decided by float rounding (ngspice prints 0.8 VDD at slow as 0.864 V, and 0.864 / 1.08 = 0.7999999999999999)."""
+    x = round(v / vdd, 6)
+    return x >= HIGH if want else x <= LOW
+
+
 # --- Verilog expression evaluator: ~ ! & | ^ ~^ ^~ ( ) ?: , identifiers, 0/1, 1'b0/1'b1 ----------
 _TOK = re.compile(r"\s*(?:(1'b[01]|[01])|([A-Za-z_][A-Za-z0-9_]*)|(~\^|\^~|[~!&|^()?:]))")
 
@@ -298,11 +306,9 @@ def simulate(cell, corner, function_override=None, netlist=None, workdir=None, e
                 continue
             if want:
                 worst_high = v if worst_high is None else min(worst_high, v)
-                fine = v >= HIGH * vdd
             else:
                 worst_low = v if worst_low is None else max(worst_low, v)
-                fine = v <= LOW * vdd
-            if not fine:
+            if not level_ok(v, want, vdd):
                 vec_ok = False
                 prev = "".join(str((vectors[k - 1] >> (len(inputs) - 1 - i)) & 1) for i in range(len(inputs))) if k else "DC"
                 bad.append(f"{p}={v:.3f}V want {want} at " + "".join(f"{a}{b}" for a, b in vals.items()) + f" (from {prev})")

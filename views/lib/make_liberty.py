@@ -281,20 +281,28 @@ def load_cells(chardir, corner, names=None):
 
 # --- comparison with the committed files ------------------------------------------------------------
 REGEN_TOL = 2e-3     # relative; Magic's extracted values vary in the 5th digit from run to run
+REGEN_ABS = 1e-6     # absolute floor, for values near 0
 _NUM = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?(?:e[-+]?\d+)?(?![\w.])")   # standalone numbers (not in a sha)
 
 
-def same_numbers(a, b, rel=REGEN_TOL, absolute=1e-6):
+def same_number(x, y, rel=REGEN_TOL, absolute=REGEN_ABS):
+    """The one judge of a regenerated number: |x - y| within rel of the larger magnitude, or within
+    absolute (values near 0); compared to 9 digits (12 for the floor) so that a difference exactly at
+    the limit is not decided by float rounding."""
+    d = abs(x - y)
+    return round(d, 12) <= absolute or round(d / max(abs(x), abs(y)), 9) <= rel
+
+
+def same_numbers(a, b, rel=REGEN_TOL, absolute=REGEN_ABS):
     """None when a and b are equal but for standalone numbers within rel (or absolute, for values near
-    0); else the first difference."""
+    0: same_number); else the first difference."""
     ta, tb = _NUM.split(a), _NUM.split(b)
     na, nb = _NUM.findall(a), _NUM.findall(b)
     if ta != tb or len(na) != len(nb):
         k = next((k for k, (x, y) in enumerate(zip(ta, tb)) if x != y), min(len(ta), len(tb)))
         return f"text differs: {ta[k][:60]!r} / {tb[k][:60]!r}" if k < min(len(ta), len(tb)) else "text differs"
     for x, y in zip(na, nb):
-        fx, fy = float(x), float(y)
-        if abs(fx - fy) > max(absolute, rel * max(abs(fx), abs(fy))):
+        if not same_number(float(x), float(y), rel, absolute):
             return f"{x} != {y}"
     return None
 
