@@ -115,12 +115,15 @@ def test_m2_pin_off_track_caught_by_R2(lib, tmp_path):
     assert not ok and "R2_m2_pin_off_track" in per, per
 
 
-def test_width_not_site_multiple_caught_by_R4(lib, tmp_path):
-    """nt_fill_1 stretched by half a site: rails, wells and boundary all follow, so only R4 may fire."""
+@pytest.mark.parametrize("dw_um", [T.SITE_W / 2, T.GRID, -T.GRID, 0.0],
+                         ids=["half-site-wider", "one-grid-step-wider", "one-grid-step-narrower", "site-multiple"])
+def test_width_not_site_multiple_caught_by_R4(lib, tmp_path, dw_um):
+    """nt_fill_1 stretched by half a site and by one grid step either way: rails, wells and boundary all
+    follow, so only R4 may fire; unstretched (a site multiple) it passes."""
     cell = "nt_fill_1"
     ly, c = copy_one(lib["gds"], cell, None)
     W = round(c.dbbox_per_layer(L(ly, "prBoundary")).width() / ly.dbu)
-    dw = round(T.SITE_W / 2 / ly.dbu)
+    dw = round(dw_um / ly.dbu)
     n = 0
     for li in ly.layer_indexes():
         for s in list(c.shapes(li).each()):
@@ -132,7 +135,10 @@ def test_width_not_site_multiple_caught_by_R4(lib, tmp_path):
     gds = str(tmp_path / "width.gds")
     ly.write(gds)
     ok, per = run(gds, cell, "cell", tmp_path)
-    print(f"width {(W + dw) * ly.dbu:.2f} um caught by:", per)
+    print(f"width {(W + dw) * ly.dbu:.3f} um caught by:", per)
+    if dw == 0:
+        assert ok, f"nt_fill_1 fails unstretched: {per}"
+        return
     assert not ok, "a width that is not a site multiple passed the deck"
     assert set(per) == {"R4_boundary_width"}, f"expected R4 width only: {per}"
 
