@@ -8,22 +8,22 @@ import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path[:0] = [os.path.join(ROOT, "verification", "kitxor"), os.path.join(ROOT, "flow")]
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402  (missing: ModuleNotFoundError names klayout; make setup installs it)
 import common as C  # noqa: E402
 import run_kitxor as KX  # noqa: E402
 
 RUNNER = os.path.join(ROOT, "verification", "kitxor", "run_kitxor.py")
-pytestmark = pytest.mark.skipif(not os.path.exists(C.KIT_GDS), reason=f"kit GDS not at {C.KIT_GDS}")
 
 
 @pytest.fixture(scope="module")
 def lib(library_build):
+    C.need_file(C.KIT_GDS, "kit standard-cell GDS")   # a missing kit fails loudly with its path
     return library_build["gds"]
 
 
 @pytest.fixture(scope="module")
 def kit():
-    return KX.kit_index(KX.load(C.KIT_GDS))
+    return KX.kit_index(KX.load(C.need_file(C.KIT_GDS, "kit standard-cell GDS")))
 
 
 def run_runner(gds, build):

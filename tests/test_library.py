@@ -48,7 +48,7 @@ def test_array_drc_and_tap_distance(build):
     assert verdicts(b, "template")["array"]["verdict"] == "pass"
 
 
-def test_unknown_cell_name_is_a_clear_error():
-    r = subprocess.run([sys.executable, "cells/build.py", "/tmp/nt_unused", "nt_nosuchcell"], cwd=ROOT,
+def test_unknown_cell_name_is_a_clear_error(tmp_path):
+    r = subprocess.run([sys.executable, "cells/build.py", str(tmp_path / "gds"), "nt_nosuchcell"], cwd=ROOT,
                        capture_output=True, text=True)
     assert r.returncode != 0 and "unknown cell name 'nt_nosuchcell'" in r.stderr

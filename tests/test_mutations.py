@@ -73,17 +73,56 @@ def test_rail_parameter_under_template_caught_by_template_deck(tmp_path):
     assert verdict(tmp_path, "template", "nt_xor2_1")["verdict"] == "pass"
 
 
-@pytest.mark.parametrize("cell,layer,rule", [("nt_xor2_1", "Metal1", "M1.b"),
-                                             ("nt_fa_1", "GatPoly", "Gat.b"),
-                                             ("nt_mux2_1", "Activ", "Act.b")])
+GRID = 0.005   # one grid step (tech/template.py GRID, the kit's manufacturing grid)
+SPACINGS = [("nt_xor2_1", "Metal1", "M1.b"), ("nt_fa_1", "GatPoly", "Gat.b"), ("nt_mux2_1", "Activ", "Act.b")]
+
+
+@pytest.mark.parametrize("cell,layer,rule", SPACINGS)
 def test_spacing_cut_caught_by_kit_drc(tmp_path, cell, layer, rule):
-    """One gap on LAYER cut 0.01 um below its rule: the kit DRC flags exactly that rule in that cell."""
-    gds, arrays = damaged(tmp_path, "spacing", cell, layer, cells=(cell, "nt_inv_1"))
+    """One gap on LAYER cut one grid step (0.005 um) below its rule: the kit DRC flags exactly that rule in that
+    cell, and in the abutment array that holds the cell."""
+    gds, arrays = damaged(tmp_path, "spacing", cell, layer, str(GRID), cells=(cell, "nt_inv_1"))
     r = run(["verification/drc/run_drc.py", str(arrays), cell, "nt_inv_1"], tmp_path)
     v = verdict(tmp_path, "drc", cell)
     print("caught by: kit DRC", v["summary"])
     assert r.returncode != 0 and v["verdict"] == "FAIL" and set(v["rules"]) == {rule}
     assert verdict(tmp_path, "drc", "nt_inv_1")["verdict"] == "pass"
+    a = verdict(tmp_path, "drc", "array")
+    assert a["verdict"] == "FAIL" and set(a["rules"]) == {rule} and not a["incomplete"], a["summary"]
+
+
+@pytest.mark.parametrize("cell,layer,rule", SPACINGS)
+def test_spacing_at_rule_passes_kit_drc(tmp_path, cell, layer, rule):
+    """The same gap closed to exactly its rule (just inside): the kit DRC passes the cell and the array."""
+    gds, arrays = damaged(tmp_path, "spacing", cell, layer, "0", cells=(cell, "nt_inv_1"))
+    r = run(["verification/drc/run_drc.py", str(arrays), cell, "nt_inv_1"], tmp_path)
+    v = verdict(tmp_path, "drc", cell)
+    print(f"{layer} gap at the {rule} rule:", v["summary"])
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert v["verdict"] == "pass" and verdict(tmp_path, "drc", "array")["verdict"] == "pass"
+
+
+@pytest.mark.parametrize("delta,caught", [(GRID, True), (0.0, False)])
+def test_array_instance_spacing_cut_caught_by_array_drc(tmp_path, library_build, delta, caught):
+    """One Metal1 gap in ONE placement of nt_xor2_1 inside an abutment-array part cut one grid step below M1.b
+    fails the 'array' verdict naming M1.b; the lone cells stay green. The same gap at the rule passes."""
+    arrays = tmp_path / "arrays.gds"
+    r = run(["verification/drc/arrays.py", library_build["gds"], str(arrays), "nt_xor2_1", "nt_inv_1"], tmp_path)
+    assert r.returncode == 0, r.stderr
+    bad = tmp_path / "arrays_cut.gds"
+    r = run(["verification/mutations/mutate.py", "arrayspacing", str(bad), str(arrays), "nt_xor2_1", "Metal1",
+             str(delta)], tmp_path)
+    assert r.returncode == 0, r.stderr + r.stdout
+    print(r.stdout.strip())
+    r = run(["verification/drc/run_drc.py", str(bad), "nt_xor2_1", "nt_inv_1"], tmp_path)
+    a = verdict(tmp_path, "drc", "array")
+    print("array:", a["summary"])
+    assert all(verdict(tmp_path, "drc", c)["verdict"] == "pass" for c in ("nt_xor2_1", "nt_inv_1"))
+    if caught:
+        assert r.returncode != 0 and a["verdict"] == "FAIL" and set(a["rules"]) == {"M1.b"} and a["errors"] >= 1
+        assert not a["incomplete"], a["incomplete"]
+    else:
+        assert r.returncode == 0 and a["verdict"] == "pass", a["summary"]
 
 
 def test_only_contact_removed_caught_by_lvs(tmp_path):
@@ -108,24 +147,45 @@ def test_inner_node_cut_caught_by_lvs_and_simulation(tmp_path):
     assert r.returncode != 0
 
 
-def test_hand_cdl_device_swapped_caught_by_lvs(tmp_path):
-    """A wrong hand CDL (one width changed) must not match: LVS really compares against the CDL."""
-    gds = tmp_path / "lib.gds"
-    arrays = tmp_path / "arrays.gds"
-    assert run(["cells/build.py", str(tmp_path / "gds")], tmp_path).returncode == 0
-    assert run(["verification/drc/arrays.py", str(tmp_path / "gds" / "nibbletree.gds"), str(arrays)],
-               tmp_path).returncode == 0
+def cdl_with(tmp_path, cell, old, new):
+    """A copy of cdl/ with OLD replaced by NEW in CELL's file (it must be there)."""
     cdl = tmp_path / "cdl"
     cdl.mkdir()
     for f in os.listdir(os.path.join(ROOT, "cdl")):
         text = open(os.path.join(ROOT, "cdl", f)).read()
-        if f == "nt_inv_1.cdl":
-            text = text.replace("w=0.74u", "w=0.64u")
+        if f == cell + ".cdl":
+            assert old in text, f"{old} not in {f}"
+            text = text.replace(old, new)
         (cdl / f).write_text(text)
-    env = dict(os.environ, NT_BUILD=str(tmp_path), NT_CDL_DIR=str(cdl))
-    r = subprocess.run([PY, "verification/lvs/run_lvs.py", str(arrays), "nt_inv_1"], cwd=ROOT, env=env,
-                       capture_output=True, text=True)
-    assert r.returncode != 0 and verdict(tmp_path, "lvs", "nt_inv_1")["verdict"] == "FAIL"
+    return cdl
+
+
+@pytest.mark.parametrize("w,caught", [("0.745u", True), ("0.735u", True), ("0.74u", False)])
+def test_hand_cdl_width_one_grid_step_off_caught_by_lvs(tmp_path, library_build, w, caught):
+    """The hand CDL's nMOS width one grid step (0.005 um) above or below the drawn 0.74 um must not match: LVS
+    compares W exactly (the kit deck sets no MOS tolerance; its tolerances are for inductors and diodes only).
+    The unchanged width matches (the copy of cdl/ itself is sound)."""
+    cdl = cdl_with(tmp_path, "nt_inv_1", "w=0.74u", f"w={w}")
+    r = lvs_with_cdl(tmp_path, library_build["arrays"], "nt_inv_1", cdl)
+    v = verdict(tmp_path, "lvs", "nt_inv_1")
+    print(f"hand CDL w={w}:", v["summary"])
+    if caught:
+        assert r.returncode != 0 and v["verdict"] == "FAIL"
+        assert f"W={float(w[:-1]):.4g}" in v["summary"] and "W=0.74 " in v["summary"], v["summary"]
+    else:
+        assert r.returncode == 0 and v["verdict"] == "pass", v["summary"]
+
+
+@pytest.mark.parametrize("delta", [GRID, -GRID])
+def test_layout_width_one_grid_step_off_caught_by_lvs(tmp_path, delta):
+    """The layout side: nt_inv_1's nMOS Activ island one grid step wider / narrower (W 0.745 / 0.735 drawn)
+    against the true hand CDL (w=0.74u) fails LVS on that device's W."""
+    gds, arrays = damaged(tmp_path, "devwidth", "nt_inv_1", str(delta), cells=("nt_inv_1",))
+    r = run(["verification/lvs/run_lvs.py", str(arrays), "nt_inv_1"], tmp_path)
+    v = verdict(tmp_path, "lvs", "nt_inv_1")
+    print(f"layout width {0.74 + delta:.3f}:", v["summary"])
+    assert r.returncode != 0 and v["verdict"] == "FAIL"
+    assert f"W={0.74 + delta:.4g}" in v["summary"] and "W=0.74 " in v["summary"], v["summary"]
 
 
 # --- issue 3: MUX2, pass full adder, a spacing cut on another layer ---------------------------------

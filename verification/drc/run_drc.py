@@ -118,7 +118,7 @@ def deck_problems(run_dir, log, decks):
         bad.append(("runner", "reached no verdict"))
     for line in text.splitlines():
         if "Traceback (most recent call last)" in line or "CalledProcessError" in line or "ERROR: " in line:
-            bad.append(("runner", line.strip()[:200]))
+            bad.append(("runner", line[line.find("ERROR: "):].strip()[:200] if "ERROR: " in line else line.strip()[:200]))
             break
     return bad
 
@@ -146,7 +146,8 @@ def _kit_drc(gds, top, run_dir, mode="deep", antenna=True, extra=True, threads=1
         problems.append(("report", "no .lyrdb written"))
     ok = not problems and rc == 0 and n == 0
     if problems:
-        summary = "run incomplete: " + "; ".join(f"deck {d} {why}" for d, why in problems) + f" (exit {rc}, log {log})"
+        summary = ("run incomplete: " + "; ".join(f"{d}: {why}" if d in ("runner", "report") else f"deck {d} {why}"
+                                                 for d, why in problems) + f" (exit {rc}, log {log})")
     elif ok:
         summary = "0 errors"
     elif n == 0:

@@ -41,14 +41,27 @@ def verdict_from_lvsdb(path):
     xref = l.xref()
     bad = []
     pairs = 0
+    devices = []
     for p in xref.each_circuit_pair():
         pairs += 1
         if p.status() != db.NetlistCrossReference.Match:
             a, b = p.first(), p.second()
             bad.append(f"{a.name if a else b.name if b else '?'}:{p.status()}")
+            devices += [device_pair(d) for d in xref.each_device_pair(p) if d.status() != db.NetlistCrossReference.Match]
     if pairs == 0:
         return False, "no circuit pairs"
-    return not bad, ("match" if not bad else "mismatch " + ", ".join(bad))
+    return not bad, ("match" if not bad else "mismatch " + ", ".join(bad) +
+                     (f"; devices: {'; '.join(devices[:6])}" if devices else ""))
+
+
+def device_pair(d):
+    """'layout <name> W=.. L=.. / reference <name> W=.. L=..: status' of one device pair of the cross-reference."""
+    def one(dev):
+        if dev is None:
+            return "none"
+        ps = {q.name: dev.parameter(q.id()) for q in dev.device_class().parameter_definitions() if q.name in ("W", "L")}
+        return f"{dev.expanded_name()} " + " ".join(f"{k}={v:.4g}" for k, v in sorted(ps.items(), reverse=True))
+    return f"layout {one(d.first())} / reference {one(d.second())}: {d.status()}"
 
 
 def lvs(gds, cell, cdl_dir):

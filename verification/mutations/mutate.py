@@ -2,7 +2,10 @@
 
 usage: python3 verification/mutations/mutate.py KIND OUT.gds [args]
   rail     CELL          the cell rebuilt with the PCell rail parameter 0.01 um under the template
-  spacing  CELL [LAYER]  one Metal1 (or GatPoly, Activ) gap cut 0.01 um below its spacing rule
+  spacing  CELL [LAYER [DELTA]]  one Metal1 (or GatPoly, Activ) gap cut to its spacing rule minus DELTA um
+                         (default one grid step, 0.005; DELTA 0 leaves the gap exactly AT the rule)
+  devwidth CELL DELTA    the Activ island of the cell's lowest nMOS gate grown (DELTA > 0) or shrunk (< 0) by DELTA um
+                         at its edge toward the row middle: that device's drawn width changes by DELTA
   contact  CELL          a gate contact removed: the only contact of that poly node
   cutnode  CELL NET      the Metal1 channel wire of internal NET cut between its first two columns
   swapmux  CELL          MUX2 data inputs swapped in the layout (pin labels A0/A1 exchanged)
@@ -10,6 +13,10 @@ usage: python3 verification/mutations/mutate.py KIND OUT.gds [args]
   c42mux   CELL          a 4-2 compressor rebuilt with the data inputs of its CO multiplexer exchanged
                          (nt_c42xm3_1: X1 passed at H1 = 1, X3 at H1 = 0), routed by the engine
 Writes a full library GDS (all cells, the damaged one in place) to OUT.gds.
+
+       python3 verification/mutations/mutate.py arrayspacing OUT.gds ARRAYS.gds CELL [LAYER [DELTA]]
+  one instance of CELL in the first abutment-array part ARRAY_k that holds it (verification/drc/arrays.py) is
+  re-pointed to a copy of CELL with the spacing mutation above; every other placement keeps the sound cell.
 """
 import os
 import sys
@@ -44,7 +51,9 @@ def mut_rail(layout, infos, cell):
     return f"{cell}: rail width {T.RAIL_W - 0.01:.2f} instead of {T.RAIL_W}"
 
 
-def mut_spacing(layout, infos, cell, layer="Metal1"):
+def mut_spacing(layout, infos, cell, layer="Metal1", delta=None):
+    """The narrowest legal LAYER gap of CELL away from the rails, closed to exactly RULE - DELTA (on the grid)."""
+    delta = T.GRID if delta is None else float(delta)
     c = layout.cell(cell)
     li = L(layout, layer)
     reg = db.Region(c.begin_shapes_rec(li)).merged()
@@ -60,9 +69,11 @@ def mut_spacing(layout, infos, cell, layer="Metal1"):
         if min(ys) < int(0.3 / dbu) or max(ys) > H - int(0.3 / dbu):
             continue
         # parallel facing edges only, overlapping in projection: the gap left is exactly
-        # rule - 0.01 and on the grid, so the kit DRC sees one spacing error and nothing else
+        # rule - delta and on the grid, so the kit DRC sees one spacing error (none at delta 0) and nothing else
         bb1, bb2 = e1.bbox(), e2.bbox()
-        gap = int(round((rule - 0.01) / dbu))
+        gap = int(round((rule - delta) / dbu))
+        if gap % int(round(T.GRID / dbu)):
+            raise SystemExit(f"gap {gap * dbu:.3f} um (rule {rule} - {delta}) is off the {T.GRID} um grid")
         if bb1.width() == 0 and bb2.width() == 0:     # vertical edges: horizontal gap
             y0, y1 = max(bb1.bottom, bb2.bottom), min(bb1.top, bb2.top)
             if y1 <= y0:
@@ -81,11 +92,34 @@ def mut_spacing(layout, infos, cell, layer="Metal1"):
             box = db.Box(x0, ys2[0], x1, ys2[1])
         else:
             continue
-        if d <= gap:
+        if d <= int(round(rule / dbu)):   # the same gap for every delta (at the rule and past it)
             continue
         c.shapes(li).insert(box)
-        return f"{cell}: {layer} gap {d * dbu:.3f} cut to {(rule - 0.01):.2f} at {box}"
+        return f"{cell}: {layer} gap {d * dbu:.3f} cut to {gap * dbu:.3f} (rule {rule}) at {box}"
     raise SystemExit(f"no {layer} gap to cut in {cell}")
+
+
+def mut_devwidth(layout, infos, cell, delta):
+    """Width of one device changed in the layout: the rectangular Activ island under the lowest gate moves its
+    top edge (away from the VSS rail) by DELTA, source, gate and drain alike, so the extracted W is w + DELTA."""
+    c = layout.cell(cell)
+    act, poly = L(layout, "Activ"), L(layout, "GatPoly")
+    d = int(round(float(delta) / layout.dbu))
+    if d == 0 or d % int(round(T.GRID / layout.dbu)):
+        raise SystemExit(f"devwidth: DELTA {delta} must be a non-zero multiple of the {T.GRID} um grid")
+    acts = db.Region(c.shapes(act)).merged()
+    gates = sorted((acts & db.Region(c.shapes(poly))).each(), key=lambda p: p.bbox().bottom)
+    if not gates:
+        raise SystemExit(f"no gate in {cell}")
+    island = [p for p in acts.each() if p.bbox().contains(gates[0].bbox().center())][0]
+    if not island.is_box():
+        raise SystemExit(f"{cell}: the Activ island {island} of its lowest gate is not a rectangle")
+    b = island.bbox()
+    new = db.Box(b.left, b.bottom, b.right, b.top + d)
+    reg = (db.Region(c.shapes(act)) - db.Region(b)) + db.Region(new)
+    c.shapes(act).clear()
+    c.shapes(act).insert(reg.merged())
+    return f"{cell}: Activ island {b} -> {new}: device width {b.height() * layout.dbu:.3f} -> {new.height() * layout.dbu:.3f} um"
 
 
 def mut_contact(layout, infos, cell):
@@ -161,14 +195,41 @@ def mut_c42mux(layout, infos, cell):
     return f"{cell}: CO mux data inputs exchanged (X1 at H1 = 1, X3 at H1 = 0)"
 
 
+def mut_arrayspacing(arrays_gds, out, cell, layer="Metal1", delta=None):
+    """One placement of CELL inside an ARRAY_k part damaged by mut_spacing (on a copy of the cell)."""
+    ly = db.Layout()
+    ly.read(arrays_gds)
+    if not ly.has_cell(cell):
+        raise SystemExit(f"{arrays_gds} has no cell {cell}")
+    src = ly.cell(cell)
+    parts = sorted((c for c in ly.each_cell() if c.name.startswith("ARRAY_")), key=lambda c: int(c.name[6:]))
+    for part in parts:
+        insts = [i for i in part.each_inst() if i.cell_index == src.cell_index() and not i.is_regular_array()]
+        if insts:
+            break
+    else:
+        raise SystemExit(f"no single placement of {cell} in the ARRAY_k parts of {arrays_gds}")
+    copy = ly.create_cell(cell + "_CUT")
+    copy.copy_tree(src)
+    what = mut_spacing(ly, None, copy.name, layer, delta)
+    inst = insts[0]
+    where = inst.dcplx_trans
+    inst.cell_index = copy.cell_index()
+    ly.write(out)
+    return f"{part.name}: the placement of {cell} at {where} replaced by {what}"
+
+
 def main(argv):
     if len(argv) < 4:
         sys.exit(__doc__)
     kind, out, args = argv[1], argv[2], argv[3:]
-    fn = {"rail": mut_rail, "spacing": mut_spacing, "contact": mut_contact, "cutnode": mut_cutnode,
+    if kind == "arrayspacing":
+        print("mutation:", mut_arrayspacing(args[0], out, *args[1:]))
+        return
+    fn = {"rail": mut_rail, "spacing": mut_spacing, "devwidth": mut_devwidth, "contact": mut_contact, "cutnode": mut_cutnode,
           "swapmux": mut_swapmux, "swappins": mut_swappins, "c42mux": mut_c42mux}.get(kind)
     if fn is None:
-        sys.exit(f"unknown mutation {kind!r}; allowed: rail, spacing, contact, cutnode, swapmux, swappins, c42mux")
+        sys.exit(f"unknown mutation {kind!r}; allowed: rail, spacing, devwidth, contact, cutnode, swapmux, swappins, c42mux")
     celltable.get(args[0])
     layout, infos = B.build_all()
     what = fn(layout, infos, *args)
