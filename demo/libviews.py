@@ -18,16 +18,18 @@ import sys
 import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-CORNERS = ("typ", "slow")      # what sign-off needs (OpenSTA at typ and slow)
+sys.path.insert(0, os.path.join(ROOT, "tech"))
+import signoff as S  # noqa: E402
+CORNERS = S.STA_CORNERS       # what sign-off needs: OpenSTA at every sign-off corner (typ, slow, fast)
 
 
-def lib_name(corner):
-    return {"typ": "nibbletree_typ_1p20V_25C.lib", "slow": "nibbletree_slow_1p08V_125C.lib",
-            "fast": "nibbletree_fast_1p32V_m40C.lib"}[corner]
+def lib_name(corner, lib="nibbletree"):
+    """File name of LIB's Liberty at CORNER (the kit's corner names: sg13g2_stdcell_typ_1p20V_25C.lib)."""
+    return f"{lib}_{S.corner(corner)['libname']}.lib"
 
 
-def env_for(out, cells):
-    return dict(os.environ, NT_BUILD=out, NT_C42_PENDING=",".join(cells),
+def env_for(out, cells, jobs):
+    return dict(os.environ, NT_BUILD=out, NT_C42_PENDING=",".join(cells), NT_JOBS=str(jobs),
                 OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
 
 
@@ -87,7 +89,7 @@ def committed_cells(corner):
 def build(out, cells, jobs=3, corners=CORNERS):
     """Views of the library plus CELLS in OUT; only cells the committed Liberty lacks are characterized."""
     out = os.path.abspath(out)
-    env = env_for(out, cells)
+    env = env_for(out, cells, jobs)
     py = sys.executable
     step([py, "cells/build.py", f"{out}/gds"], env, "gds")
     cells = [c for c in cells if any(c not in committed_cells(k) for k in corners)]

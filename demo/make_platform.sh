@@ -12,4 +12,8 @@ cp "$views"/lef/nibbletree.lef "$out"/lef/
 cp "$views"/lib/nibbletree_*.lib "$out"/lib/
 cp "$views"/gds/nibbletree.gds "$out"/gds/
 cat "$root"/cdl/*.cdl > "$out"/cdl/nibbletree.cdl
+# every corner's Liberty the config names (typ, slow, fast: tech/signoff.py STA_CORNERS) must be there
+for f in $(sed -nE 's/^export (TYP|SLOW|FAST)_LIB_FILES = \$\(PLATFORM_DIR\)\/(\S+)$/\2/p' "$out"/config.mk); do
+  [ -f "$out/$f" ] || { echo "make_platform.sh: $f missing in $views/lib" >&2; exit 1; }
+done
 echo "platform: $out"

@@ -1,7 +1,10 @@
 """docs/multiplier.md from the demonstrator's results (called by demo/run_demo.py, stage doc)."""
 import os
+import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(ROOT, "tech"))
+import signoff as S  # noqa: E402
 
 
 def _ns(v):
@@ -25,8 +28,9 @@ def metrics_table(rows, ref):
     line("logic cell area (um^2)", lambda m: f"{m['logic_area']:.0f}")
     line("tap cells (count / um^2)", lambda m: f"{m['taps']} / {m['tap_area']:.0f}")
     line("core area (um^2)", lambda m: f"{m['core_area']:.0f}")
-    line("critical path typ, 1.20 V 25 C (ns)", lambda m: _ns(m["typ"]["arrival"]))
-    line("critical path slow, 1.08 V 125 C (ns)", lambda m: _ns(m["slow"]["arrival"]))
+    for c in S.STA_CORNERS:
+        v = S.CORNERS[c]
+        line(f"critical path {c}, {v['vdd']:.2f} V {v['temp']} C (ns)", lambda m, c=c: _ns((m.get(c) or {}).get("arrival")))
     line("power typ (mW)", lambda m: _mw(m["typ"]["power_w"]))
     return out
 
@@ -40,7 +44,7 @@ def render(rows, ref, demo, png, cond):
          "column's Cin), a ripple final adder of our full/half adders. Block `nibble_demo` = that multiplier plus "
          "one instance of every other cell of the library (inputs `e[]`, outputs `z[]`).",
          "* ORFS platform built at run time in build/ (demo/make_platform.sh): our LEF (from the GDS rebuilt from "
-         "source), our Liberty (typ, slow), our CDL, tracks, PDN for 5.04 um rows, `tapcell` at half the "
+         "source), our Liberty (typ, slow, fast), our CDL, tracks, PDN for 5.04 um rows, `tapcell` at half the "
          "template's maximum tap pitch (checkerboard: 29.76 um between the taps of one row), our fill and tie "
          "cells. A compressor still pending (p28, p28r: not in the library table) gets its LEF, Liberty (ngspice "
          "characterization of that cell alone) and Verilog model generated at run time into build/.",
@@ -60,12 +64,15 @@ def render(rows, ref, demo, png, cond):
         L += ["", "Default compressor: cfa, the fastest of the compressors that pass every library check (cfa, xm3, "
               "x2 are in the library; docs/compressors.md and the comparison below). p28 is flagged not full swing "
               "and p28r fails the slow corner (compressors/rows.py), so neither is routed here.", ""]
+    s = S.SDC
     L += ["## Comparison", "",
-          f"Combinational 8x8 unsigned product, virtual clock {cond['period']:g} ns (input/output delay 0), input "
-          f"transition {cond['in_slew']} ns on every input. Critical path = OpenSTA with the SPEF OpenROAD wrote, "
-          "each block with its own Liberty. Power: OpenSTA `report_power` at the typ corner, "
-          f"{1e3 / cond['period']:.0f} MHz, input activity {cond['activity']} toggles per input per cycle "
-          "(propagated), same conditions for every column. Area and cell counts from ORFS "
+          f"Combinational 8x8 unsigned product, virtual clock {s['period']:g} ns (input/output delay "
+          f"{s['input_delay']:g}/{s['output_delay']:g} ns), input transition {s['input_transition']} ns on every input, "
+          f"{s['output_load'] * 1e3:g} fF on every output, derates early {S.DERATES['early']} / late "
+          f"{S.DERATES['late']} (the SDC of tech/signoff.py). Critical path = OpenSTA with the SPEF OpenROAD wrote "
+          f"(one OpenRCX rule set, {S.RCX_RULES}, for every corner), each block with its own Liberty. Power: OpenSTA "
+          f"`report_power` at the typ corner, {1e3 / s['period']:.0f} MHz, input activity {S.POWER_ACTIVITY} toggles "
+          "per input per cycle (propagated), same conditions for every column. Area and cell counts from ORFS "
           "(6_report.json).", ""]
     L += metrics_table(rows, ref)
     L += ["", "Reading: the kit mapping is a Yosys/ABC netlist of ~450 small cells; ours keeps the generated "
@@ -78,9 +85,26 @@ def render(rows, ref, demo, png, cond):
         v = demo.get(st)
         if v:
             L.append(f"| {st} | {'pass' if v['ok'] else 'FAIL'} | {v['summary'].replace('|', '/')} | {v['seconds']:.0f} |")
+    sta = demo.get("sta_paths") or {}
+    if sta:
+        rc = demo.get("corner_rc") or {}
+        L += ["", "OpenSTA at every sign-off corner (tech/signoff.py STA_CORNERS), on the SPEF and 6_final.sdc of ORFS; "
+              "the SDC read back by OpenSTA, the derates it applied and the corner-RC pairs are compared with "
+              "tech/signoff.py (stage `sta`); `report_check_types -max_slew -max_capacitance` with the Liberty's "
+              "limits, worst pin of each:", "",
+              "| corner | critical path (ns) | max slew: worst / limit (ns) | max capacitance: worst / limit (pF) | "
+              "violators | RC (rule file) |", "|---|---|---|---|---|---|"]
+        for c, v in sta.items():
+            w = v.get("checks", {}).get("worst", {})
+            s, k = w.get("max slew", {}), w.get("max capacitance", {})
+            L.append(f"| {c} | {v['arrival']:.3f} | {s.get('value', '-')} / {s.get('limit', '-')} ({s.get('pin', '-')}) | "
+                     f"{k.get('value', '-')} / {k.get('limit', '-')} ({k.get('pin', '-')}) | "
+                     f"{len(v.get('checks', {}).get('violators', []))} | "
+                     f"{(rc.get(c) or {}).get('rc', '-')} ({(rc.get(c) or {}).get('rules_name', '-')}) |")
     sp = demo.get("spice_paths") or {}
     if sp:
-        L += ["", f"Critical path, extracted SPICE vs OpenSTA (tolerance {100 * cond['tol']:.0f} %):", "",
+        L += ["", f"Critical path, extracted SPICE vs OpenSTA (tolerance {100 * S.PATH_SPICE_TOL:.0f} % of OpenSTA, "
+              "either side; the fast corner is timed by OpenSTA only):", "",
               "| corner | OpenSTA (ns) | ngspice (ns) | difference |", "|---|---|---|---|"]
         L += [f"| {c} | {v['sta']:.3f} | {v['spice']:.3f} | {100 * v['error']:+.1f} % |" for c, v in sp.items()]
     times = [(st, demo[st]["seconds"]) for st in cond["stages"] if demo.get(st)]

@@ -11,7 +11,8 @@ arrivals) is rebuilt in ngspice:
   * the side inputs of each path cell are held at the sensitizing state whose Liberty arc is the
     slowest for the edges OpenSTA reports, at the slew and load of the path (OpenSTA takes the worst
     of the conditional arcs);
-  * the start port is driven by a linear ramp with the input transition OpenSTA used.
+  * the start port is driven by a linear ramp with the input transition OpenSTA used;
+  * every output port of the design on these nets carries the SDC's set_load (out_load).
 Delay = 50 % at the start port to 50 % at the end port, compared with the OpenSTA arrival time.
 """
 import os
@@ -182,8 +183,9 @@ def t_edge(arrival):
     return max(T_EDGE, RAMP + 2 * arrival)
 
 
-def deck(pts, spef, lib, rows, pex, corner, tstop, edge=T_EDGE):
-    """ngspice deck text of the path pts (parse_path) on the SPEF nets; pex: {cell: extracted netlist}."""
+def deck(pts, spef, lib, rows, pex, corner, tstop, edge=T_EDGE, out_load=0.0):
+    """ngspice deck text of the path pts (parse_path) on the SPEF nets; pex: {cell: extracted netlist};
+    out_load: pF on every output port (the SDC's set_load [all_outputs])."""
     cv = spice.CORNERS[corner]
     vdd = cv["vdd"]
     sts = stages(pts)
@@ -213,10 +215,10 @@ def deck(pts, spef, lib, rows, pex, corner, tstop, edge=T_EDGE):
             if c > 0:
                 k += 1
                 lines.append(f"C{k} {node(a)} 0 {c:.6g}f")
-        for n, _, cell in d["conn"]:
-            if n in path_pins or ":" not in n:
+        for n, io, cell in d["conn"]:
+            if n in path_pins:
                 continue
-            c = lib.input_cap(cell, n.rsplit(":", 1)[1]) * 1e3
+            c = (out_load * 1e3 if io == "O" else 0.0) if ":" not in n else lib.input_cap(cell, n.rsplit(":", 1)[1]) * 1e3
             if c > 0:
                 k += 1
                 lines.append(f"C{k} {node(n)} 0 {c:.6g}f")
@@ -237,8 +239,9 @@ def deck(pts, spef, lib, rows, pex, corner, tstop, edge=T_EDGE):
                 net = pin_net.get(f"{s['inst']}:{q}")
                 c = 0.001
                 if net:
-                    c = spef[net]["total"] + sum(lib.input_cap(cell, n.rsplit(":", 1)[1]) * 1e3
-                                                 for n, _, cell in spef[net]["conn"] if ":" in n)
+                    c = spef[net]["total"] + sum(lib.input_cap(cell, n.rsplit(":", 1)[1]) * 1e3 if ":" in n else
+                                                 (out_load * 1e3 if io == "O" else 0.0)
+                                                 for n, io, cell in spef[net]["conn"])
                 conn.append(f"o{i}_{q}")
                 k += 1
                 lines.append(f"C{k} o{i}_{q} 0 {c:.6g}f")
@@ -257,12 +260,12 @@ def deck(pts, spef, lib, rows, pex, corner, tstop, edge=T_EDGE):
     return "\n".join(lines) + "\n", sts
 
 
-def simulate(report, spef_path, lib_path, rows, pex, corner, workdir):
+def simulate(report, spef_path, lib_path, rows, pex, corner, workdir, out_load=0.0):
     """(spice delay ns, sta arrival ns, per-pin list of (pin, sta ns, spice ns)) of the first path in the
     OpenSTA report."""
     pts, arrival = parse_path(report)
     text, _ = deck(pts, read_spef(spef_path), Lib(lib_path), rows, pex, corner, tstop=2 * arrival + 2,
-                   edge=t_edge(arrival))
+                   edge=t_edge(arrival), out_load=out_load)
     rc, out = spice.run_ngspice(text, workdir)
     got = {int(k): float(v) * 1e9 for k, v in re.findall(r"^t(\d+)\s*=\s*(\S+)", out, re.M)}
     last = len(pts) - 1

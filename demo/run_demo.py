@@ -1,7 +1,8 @@
 """The demonstrator: generate the multiplier + every-cell wrapper, build our ORFS platform outside the
 repository, place and route with OpenROAD-flow-scripts, then sign off the merged GDS (kit DRC
 --no_density, kit LVS with fillers and taps), simulate the routed netlist on all 65536 products in
-Icarus, and time it with OpenSTA on the SPEF at typ and slow.
+Icarus, and time it with OpenSTA on the SPEF at every sign-off corner (typ, slow, fast: tech/signoff.py STA_CORNERS),
+with the SDC, derates and limits of tech/signoff.py (demo/timing.py compares what OpenSTA applied with them).
 
 usage: python3 demo/run_demo.py [--compressor TOPO] [--stages a,b,..] [--threads 3]
 stages (in order): fit views platform orfs drc lvs sim sta spice mutations mulonly others reference doc;
@@ -9,12 +10,14 @@ results in build/demo/<topo>/ (`others`: mulonly of every other library compress
 one verdict line per stage, times in build/demo/<topo>/result.json.
 """
 import argparse
+import filecmp
 import json
 import re
 import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -24,19 +27,18 @@ import common as C  # noqa: E402
 import gen_multiplier as G  # noqa: E402
 import libviews  # noqa: E402
 import pathsim  # noqa: E402
-from run_drc import count_markers  # noqa: E402
+import signoff as S  # noqa: E402   (tech/, on sys.path through common)
+import template as T  # noqa: E402   (tech/template.py: GRID, LAYERS)
+import timing  # noqa: E402
+from run_drc import kit_drc, marker_boxes  # noqa: E402
 from run_lvs import verdict_from_lvsdb  # noqa: E402
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-IN_SLEW = 0.08          # ns, input transition at every input port (OpenSTA and the path SPICE ramp)
-ACTIVITY = 0.2          # toggles per input per cycle of the 10 ns virtual clock (100 MHz) for report_power
-SPICE_TOL = 0.10        # issue 6: extracted SPICE of the critical path within 10 % of OpenSTA
+KIT_RCX = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", S.RCX_RULES)   # the kit's one OpenRCX rule set
+ORFS_SEED = 1           # OR_SEED of detailed_route (the only seed the flow reads), fixed
 STAGES = ["fit", "views", "platform", "orfs", "drc", "lvs", "sim", "sta", "spice", "mutations", "mulonly", "others",
           "reference", "doc"]
 TOP = "nibble_demo"
-SDC = ("# combinational block: a virtual clock times input -> output paths\n"
-       "set clk_period 10.0\ncreate_clock -name vclk -period $clk_period\n"
-       "set_input_delay 0 -clock vclk [all_inputs]\nset_output_delay 0 -clock vclk [all_outputs]\n")
 
 
 class Demo:
@@ -59,11 +61,20 @@ class Demo:
             with open(self.result_path) as f:
                 self.result = json.load(f)
         self.result.update(compressor=topo, cell=self.cell)
+        self.tmp = None
+
+    def tmpdir(self):
+        """A short scratch folder of this run (Yosys/abc hang with a long TMPDIR), removed at its end."""
+        if self.tmp is None:
+            self.tmp = tempfile.mkdtemp(prefix="nt", dir="/tmp")
+        return self.tmp
 
     # ---------------------------------------------------------------- helpers
     def env(self):
+        """Environment of every tool the demo runs: pools of our scripts sized by --threads (NT_JOBS), one
+        OpenMP thread, the run's short TMPDIR."""
         return dict(os.environ, FLOW_HOME=FLOW_HOME, NT_C42_PENDING=self.cell, NT_BUILD=self.views,
-                    OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive", TMPDIR="/tmp")
+                    NT_JOBS=str(self.threads), OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive", TMPDIR=self.tmpdir())
 
     def sh(self, cmd, name, cwd=None):
         os.makedirs(self.logs, exist_ok=True)
@@ -124,8 +135,8 @@ class Demo:
         return os.path.join(self.res, "6_final." + ext)
 
     def drc_stage(self):
-        ok, n, per, log = kit_drc(self.final("gds"), TOP, os.path.join(self.d, "drc"))
-        return ok, ("0 errors" if ok else f"{n} errors {per}") + f" (kit run_drc.py --no_density, log {log})"
+        ok, n, per, log, summary = kit_drc(self.final("gds"), TOP, os.path.join(self.d, "drc"), threads=self.threads)
+        return ok, f"{summary} (kit run_drc.py --no_density --antenna, log {log})"
 
     def write_cdl(self):
         """The routed block's CDL with fillers and taps (write_cdl -include_fillers), then bulk_pins: our cells'
@@ -164,7 +175,7 @@ class Demo:
     def write_config(self, d, name, nick, verilog, extra):
         os.makedirs(d, exist_ok=True)
         with open(os.path.join(d, "constraint.sdc"), "w") as f:
-            f.write(SDC)
+            f.write(S.sdc_text())
         cfg = os.path.join(d, "config.mk")
         with open(cfg, "w") as f:
             f.write(f"""export DESIGN_NAME = {name}
@@ -176,6 +187,7 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 export USE_FILL = 0
 export NUM_CORES = {self.threads}
+export OR_SEED = {ORFS_SEED}
 export SKIP_CTS_REPAIR_TIMING = 1
 """ + extra)
         return cfg
@@ -193,64 +205,74 @@ export SKIP_CTS_REPAIR_TIMING = 1
                                                      "6_final.odb"))
         return ok, f"stock ORFS ihp-sg13g2, Yosys a*b: rc={rc}, see {log}"
 
-    def sta(self, corner, netlist, spef, sdc, libs, d, power=True):
-        """OpenSTA at one corner: worst path (text report), arrival, area-independent power. -> dict"""
-        os.makedirs(d, exist_ok=True)
-        rpt = os.path.join(d, "path.rpt")
-        tcl = os.path.join(d, "sta.tcl")
-        with open(tcl, "w") as f:
-            f.write("".join(f"read_liberty {lib}\n" for lib in libs))
-            f.write(f"read_verilog {netlist}\nlink_design {netlist_top(netlist)}\nread_sdc {sdc}\n"
-                    f"read_spef {spef}\nset_input_transition {IN_SLEW} [all_inputs]\n"
-                    f"report_checks -path_delay max -fields {{slew cap input_pins nets}} -digits 5 > {rpt}\n"
-                    f"set_power_activity -input -activity {ACTIVITY}\n"
-                    f"report_power -digits 6 > {d}/power.rpt\n")
-        rc, log = self.sh(["sta", "-no_init", "-no_splash", "-exit", tcl], f"sta_{os.path.basename(d)}")
-        if rc or not os.path.exists(rpt):
-            raise RuntimeError(f"sta rc={rc}, see {log}")
-        with open(rpt) as f:
-            report = f.read()
-        pts, arrival = pathsim.parse_path(report)
-        power = None
-        with open(os.path.join(d, "power.rpt")) as f:
-            m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", f.read(), re.M)
-            if m:
-                power = float(m.group(4))
-        return dict(arrival=arrival, start=pts[0]["pin"], end=pts[-1]["pin"], report=rpt, power_w=power,
-                    cells=len(pathsim.stages(pts)))
+    def sta(self, corner, netlist, spef, sdc, libs, d):
+        """OpenSTA at one corner (demo/timing.py): worst path, power, the SDC, derates and limits it applied."""
+        return timing.run(netlist, netlist_top(netlist), sdc, libs, d, spef=spef, power_activity=S.POWER_ACTIVITY,
+                          env=self.env())
 
     def sta_stage(self):
-        out = {}
-        for corner in ("typ", "slow"):
+        """The routed block at every sign-off corner, on ORFS's SPEF and 6_final.sdc; the stage fails when
+        OpenSTA applied anything but tech/signoff.py: the SDC read back (ORFS's and the demo's own, which ORFS
+        was given), the derates measured, the max slew/capacitance checks (no violator; slew limit = the
+        Liberty's default_max_transition = signoff.MAX_TRANSITION, capacitance limit = the pin's Liberty
+        max_capacitance), and the RC each corner was timed with (the kit's one OpenRCX rule set)."""
+        out, bad = {}, []
+        rc = self.corner_rc()
+        for corner in S.STA_CORNERS:
             lib = os.path.join(self.platform, "lib", libviews.lib_name(corner))
-            out[corner] = self.sta(corner, self.final("v"), self.final("spef"), self.final("sdc"), [lib],
-                                   os.path.join(self.d, "sta", corner))
+            r = self.sta(corner, self.final("v"), self.final("spef"), self.final("sdc"), [lib],
+                         os.path.join(self.d, "sta", corner))
+            r["limits"] = limits = timing.applied_limits(r["checks"], timing.liberty_limits(lib))
+            r["rc"] = rc
+            out[corner] = r
+            bad += [f"{corner}: {w}" for w in timing.sdc_mismatches(r["sdc"], r["ports"]) +
+                    timing.derate_mismatches(r["derates"]) + r["checks"]["why"] + limits["why"]]
+        own = self.sta("typ", self.final("v"), None, os.path.join(self.design, "constraint.sdc"),
+                       [os.path.join(self.platform, "lib", libviews.lib_name("typ"))], os.path.join(self.d, "sta", "own_sdc"))
+        with open(os.path.join(self.design, "constraint.sdc")) as f:
+            written = f.read()
+        bad += [f"demo SDC: {w}" for w in timing.sdc_mismatches(own["sdc"], own["ports"])]
+        bad += [] if written == S.sdc_text() else ["demo SDC: the file is not signoff.sdc_text()"]
+        bad += rc_mismatches(rc)
         self.result["sta_paths"] = out
-        return True, "critical path " + ", ".join(f"{c} {v['arrival']:.3f} ns ({v['start']} -> {v['end']}, "
-                                                  f"{v['cells']} cells)" for c, v in out.items())
+        self.result["sta_own_sdc"] = dict(sdc=own["sdc"], ports=own["ports"], file_is_signoff=written == S.sdc_text())
+        self.result["corner_rc"] = {c: dict(liberty=libviews.lib_name(c), spef=self.final("spef"), **rc)
+                                    for c in S.STA_CORNERS}
+        return not bad, ("critical path " + ", ".join(
+            f"{c} {v['arrival']:.3f} ns ({v['start']} -> {v['end']}, {v['cells']} cells)" for c, v in out.items()) +
+            f"; SDC, derates, max slew/cap (no violator), RC ({rc['rules_name']}) as tech/signoff.py"
+            if not bad else "; ".join(bad[:6]) + (f" (+{len(bad) - 6} more)" if len(bad) > 6 else ""))
+
+    def corner_rc(self):
+        """The RC rule file ORFS extracted the SPEF with (its 6_report log: extract_parasitics -ext_model_file),
+        whether it is byte-equal to the kit's, and how many RC models (DensityModel) it holds."""
+        log = os.path.join(self.work, "logs", "ihp-sg13g2", self.nick, "base", "6_report.log")
+        return rcx_used(log, KIT_RCX)
 
     def spice_stage(self):
-        """ngspice of the OpenSTA critical path (extracted cells, SPEF nets) at typ and slow, within SPICE_TOL."""
+        """ngspice of the OpenSTA critical path (extracted cells, SPEF nets, the SDC's output load on the end
+        port) at signoff.PATH_SPICE_CORNERS (typ, slow; the fast corner is timed by OpenSTA only), each judged
+        by timing.path_spice_verdict (signoff.PATH_SPICE_TOL of OpenSTA, either side)."""
         import celltable
         paths = self.result.get("sta_paths") or {}
-        if set(paths) != {"typ", "slow"}:
+        if not set(S.PATH_SPICE_CORNERS) <= set(paths):
             raise RuntimeError("no OpenSTA paths: run the sta stage first")
         out, ok = {}, True
-        for corner, p in paths.items():
-            with open(p["report"]) as f:
+        for corner in S.PATH_SPICE_CORNERS:
+            with open(paths[corner]["report"]) as f:
                 report = f.read()
             cells = sorted({s["cell"] for s in pathsim.stages(pathsim.parse_path(report)[0])})
             pex = self.pex(cells)
             rows = {c: celltable.get(c) for c in cells}
             lib = os.path.join(self.platform, "lib", libviews.lib_name(corner))
             t, arrival, _ = pathsim.simulate(report, self.final("spef"), lib, rows, pex, corner,
-                                             os.path.join(self.d, "spice", corner))
-            err = (t - arrival) / arrival
-            out[corner] = dict(spice=round(t, 4), sta=arrival, error=round(err, 4))
-            ok &= abs(err) <= SPICE_TOL
+                                             os.path.join(self.d, "spice", corner), out_load=S.SDC["output_load"])
+            good, err = timing.path_spice_verdict(t, arrival)
+            out[corner] = dict(spice=round(t, 4), sta=arrival, error=round(err, 4), ok=good)
+            ok &= good
         self.result["spice_paths"] = out
         return ok, ", ".join(f"{c}: SPICE {v['spice']:.3f} ns vs OpenSTA {v['sta']:.3f} ns ({100 * v['error']:+.1f} %)"
-                             for c, v in out.items()) + f" (tolerance {100 * SPICE_TOL:.0f} %)"
+                             for c, v in out.items()) + f" (tolerance {100 * S.PATH_SPICE_TOL:.0f} %)"
 
     def pex(self, cells):
         """Magic R+C netlists of CELLS between taps (verification/pex) in the views folder; {cell: path}."""
@@ -268,7 +290,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
         outputs exchanged must fail the 65536-product check; (2) the same with two inputs exchanged (X4, CI),
         which all carry weight 1: recorded, and expected to still multiply correctly (the 4-2 identity
         S + 2 (C + CO) = X1 + X2 + X3 + X4 + CI is symmetric in the inputs); (3) the merged GDS with one
-        routed via removed must fail LVS."""
+        routed via removed must fail LVS; (4) the merged GDS with two new Metal2 pairs in free spots of the
+        block, one GRID inside the kit's Metal2 space (Mn.b) and one exactly at it: kit DRC must fail with one
+        M2.b marker, at the first pair; (5) 6_final.sdc with its clock period damaged must be caught by the
+        SDC comparison with tech/signoff.py (demo/timing.py)."""
         d = os.path.join(self.d, "mutations")
         os.makedirs(d, exist_ok=True)
         out, ok = {}, True
@@ -283,10 +308,47 @@ export SKIP_CTS_REPAIR_TIMING = 1
         lvs_ok, why, _ = kit_lvs(gds, self.write_cdl(), TOP, os.path.join(d, "lvs_via"))
         out["via_removed"] = dict(at_um=[x, y], lvs_ok=lvs_ok, summary=why)
         ok &= not lvs_ok
+        out["metal2_gap"] = g = self.drc_gap_mutation(d)
+        ok &= g["caught"] and g["inside_clean"]
+        out["sdc_period"] = s = self.sdc_mutation(d)
+        ok &= bool(s["mismatches"])
         self.result["mutation_results"] = out
         return ok, (f"S/C swapped in {out['swap_S_C']['instance']}: {'NOT caught' if out['swap_S_C']['products_ok'] else 'caught'}"
                     f" ({out['swap_S_C']['summary']}); X4/CI swapped: {out['swap_X4_CI']['summary']} (weight-1 inputs);"
-                    f" via at ({x:.2f}, {y:.2f}) removed: LVS {'match, NOT caught' if lvs_ok else 'caught: ' + why}")
+                    f" via at ({x:.2f}, {y:.2f}) removed: LVS {'match, NOT caught' if lvs_ok else 'caught: ' + why};"
+                    f" Metal2 gap {g['fail_gap']} (Mn.b {g['limit']}): kit DRC {g['summary']}, "
+                    f"gap {g['pass_gap']}: {'clean' if g['inside_clean'] else 'NOT clean'};"
+                    f" SDC period {s['period']}: {'caught: ' + s['mismatches'][0] if s['mismatches'] else 'NOT caught'}")
+
+    def drc_gap_mutation(self, d):
+        """(4) of mutations_stage -> dict(rule, limit, fail_gap, pass_gap, pairs, per, markers, caught, inside_clean)."""
+        limit = kit_rule("Mn_b")
+        fail_gap, pass_gap = round(limit - T.GRID, 6), limit
+        gds = os.path.join(d, "metal2_gap.gds")
+        pairs = metal2_gaps(self.final("gds"), gds, TOP, (fail_gap, pass_gap))
+        run = os.path.join(d, "drc_gap")
+        ok, n, per, log, summary = kit_drc(gds, TOP, run, threads=self.threads)
+        marks = marker_boxes(run) or []
+        at = lambda box, k: pairs[k][1].enlarged(T.GRID).contains(box.center())  # noqa: E731
+        return dict(rule="M2.b", limit=limit, fail_gap=fail_gap, pass_gap=pass_gap, summary=summary, per=per, log=log,
+                    pairs=[[g, [b.left, b.bottom, b.right, b.top]] for g, b in pairs],
+                    markers=[[c, [b.left, b.bottom, b.right, b.top]] for c, b in marks],
+                    caught=not ok and per == {"M2.b": 1} and all(at(b, 0) for _, b in marks),
+                    inside_clean=not any(at(b, 1) for _, b in marks))
+
+    def sdc_mutation(self, d, period=10.5):
+        """(5) of mutations_stage: 6_final.sdc with its clock period set to PERIOD, read back by OpenSTA."""
+        with open(self.final("sdc")) as f:
+            text = f.read()
+        bad = re.sub(r"(create_clock\b[^\n]*-period\s+)\S+", lambda m: m.group(1) + f"{period}", text)
+        if bad == text:
+            raise RuntimeError(f"{self.final('sdc')}: no create_clock -period to damage")
+        sdc = os.path.join(d, "period.sdc")
+        with open(sdc, "w") as f:
+            f.write(bad)
+        r = self.sta("typ", self.final("v"), None, sdc, [os.path.join(self.platform, "lib", libviews.lib_name("typ"))],
+                     os.path.join(d, "sta_period"))
+        return dict(period=period, clocks=r["sdc"]["clocks"], mismatches=timing.sdc_mismatches(r["sdc"], r["ports"]))
 
     def fit_stage(self):
         """Which topologies can be placed at all: each multiplier alone, plain OpenROAD on the LEF of every
@@ -357,13 +419,16 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         if rc or not os.path.exists(os.path.join(res, "6_final.odb")):
             return False, f"ORFS rc={rc}, see {log}"
         m = block_metrics(os.path.join(d, "run"), f"mul8_{self.topo}")
-        for corner in ("typ", "slow"):
+        bad = []
+        for corner in S.STA_CORNERS:
             lib = os.path.join(self.platform, "lib", libviews.lib_name(corner))
             m[corner] = self.sta(corner, os.path.join(res, "6_final.v"), os.path.join(res, "6_final.spef"),
                                  os.path.join(res, "6_final.sdc"), [lib], os.path.join(d, "sta", corner))
+            bad += [f"{corner}: {w}" for w in timing.sdc_mismatches(m[corner]["sdc"], m[corner]["ports"]) +
+                    m[corner]["checks"]["why"]]
         self.result["mulonly_metrics"] = m
-        return True, f"{m['cells']} cells, {m['logic_area']:.0f} um^2, typ {m['typ']['arrival']:.3f} ns, " \
-                     f"slow {m['slow']['arrival']:.3f} ns"
+        return not bad, f"{m['cells']} cells, {m['logic_area']:.0f} um^2, " + ", ".join(
+            f"{c} {m[c]['arrival']:.3f} ns" for c in S.STA_CORNERS) + ("; " + "; ".join(bad) if bad else "")
 
     def others_stage(self):
         """The comparison's other columns: the multiplier alone (views, platform, mulonly) with every other
@@ -389,9 +454,8 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         run = os.path.join(self.base, "reference", "run")
         res = os.path.join(run, "results", "ihp-sg13g2", "mul8_ref", "base")
         m = block_metrics(run, "mul8_ref")
-        for corner in ("typ", "slow"):
-            lib = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib",
-                               f"sg13g2_stdcell_{libviews.lib_name(corner).split('_', 1)[1]}")
+        for corner in S.STA_CORNERS:
+            lib = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib", libviews.lib_name(corner, "sg13g2_stdcell"))
             m[corner] = self.sta(corner, os.path.join(res, "6_final.v"), os.path.join(res, "6_final.spef"),
                                  os.path.join(res, "6_final.sdc"), [lib],
                                  os.path.join(self.base, "reference", "sta", corner))
@@ -412,23 +476,26 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         png = os.path.join(ROOT, "docs", "img", f"multiplier_{self.topo}.png")
         shrink_png(os.path.join(self.work, "reports", "ihp-sg13g2", self.nick, "base", "final_routing.webp.png"), png)
         text = multiplier_doc.render(rows, ref, self.result, os.path.relpath(png, os.path.join(ROOT, "docs")),
-                                     dict(in_slew=IN_SLEW, activity=ACTIVITY, period=10.0, tol=SPICE_TOL, stages=STAGES,
-                                          threads=self.threads))
+                                     dict(stages=STAGES, threads=self.threads))
         with open(os.path.join(ROOT, "docs", "multiplier.md"), "w") as f:
             f.write(text)
         return True, f"docs/multiplier.md ({len(rows)} topologies + reference)"
 
     def run(self, stages):
         ok_all = True
-        for st in stages:
-            t = time.time()
-            try:
-                ok, summary = getattr(self, st + "_stage")()
-            except Exception as e:  # noqa: BLE001 - the verdict line names the stage that broke
-                ok, summary = False, f"error: {e}"
-            ok_all &= self.verdict(st, ok, summary, time.time() - t)
-            if not ok and st in ("fit", "views", "platform", "orfs"):
-                break
+        try:
+            for st in stages:
+                t = time.time()
+                try:
+                    ok, summary = getattr(self, st + "_stage")()
+                except Exception as e:  # noqa: BLE001 - the verdict line names the stage that broke
+                    ok, summary = False, f"error: {e}"
+                ok_all &= self.verdict(st, ok, summary, time.time() - t)
+                if not ok and st in ("fit", "views", "platform", "orfs"):
+                    break
+        finally:
+            if self.tmp:
+                shutil.rmtree(self.tmp, ignore_errors=True)
         return ok_all
 
 
@@ -581,17 +648,6 @@ def _bulk(line):
     return " ".join(w)
 
 
-def kit_drc(gds, top, run_dir):
-    """Kit run_drc.py --no_density on GDS; verdict = exit code 0 and no marker in the lyrdb."""
-    shutil.rmtree(run_dir, ignore_errors=True)
-    os.makedirs(run_dir)
-    log = os.path.join(run_dir, "drc.log")
-    rc = C.run([C.KIT_PY, C.KIT_DRC, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"],
-               log)
-    n, per = count_markers(run_dir)
-    return rc == 0 and n == 0, n, per, log
-
-
 def kit_lvs(gds, cdl, top, run_dir):
     """Kit run_lvs.py of GDS against CDL in deep mode (flat mode turns every cell pin label into a top-level
     port), strict top ports. Verdict from the lvsdb cross-reference and the runner's
@@ -651,6 +707,97 @@ def swap_pins(netlist, out, cell, pins):
     with open(out, "w") as f:
         f.write(text[:m.start(2)] + new + text[m.end(2):])
     return m.group(1)
+
+
+def rcx_used(log, kit_rules):
+    """The RC an ORFS run extracted its SPEF with, from its 6_report log (OpenRCX RCX-0435 names the rule file,
+    RCX-0431 the model index): dict(rules, rules_name, kit_equal (byte-equal to KIT_RULES), models (the
+    file's DensityModel count), model_index, rc: 'nominal' when the file holds one model)."""
+    text = ""
+    if os.path.exists(log):
+        with open(log, errors="replace") as f:
+            text = f.read()
+    m = re.search(r"RCX-0435\] Reading extraction model file (\S+)", text)
+    k = re.search(r"RCX-0431\] Defined process_corner \S+ with ext_model_index (\d+)", text)
+    rules = m.group(1) if m else None
+    models = None
+    if rules and os.path.exists(rules):
+        with open(rules, errors="replace") as f:
+            models = len(re.findall(r"^DensityModel\s+\d+", f.read(), re.M))
+    return dict(rules=rules, rules_name=os.path.basename(rules) if rules else None, log=log, kit_rules=kit_rules,
+                kit_equal=bool(rules and os.path.exists(rules) and filecmp.cmp(rules, kit_rules, shallow=False)),
+                models=models, model_index=int(k.group(1)) if k else None,
+                rc="nominal" if models == 1 else (f"model {k.group(1)} of {models}" if k and models else None))
+
+
+def rc_mismatches(rc, spec=S):
+    """What in rcx_used's reading differs from the spec's corner-RC pairing ([] when it matches): the kit's one
+    rule set (spec.RCX_RULES, byte-equal), one RC model in it, every STA corner paired with that RC."""
+    if not rc["rules"]:
+        return [f"no OpenRCX rule file in {rc['log']}"]
+    bad = []
+    if rc["rules_name"] != spec.RCX_RULES:
+        bad.append(f"SPEF extracted with {rc['rules_name']}, spec {spec.RCX_RULES}")
+    if not rc["kit_equal"]:
+        bad.append(f"{rc['rules']} differs from the kit's {rc['kit_rules']}")
+    if set(spec.CORNER_RC) != set(spec.STA_CORNERS):
+        bad.append(f"CORNER_RC pairs {sorted(spec.CORNER_RC)}, STA corners {list(spec.STA_CORNERS)}")
+    wrong = {c: v for c, v in spec.CORNER_RC.items() if v != rc["rc"]}
+    if wrong:
+        bad.append(f"corners {wrong} paired with an RC the SPEF is not ({rc['rc']}, {rc['models']} models in the rules)")
+    if rc["model_index"] is None or rc["models"] is None or rc["model_index"] >= rc["models"]:
+        bad.append(f"model index {rc['model_index']} of {rc['models']} models")
+    return bad
+
+
+def kit_rule(name):
+    """A rule value of the kit DRC deck (rule_decks/sg13g2_tech_default.json, drc_rules), e.g. Mn_b (um)."""
+    with open(os.path.join(os.path.dirname(C.KIT_DRC), "rule_decks", "sg13g2_tech_default.json")) as f:
+        return float(json.load(f)["drc_rules"][name])
+
+
+def metal2_gaps(gds, out, top, gaps, w=0.30, length=1.0, clear=1.0):
+    """Copy GDS with, for each gap of GAPS, two new Metal2 bars (W x LENGTH um, narrower than the wide-metal
+    rules' 0.39 um) side by side GAP um apart, in a spot of TOP with no Metal2 within CLEAR um (the free spot
+    nearest the centre; pairs kept CLEAR apart). Edges on the 5 nm grid. Returns [(gap, DBox of the pair)]."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(gds)
+    t = ly.cell(top)
+    li = ly.layer(*T.LAYERS["Metal2"])
+    um = lambda v: int(round(v / ly.dbu))  # noqa: E731
+    taken = db.Region(t.begin_shapes_rec(li)).merged()
+    c = t.bbox().center()
+    placed = []
+    for gap in gaps:
+        fw, fh = um(2 * w + gap), um(length)
+        free = db.Region(t.bbox()) - taken.sized(um(clear))
+        spots = free.sized(-(fw // 2 + 1), -(fh // 2 + 1), 2)  # centres where the pair fits
+        if spots.is_empty():
+            raise ValueError(f"{gds}: no free Metal2 spot for a {2 * w + gap:.3f} x {length} um pair")
+        inside = spots.interacting(db.Region(db.Box(c.x, c.y, c.x + 1, c.y + 1))).count()
+        p = c if inside else min((nearest_on(e, c) for poly in spots.each() for e in poly.each_edge()),
+                                 key=lambda q: (q.distance(c), q.x, q.y))
+        g = um(T.GRID)
+        x0 = (p.x - fw // 2) // g * g + um(w)                  # right edge of the left bar, on the grid
+        y0 = (p.y - fh // 2) // g * g
+        bars = [db.Box(x0 - um(w), y0, x0, y0 + fh), db.Box(x0 + um(gap), y0, x0 + um(gap) + um(w), y0 + fh)]
+        for b in bars:
+            t.shapes(li).insert(b)
+        pair = db.Box(bars[0].left, bars[0].bottom, bars[1].right, bars[1].top)
+        taken += db.Region(pair)
+        placed.append((gap, pair.to_dtype(ly.dbu)))
+    ly.write(out)
+    return placed
+
+
+def nearest_on(edge, p):
+    """The point of EDGE (klayout.db.Edge, integer units) nearest to P."""
+    import klayout.db as db
+    d = edge.d()
+    n = d.sq_length()
+    f = 0.0 if n == 0 else min(1.0, max(0.0, ((p.x - edge.p1.x) * d.x + (p.y - edge.p1.y) * d.y) / n))
+    return db.Point(int(round(edge.p1.x + f * d.x)), int(round(edge.p1.y + f * d.y)))
 
 
 def remove_via(gds, out, top, prefix="VIA_Via2_"):

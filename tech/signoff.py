@@ -14,6 +14,7 @@ CORNERS = {
 }
 SIM_CORNERS = ("typ", "slow")            # functional check of every extracted cell (verification/sim)
 STA_CORNERS = ("typ", "slow", "fast")    # the demo block is timed at each (the fast corner for hold-side figures)
+PATH_SPICE_CORNERS = ("typ", "slow")     # the demo's critical path in SPICE (PATH_SPICE_TOL); fast: OpenSTA only
 
 # --- the demo's SDC: a combinational block timed input -> output against a virtual clock
 SDC = dict(
@@ -24,6 +25,7 @@ SDC = dict(
     input_transition=0.08,  # ns, every input port (also the ramp of the path SPICE)
     output_load=0.005,      # pF on every output port (about two x1 input pins and a short wire)
 )
+POWER_ACTIVITY = 0.2     # demo report_power: toggles per input per period of the virtual clock (propagated)
 
 # --- derates: stated even where they change nothing (1.0 is a value)
 DERATES = dict(early=1.0, late=1.0)      # set_timing_derate -early / -late, cells and nets alike

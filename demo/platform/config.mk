@@ -5,6 +5,7 @@ export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/nibbletree.lef
 export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/nibbletree_typ_1p20V_25C.lib
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/nibbletree_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/nibbletree_fast_1p32V_m40C.lib
 export LIB_FILES ?= $(TYP_LIB_FILES)
 export GDS_FILES = $(PLATFORM_DIR)/gds/nibbletree.gds
 export CDL_FILE = $(PLATFORM_DIR)/cdl/nibbletree.cdl
