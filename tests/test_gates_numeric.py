@@ -82,14 +82,15 @@ def test_level_judge(corner, k, want, passes):
     assert run_sim.level_ok(k * vdd, want, vdd) is passes, (corner, k, want)
 
 
-def behavioural_inverter(path, ports, subckt, hi, lo, vdd):
+def behavioural_inverter(path, ports, subckt, hi, lo, vdd, supply=None):
     """A netlist with the extracted inverter's .subckt line whose output is exactly `hi` V for A = 0 and
-    `lo` V for A = VDD (linear in V(A) between: no step for the solver)."""
+    `lo` V for A = VDD (linear in V(A) between: no step for the solver); supply: an ngspice expression of
+    the current (A) it draws from VDD."""
     with open(path, "w") as f:
         f.write(f"* behavioural stand-in for {subckt}: Y = {hi!r} V at A=0, {lo!r} V at A=VDD\n"
                 f".subckt {subckt} {' '.join(ports)}\n"
                 f"B_Y Y VSS V = {lo!r} + ({hi!r} - {lo!r}) * (1 - V(A, VSS) / {vdd!r})\n"
-                ".ends\n")
+                + (f"B_LEAK VDD VSS I = {supply}\n" if supply else "") + ".ends\n")
 
 
 SIM_E2E = [  # (high fraction, low fraction, passes, which level fails)
@@ -330,6 +331,62 @@ def test_leak_settled_judge(b, sign, frac, passes):
     assert (tol == S.LEAK_SETTLED_ABS) == (b == 0.1)
     a = b + sign * frac * tol
     assert spice.leak_settled(a, b) is passes, (a, b)
+
+
+SETTLE_E2E = [  # (high, low as fractions of VDD, passes, the rail that is missed)
+    (1 - INSIDE * S.SETTLE_TOL, INSIDE * S.SETTLE_TOL, True, None),
+    (1 - S.SETTLE_TOL, S.SETTLE_TOL, True, None),
+    (1 - PAST * S.SETTLE_TOL, INSIDE * S.SETTLE_TOL, False, "VDD"),
+    (1 + PAST * S.SETTLE_TOL, INSIDE * S.SETTLE_TOL, False, "VDD"),
+    (1 - INSIDE * S.SETTLE_TOL, PAST * S.SETTLE_TOL, False, "VSS"),
+    (1 - INSIDE * S.SETTLE_TOL, -PAST * S.SETTLE_TOL, False, "VSS")]
+
+
+@pytest.mark.parametrize("corner", list(SIM_VDD))
+@pytest.mark.parametrize("kh,kl,passes,rail", SETTLE_E2E)
+def test_settle_end_to_end(shared, tmp_path, corner, kh, kl, passes, rail):
+    """spice.measure (the characterization deck of one arc) on a behavioural nt_inv_1 whose output ends
+    its windows at kh*VDD / kl*VDD: within SETTLE_TOL of both rails it measures at the first try; past it
+    every retry (settle doubled) misses the rail and the arc stops with the levels it saw."""
+    import char
+    vdd = ALL_VDD[corner]
+    subckt, ports = run_sim.subckt_line(_pex(shared, "nt_inv_1"))
+    net = str(tmp_path / "inv_behavioural.spice")
+    behavioural_inverter(net, ports, subckt, kh * vdd, kl * vdd, vdd)
+    args = (net, corner, celltable.get("nt_inv_1"), "A", "Y", {}, False, [(0.08, 0.005)], char.SETTLE,
+            str(tmp_path / "run"))
+    if passes:
+        r = spice.measure(*args)[0]
+        assert r["settle"] == char.SETTLE, r            # no retry
+    else:
+        with pytest.raises(RuntimeError, match="output at the window ends") as e:
+            spice.measure(*args)
+        print(e.value)
+        want = f"{kl * vdd:.3f} / {kh * vdd:.3f} V"
+        assert want in str(e.value), (want, str(e.value))
+
+
+@pytest.mark.parametrize("b", [100.0, 0.1], ids=["100pW", "0.1pW_floor"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_leak_settled_end_to_end(shared, tmp_path, b, sign):
+    """spice.leakage (the characterization's leakage transient) on a behavioural nt_inv_1 drawing a supply
+    current that steps at 500 us: the early window (90-100 us) reads b*(1 +- f * LEAK_SETTLED) (or the
+    LEAK_SETTLED_ABS floor), the last (0.9-1 ms) b pW. f = 1.05 stops the characterization, 0.95 passes."""
+    vdd = ALL_VDD["typ"]
+    subckt, ports = run_sim.subckt_line(_pex(shared, "nt_inv_1"))
+    tol = max(S.LEAK_SETTLED * b, S.LEAK_SETTLED_ABS)
+    for frac, passes in ((PAST, False), (INSIDE, True)):
+        a = b + sign * frac * tol
+        net = str(tmp_path / f"inv_leak_{frac}.spice")
+        amps = lambda pw: f"{pw * 1e-12 / vdd!r}"  # noqa: E731   (pW at VDD -> A)
+        behavioural_inverter(net, ports, subckt, vdd, 0.0, vdd, supply=f"time < 500u ? {amps(a)} : {amps(b)}")
+        args = (net, "typ", celltable.get("nt_inv_1"), str(tmp_path / f"leak_{frac}"))
+        if passes:
+            got = spice.leakage(*args)
+            assert [p for _, p in got] == pytest.approx([b, b], rel=1e-6), got
+        else:
+            with pytest.raises(RuntimeError, match="not settled"):
+                spice.leakage(*args)
 
 
 # ==== 7. Cout excursion at a CI toggle: compressors/bench.co_at_ci_toggle ================================
