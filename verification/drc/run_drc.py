@@ -118,7 +118,7 @@ def deck_problems(run_dir, log, decks):
         bad.append(("runner", "reached no verdict"))
     for line in text.splitlines():
         if "Traceback (most recent call last)" in line or "CalledProcessError" in line or "ERROR: " in line:
-            bad.append(("runner", line[line.find("ERROR: "):].strip()[:200] if "ERROR: " in line else line.strip()[:200]))
+            bad.append(("runner", line[max(0, line.find("ERROR: ")):].strip()[:200]))
             break
     return bad
 
@@ -144,6 +144,8 @@ def _kit_drc(gds, top, run_dir, mode="deep", antenna=True, extra=True, threads=1
     problems = deck_problems(run_dir, log, decks)
     if n is None:
         problems.append(("report", "no .lyrdb written"))
+    elif not problems and len(decks) > 1 and not any(f.endswith("_full.lyrdb") for f in os.listdir(run_dir)):
+        problems.append(("report", "the decks' reports were not merged (no *_full.lyrdb)"))
     ok = not problems and rc == 0 and n == 0
     if problems:
         summary = ("run incomplete: " + "; ".join(f"{d}: {why}" if d in ("runner", "report") else f"deck {d} {why}"

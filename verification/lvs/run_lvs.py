@@ -47,7 +47,8 @@ def verdict_from_lvsdb(path):
         if p.status() != db.NetlistCrossReference.Match:
             a, b = p.first(), p.second()
             bad.append(f"{a.name if a else b.name if b else '?'}:{p.status()}")
-            devices += [device_pair(d) for d in xref.each_device_pair(p) if d.status() != db.NetlistCrossReference.Match]
+            devices += [device_pair(d) for d in xref.each_device_pair(p)
+                        if d.status() != db.NetlistCrossReference.Match]
     if pairs == 0:
         return False, "no circuit pairs"
     return not bad, ("match" if not bad else "mismatch " + ", ".join(bad) +

@@ -119,7 +119,8 @@ def mut_devwidth(layout, infos, cell, delta):
     reg = (db.Region(c.shapes(act)) - db.Region(b)) + db.Region(new)
     c.shapes(act).clear()
     c.shapes(act).insert(reg.merged())
-    return f"{cell}: Activ island {b} -> {new}: device width {b.height() * layout.dbu:.3f} -> {new.height() * layout.dbu:.3f} um"
+    um = layout.dbu
+    return f"{cell}: Activ island {b} -> {new}: device width {b.height() * um:.3f} -> {new.height() * um:.3f} um"
 
 
 def mut_contact(layout, infos, cell):
@@ -226,10 +227,11 @@ def main(argv):
     if kind == "arrayspacing":
         print("mutation:", mut_arrayspacing(args[0], out, *args[1:]))
         return
-    fn = {"rail": mut_rail, "spacing": mut_spacing, "devwidth": mut_devwidth, "contact": mut_contact, "cutnode": mut_cutnode,
-          "swapmux": mut_swapmux, "swappins": mut_swappins, "c42mux": mut_c42mux}.get(kind)
+    kinds = {"rail": mut_rail, "spacing": mut_spacing, "devwidth": mut_devwidth, "contact": mut_contact,
+             "cutnode": mut_cutnode, "swapmux": mut_swapmux, "swappins": mut_swappins, "c42mux": mut_c42mux}
+    fn = kinds.get(kind)
     if fn is None:
-        sys.exit(f"unknown mutation {kind!r}; allowed: rail, spacing, devwidth, contact, cutnode, swapmux, swappins, c42mux")
+        sys.exit(f"unknown mutation {kind!r}; allowed: {', '.join(kinds)}, arrayspacing")
     celltable.get(args[0])
     layout, infos = B.build_all()
     what = fn(layout, infos, *args)
