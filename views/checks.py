@@ -288,16 +288,13 @@ def verilog_vs_extracted(vpath, cells=None, corner="typ", jobs=None):
     import celltable
     sys.path.insert(0, os.path.join(ROOT, "verification", "sim"))
     import run_sim
+    import common as C
     from concurrent.futures import ThreadPoolExecutor
-    # run_sim passes our environment on to ngspice; its OpenMP threads must not spin when several
-    # simulations run side by side (10-40x slower otherwise)
-    os.environ.setdefault("OMP_WAIT_POLICY", "passive")
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
     names = cells or [r["name"] for r in celltable.CELLS if r["kind"] == "core"]
     tt = verilog_truth(vpath, names)
     errs = []
     jobs_ = {}
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as ex:
+    with ThreadPoolExecutor(max_workers=jobs or C.jobs()) as ex:
         for name in names:
             row = celltable.get(name)
             fn = {}
