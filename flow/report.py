@@ -6,6 +6,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as C  # noqa: E402
 import template as T  # noqa: E402
 import celltable  # noqa: E402
+sys.path.insert(0, os.path.join(C.ROOT, "verification"))
+import gates  # noqa: E402
 
 
 def cell_width(name):
@@ -53,7 +55,13 @@ def main():
     tarr = stages["template"].get("array")
     out += ["", f"Abutment array (every cell beside every other, N and FS rows sharing rails, mirrored copies, "
                 f"taps every <= {T.TAP_PITCH_MAX} um): kit DRC {mark(arr)} "
-                f"({arr['summary'] if arr else ''}); template deck tap distance {mark(tarr)}.", ""]
+                f"({arr['summary'] if arr else ''}); template deck tap distance {mark(tarr)}.", "",
+            "## Gates, each proven just past its limit", "",
+            "Every gate of the library, its limit (from tech/signoff.py or tech/template.py), the check that applies "
+            "it, and the tests that make it fail just past the limit on each side and pass just inside "
+            "(verification/gates.py; tests/test_gates_registry.py keeps this table and the tests in step). "
+            "Figures not met yet: [unmet.md](unmet.md).", "",
+            gates.render(), ""]
     path = os.path.join(C.ROOT, "docs", "report.md")
     with open(path, "w") as f:
         f.write("\n".join(out))

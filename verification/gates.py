@@ -1,0 +1,106 @@
+"""Every gate of the library and the tests that prove it fails just past its limit (and passes just inside).
+
+One row per gate side: the gate, its limit (read from tech/signoff.py or tech/template.py, never typed
+twice), the check that applies it, the side or kind proven, and the test(s) by file::function.
+flow/report.py renders this table into docs/report.md; tests/test_gates_registry.py checks that every
+named test exists and that docs/report.md shows this table as it is.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tech"))
+import signoff as S  # noqa: E402
+import template as T  # noqa: E402
+
+STEP = f"one grid step ({T.GRID} um)"
+NUM = "tests/test_gates_numeric.py"
+TPL = "tests/test_template_deck.py"
+MUT = "tests/test_mutations.py"
+DRC = "tests/test_drc_runner.py"
+DEMO_U = "tests/test_demo_units.py"
+DEMO = "tests/test_demo.py"
+
+
+def _g(gate, limit, check, side, *tests):
+    return dict(gate=gate, limit=limit, check=check, side=side, tests=list(tests))
+
+
+GATES = [
+    # --- functional simulation of the extracted cells
+    _g("sim level high", f">= {S.LEVEL_HIGH} VDD", "verification/sim/run_sim.py level_ok",
+       "0.79 VDD fails, 0.80 and 0.81 pass, typ and slow", f"{NUM}::test_level_judge", f"{NUM}::test_sim_levels_end_to_end"),
+    _g("sim level low", f"<= {S.LEVEL_LOW} VDD", "verification/sim/run_sim.py level_ok",
+       "0.21 VDD fails, 0.20 and 0.19 pass, typ and slow", f"{NUM}::test_level_judge", f"{NUM}::test_sim_levels_end_to_end"),
+    # --- characterization and Liberty
+    _g("Liberty vs re-simulation", f"{S.RESIM_TOL:.0%} of the simulation", "characterization/resim.py judge",
+       "cell_rise, cell_fall, rise/fall_transition, Liberty above and below: 10.5 % fails, 9.5 % passes",
+       f"{NUM}::test_resim_judge", f"{NUM}::test_resim_end_to_end", "tests/test_liberty.py::test_mutation_halved_delay_is_caught"),
+    _g("Liberty regenerated equals committed", "REGEN_TOL 2e-3 (views/lib/make_liberty.py), floor 1e-6",
+       "views/lib/make_liberty.py same_number", "+-1.05 x tol fails, +-0.95 x passes, both signs; the floor likewise",
+       f"{NUM}::test_regen_judge", f"{NUM}::test_regen_judge_at_the_limit_and_the_floor", f"{NUM}::test_regen_end_to_end"),
+    _g("netlist fingerprint", "FINGERPRINT_TOL 1e-3 (characterization/spice.py) on the R and C sums; structure exact",
+       "views/lib/libchecks.py fingerprint_mismatch", "R and C sums +-1.05 x tol fail, +-0.95 x pass; changed structure fails",
+       f"{NUM}::test_fingerprint_judge", f"{NUM}::test_fingerprint_judge_structure", f"{NUM}::test_fingerprint_end_to_end"),
+    _g("delay and transition grow with the load", "strictly increasing along every table row",
+       "views/lib/libchecks.py non_increasing_steps", "an equal step fails, the smallest printed step passes",
+       f"{NUM}::test_monotone_judge", f"{NUM}::test_monotone_end_to_end"),
+    _g("characterization output settled", f"within {S.SETTLE_TOL} VDD of the rail at a window's end",
+       "characterization/spice.py settled", "both rails, above and below, typ/slow/fast: 0.021 VDD fails, 0.019 passes",
+       f"{NUM}::test_settle_judge", f"{NUM}::test_settle_end_to_end"),
+    _g("leakage settled", f"two windows within {S.LEAK_SETTLED:.0%} (floor {S.LEAK_SETTLED_ABS} pW)",
+       "characterization/spice.py leak_settled", "+-1.05 x fails, +-0.95 x passes, relative and floor",
+       f"{NUM}::test_leak_settled_judge", f"{NUM}::test_leak_settled_end_to_end"),
+    _g("Cout independent of Cin", f"CO keeps its value and moves < {S.COUT_EXCURSION} VDD at a CI toggle",
+       "compressors/bench.py co_at_ci_toggle", "0.101 VDD fails, 0.099 passes, CO at 0 and 1, up and down; a flip fails",
+       f"{NUM}::test_cout_judge", f"{NUM}::test_cout_judge_flip", f"{NUM}::test_cout_end_to_end"),
+    # --- row template deck
+    _g("R1 rail width", f"{T.RAIL_W} um (template RAIL_W)", "verification/template/template.drc R1",
+       f"{STEP} wider and narrower at either edge, VSS and VDD; the same edit of 0 passes",
+       f"{TPL}::test_one_grid_step_past_the_gate_fails", f"{TPL}::test_same_edit_at_the_gate_value_passes"),
+    _g("R1 rail centre", f"y = 0 and {T.ROW_HEIGHT} um", "template.drc R1",
+       f"{STEP} off-centre either way, VSS and VDD", f"{TPL}::test_one_grid_step_past_the_gate_fails"),
+    _g("R1 Metal1 inside the cell", "prBoundary widened by the rails", "template.drc R1",
+       f"{STEP} outside", f"{TPL}::test_one_grid_step_past_the_gate_fails", f"{TPL}::test_same_edit_at_the_gate_value_passes"),
+    _g("R1 rail pin and label", "Metal1.pin over the rail, VDD/VSS text", "template.drc R1",
+       "pin missing, label missing (VSS and VDD)", f"{TPL}::test_rail_pin_or_label_missing_fails_R1"),
+    _g("R2 pin on a Metal2 track", f"a Via1 landing centred on x = k * {T.M2_PITCH} um", "template.drc R2",
+       "pin moved off its track (Metal1 and Metal2)", f"{TPL}::test_pin_off_track_caught_by_R2",
+       f"{TPL}::test_m2_pin_off_track_caught_by_R2"),
+    _g("R3 NWell and pSD lower edge", f"y = {T.WELL_EDGE} um (template WELL_EDGE)", "template.drc R3",
+       f"{STEP} down and up, NWell and pSD; 0 passes", f"{TPL}::test_one_grid_step_past_the_gate_fails",
+       f"{TPL}::test_same_edit_at_the_gate_value_passes"),
+    _g("R4 height and origin", f"{T.ROW_HEIGHT} um at (0, 0)", "template.drc R4",
+       f"height {STEP} taller and shorter, origin {STEP} in x and y", f"{TPL}::test_one_grid_step_past_the_gate_fails",
+       f"{TPL}::test_same_edit_at_the_gate_value_passes"),
+    _g("R4 width", f"a multiple of the site {T.SITE_W} um", "template.drc R4",
+       f"{STEP} wider and narrower, half a site wider", f"{TPL}::test_width_not_site_multiple_caught_by_R4"),
+    _g("R5 tap distance", f"every transistor Activ within {T.LU_MAX} um of a tie (LU.a/LU.b)", "template.drc R5",
+       "an inverter one site past fails (n and p), the last site inside passes; distances measured",
+       f"{TPL}::test_R5_one_site_either_side_of_LU_MAX", f"{TPL}::test_R5_at_the_tap_pitch_limit",
+       f"{TPL}::test_array_without_taps_caught_by_R5", f"{TPL}::test_wide_cell_without_its_inner_tie_caught_by_R5"),
+    # --- PCells
+    _g("PCell device widths", f"{T.W_MIN} .. {T.WN_MAX} (n) / {T.WP_MAX} (p) um on the {T.GRID} um grid",
+       "pcells/primitives.py", f"{STEP} below the minimum and above the maximum of every width parameter; the ends pass",
+       "tests/test_pcells.py::test_width_one_grid_step_past_each_end_raises", "tests/test_pcells.py::test_width_at_each_end_passes"),
+    _g("PCell fingers", "1 .. 8", "pcells/primitives.py inverter", "0 and 9 fail, 1 and 8 pass",
+       "tests/test_pcells.py::test_inverter_fingers_ends"),
+    # --- views
+    _g("LEF pins equal the layout pins", f"exact, to one database unit ({T.DBU} um)", "views/checks.py lef_vs_gds",
+       "every signal pin rectangle moved one dbu in +x, -x, +y, -y", "tests/test_views.py::test_mutation_lef_pin_moved_one_dbu_is_caught"),
+    # --- set-up and release
+    _g("process kit present", "PDK_ROOT/NT_KIT is a folder", "flow/common.py need_kit, scripts/setup.sh",
+       "a kit named nokit stops every driver naming it", "tests/test_kit_name.py::test_wrong_kit_name_stops_naming_it"),
+    _g("no release while a figure is unmet", "docs/unmet.md holds no row", "flow/release.py",
+       "a row refuses, an empty list packs", "tests/test_unmet.py::test_release_refused_while_the_list_holds_a_row",
+       "tests/test_unmet.py::test_release_packs_the_library_when_nothing_is_unmet"),
+]
+
+
+def render():
+    """The Markdown table of docs/report.md."""
+    out = ["| gate | limit | check | side / kind proven | tests (must fail just past, pass just inside) |",
+           "|---|---|---|---|---|"]
+    for g in GATES:
+        out.append(f"| {g['gate']} | {g['limit']} | {g['check']} | {g['side']} | "
+                   + "<br>".join(f"`{t}`" for t in g["tests"]) + " |")
+    return "\n".join(out)
