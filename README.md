@@ -30,16 +30,19 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make lib-check` | full re-characterization; the committed Liberty must equal it (the test suite checks a seeded sample) |
 | `make char-bench` | characterization from scratch, time per corner, one random arc per cell re-simulated (worst error, seed) |
 | `make datasheets` | `docs/datasheets/<cell>.md`: layout, delay plot, ours vs the nearest kit cell at typ and slow; compressors also state their output swing from `docs/compressors.md` |
-| `make report` | `docs/report.md` from the verdicts |
+| `make report` | `docs/report.md` from the verdicts, with the table of every gate and the tests that fail it just past its limit (`verification/gates.py`) |
+| `make unmet` | prints [docs/unmet.md](docs/unmet.md), the one list of figures not yet met (also printed at the end of `make test`) |
+| `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row** |
 | `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists, and a datasheet page for each compressor outside the library table (p48, p28, p28r: flagged when not full swing); ~10 min on 8 cores, not part of `make test` |
 | `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow, critical-path SPICE, mutations, `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
 
 ## Folders (the flow, left to right)
 - `tech/template.py` — the row template, the single source of truth for every number (explained in `docs/template.md`).
+- `tech/signoff.py` — the sign-off spec: corners (model section, VDD, temperature, Liberty name), the demo's SDC, derates, the STA's limits, the corner-RC pairing and every numeric gate limit.
 - `pcells/` — `gatematrix.py` (layout engine), `primitives.py` (primitive recipes), `library.py` (KLayout PCell library "NibbleTree", see `pcells/README.md`).
 - `cells/celltable.py` — the cell table (name, function, pins, drive, recipe, nearest kit cell); `cells/build.py` assembles it.
 - `cdl/` — hand-written reference netlists, one per cell.
-- `verification/` — `drc/`, `lvs/`, `template/`, `kitxor/`, `pex/`, `sim/`, `mutations/` (damaged copies each check must catch).
+- `verification/` — `drc/`, `lvs/`, `template/`, `kitxor/`, `pex/`, `sim/`, `mutations/` (damaged copies each check must catch); `gates.py`, the registry of every gate and the tests that prove it fails just past its limit.
 - `flow/` — shared paths and helpers, report generator.
 - `demo/` — the demonstrator: multiplier generator, ORFS platform sources (`platform/`), runner (`run_demo.py`), critical-path SPICE (`pathsim.py`).
 - `tests/` — pytest suite; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/`.

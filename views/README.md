@@ -33,14 +33,14 @@ Everything here is generated; the generators live next to their outputs. Make li
   per corner, ~80 CPU-minutes in all): too long for every CI run, so the suite re-characterizes a
   seeded sample of two small cells at every corner and `make lib-check` does the whole library.
 * `make char-bench`: the same from scratch plus one random arc per cell re-simulated per corner;
-  prints time per corner and the worst table-vs-resim error (3.3 %, seed 32201148, all 63 within 10 %).
+  prints time per corner and the worst table-vs-resim error (3.3 %, all 63 within 10 %, in a run with seed 32201148, before the seed was fixed).
 * tests/test_liberty.py + tests/test_views.py on a finished build: 52 s on 8 workers.
 
 ## Checks (`views/checks.py`, `characterization/resim.py`, tests/test_views.py, tests/test_liberty.py)
 * LEF pins vs layout pins per net and layer (XOR), pins+OBS = layout metal, SIZE, CLASS, SITE.
 * Verilog models: truth table in iverilog over every vector vs the cell table, and vs the exhaustive
   extracted-netlist simulation (`run_sim.simulate` with the model's truth table as function).
-* One random arc per cell (seed printed, `NT_RESIM_SEED` repeats it) re-simulated at an off-grid
+* One random arc per cell (fixed seed 1, printed; `NT_RESIM_SEED` or `--seed` chooses another) re-simulated at an off-grid
   point; cell_rise/fall and transitions within 10 % of the bilinear table interpolation.
 * OpenSTA reads each corner and times a netlist; Yosys/abc maps a design (checked equivalent in
   iverilog); OpenROAD places a block on `NibbleSite`; committed files equal regenerated ones.
