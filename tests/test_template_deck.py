@@ -10,7 +10,10 @@ kit's off-grid rules refuse anything between), so the nearest wrong layout a gen
 GRID away. The deck itself compares integer database units exactly. Each damaged copy must fail with
 exactly the categories listed, and the same edit with a zero step (the gate's own value: these gates
 are equalities) must pass. R5 is proven on small arrays one site (the placement step) either side of
-LU_MAX, with the real distances computed here from the shapes.
+LU_MAX, with the real distances computed here from the shapes. R2 (a signal pin holds a Via1 landing
+centred on a Metal2 track) is a range, not an equality: each pin's slack (the largest shift on the grid
+that still holds a landing) is computed here from its shapes and the deck's numbers; shifted by it the
+pin passes, one grid step further it fails, both ways in x.
 """
 import math
 import os
@@ -333,6 +336,109 @@ def test_rail_pin_or_label_missing_fails_R1(lib, tmp_path, tag, damage, want):
     ok, per = _damaged_run(lib, tmp_path, tag, damage, 0)
     print(f"{CELL} {tag}: {per}")
     assert not ok and set(per) == want, f"{tag}: categories {sorted(per)}, expected exactly {sorted(want)}"
+
+
+# ================================================================================================
+# R2 pin landing: a pin shifted by its slack passes, one grid step further fails (issue 11)
+# ================================================================================================
+DECK_P = RT.deck_params()                      # the numbers the deck is run with
+_dbu = lambda k: round(DECK_P[k] / T.DBU)                    # noqa: E731
+LAND_W, LAND_L, M2_LAND_W = _dbu("land_w"), _dbu("land_l"), _dbu("m2_land_w")
+TRACK, TRACK0 = _dbu("m2_pitch"), _dbu("m2_off")            # Metal2 tracks x = TRACK0 + k*TRACK (dbu)
+# (tag, metal, label or None for the cell's only pin on that metal, landing sizes (w, h), category)
+R2_PINS = [("A-Metal1", "Metal1", "A", [(LAND_W, LAND_L), (LAND_L, LAND_W)], "R2_m1_pin_off_track"),
+           ("Y-Metal2", "Metal2", None, [(M2_LAND_W, LAND_L)], "R2_m2_pin_off_track")]
+R2_CASES = [(tag, metal, label, sizes, want, sign) for tag, metal, label, sizes, want in R2_PINS
+            for sign in (+1, -1)]
+R2_IDS = [f"{c[0]}-{'plus' if c[5] > 0 else 'minus'}-x" for c in R2_CASES]
+
+
+def _pin_parts(ly, c, metal, label):
+    """One signal pin of cell c: (pin polygon region, shapes to move, metal drawn outside the pin). The
+    shapes are the metal and metal.pin shapes inside the pin polygon and the labels on it."""
+    pins = db.Region(c.shapes(L(ly, metal + ".pin"))).merged()
+    if label is None:
+        polys = list(pins.each())
+    else:
+        txt = [s.text.trans.disp for s in c.shapes(L(ly, metal + ".text")).each()
+               if s.is_text() and s.text.string == label]
+        assert len(txt) == 1, f"{len(txt)} labels {label} on {metal}.text in {c.name}"
+        polys = [p for p in pins.each() if p.inside(db.Point(txt[0].x, txt[0].y))]
+    assert len(polys) == 1, f"{len(polys)} {metal} pin polygons picked in {c.name}, want one"
+    pin = db.Region(polys[0])
+    shapes, rest = [], db.Region()
+    for key in (metal, metal + ".pin"):
+        for s in c.shapes(L(ly, key)).each():
+            if not db.Region(s.polygon).inside(pin).is_empty():
+                shapes.append(s)
+            elif key == metal:
+                rest.insert(s.polygon)
+    shapes += [s for s in c.shapes(L(ly, metal + ".text")).each()
+               if s.is_text() and polys[0].inside(db.Point(s.text.trans.disp.x, s.text.trans.disp.y))]
+    return pin, shapes, rest
+
+
+def _shift_pin(metal, label):
+    """A damage: the pin (its metal, metal.pin shapes and labels) moved by d in x."""
+    def damage(ly, c, d):
+        _, shapes, _ = _pin_parts(ly, c, metal, label)
+        for s in shapes:
+            s.transform(db.Trans(d, 0))
+    return damage
+
+
+def _holds_landing(p, sizes):
+    """Does region p hold a w x h box centred on a Metal2 track x = TRACK0 + k*TRACK? Checked directly:
+    every track whose box lies within p's bounding box in x, every box bottom y on the dbu grid (the
+    shapes are on it, so a box that fits anywhere also fits at an integer y)."""
+    bb = p.bbox()
+    for w, h in sizes:
+        assert w % 2 == 0, f"landing width {w} dbu is odd"
+        for k in range(-((TRACK0 - bb.left - w // 2) // TRACK), (bb.right - w // 2 - TRACK0) // TRACK + 1):
+            x = TRACK0 + k * TRACK
+            for y in range(bb.bottom, bb.top - h + 1):
+                if (db.Region(db.Box(x - w // 2, y, x + w // 2, y + h)) - p).is_empty():
+                    return True
+    return False
+
+
+def r2_slack(lib, metal, label, sizes, sign):
+    """The largest shift s (dbu, a multiple of STEP) of the pin in direction sign at which the pin
+    (shifted metal.pin & all metal, as the deck sees it) still holds a landing centred on a track."""
+    ly = db.Layout()
+    ly.read(lib["gds"])
+    pin, shapes, rest = _pin_parts(ly, ly.cell(CELL), metal, label)
+    moved = db.Region([s.polygon for s in shapes if not s.is_text() and s.layer == L(ly, metal)])
+
+    def holds(d):
+        return _holds_landing(pin.moved(d, 0) & (rest + moved.moved(d, 0)).merged(), sizes)
+    assert holds(0), f"{CELL} pin {label or metal} holds no landing as drawn"
+    s = 0
+    while holds(sign * (s + STEP)):
+        s += STEP
+        assert s < TRACK, "a landing at every shift up to a whole track"
+    return s
+
+
+@pytest.mark.parametrize("tag,metal,label,sizes,want,sign", R2_CASES, ids=R2_IDS)
+def test_R2_pin_shifted_by_its_slack_passes(lib, tmp_path, tag, metal, label, sizes, want, sign):
+    """The pin shifted by its slack s (computed above from its shapes) still holds a track-centred
+    landing: the deck passes. (Zero for a Metal2 pin: it is one M2_W line, exactly the landing wide.)"""
+    s = r2_slack(lib, metal, label, sizes, sign)
+    ok, per = _damaged_run(lib, tmp_path, f"{tag}-{sign * s}", _shift_pin(metal, label), sign * s)
+    print(f"{CELL} {tag} shifted {sign * s * T.DBU:+.3f} um (its slack): {per or 'clean'}")
+    assert ok, f"{tag} shifted by its slack {sign * s * T.DBU:+.3f} um fails: {per}"
+
+
+@pytest.mark.parametrize("tag,metal,label,sizes,want,sign", R2_CASES, ids=R2_IDS)
+def test_R2_pin_one_grid_step_past_its_slack_fails(lib, tmp_path, tag, metal, label, sizes, want, sign):
+    """One grid step past the slack no track-centred landing fits in the pin: R2 alone must fail (the
+    template checks nothing else about signal metal, and the label moves with its pin)."""
+    d = sign * (r2_slack(lib, metal, label, sizes, sign) + STEP)
+    ok, per = _damaged_run(lib, tmp_path, f"{tag}-{d}", _shift_pin(metal, label), d)
+    print(f"{CELL} {tag} shifted {d * T.DBU:+.3f} um (one grid step past its slack): {per}")
+    assert not ok, f"{tag} shifted {d * T.DBU:+.3f} um, one grid step past its slack, passed the deck"
+    assert set(per) == {want}, f"{tag}: categories {sorted(per)}, expected exactly {[want]}"
 
 
 # ================================================================================================
