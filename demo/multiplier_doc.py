@@ -104,7 +104,7 @@ def render(rows, ref, demo, png, cond):
     sp = demo.get("spice_paths") or {}
     if sp:
         L += ["", f"Critical path, extracted SPICE vs OpenSTA (tolerance {100 * S.PATH_SPICE_TOL:.0f} % of OpenSTA, "
-              "either side; the fast corner is timed by OpenSTA only):", "",
+              "either side):", "",
               "| corner | OpenSTA (ns) | ngspice (ns) | difference |", "|---|---|---|---|"]
         L += [f"| {c} | {v['sta']:.3f} | {v['spice']:.3f} | {100 * v['error']:+.1f} % |" for c, v in sp.items()]
     times = [(st, demo[st]["seconds"]) for st in cond["stages"] if demo.get(st)]

@@ -251,7 +251,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 
     def spice_stage(self):
         """ngspice of the OpenSTA critical path (extracted cells, SPEF nets, the SDC's output load on the end
-        port) at signoff.PATH_SPICE_CORNERS (typ, slow; the fast corner is timed by OpenSTA only), each judged
+        port) at signoff.PATH_SPICE_CORNERS (typ, slow, fast), each judged
         by timing.path_spice_verdict (signoff.PATH_SPICE_TOL of OpenSTA, either side)."""
         import celltable
         paths = self.result.get("sta_paths") or {}

@@ -14,7 +14,7 @@ CORNERS = {
 }
 SIM_CORNERS = ("typ", "slow")            # functional check of every extracted cell (verification/sim)
 STA_CORNERS = ("typ", "slow", "fast")    # the demo block is timed at each (the fast corner for hold-side figures)
-PATH_SPICE_CORNERS = ("typ", "slow")     # the demo's critical path in SPICE (PATH_SPICE_TOL); fast: OpenSTA only
+PATH_SPICE_CORNERS = STA_CORNERS         # the demo's critical path in SPICE (PATH_SPICE_TOL) at every STA corner
 
 # --- the demo's SDC: a combinational block timed input -> output against a virtual clock
 SDC = dict(

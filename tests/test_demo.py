@@ -64,7 +64,7 @@ def test_opensta_applies_the_signoff_sdc(demo):
     period, input/output delays, input transition and output load on every port, and its derates (also as
     measured on the worst path); the SDC the demo wrote is signoff.sdc_text() and reads back the same."""
     paths = demo["result"]["sta_paths"]
-    assert tuple(paths) == tuple(S.STA_CORNERS)
+    assert sorted(paths) == sorted(S.STA_CORNERS)       # result.json keeps its keys sorted
     for corner, r in paths.items():
         assert r["sdc"]["clocks"] == {S.SDC["clock"]: S.SDC["period"]}, corner
         assert timing.sdc_mismatches(r["sdc"], r["ports"]) == [], corner
@@ -99,7 +99,7 @@ def test_corner_rc_pairs(demo):
     one OpenRCX rule set (byte-equal), one RC model: signoff.RCX_RULES / CORNER_RC."""
     rc = demo["result"]["corner_rc"]
     kit = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms", "ihp-sg13g2", "rcx_patterns.rules")
-    assert tuple(rc) == tuple(S.STA_CORNERS)
+    assert sorted(rc) == sorted(S.STA_CORNERS)
     for corner, v in rc.items():
         assert v["rules_name"] == S.RCX_RULES and filecmp.cmp(v["rules"], kit, shallow=False), (corner, v)
         assert v["models"] == 1 and v["model_index"] == 0 and v["rc"] == S.CORNER_RC[corner], (corner, v)
@@ -108,7 +108,7 @@ def test_corner_rc_pairs(demo):
 
 def test_spice_within_tolerance(demo):
     sp = demo["result"]["spice_paths"]
-    assert tuple(sp) == tuple(S.PATH_SPICE_CORNERS)
+    assert sorted(sp) == sorted(S.PATH_SPICE_CORNERS)
     for corner, v in sp.items():
         ok, err = timing.path_spice_verdict(v["spice"], v["sta"])
         assert ok and v["ok"], (corner, v)
