@@ -132,3 +132,27 @@ def test_kit_drc_names_a_crashed_deck(tmp_path, library_build, broken):
         assert "deck sg13g2_maximal never started" in summary, summary
     else:
         assert ok and n == 0 and per == {} and summary == "0 errors", summary
+
+
+
+def test_kit_runner_with_mp_exits_0_on_a_crashed_deck_but_deck_problems_names_it(tmp_path, library_build):
+    """Why the verdict never trusts the exit code: the kit runner with --mp=2 logs '<deck> generated an exception'
+    for a crashed deck, merges the other reports and exits 0 ('Check Passed'). deck_problems still names the
+    deck. (kit_drc itself always runs --mp=1, where a crash raises out of the runner.)"""
+    sys.path.insert(0, os.path.join(ROOT, "verification", "drc"))
+    import run_drc as R
+    pdk = copied_kit(tmp_path / "pdk", broken="antenna")
+    runner = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    run_dir, log = tmp_path / "mp", tmp_path / "mp.log"
+    kit_py = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    with open(log, "w") as f:
+        rc = subprocess.run([kit_py, runner, f"--path={library_build['arrays']}", "--topcell=ALONE_nt_inv_1",
+                             f"--run_dir={run_dir}", "--no_density", "--antenna", "--mp=2", "--density_thr=1",
+                             "--run_mode=flat"], stdout=f, stderr=subprocess.STDOUT).returncode
+    text = open(log, errors="replace").read()
+    assert "antenna generated an exception" in text
+    print("kit runner --mp=2 with a crashed antenna deck: exit", rc)
+    assert rc == 0 and "Check Passed" in text       # the kit's own verdict: passed
+    problems = R.deck_problems(str(run_dir), str(log), ["antenna"])
+    print(problems)
+    assert ("antenna", "raised an exception") in problems

@@ -104,10 +104,10 @@ def deck_problems(run_dir, log, decks):
     for d in decks:
         own = [f for f in logs if f.endswith(f"_{d}.log")]
         own_text = "".join(open(os.path.join(run_dir, f), errors="replace").read() for f in own)
-        if f"Running IHP-SG13G2 {d} checks on design" not in text:
-            bad.append((d, "never started"))
-        elif f"{d} generated an exception" in text:
+        if f"{d} generated an exception" in text:        # --mp>1: its workers do not log their start
             bad.append((d, "raised an exception"))
+        elif f"Running IHP-SG13G2 {d} checks on design" not in text:
+            bad.append((d, "never started"))
         elif not own:
             bad.append((d, "wrote no log"))
         elif DECK_DONE not in own_text and f"Completed running {d.capitalize()} checks." not in text:
