@@ -129,6 +129,9 @@ def _kit_drc(gds, top, run_dir, mode="deep", antenna=True, extra=True, threads=1
     summary, problems ([(deck, why)], empty when every deck completed), rc, decks, seconds."""
     import shutil
     import time
+    C.need_file(C.KIT_DRC, "kit run_drc.py")
+    C.need_file(C.KIT_PY, "the kit runners' Python ($PYTHON_EXE)")
+    C.need_tool("klayout")
     shutil.rmtree(run_dir, ignore_errors=True)
     os.makedirs(run_dir)
     log = os.path.join(run_dir, "drc.log")

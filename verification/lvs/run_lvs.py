@@ -85,6 +85,8 @@ def lvs(gds, cell, cdl_dir):
 
 def main(argv):
     C.need_file(C.KIT_LVS, "kit run_lvs.py")
+    C.need_file(C.KIT_PY, "the kit runners' Python ($PYTHON_EXE)")
+    C.need_tool("klayout")
     gds = os.path.abspath(argv[1])
     cdl_dir = os.environ.get("NT_CDL_DIR", C.CDL_DIR)
     import celltable
