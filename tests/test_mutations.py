@@ -9,6 +9,9 @@ import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PY = sys.executable
+sys.path[:0] = [os.path.join(ROOT, "verification", "drc"), os.path.join(ROOT, "tech")]
+import run_drc  # noqa: E402
+import template as T  # noqa: E402
 
 
 def run(args, build):
@@ -73,8 +76,14 @@ def test_rail_parameter_under_template_caught_by_template_deck(tmp_path):
     assert verdict(tmp_path, "template", "nt_xor2_1")["verdict"] == "pass"
 
 
-GRID = 0.005   # one grid step (tech/template.py GRID, the kit's manufacturing grid)
+GRID = 0.005   # one grid step (the kit's manufacturing grid; tech/template.py GRID)
 SPACINGS = [("nt_xor2_1", "Metal1", "M1.b"), ("nt_fa_1", "GatPoly", "Gat.b"), ("nt_mux2_1", "Activ", "Act.b")]
+
+
+def test_spacing_rules_are_the_kits():
+    """The spacings the mutations cut against (tech/template.py) are the kit deck's values."""
+    assert (T.M1_S, T.GAT_S, T.ACT_S, T.GRID) == (run_drc.kit_rule("M1_b"), run_drc.kit_rule("Gat_b"),
+                                                   run_drc.kit_rule("Act_b"), GRID)
 
 
 @pytest.mark.parametrize("cell,layer,rule", SPACINGS)
@@ -123,6 +132,36 @@ def test_array_instance_spacing_cut_caught_by_array_drc(tmp_path, library_build,
         assert not a["incomplete"], a["incomplete"]
     else:
         assert r.returncode == 0 and a["verdict"] == "pass", a["summary"]
+
+
+ANT_B = run_drc.kit_rule("Ant_b")   # 200: cumulative metal / gate area without a diode, >= is an error
+
+
+@pytest.mark.parametrize("steps,caught", [(0, True), (-1, False)])
+def test_antenna_ratio_one_grid_step_either_side_of_ant_b(tmp_path, library_build, steps, caught):
+    """A Metal2 plate on nt_inv_1's input A (lone placement) sized on the 0.005 um grid: the lowest plate that
+    reaches the kit's Ant.b ratio (200) fails the kit's antenna deck (Ant.b_Metal2 and the cumulative rules above it),
+    one grid step lower (ratio < 200 by ~0.2) passes."""
+    import re
+    arrays = tmp_path / "arrays.gds"
+    r = run(["verification/drc/arrays.py", library_build["gds"], str(arrays), "nt_inv_1"], tmp_path)
+    assert r.returncode == 0, r.stderr
+    bad = tmp_path / "antenna.gds"
+    r = run(["verification/mutations/mutate.py", "antenna", str(bad), str(arrays), "nt_inv_1", "A", str(ANT_B),
+             str(steps)], tmp_path)
+    assert r.returncode == 0, r.stderr + r.stdout
+    print(r.stdout.strip())
+    ratio = float(re.search(r"metal / gate = ([0-9.]+)", r.stdout).group(1))
+    assert (ratio >= ANT_B) == caught and abs(ratio - ANT_B) < 0.25, ratio
+    r = run(["verification/drc/run_drc.py", str(bad), "nt_inv_1"], tmp_path)
+    v = verdict(tmp_path, "drc", "nt_inv_1")
+    print(f"ratio {ratio}: kit DRC", v["summary"])
+    assert verdict(tmp_path, "drc", "array")["verdict"] == "pass"
+    if caught:
+        assert r.returncode != 0 and v["verdict"] == "FAIL" and "Ant.b_Metal2" in v["rules"], v["summary"]
+        assert all(k.startswith("Ant.b_") for k in v["rules"]), v["rules"]
+    else:
+        assert r.returncode == 0 and v["verdict"] == "pass", v["summary"]
 
 
 def test_only_contact_removed_caught_by_lvs(tmp_path):

@@ -27,6 +27,20 @@ def count_markers(run_dir):
     return len(marks), dict(Counter(cat for cat, _ in marks))
 
 
+def kit_rule(name):
+    """A rule value (e.g. 'Ant_b', 'M1_b') from the JSON the kit runner uses: the PCell library's
+    sg13g2_tech_mod.json when present, else the deck's sg13g2_tech_default.json (run_drc.py's order)."""
+    import json
+    drc_dir = os.path.dirname(C.KIT_DRC)
+    for path in (os.path.join(drc_dir, "..", "..", "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"),
+                 os.path.join(drc_dir, "rule_decks", "sg13g2_tech_default.json")):
+        if os.path.exists(path):
+            rules = json.load(open(path))["drc_rules"]
+            if name in rules:
+                return float(rules[name])
+    raise KeyError(f"kit DRC rule {name} not found beside {C.KIT_DRC}")
+
+
 GROUP_SIZE = 8  # lone placements per DRC run (27 cells -> 4 runs beside the 8 array parts)
 GAP = 50.0     # um between placements of a group: > LU.a/LU.b (20 um), the longest rule reach
 

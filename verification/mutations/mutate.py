@@ -17,7 +17,14 @@ Writes a full library GDS (all cells, the damaged one in place) to OUT.gds.
        python3 verification/mutations/mutate.py arrayspacing OUT.gds ARRAYS.gds CELL [LAYER [DELTA]]
   one instance of CELL in the first abutment-array part ARRAY_k that holds it (verification/drc/arrays.py) is
   re-pointed to a copy of CELL with the spacing mutation above; every other placement keeps the sound cell.
+
+       python3 verification/mutations/mutate.py antenna OUT.gds ARRAYS.gds CELL PIN RATIO [STEPS]
+  the lone placement ALONE_CELL gets a Via1 on input PIN's Metal1 pad and a Metal2 wire to a 10 um wide plate
+  above the row, whose height is the lowest on the grid that makes the net's cumulative Metal1 + Metal2 area over
+  its gate area reach RATIO, plus STEPS grid steps (kit rule Ant.b: 200 without a protection diode, a ratio
+  >= 200 is an error; STEPS -1 is one grid step inside).
 """
+import math
 import os
 import sys
 
@@ -220,18 +227,68 @@ def mut_arrayspacing(arrays_gds, out, cell, layer="Metal1", delta=None):
     return f"{part.name}: the placement of {cell} at {where} replaced by {what}"
 
 
+def mut_antenna(arrays_gds, out, cell, pin, ratio, steps=0):
+    """A metal antenna of ratio RATIO on PIN of the lone placement ALONE_CELL (see the usage above). The pin's net
+    is its Metal1 polygon (one pad over a poly contact: PIN must drive gates only), its gate area the GatPoly
+    under that pad's contacts intersected with Activ: the quantities of the kit's antenna deck."""
+    ly = db.Layout()
+    ly.read(arrays_gds)
+    top = ly.cell("ALONE_" + cell)
+    if top is None:
+        raise SystemExit(f"{arrays_gds} has no ALONE_{cell}")
+    um = ly.dbu
+    m1 = db.Region(top.begin_shapes_rec(L(ly, "Metal1"))).merged()
+    labels = [it.shape().text.transformed(it.trans()) for it in top.begin_shapes_rec(L(ly, "Metal1.text"))
+              if it.shape().is_text() and it.shape().text.string == pin]
+    if not labels:
+        raise SystemExit(f"ALONE_{cell}: no Metal1 label {pin}")
+    pad = [p for p in m1.each() if p.inside(labels[0].position())]
+    if len(pad) != 1 or not pad[0].is_box():
+        raise SystemExit(f"ALONE_{cell}: pin {pin} is not one rectangular Metal1 pad")
+    pad = pad[0].bbox()
+    conts = db.Region(top.begin_shapes_rec(L(ly, "Cont"))) & db.Region(pad)
+    poly = db.Region(top.begin_shapes_rec(L(ly, "GatPoly"))).merged().interacting(conts)
+    gate = poly & db.Region(top.begin_shapes_rec(L(ly, "Activ")))
+    if not conts.count() or not gate.area():
+        raise SystemExit(f"ALONE_{cell}: pin {pin} drives no gate through its pad")
+    if db.Region(top.begin_shapes_rec(L(ly, "Metal2"))).interacting(db.Region(pad)).count():
+        raise SystemExit(f"ALONE_{cell}: pin {pin} already has Metal2 over its pad")
+    g_um2, m1_um2 = gate.area() * um * um, pad.area() * um * um
+    # Via1 centred on the pad, Metal2 pad = the Metal1 pad, a strip M2_W wide up to the plate, the plate above the row
+    cx, cy = pad.center().x, pad.center().y
+    v = int(round(0.19 / um)) // 2
+    top.shapes(L(ly, "Via1")).insert(db.Box(cx - v, cy - v, cx + v, cy + v))
+    w = int(round(T.M2_W / um)) // 2
+    y_plate = int(round((T.ROW_HEIGHT + 1.0) / um))
+    width = int(round(10.0 / um))
+    m2 = db.Region(pad) + db.Region(db.Box(cx - w, pad.top, cx + w, y_plate))
+    target = float(ratio) * g_um2 - m1_um2                      # Metal2 area that makes the ratio
+    g = int(round(T.GRID / um))     # the plate height on the grid: the lowest that reaches RATIO, plus STEPS steps
+    h = g * (math.ceil((target - m2.merged().area() * um * um) / (width * um) / um / g - 1e-9) + int(steps))
+    if h <= int(round(1.0 / um)):
+        raise SystemExit(f"ratio {ratio} needs no plate ({target:.3f} um2 of Metal2)")
+    m2 = (m2 + db.Region(db.Box(cx - width // 2, y_plate, cx + width // 2, y_plate + h))).merged()
+    top.shapes(L(ly, "Metal2")).insert(m2)
+    ly.write(out)
+    got = (m1_um2 + m2.area() * um * um) / g_um2
+    return (f"ALONE_{cell} pin {pin}: gate {g_um2:.4f} um2, Metal1 {m1_um2:.4f} um2, Metal2 {m2.area() * um * um:.3f} "
+            f"um2: cumulative metal / gate = {got:.4f} (the lowest plate on the grid reaching {float(ratio)}, "
+            f"{int(steps):+d} grid steps)")
+
+
 def main(argv):
     if len(argv) < 4:
         sys.exit(__doc__)
     kind, out, args = argv[1], argv[2], argv[3:]
-    if kind == "arrayspacing":
-        print("mutation:", mut_arrayspacing(args[0], out, *args[1:]))
+    if kind in ("arrayspacing", "antenna"):
+        fn = mut_arrayspacing if kind == "arrayspacing" else mut_antenna
+        print("mutation:", fn(args[0], out, *args[1:]))
         return
     kinds = {"rail": mut_rail, "spacing": mut_spacing, "devwidth": mut_devwidth, "contact": mut_contact,
              "cutnode": mut_cutnode, "swapmux": mut_swapmux, "swappins": mut_swappins, "c42mux": mut_c42mux}
     fn = kinds.get(kind)
     if fn is None:
-        sys.exit(f"unknown mutation {kind!r}; allowed: {', '.join(kinds)}, arrayspacing")
+        sys.exit(f"unknown mutation {kind!r}; allowed: {', '.join(kinds)}, arrayspacing, antenna")
     celltable.get(args[0])
     layout, infos = B.build_all()
     what = fn(layout, infos, *args)
