@@ -75,10 +75,16 @@ def render(rows, ref, demo, png, cond):
           "per input per cycle (propagated), same conditions for every column. Area and cell counts from ORFS "
           "(6_report.json).", ""]
     L += metrics_table(rows, ref)
-    L += ["", "Reading: the kit mapping is a Yosys/ABC netlist of ~450 small cells; ours keeps the generated "
+    facts = [r["cell_facts"] for r in rows.values() if r.get("cell_facts")]
+    size = (f" ({min(f['area'] for f in facts):.0f}-{max(f['area'] for f in facts):.0f} um^2 each, inputs of "
+            f"{min(f['cin_min'] for f in facts):.0f}-{max(f['cin_max'] for f in facts):.0f} fF at typ)") if facts else ""
+    L += ["", f"Reading: the kit mapping is a Yosys/ABC netlist of {ref['cells']} small cells; ours keeps the generated "
           "structure (AND2 + 4-2 compressors + ripple adder, SYNTH_ARGS=-noabc) and the compressors are big "
-          "single cells (155-223 um^2 each, inputs of 15-22 fF), so it is larger, slower and draws more power than "
-          "the kit mapping; among ours the ranking follows the cells' own delays (docs/compressors.md).", ""]
+          f"single cells{size}, so it is larger, slower and draws more power than "
+          "the kit mapping; among ours the ranking follows the cells' own delays (docs/compressors.md). "
+          "OpenROAD reads the Liberty of every sign-off corner (ORFS CORNERS), so its repair meets the max "
+          "capacitance and slew limits at each: a compressor whose outputs drive two large inputs gets buffers "
+          "(the timing-repair row).", ""]
     L += ["## Sign-off of the every-cell block (`nibble_demo`, " + demo.get("compressor", "?") + ")", "",
           "| check | verdict | detail | time (s) |", "|---|---|---|---|"]
     for st in ("orfs", "drc", "lvs", "sim", "sta", "spice", "mutations"):
@@ -133,4 +139,7 @@ def render(rows, ref, demo, png, cond):
           "from 0 and the input edge comes once the start value has crossed the path (at 1 ns + twice the STA "
           "arrival, at least 3 ns; pass-transistor cells with every input held give ngspice no DC operating point).", "",
           f"![routed block](" + png + ")", ""]
-    return "\n".join(L).replace(ROOT + os.sep, "")
+    text = "\n".join(L)
+    if cond.get("build"):      # the build folder (NT_BUILD, maybe outside the checkout) is written as build/
+        text = text.replace(os.path.abspath(cond["build"]) + os.sep, "build" + os.sep)
+    return text.replace(ROOT + os.sep, "")

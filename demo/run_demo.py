@@ -168,8 +168,11 @@ class Demo:
         return ok, summary
 
     def our_platform(self):
-        """config.mk lines of a design on our platform: generated structure kept (no abc), wrapper cells kept."""
+        """config.mk lines of a design on our platform: generated structure kept (no abc), wrapper cells kept,
+        every sign-off corner's Liberty read by OpenROAD (CORNERS: repair_design then meets the max slew and
+        capacitance limits at each corner, not at typ alone)."""
         return (f"export PLATFORM_DIR = {self.platform}\nexport SYNTH_ARGS = -noabc\n"
+                f"export CORNERS = {' '.join(S.STA_CORNERS)}\n"
                 f"export PRE_FLOORPLAN_TCL = {os.path.join(ROOT, 'demo', 'platform', 'keep_every_cell.tcl')}\n")
 
     def write_config(self, d, name, nick, verilog, extra):
@@ -472,11 +475,13 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
                 with open(p) as f:
                     r = json.load(f)
                 if r.get("mulonly_metrics"):
+                    r["cell_facts"] = cell_facts(os.path.join(self.base, topo, "platform", "lib",
+                                                              libviews.lib_name("typ")), r["cell"])
                     rows[topo] = r
         png = os.path.join(ROOT, "docs", "img", f"multiplier_{self.topo}.png")
         shrink_png(os.path.join(self.work, "reports", "ihp-sg13g2", self.nick, "base", "final_routing.webp.png"), png)
         text = multiplier_doc.render(rows, ref, self.result, os.path.relpath(png, os.path.join(ROOT, "docs")),
-                                     dict(stages=STAGES, threads=self.threads))
+                                     dict(stages=STAGES, threads=self.threads, build=os.path.dirname(self.base)))
         with open(os.path.join(ROOT, "docs", "multiplier.md"), "w") as f:
             f.write(text)
         return True, f"docs/multiplier.md ({len(rows)} topologies + reference)"
@@ -748,6 +753,15 @@ def rc_mismatches(rc, spec=S):
     if rc["model_index"] is None or rc["models"] is None or rc["model_index"] >= rc["models"]:
         bad.append(f"model index {rc['model_index']} of {rc['models']} models")
     return bad
+
+
+def cell_facts(lib, cell):
+    """Area (um^2) and input pin capacitances (fF) of CELL in the Liberty LIB (for the doc's reading)."""
+    import libparse
+    g = next(c for c in libparse.read(lib).sub("cell") if c.args[0] == cell)
+    caps = [float(p.attrs["capacitance"]) * 1e3 for p in g.sub("pin")
+            if libparse.unquote(p.attrs.get("direction")) == "input"]
+    return dict(area=float(g.attrs["area"]), cin_min=min(caps), cin_max=max(caps))
 
 
 def kit_rule(name):

@@ -296,13 +296,15 @@ def test_liberty_default_max_transition_is_signoff():
         assert m and float(m.group(1)) == S.MAX_TRANSITION, corner
 
 
-def test_platform_carries_every_sta_corner():
+def test_platform_carries_every_sta_corner(tmp_path):
     """config.mk names the Liberty of every corner the STA times (typ, slow, fast) and libviews builds them."""
     import re
     cfg = read_platform("config.mk")
     names = dict(re.findall(r"^export (TYP|SLOW|FAST)_LIB_FILES = \$\(PLATFORM_DIR\)/lib/(\S+)$", cfg, re.M))
     assert {k.lower(): v for k, v in names.items()} == {c: libviews.lib_name(c) for c in S.STA_CORNERS}
     assert tuple(libviews.CORNERS) == tuple(S.STA_CORNERS)
+    d = R.Demo(G.DEFAULT_COMPRESSOR, 1, out=str(tmp_path))
+    assert f"export CORNERS = {' '.join(S.STA_CORNERS)}\n" in R.Demo.our_platform(d)   # OpenROAD repairs at each
     assert libviews.lib_name("fast", "sg13g2_stdcell") == "sg13g2_stdcell_fast_1p32V_m40C.lib"
 
 
