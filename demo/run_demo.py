@@ -30,7 +30,7 @@ import pathsim  # noqa: E402
 import signoff as S  # noqa: E402   (tech/, on sys.path through common)
 import template as T  # noqa: E402   (tech/template.py: GRID, LAYERS)
 import timing  # noqa: E402
-from run_drc import kit_drc, marker_boxes  # noqa: E402
+from run_drc import kit_drc, kit_rule, marker_boxes  # noqa: E402
 from run_lvs import verdict_from_lvsdb  # noqa: E402
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
@@ -762,12 +762,6 @@ def cell_facts(lib, cell):
     caps = [float(p.attrs["capacitance"]) * 1e3 for p in g.sub("pin")
             if libparse.unquote(p.attrs.get("direction")) == "input"]
     return dict(area=float(g.attrs["area"]), cin_min=min(caps), cin_max=max(caps))
-
-
-def kit_rule(name):
-    """A rule value of the kit DRC deck (rule_decks/sg13g2_tech_default.json, drc_rules), e.g. Mn_b (um)."""
-    with open(os.path.join(os.path.dirname(C.KIT_DRC), "rule_decks", "sg13g2_tech_default.json")) as f:
-        return float(json.load(f)["drc_rules"][name])
 
 
 def metal2_gaps(gds, out, top, gaps, w=0.30, length=1.0, clear=1.0):
