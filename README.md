@@ -18,7 +18,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 |---|---|
 | `make setup` | apt/pip packages (poppler-utils, pytest, pytest-xdist, klayout module, matplotlib for the datasheet plots), checks the tools and the kit |
 | `make gds` | `cells/build.py`: every cell of the cell table -> `build/gds/*.gds`; `build/arrays.gds` (cells between taps, abutment array) |
-| `make drc` | kit `run_drc.py --no_density` (main + extra rules) per cell between taps, and on the abutment array |
+| `make drc` | kit `run_drc.py --no_density --antenna` (main + antenna + extra rules, one thread per run) per cell between taps, and on the abutment array; a run in which any deck did not complete fails, whatever the others found |
 | `make lvs` | kit `run_lvs.py` per cell against the hand-written CDL in `cdl/` (verdict from the .lvsdb, never the exit code) |
 | `make template` | Ruby template deck (`verification/template/template.drc`): rails, pins on tracks, well edges, site multiple, tap distance |
 | `make kitxor` | Activ/GatPoly/Metal1 XOR against every kit cell of the same size: no cell equals a kit cell |
@@ -34,7 +34,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make unmet` | prints [docs/unmet.md](docs/unmet.md), the one list of figures not yet met (also printed at the end of `make test`) |
 | `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row** |
 | `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists, and a datasheet page for each compressor outside the library table (p48, p28, p28r: flagged when not full swing); ~10 min on 8 cores, not part of `make test` |
-| `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow, critical-path SPICE, mutations, `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
+| `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC (with antenna)/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow/fast with the SDC, derates, limits and RC of `tech/signoff.py` (read back and compared), critical-path SPICE at each corner, mutations, `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
 
 ## Folders (the flow, left to right)
 - `tech/template.py` — the row template, the single source of truth for every number (explained in `docs/template.md`).
