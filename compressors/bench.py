@@ -643,7 +643,7 @@ def summary_table(cells):
     at slow, output full-swing flag and library status (READY or why not)."""
     import rows
     L = ["| cell | topology | T (CDL) | area um^2 | delay typ ps | delay slow ps | power 1 MHz uW | worst internal "
-         "high / low at slow, V (VDD 1.08) | outputs full swing (typ / slow) | in the library |",
+         f"high / low at slow, V (VDD {RS.CORNERS['slow']['vdd']:g}) | outputs full swing (typ / slow) | in the library |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         dt, ds, pw = load("delay", c, "typ"), load("delay", c, "slow"), load("power", c, "typ")
@@ -698,7 +698,7 @@ def write_doc(cells, path):
           "of the 16 CI toggles CO keeps its value and moves less than 0.1 VDD. This is not the library's exhaustive "
           "check (every vector after every other, verification/sim/run_sim.py); see the verdicts for that.", "",
           "| cell | outputs typ | outputs slow | CO excursion at CI toggles (typ / slow) | not full swing at slow "
-          "(node: worst high / worst low, V; VDD 1.08) |", "|---|---|---|---|---|"]
+          f"(node: worst high / worst low, V; VDD {RS.CORNERS['slow']['vdd']:g}) |", "|---|---|---|---|---|"]
     for c in cells:
         t, s = load("levels", c, "typ"), load("levels", c, "slow")
 
@@ -828,7 +828,7 @@ def study_datasheets(outdir=os.path.join(ROOT, "docs", "datasheets")):
               "", f"Why: {row[c]['why']}", "", f"![layout of {c}](../img/cells/{c}.png)", "",
               "From `make compressors` (compressors/bench.py, extracted netlists; method and every other cell in "
               "[docs/compressors.md](../compressors.md)).", "",
-              "| quantity | typ (1.2 V 25 C) | slow (1.08 V 125 C) |", "|---|---|---|",
+              "| quantity | " + " | ".join(f"{k} ({v['vdd']:g} V {v['temp']} C)" for k, v in RS.CORNERS.items()) + " |", "|---|---|---|",
               f"| transistors (CDL) | {transistors(c)} | |", f"| area (um^2) | {cell_area(c):.2f} | |"]
 
         L.append(f"| worst delay, ps (path) | {delay_text(dl['typ'])} | {delay_text(dl['slow'])} |")
@@ -843,7 +843,7 @@ def study_datasheets(outdir=os.path.join(ROOT, "docs", "datasheets")):
             L.append(f"| chain of 8, every CO right and still at CI toggles | {'yes' if ch['ok'] else '**NO**'}"
                      f"{aid_mark(ch)} | |")
         if lv["slow"] and "error" not in lv["slow"]:
-            L += ["", "Worst high / worst low level of every node at slow (VDD 1.08 V):", ""]
+            L += ["", f"Worst high / worst low level of every node at slow (VDD {RS.CORNERS['slow']['vdd']:g} V):", ""]
             L += [f"- {n}: {level_text(d)}" for n, d in lv["slow"]["nodes"].items()]
         L.append("")
         with open(os.path.join(outdir, c + ".md"), "w") as f:
