@@ -45,17 +45,19 @@ compare:                    ## docs/cells_vs_kit.md: area and transistors of eac
 compressors:                ## docs/compressors.md: the 4-2 compressor bench on extracted netlists (levels, delay, power, chain, kit reference; minutes, not in make test)
 	$(PY) compressors/bench.py
 
-# Cores are shared, never multiplied: `make checks` runs 3 stages at once with CORES/3 workers each; pytest
-# runs XDIST workers (each with NT_JOBS=1, see tests/conftest.py) beside the demo test's DEMO_THREADS.
+# Cores are shared, never multiplied: `make checks` runs CHECK_PAR stages at once (3, fewer on a smaller
+# machine) with CORES/CHECK_PAR workers each; pytest runs XDIST workers (each with NT_JOBS=1, see
+# tests/conftest.py) beside the demo test's DEMO_THREADS.
 CORES        := $(shell nproc)
+CHECK_PAR    ?= $(shell n=$(CORES); [ $$n -gt 3 ] && n=3; echo $$n)
 DEMO_THREADS ?= $(shell n=$(CORES); t=$$((n / 2)); [ $$t -gt 3 ] && t=3; [ $$t -lt 1 ] && t=1; echo $$t)
 XDIST        ?= $(shell echo $$(( $(CORES) - $(DEMO_THREADS) + 1 )))
-CHECK_JOBS   ?= $(shell echo $$(( ($(CORES) + 2) / 3 )))
+CHECK_JOBS   ?= $(shell echo $$(( $(CORES) / $(CHECK_PAR) )))
 TESTBUILD ?= $(BUILD)/test
 test:                       ## everything CI runs: the library checks once (stages in parallel), the test suite, then the unmet list
 	rm -rf $(TESTBUILD) && mkdir -p $(TESTBUILD)
-	@echo "test: make checks into $(TESTBUILD) on $(CORES) cores (3 stages x $(CHECK_JOBS) workers; log: $(TESTBUILD)/checks.log)"
-	NT_JOBS=$(CHECK_JOBS) $(MAKE) -s -j3 checks BUILD=$(TESTBUILD) > $(TESTBUILD)/checks.log 2>&1; echo $$? > $(TESTBUILD)/checks.rc
+	@echo "test: make checks into $(TESTBUILD) on $(CORES) cores ($(CHECK_PAR) stages x $(CHECK_JOBS) workers; log: $(TESTBUILD)/checks.log)"
+	NT_JOBS=$(CHECK_JOBS) $(MAKE) -s -j$(CHECK_PAR) checks BUILD=$(TESTBUILD) > $(TESTBUILD)/checks.log 2>&1; echo $$? > $(TESTBUILD)/checks.rc
 	@grep -E "^(drc|lvs|template|kitxor|pex|sim)[:a-z_ ]*[0-9]+/[0-9]+" $(TESTBUILD)/checks.log || true
 	@echo "test: pytest with $(XDIST) workers, the demo with $(DEMO_THREADS) threads"
 	NT_TEST_BUILD=$(abspath $(TESTBUILD)) NT_DEMO_THREADS=$(DEMO_THREADS) $(PY) -m pytest -q -n $(XDIST) --durations=25 tests; \
