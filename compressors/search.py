@@ -1,16 +1,15 @@
 """Search piece orders (and mirrorings) of a compressor recipe that the six-level channel can route.
 
-usage: python3 compressors/search.py RECIPE [seconds] [seed]     (RECIPE: a key of recipes.PIECES)
+usage: python3 compressors/search.py RECIPE [steps] [seed]     (RECIPE: a key of recipes.PIECES)
 Simulated annealing over the order and the mirroring of the pieces; the cost of an order is the
 channel overload (nets over a column beyond the levels, gate nets beyond the gate levels) and then
-the width. Orders with no overload go to the engine's real router (gatematrix._route_plan, under a
-time limit) and then to a full gatematrix.build in a scratch layout; the narrowest one that builds
+the width. Orders with no overload go to the engine's real router (gatematrix._route_plan, with a
+step budget) and then to a full gatematrix.build in a scratch layout; the narrowest one that builds
 is printed, ready to be kept as data in recipes.ORDERS.
 """
 import math
 import os
 import random
-import signal
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -18,14 +17,6 @@ sys.path.insert(0, HERE)
 import recipes as R  # noqa: E402
 import gatematrix as GM  # noqa: E402
 import template as T  # noqa: E402
-
-
-class _Timeout(Exception):
-    pass
-
-
-def _alarm(signum, frame):
-    raise _Timeout()
 
 
 def spans(cols):
@@ -78,17 +69,15 @@ def evaluate(pieces, order):
     return cols, bad * 100 + len(cols) + wire * 0.01
 
 
-def routes(cols, limit=0.5):
-    old = signal.signal(signal.SIGALRM, _alarm)
-    signal.setitimer(signal.ITIMER_REAL, limit)
+ROUTE_STEPS = 20000   # backtracking steps the router may take on one candidate order (a count: reproducible)
+
+
+def routes(cols, max_steps=ROUTE_STEPS):
     try:
-        GM._route_plan(cols)
+        GM._route_plan(cols, max_steps=max_steps)
         ok = True
-    except (GM.GeometryError, _Timeout):
+    except GM.GeometryError:
         ok = False
-    finally:
-        signal.setitimer(signal.ITIMER_REAL, 0)
-        signal.signal(signal.SIGALRM, old)
     if ok:
         import klayout.db as db
         ly = db.Layout()
@@ -129,8 +118,9 @@ def order_string(state, aliases, pieces):
     return " ".join(toks)
 
 
-def search(pieces, seconds=60, seed=1, alias=True, verbose=True):
-    import time
+def search(pieces, steps=200000, seed=1, alias=True, verbose=True):
+    """Simulated annealing over piece orders, STEPS moves from SEED: the same arguments give the same
+    answer on any machine (a count, never a wall-clock limit)."""
     rnd = random.Random(seed)
     keys = list(pieces)
     cands = alias_candidates(pieces) if alias else []
@@ -138,10 +128,9 @@ def search(pieces, seconds=60, seed=1, alias=True, verbose=True):
     al = set()
     cur_cols, cur = evaluate(pieces, order_string(state, al, pieces))
     best, low = None, (cur, None)
-    t0 = time.time()
     tried = set()
     temp = 50.0
-    while time.time() - t0 < seconds:
+    for _ in range(steps):
         st, a2 = list(state), set(al)
         r = rnd.random()
         i, j = rnd.randrange(len(st)), rnd.randrange(len(st))
@@ -174,6 +163,6 @@ def search(pieces, seconds=60, seed=1, alias=True, verbose=True):
 
 if __name__ == "__main__":
     name = sys.argv[1]
-    secs = float(sys.argv[2]) if len(sys.argv) > 2 else 60
+    steps = int(sys.argv[2]) if len(sys.argv) > 2 else 200000
     seed = int(sys.argv[3]) if len(sys.argv) > 3 else 1
-    print(search(R.PIECES[name](), secs, seed))
+    print(search(R.PIECES[name](), steps, seed))

@@ -126,8 +126,10 @@ def _sd_node(cols, i, row, bound):
 
 
 # ---------------------------------------------------------------------------------------------
-def _route_plan(cols):
-    """Assign channel levels to nets. Returns dict net -> level (nets that need a track)."""
+def _route_plan(cols, max_steps=None):
+    """Assign channel levels to nets. Returns dict net -> level (nets that need a track).
+    max_steps: give up (GeometryError) after that many backtracking steps (a count, never a time limit;
+    the layout search sets one, the build does not)."""
     pins = {}   # net -> list of (col, where) where in {'n','p','g'}
     for i, c in enumerate(cols):
         if c.kind == "sd":
@@ -196,7 +198,12 @@ def _route_plan(cols):
                 return False
         return True
 
+    steps = [0]
+
     def bt(k):
+        steps[0] += 1
+        if max_steps is not None and steps[0] > max_steps:
+            raise GeometryError(f"channel routing gave up after {max_steps} backtracking steps")
         if k == len(nets):
             return True
         for lev in sorted(range(nlev), key=lambda v: (v in (0, nlev - 1), v)):   # inner levels first
