@@ -832,7 +832,9 @@ def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--compressor", default=G.DEFAULT_COMPRESSOR, choices=sorted(G.COMPRESSORS))
     ap.add_argument("--stages", default=",".join(STAGES))
-    ap.add_argument("--threads", type=int, default=3)
+    ap.add_argument("--threads", type=int, default=int(os.environ.get("NT_DEMO_THREADS") or 3),
+                    help="threads of ORFS, kit DRC/LVS and our pools (default NT_DEMO_THREADS, set by make test "
+                         "from the cores, else 3)")
     ap.add_argument("--out")
     a = ap.parse_args(argv)
     stages = a.stages.split(",")
