@@ -9,8 +9,13 @@ Magic and simulated in ngspice at typical and slow corners.
 ```sh
 make            # installs what the project needs (scripts/setup.sh, idempotent), builds the library, runs every check, writes docs/report.md
 make test       # the test suite (what CI runs via .ci/run): the library checks once, then pytest, the demo's
-                # route + sign-off (tests/test_demo.py) among the tests; 9.5 min on 8 cores, 31 min pinned to 2 cores (clean clone, measured)
+                # route + sign-off (tests/test_demo.py) among the tests, then prints docs/unmet.md;
+                # 789 tests: 11.6 min on 8 cores, 30 min pinned to 2 cores (clean clone, empty HOME, measured)
 ```
+
+Figures the library does not meet yet stand in ONE list, [docs/unmet.md](docs/unmet.md), printed at the end of
+`make test`; `make release` refuses while it holds a row. Every gate and the tests that prove it fails just past
+its limit: the table at the end of [docs/report.md](docs/report.md). Sign-off numbers: `tech/signoff.py`.
 
 Stages (each prints one verdict line per cell; everything generated goes to `build/`, never committed):
 
