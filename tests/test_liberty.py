@@ -50,9 +50,7 @@ endmodule
 @pytest.fixture(scope="module")
 def pex_build(library_build):
     """The shared library build's extracted netlists (read only: every test writes in its tmp_path)."""
-    for tool in ("magic", "ngspice"):
-        C.need_tool(tool)
-    return dict(build=library_build["build"], env=library_build["env"], gds=library_build["gds"])
+    return testbuild.pex_build(library_build)
 
 
 def overlay_build(build, tmp_path):
