@@ -35,7 +35,8 @@ def kit_rule(name):
     for path in (os.path.join(drc_dir, "..", "..", "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"),
                  os.path.join(drc_dir, "rule_decks", "sg13g2_tech_default.json")):
         if os.path.exists(path):
-            rules = json.load(open(path))["drc_rules"]
+            with open(path) as f:
+                rules = json.load(f)["drc_rules"]
             if name in rules:
                 return float(rules[name])
     raise KeyError(f"kit DRC rule {name} not found beside {C.KIT_DRC}")
