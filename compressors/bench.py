@@ -15,11 +15,18 @@ verification/pex/run_pex.py writes them), the kit corners of verification/sim/ru
           VDD / <= 0.2 VDD) at both corners, and the Cout independence check: at each CI toggle CO
           keeps its logic value and never moves more than 0.1 VDD from it.
   delay   inputs driven by extracted nt_buf_2 cells, every output loaded by an extracted nt_buf_4
-          input. Transition set: for every input and every output that depends on it, the first
-          vector (in binary order of the other inputs) where toggling that input toggles that output,
-          toggled up and back down (so every input-to-output path rises and falls). Delay of a
-          transition = the input's 50 % crossing at the cell pin to the last 50 % crossing of any
-          output in that step; worst over the set, typ and slow.
+          input. Transition set: EVERY single-input change: each of the 5 inputs toggled up and down in each
+          of the 16 states of the other four, 160 steps, walked in one transient per cell and corner as a
+          closed Eulerian circuit over the 5-cube (toggle_walk: every step changes one input, none repeats).
+          Delay of a step = the input's 50 % crossing at the cell pin to the LATEST 50 % crossing of any
+          output in that step; worst over the 160 steps, typ and slow, named by the output that crossed last
+          and that output's edge, with the step. Per (input, output): the worst delay to that output's own
+          last crossing over the steps where it toggles, output rise and fall apart. Changes of several
+          inputs at once are not in the set: STA times one input pin to one output pin with the others
+          steady (as the Liberty arcs are characterized), so the worst single change over every state of the
+          other inputs bounds every arc STA can use; coincident arrivals are the placed design's, not the cell's.
+          A step whose toggling output does not cross 50 %, or ends on the wrong side, is a problem (listed);
+          an output crossing 50 % without toggling (a glitch) counts in its step's latest crossing and is counted.
   power   typ corner, 1 MHz: 32 vectors from a 5-bit maximal LFSR (x^5 + x^3 + 1, seed 0b00001, every
           non-zero vector once, then 0) held 1 us each through the nt_buf_2 drivers into the nt_buf_4
           loads; average power = mean VDD current of the compressor alone x VDD.
@@ -371,19 +378,18 @@ def levels(cell, corner, netlist=None, labelled=True):
 
 
 # ---------------------------------------------------------------------------------------------
-def transition_set(cell):
-    """[(input, base vector, outputs that toggle)]: every input-output dependency, first base vector."""
-    out = []
-    for i, p in enumerate(INPUTS):
-        bit = 1 << (4 - i)
-        for o in OUTPUTS:
-            for v in range(32):
-                if v & bit:
-                    continue
-                if value(cell, v)[o] != value(cell, v | bit)[o]:
-                    out.append((p, v, o))
-                    break
-    return out
+def toggle_walk():
+    """Every single-input change once, as one walk: the 160 directed edges of the 5-cube (5 inputs x 16 states
+    of the other four x up and down) in a closed Eulerian circuit from 00000 back to 00000 (Hierholzer; at each
+    vector the unused edges are taken in input order X1..CI, so the walk is fixed). 161 vectors, X1 the high bit;
+    step k (vectors k-1 -> k) toggles exactly one input, and no (input, state of the others, direction) repeats."""
+    return RS.euler_circuit({v: [v ^ (1 << (4 - i)) for i in range(len(INPUTS))][::-1] for v in range(32)})  # X1 first
+
+
+def edges(ts, v, level, t0, t1):
+    """[(time, 'rise' | 'fall')] of every crossing of `level` in [t0, t1]."""
+    return [(t, "rise" if at(ts, v, t + 1e-12) > level else "fall") for t in crossings(ts, v, level, t0, t1)]
+
 
 
 def driven_body(cell, net, vecs, vdd, hold, prefix="", loads=True):
@@ -405,38 +411,55 @@ def driven_body(cell, net, vecs, vdd, hold, prefix="", loads=True):
 
 
 def delay(cell, corner):
+    """Every single-input change (toggle_walk) through the nt_buf_2 drivers into the nt_buf_4 loads. Per step:
+    the input's first 50 % crossing at the cell pin to the last 50 % crossing of any output; the step's path is
+    named by the output that crossed last and that output's edge. Per (input, output): the worst delay to that
+    output's own last crossing over the steps where it toggles, output rising and falling apart."""
     net, inc = dut_files(cell)
     vdd = RS.CORNERS[corner]["vdd"]
     hold = 3e-9
-    trans = transition_set(cell)
-    vecs, measured = [0], []
-    for p, v, o in trans:
-        bit = 1 << (4 - INPUTS.index(p))
-        if vecs[-1] != v:
-            vecs.append(v)
-        vecs.append(v | bit)
-        measured.append((len(vecs) - 1, p, o, "rise"))
-        vecs.append(v)
-        measured.append((len(vecs) - 1, p, o, "fall"))
+    vecs = toggle_walk()
     conn, body, extra = driven_body(cell, net, vecs, vdd, hold)
     body.append(instance("DUT", net, conn, cell))
     probes = [f"v({conn[p]})" for p in INPUTS + OUTPUTS]
     wd = os.path.join(OUT(), "delay", f"{cell}_{corner}")
     ts, w = ngspice(wd, corner, extra + inc, body, len(vecs) * hold, probes)
-    res = dict(cell=cell, corner=corner, transitions=len(measured), paths={}, worst=None, problems=[])
-    for k, p, o, d in measured:
+    res = dict(cell=cell, corner=corner, transitions=len(vecs) - 1, paths={}, worst=None, problems=[], glitches=[],
+               steps=[])
+    for k in range(1, len(vecs)):
+        a, b = vecs[k - 1], vecs[k]
+        p = INPUTS[4 - ((a ^ b).bit_length() - 1)]     # the one input that changes
+        step = f"{a:05b}->{b:05b}"
         t0, t1 = k * hold, (k + 1) * hold
         ci = crossings(ts, w[f"v({conn[p]})"], vdd / 2, t0, t1)
-        outs = [t for q in OUTPUTS for t in crossings(ts, w[f"v({conn[q]})"], vdd / 2, t0, t1)]
-        oc = crossings(ts, w[f"v({conn[o]})"], vdd / 2, t0, t1)
-        if not ci or not oc:
-            res["problems"].append(f"{p}->{o} {d}: no 50% crossing (input {len(ci)}, output {len(oc)})")
+        want = {q: (value(cell, a)[q], value(cell, b)[q]) for q in OUTPUTS}
+        outs = {q: edges(ts, w[f"v({conn[q]})"], vdd / 2, t0, t1) for q in OUTPUTS}
+        for q in OUTPUTS:
+            end = at(ts, w[f"v({conn[q]})"], t1 - 100e-12) > vdd / 2
+            if end != bool(want[q][1]):
+                res["problems"].append(f"{step}: {q} not at {want[q][1]} at the end of the step")
+            elif want[q][0] != want[q][1] and not outs[q]:
+                res["problems"].append(f"{step}: {q} toggles without a 50 % crossing")
+            elif want[q][0] == want[q][1] and outs[q]:
+                res["glitches"].append(f"{step}: {q} crosses 50 % {len(outs[q])} times without toggling")
+        if not ci:
+            res["problems"].append(f"{step}: {p} at the cell pin without a 50 % crossing")
             continue
-        dl = max(outs) - ci[0]
-        key = f"{p}->{o}"
-        res["paths"][key] = max(res["paths"].get(key, 0.0), dl)
+        last = [(t, q, e) for q in OUTPUTS for t, e in outs[q][-1:]]
+        if not last:
+            continue
+        t, q, e = max(last)
+        dl = t - ci[0]
+        res["steps"].append([step, p, q, e, dl])
         if res["worst"] is None or dl > res["worst"][0]:
-            res["worst"] = (dl, key, d, f"{vecs[k - 1]:05b}->{vecs[k]:05b}")
+            res["worst"] = [dl, f"{p}->{q}", e, step]
+        for q in OUTPUTS:
+            if want[q][0] != want[q][1] and outs[q]:
+                t, e = outs[q][-1]
+                d = res["paths"].setdefault(f"{p}->{q}", {})
+                d[e] = max(d.get(e, 0.0), t - ci[0])
+    order = {f"{p}->{q}": (i, j) for i, p in enumerate(INPUTS) for j, q in enumerate(OUTPUTS)}
+    res["paths"] = dict(sorted(res["paths"].items(), key=lambda kv: order[kv[0]]))
     return res
 
 
@@ -604,7 +627,7 @@ def ps(x):
 
 
 def delay_text(r):
-    """Worst delay of a delay run: 'ps (path edge, problems)'."""
+    """Worst delay of a delay run: 'ps (input->output that crossed last, its edge; step; problems)'."""
     if r is None:
         return "not run"
     if "error" in r:
@@ -613,7 +636,7 @@ def delay_text(r):
         return "-"
     x = r["worst"]
     n = len(r["problems"])
-    return f"{x[0] * 1e12:.0f} ({x[1]} {x[2]}{f', {n} paths without a crossing' if n else ''})"
+    return f"{x[0] * 1e12:.0f} ({x[1]} {x[2]}; {x[3]}{f'; {n} steps with a problem' if n else ''})"
 
 
 def level_text(d):
@@ -733,35 +756,58 @@ def write_doc(cells, path):
         L.append(f"- {c}: " + "; ".join(items))
     # delay
     L += ["", "## Delay", "",
-          "Inputs driven through extracted nt_buf_2, outputs loaded by extracted nt_buf_4 inputs. Transition set: for "
-          "each input and each output depending on it, the first vector where toggling that input toggles that "
-          "output, toggled up and back (every input-to-output path, rising and falling input). Delay: input 50 % at "
-          "the cell pin to the last output 50 % crossing in that step. Worst over the set, ps.", "",
-          "| cell | transitions | worst typ (path) | worst slow (path) |", "|---|---|---|---|"]
+          "Inputs driven through extracted nt_buf_2, outputs loaded by extracted nt_buf_4 inputs. Transition set: "
+          "every single-input change, i.e. each of the 5 inputs toggled up and down in each of the 16 states of the "
+          "other four: 160 steps, walked in one transient per cell and corner as a closed circuit over the 32 vectors "
+          "in which every step changes one input and no step repeats (bench.toggle_walk), 3 ns each. Delay of a step: "
+          "the input's 50 % crossing at the cell pin to the LATEST 50 % crossing of any output in that step. Worst over "
+          "the 160 steps; its path is named by the output that actually crossed last and that output's edge "
+          "(`input->output edge`), then the step (X1 X2 X3 X4 CI before -> after).", "",
+          "Why the set holds the worst: a path through the compressor, as STA times it, is one input pin to one "
+          "output pin with the other inputs steady (the Liberty's arcs are characterized so, one input switching, "
+          "the others held), and its delay depends on the state of those other inputs. The set takes every input in "
+          "every state of the others, both directions, so the worst over it is the worst of every such arc at this "
+          "drive and load, not the arc of one chosen vector. Changes of several inputs at once are not in the set: "
+          "STA never times them (it takes the latest-arriving input's arc, one input at a time), their delay has no "
+          "single input to start from, and what they add is coincidence of arrival times, which the placed design "
+          "decides, not the cell.", "",
+          "| cell | steps | worst typ, ps (path; step) | worst slow, ps (path; step) | output crossing 50 % without "
+          "toggling, steps typ / slow |", "|---|---|---|---|---|"]
     for c in cells:
         t, s = load("delay", c, "typ"), load("delay", c, "slow")
-
         n = (t or s or {}).get("transitions", "-")
-        L.append(f"| {c} | {n} | {delay_text(t)} | {delay_text(s)} |")
-    L += ["", "Per path, worst of rise/fall, typ / slow (ps):", ""]
+        g = " / ".join("-" if not r or "error" in r else str(len(r.get("glitches", []))) for r in (t, s))
+        L.append(f"| {c} | {n} | {delay_text(t)} | {delay_text(s)} | {g} |")
+    for c in cells:
+        for k in ("typ", "slow"):
+            r = load("delay", c, k)
+            if r and "error" not in r and r["problems"]:
+                L += ["", f"{c} {k}: {len(r['problems'])} steps with a problem, first: {r['problems'][0]}."]
+    L += ["", "Per path (input->output): the worst delay to that output's own last 50 % crossing over the steps "
+          "where it toggles, output rise / fall, typ then slow (ps; '-': no such step measured):", ""]
     for c in cells:
         t, s = load("delay", c, "typ"), load("delay", c, "slow")
         if not t or "error" in t:
             continue
         sp = (s or {}).get("paths", {})
-        L.append(f"- {c}: " + ", ".join(f"{k} {ps(v)}/{ps(sp.get(k))}" for k, v in t["paths"].items()))
+        rf = lambda d: f"{ps((d or {}).get('rise'))}/{ps((d or {}).get('fall'))}"  # noqa: E731
+        L.append(f"- {c}: " + ", ".join(f"{k} {rf(v)}, {rf(sp.get(k))}" for k, v in t["paths"].items()))
     # power
     L += ["", "## Average power at 1 MHz (typ)", "",
           "32 vectors of a 5-bit maximal LFSR (x^5 + x^3 + 1, seed 00001, then 00000), 1 us each, through the "
           "nt_buf_2 drivers into the nt_buf_4 loads; the compressor's own VDD current only. A run ngspice aborts is "
-          "retried with 1 Tohm from every node to ground, then also with a 200 ps largest step (marked; bench.AIDS).", "",
-          "| cell | average power uW | leakage (last vector) nW |", "|---|---|---|"]
+          "retried with 1 Tohm from every node to ground, then also with a 200 ps largest step (marked; bench.AIDS).", ""]
+    seq = next((p["sequence"] for c in cells for p in [load("power", c, "typ")] if p and "sequence" in p), None)
+    if seq:
+        L += ["The sequence (X1 X2 X3 X4 CI, X1 the high bit; the state shifts up one bit and takes bit 4 xor bit 2 as "
+              "its new low bit): " + " ".join(seq) + ".", ""]
+    L += ["| cell | average power uW | leakage (last vector) nW |", "|---|---|---|"]
     for c in cells:
         p = load("power", c, "typ")
         if p is None or "error" in p:
             L.append(f"| {c} | {'not run' if p is None else 'error: ' + p['error'].split(' in /')[0]} | - |")
         else:
-            L.append(f"| {c} | {p['avg_power_w'] * 1e6:.3f}{aid_mark(p)} | {p['leak_w'] * 1e9:.2f} |")
+            L.append(f"| {c} | {p['avg_power_w'] * 1e6:.4g}{aid_mark(p)} | {p['leak_w'] * 1e9:.2f} |")
     # chain
     L += ["", "## Chain of 8 (CO -> CI of the next), typ", "",
           "X inputs of every stage fixed, CI of stage 0 toggled twice; then every X changed and CI toggled again. Each "

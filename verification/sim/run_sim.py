@@ -145,6 +145,19 @@ def gray(n):
     return [k ^ (k >> 1) for k in range(1 << n)]
 
 
+def euler_circuit(out_edges, start=0):
+    """Hierholzer: a closed walk from `start` using every edge once. out_edges: {vertex: [successor, ...]}
+    (every vertex with as many edges in as out; consumed, the last successor is taken first)."""
+    stack, circuit = [start], []
+    while stack:
+        u = stack[-1]
+        if out_edges[u]:
+            stack.append(out_edges[u].pop())
+        else:
+            circuit.append(stack.pop())
+    return circuit[::-1]
+
+
 def all_transitions(n):
     """A vector sequence in which every vector follows every vector (each ordered pair once, an
     Euler circuit of the complete digraph with loops), so a node that only keeps its value by
@@ -152,15 +165,7 @@ def all_transitions(n):
     N = 1 << n
     if N == 1:
         return [0]
-    used = {u: list(range(N)) for u in range(N)}   # outgoing edges not yet used
-    stack, circuit = [0], []
-    while stack:
-        u = stack[-1]
-        if used[u]:
-            stack.append(used[u].pop())
-        else:
-            circuit.append(stack.pop())
-    return circuit[::-1]
+    return euler_circuit({u: list(range(N)) for u in range(N)})   # outgoing edges not yet used
 
 
 def default_netlist(cell):
