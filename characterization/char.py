@@ -272,8 +272,8 @@ def _collect(futs, out, progress):
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corners", default="typ,slow,fast")
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("NT_JOBS") or os.cpu_count() or 2),
-                    help="ngspice processes at a time (default: $NT_JOBS, else every core)")
+    ap.add_argument("--jobs", type=int, default=C.jobs(),
+                    help="ngspice processes at a time (default: common.jobs(): $NT_JOBS, else every core)")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv[1:])
     C.need_tool("ngspice")

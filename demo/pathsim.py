@@ -142,12 +142,13 @@ class Lib:
 
     def arc_delay(self, cell, inp, out, when, out_rise, slew, load):
         """cell_rise/cell_fall of the timing group (related_pin inp, when: a state {pin: 0/1}, or None for the
-        unconditional arc) at (slew, load), None if absent."""
+        unconditional arc) at (slew, load), None if absent. A group whose `when` is an OR of states
+        (states with equal tables share one) holds each of them."""
         for t in self.pin(cell, out).sub("timing"):
             if libparse.unquote(t.attrs.get("related_pin")) != inp:
                 continue
             w = libparse.unquote(t.attrs.get("when", ""))
-            if (boolexpr.parse_when(w) if w else None) != ([when] if when is not None else None):
+            if (when is None) != (not w) or (w and when not in boolexpr.parse_when(w)):
                 continue
             g = t.sub("cell_rise" if out_rise else "cell_fall")
             if g:

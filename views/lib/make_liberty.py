@@ -19,9 +19,12 @@ sys.path[:0] = [os.path.join(ROOT, "characterization"), os.path.join(ROOT, "flow
 import common as C  # noqa: E402
 import boolexpr  # noqa: E402
 import spice  # noqa: E402
+import char  # noqa: E402
 
 LIBNAME = "nibbletree"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER = ("rise_power", "fall_power")
+MERGE_TOL = char.VAL_TOL     # `when` states whose tables agree this closely share one group (the derivation's tolerance)
 
 
 def num(x):
@@ -58,17 +61,13 @@ class W:
         self.ind -= 1
         self("}")
 
-    def table(self, kind, template, idx1, idx2, rows):
+    def table(self, kind, template, rows):
+        """A 2-D table on its template's grid: index_1/index_2 are the template's (not repeated per table)."""
         self.open(f"{kind} ({template})")
-        self(f'index_1 ("{nums(idx1)}");')
-        if idx2 is not None:
-            self(f'index_2 ("{nums(idx2)}");')
-            self("values ( \\")
-            for k, r in enumerate(rows):
-                self(f'  "{nums(r)}"' + (", \\" if k < len(rows) - 1 else " \\"))
-            self(");")
-        else:
-            self(f'values ("{nums(rows)}");')
+        self("values ( \\")
+        for k, r in enumerate(rows):
+            self(f'  "{nums(r)}"' + (", \\" if k < len(rows) - 1 else " \\"))
+        self(");")
         self.close()
 
 
@@ -94,6 +93,37 @@ def emax(tabs):
 
 def emean(tabs):
     return [[sum(t[i][j] for t in tabs) / len(tabs) for j in range(len(tabs[0][0]))] for i in range(len(tabs[0]))]
+
+
+def split_power(d, a):
+    """The internal energy tables of arc `a` as its output's share: the cell's energy per input edge
+    (characterization: all of the cell's VDD energy, leakage and every rising output's C*VDD^2 taken off)
+    divided equally among the outputs that toggle with that edge, so that a timer that adds the
+    internal power of every toggling output (OpenSTA does) counts the event once."""
+    n = len(spice.toggling_outputs(d, a["input"], a["side"]))
+    return {k: [[x / n for x in r] for r in a["tables"][k]] for k in POWER}
+
+
+def tables_agree(a, b, keys, tol=None):
+    """Every number of the tables `keys` of two arcs within tol of the larger (same_number)."""
+    tol = MERGE_TOL if tol is None else tol
+    return all(same_number(x, y, tol) for k in keys for ra, rb in zip(a["tables"][k], b["tables"][k])
+               for x, y in zip(ra, rb))
+
+
+def merge_states(arcs, keys, same_sense=True):
+    """The `when` states of one input/output pair in groups whose tables `keys` agree pairwise within
+    MERGE_TOL (complete linkage, greedy in state order: deterministic); states of other senses never
+    share a timing group. A group is written once, its `when` the OR of its states."""
+    groups = []
+    for a in arcs:
+        for g in groups:
+            if (not same_sense or g[0]["sense"] == a["sense"]) and all(tables_agree(m, a, keys) for m in g):
+                g.append(a)
+                break
+        else:
+            groups.append([a])
+    return groups
 
 
 def write_cell(w, d, tmpl):
@@ -146,8 +176,9 @@ def write_cell(w, d, tmpl):
             if len(arcs) == 1:
                 groups.append((arcs[0]["sense"], None, arcs[0]["tables"]))
             else:
-                for a in arcs:
-                    groups.append((a["sense"], [a["side"]], a["tables"]))
+                for cl in merge_states(arcs, TABLES):
+                    groups.append((cl[0]["sense"], [a["side"] for a in cl],
+                                   {k: emax([a["tables"][k] for a in cl]) for k in TABLES}))
                 senses = {a["sense"] for a in arcs}
                 groups.append((senses.pop() if len(senses) == 1 else "non_unate", None,
                                {k: emax([a["tables"][k] for a in arcs]) for k in TABLES}))
@@ -161,18 +192,22 @@ def write_cell(w, d, tmpl):
                 if side:
                     w(f'when : "{boolexpr.when_of(side)}";')
                 for k in TABLES:
-                    w.table(k, dt, d["slews"], d["loads"], tabs[k])
+                    w.table(k, dt, tabs[k])
                 w.close()
-            pgroups = [([a["side"]] if len(arcs) > 1 else None, a["tables"]) for a in arcs]
-            if len(arcs) > 1:
-                pgroups.append((None, {k: emean([a["tables"][k] for a in arcs]) for k in ("rise_power", "fall_power")}))
+            parcs = [dict(a, tables=split_power(d, a)) for a in arcs]
+            if len(arcs) == 1:
+                pgroups = [(None, parcs[0]["tables"])]
+            else:
+                pgroups = [([a["side"] for a in cl], {k: emean([a["tables"][k] for a in cl]) for k in POWER})
+                           for cl in merge_states(parcs, POWER, same_sense=False)]
+                pgroups.append((None, {k: emean([a["tables"][k] for a in parcs]) for k in POWER}))
             for side, tabs in pgroups:
                 w.open("internal_power ()")
                 w(f'related_pin : "{i}";')
                 if side:
                     w(f'when : "{boolexpr.when_of(side)}";')
-                for k in ("rise_power", "fall_power"):
-                    w.table(k, pt, d["slews"], d["loads"], tabs[k])
+                for k in POWER:
+                    w.table(k, pt, tabs[k])
                 w.close()
         w.close()
     for i in d["inputs"]:
@@ -211,9 +246,14 @@ def write_lib(corner, cells, path):
     w(" netlists (ALONE_<cell>: the cell between two taps), kit models cornerMOSlv.lib "
       f"{cv['lib']}, {cv['vdd']:.2f} V, {cv['temp']} C.")
     w(" Input ramps linear (20-80 % slew = index_1); delays 50 %/50 %; transitions 20-80 %.")
-    w(" Internal energy: energy from VDD over the edge minus C_load*VDD^2 on a rising output, leakage off.")
+    w(" Internal energy of an input edge: the cell's energy from VDD over the edge, leakage taken off and")
+    w(" C_load*VDD^2 of every rising output; SPLIT EQUALLY among the outputs that toggle with that edge")
+    w(" (each output's rise_power/fall_power is its share, so a timer that adds the internal power of every")
+    w(" toggling output, as OpenSTA does, counts the event once).")
     w(" Input capacitance: charge into the pin over a full input edge / VDD (Miller included), smallest load.")
-    w(" Every sensitizing state of an input gets its own `when` arc (plus a default arc, worst of them).")
+    w(" Every sensitizing state of an input gets a `when` arc (plus a default arc: timing the worst of them,")
+    w(f" power their mean); states whose tables agree within {MERGE_TOL:.0%} (every number) share one `when` group,")
+    w(" the OR of the states (timing: the max of their tables, power: the mean).")
     w(" Pairs with more than 2 such states: per sense one full-grid reference state; the other states")
     w(" are simulated on a 3x2 sub-grid + 2 validation points, tables = reference + interpolated")
     w(" difference (full grid when the validation misses by more than 5 %).")
