@@ -672,7 +672,7 @@ def summary_table(cells):
         dt, ds, pw = load("delay", c, "typ"), load("delay", c, "slow"), load("power", c, "typ")
         lt, lsw = load("levels", c, "typ"), load("levels", c, "slow")
         d = lambda r: "-" if not r or "error" in r or not r["worst"] else f"{r['worst'][0] * 1e12:.0f}"  # noqa: E731
-        p = "-" if not pw or "error" in pw else f"{pw['avg_power_w'] * 1e6:.2f}" + (" (retry, see Power)" if pw.get("aid") else "")
+        p = "-" if not pw or "error" in pw else f"{pw['avg_power_w'] * 1e6:.3g}" + (" (retry, see Power)" if pw.get("aid") else "")
         inner = "-"
         if lsw and "error" not in lsw:
             hs = [v["worst_high"] for n, v in lsw["nodes"].items() if not v["output"] and v["worst_high"] is not None]
@@ -784,14 +784,14 @@ def write_doc(cells, path):
             if r and "error" not in r and r["problems"]:
                 L += ["", f"{c} {k}: {len(r['problems'])} steps with a problem, first: {r['problems'][0]}."]
     L += ["", "Per path (input->output): the worst delay to that output's own last 50 % crossing over the steps "
-          "where it toggles, output rise / fall, typ then slow (ps; '-': no such step measured):", ""]
+          "where it toggles, output rise / fall at typ (slow in brackets), ps; '-': no such step measured:", ""]
     for c in cells:
         t, s = load("delay", c, "typ"), load("delay", c, "slow")
         if not t or "error" in t:
             continue
         sp = (s or {}).get("paths", {})
         rf = lambda d: f"{ps((d or {}).get('rise'))}/{ps((d or {}).get('fall'))}"  # noqa: E731
-        L.append(f"- {c}: " + ", ".join(f"{k} {rf(v)}, {rf(sp.get(k))}" for k, v in t["paths"].items()))
+        L.append(f"- {c}: " + ", ".join(f"{k} {rf(v)} (slow {rf(sp.get(k))})" for k, v in t["paths"].items()))
     # power
     L += ["", "## Average power at 1 MHz (typ)", "",
           "32 vectors of a 5-bit maximal LFSR (x^5 + x^3 + 1, seed 00001, then 00000), 1 us each, through the "
