@@ -7,7 +7,7 @@ GDS      = $(BUILD)/gds/nibbletree.gds
 ARRAYS   = $(BUILD)/arrays.gds
 export NT_BUILD = $(abspath $(BUILD))
 
-.PHONY: all setup gds drc lvs template pex sim kitxor checks report compare compressors test mutations release unmet clean
+.PHONY: all setup gds drc lvs template pex sim kitxor checks report compare conventions compressors test mutations release unmet clean
 all: setup checks report
 
 setup:                      ## install everything the project needs (idempotent)
@@ -41,6 +41,9 @@ report:                     ## docs/report.md from the verdicts
 
 compare:                    ## docs/cells_vs_kit.md: area and transistors of each cell beside the nearest kit cell
 	$(PY) flow/compare_kit.py
+
+conventions:                ## docs/conventions.md: our pin-capacitance and leakage methods vs the kit's, measured on the kit's schematic cells and on ours (typ, slow; needs make pex; one ngspice at a time)
+	$(PY) flow/conventions.py
 
 compressors:                ## docs/compressors.md: the 4-2 compressor bench on extracted netlists (levels, delay, power, chain, kit reference; minutes, not in make test)
 	$(PY) compressors/bench.py

@@ -12,6 +12,9 @@ area (Liberty area), transistors (our hand CDL / kit CDL device lines), input pi
 (unconditional, worst-state) timing arc: cell_rise, cell_fall, rise_transition, fall_transition and
 the internal energy (mean of rise_power and fall_power of the default internal_power group) at the
 stated input slew SLEW and output load LOAD, interpolated bilinearly in the tables as a timer does.
+Every page ends with a Conventions paragraph (how our input capacitance and leakage are measured and how
+the kit's read) quoting docs/conventions.md (`make conventions`): the factor our method reads on the kit
+cell, and 'kit-like' rows (the variant that reproduces the kit's numbers, applied to our cell) beside the kit's.
 """
 import os
 import sys
@@ -127,6 +130,67 @@ def plot(row, ours, kit, kit_cell, png):
 
 
 COMPRESSORS_DOC = os.path.join(ROOT, "docs", "compressors.md")
+CONVENTIONS_DOC = os.path.join(ROOT, "docs", "conventions.md")
+
+
+def conventions_rows(row):
+    """{corner: {quantity: row of docs/conventions.md}} for a cell with a single kit cell, None for other cells.
+    Such a cell missing from the report is an error: its capacitance and leakage would be compared across
+    methods without the factor."""
+    kit_cell, _ = kit_names(row)
+    if not kit_cell or row["kind"] not in ("core", "tie"):
+        return None
+    import conventions
+    doc = conventions.read_doc(CONVENTIONS_DOC)
+    out = {}
+    for c in CORNERS:
+        got = {q: r for (cell, q), r in doc.get(c, {}).items() if cell == row["name"]}
+        want = [f"C({i})" for i in row["inputs"]] + ["leakage"]
+        if sorted(got) != sorted(want):
+            raise SystemExit(f"datasheets: {row['name']} has rows {sorted(got)} at {c} in "
+                             f"{os.path.relpath(CONVENTIONS_DOC, ROOT)}, want {want} (run make conventions)")
+        out[c] = got
+    return out
+
+
+def conventions_spans():
+    """{'C' | 'leakage': 'lo-hi x typ, lo-hi x slow'}: how close the kit-like variant comes to the kit's Liberty
+    on the kit's own cells (every row of docs/conventions.md; tie cells, which have no inputs, left out)."""
+    import conventions
+    doc = conventions.read_doc(CONVENTIONS_DOC)
+    out = {}
+    for kind in ("C", "leakage"):
+        parts = []
+        for c in CORNERS:
+            xs = [r["kitlike_over_kit"] for (cell, q), r in doc.get(c, {}).items()
+                  if (q == "leakage") == (kind == "leakage") and r["kit_cell"] not in ("sg13g2_tiehi", "sg13g2_tielo")]
+            if not xs:
+                raise SystemExit(f"datasheets: no {kind} rows at {c} in {os.path.relpath(CONVENTIONS_DOC, ROOT)} "
+                                 "(run make conventions)")
+            lo, hi = f"{min(xs):.2f}", f"{max(xs):.2f}"
+            parts.append(f"{lo if lo == hi else lo + '-' + hi} x {c}")
+        out[kind] = ", ".join(parts)
+    return out
+
+
+def conventions_paragraph(row, conv, spans):
+    """The Conventions paragraph of a page: our methods, the kit's beside them (how closely the kit-like variant
+    reproduces the kit's Liberty: `spans`, from conventions_spans) and, with `conv` (conventions_rows), the
+    factors measured on this cell's kit cell."""
+    L = ["**Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into "
+         "the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest "
+         "table load, mean over every sensitizing state and slew. The kit's numbers are reproduced "
+         f"({spans['C']} on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD "
+         "at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone "
+         "(the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is "
+         f"reproduced ({spans['leakage']}) by the power of every source, inputs included."]
+    if conv:
+        kc = next(iter(conv[CORNERS[0]].values()))["kit_cell"]
+        fac = ", ".join(f"{' / '.join(format(conv[c][q]['ours_over_kit'], '.2f') for c in CORNERS)} x its "
+                        f"{'leakage' if q == 'leakage' else q}" for q in conv[CORNERS[0]])
+        L.append(f"On the kit's own {kc} ({' / '.join(CORNERS)}) our method reads {fac}; the 'kit-like' rows "
+                 "above apply the kit-like method to this cell, beside the kit's Liberty.")
+    return " ".join(L)
 
 
 def compressor_swing(name):
@@ -186,10 +250,24 @@ def page(row, ours, kit, areas, trans, outdir):
             vals.append(fmt(f(kit[c], kc[c]) if kc[c] is not None else None, scale, digits))
         L.append(f"| {label} | " + " | ".join(vals) + " |")
 
+    conv, spans = conventions_rows(row), conventions_spans()
+
+    def kit_method_row(label, q, scale, digits):
+        """ours = the kit-like method on our cell (docs/conventions.md), kit = the kit's Liberty."""
+        vals = []
+        for c in CORNERS:
+            r = conv[c][q]
+            vals += [fmt(r["kitlike_ours"], scale, digits), fmt(r["kit"], scale, digits)]
+        L.append(f"| {label} | " + " | ".join(vals) + " |")
+
     if row["kind"] in ("core", "tie"):
         row_of("leakage (nW)", lambda lib, c: float(c.attrs["cell_leakage_power"]), 1e-3, 3)
+        if conv:
+            kit_method_row("leakage, kit-like (nW)", "leakage", 1e-3, 3)
     for i in row["inputs"]:
         row_of(f"C({i}) (fF)", lambda lib, c, i=i: Lib.pin_cap(c, i), 1e3, 2)
+        if conv:
+            kit_method_row(f"C({i}), kit-like (fF)", f"C({i})", 1, 2)
     if row["kind"] == "core":
         for i, o in pairs(row):
             for q, label in (("cell_rise", "delay rise"), ("cell_fall", "delay fall"),
@@ -200,7 +278,7 @@ def page(row, ours, kit, areas, trans, outdir):
                     return a.get(q) if a else None
                 row_of(f"{i}->{o} {label} ({'fJ' if q == 'energy' else 'ps'})", val, 1e3, 1)
         plot(row, ours, kit, kit_cell, os.path.join(outdir, "img", f"{name}_delay.png"))
-    L.append("")
+    L += ["", conventions_paragraph(row, conv, spans), ""]
     with open(os.path.join(outdir, name + ".md"), "w") as f:
         f.write("\n".join(L))
 

@@ -1,0 +1,514 @@
+"""Conventions a user compares by (issue 12): how our input capacitance and leakage are measured, how the
+kit's (sg13g2_stdcell Liberty) read, and the measured factor between them.
+
+usage: python3 flow/conventions.py [--corners typ,slow] [--out docs/conventions.md] [cell ...]   (`make conventions`)
+  needs the kit (stdcell SPICE netlist + Liberty) and our extracted netlists ($NT_BUILD/pex, `make pex`);
+  run folders $NT_BUILD/conventions/<corner>/<cell>/, one ngspice process at a time.
+
+For every library cell with a single kit counterpart (datasheets.kit_names), at each corner:
+  kit Liberty      the kit's `capacitance` per input pin and `cell_leakage_power`
+  ours on kit      OUR method applied to the kit's schematic cell (libs.ref/sg13g2_stdcell/spice):
+                   capacitance = charge into the pin over the full input edge / VDD (spice.measure, as
+                   char.py: every sensitizing state, char.SLEWS, smallest table load; mean of rise and fall);
+                   leakage = VDD supply current x VDD per input state (spice.leakage), mean over states
+  kit-like on kit  the variant that reproduces the kit's numbers: capacitance = charge between the input's
+                   20 % and 50 % crossings (80 % -> 50 % on a falling input) / 0.3 VDD, every sensitizing state,
+                   the kit's slew index at its smallest load index (1 fF); leakage = power of EVERY source
+                   (VDD and the inputs held at 1: the gate leakage drawn through input pins), mean over states
+  our Liberty      views/lib (our method on our extracted cell)
+  kit-like on ours the kit-like variant on our extracted cell (the number to put beside the kit's)
+One line per cell is printed; docs/conventions.md is written from the numbers (datasheets.py reads its table).
+"""
+import argparse
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path[:0] = [HERE, os.path.join(ROOT, "characterization")]
+import common as C  # noqa: E402
+import boolexpr  # noqa: E402
+import spice  # noqa: E402
+
+CORNERS = ("typ", "slow")
+KIT_WINDOW = (0.2, 0.5)        # input crossings (fraction of VDD along the edge) of the kit-like charge window
+SETTLE = 3.0                   # ns after each input ramp (window_caps)
+DOC = os.path.join(ROOT, "docs", "conventions.md")
+
+
+def kit_netlist(cell, workdir):
+    """The kit's schematic subckt of `cell` alone in workdir/<cell>.spice (ports in the kit's order)."""
+    os.makedirs(workdir, exist_ok=True)
+    keep, lines = False, []
+    with open(C.need_file(C.KIT_SPICE, "kit stdcell SPICE netlist")) as f:
+        for line in f:
+            w = line.split()
+            if w and w[0].lower() == ".subckt" and len(w) > 1:
+                keep = w[1] == cell
+            if keep:
+                lines.append(line)
+                if w and w[0].lower() == ".ends":
+                    break
+    if not lines:
+        raise ValueError(f"no subckt {cell} in {C.KIT_SPICE}")
+    path = os.path.join(workdir, cell + ".spice")
+    with open(path, "w") as f:
+        f.writelines(lines)
+    return path
+
+
+_n = spice._n
+
+
+def edge_deck(netlist, corner, row, pin, side, points, settle, out=None):
+    """The circuit of spice.arc_deck (one cell copy, its own supply, side inputs at the rails, `out` loaded,
+    other outputs spice.MIN_LOAD) with a .control script that writes the waveforms of each point (slew ns,
+    load pF) to w<k>.dat (time v(in0) i(vin0) v(out) i(vdd0)) instead of measuring: `pin` ramps up at
+    spice.T1 (linear, 20-80 % = slew) and down one window (ramp + settle) later."""
+    out = out or row["outputs"][0]
+    deck, _ = spice.arc_deck(netlist, corner, row, pin, out, side, True, points, settle)
+    vdd = spice.CORNERS[corner]["vdd"]
+    o = f"v(o_{out.lower()})"
+    L = deck[:deck.index(".control\n")].splitlines()
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"save v(in0) {o} i(VDD0) i(VIN0)"]
+    for k, (slew, load) in enumerate(points):
+        ramp = slew / (spice.SLEW_HI - spice.SLEW_LO)
+        hold = ramp + settle
+        t2, tend = spice.T1 + hold, spice.T1 + 2 * hold
+        L += [f"alter CL_{out.lower()} = {_n(load)}p",
+              f"alter @VIN0[pwl] = [ 0 0 {_n(spice.T1)}n 0 {_n(spice.T1 + ramp)}n {_n(vdd)} {_n(t2)}n {_n(vdd)} "
+              f"{_n(t2 + ramp)}n 0 ]",
+              f"tran {_n(spice.TSTEP)}n {_n(tend)}n",
+              f"wrdata w{k}.dat v(in0) i(VIN0) {o} i(VDD0)",
+              "destroy all"]
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def _read_waves(path):
+    """wrdata with one scale: columns time v(in0) i(vin0) v(out) i(vdd0) -> five lists."""
+    cols = [[] for _ in range(5)]
+    with open(path) as f:
+        next(f)
+        for line in f:
+            w = line.split()
+            if len(w) >= 5:
+                for c, x in zip(cols, w[:5]):
+                    c.append(float(x))
+    return cols
+
+
+def _cross(t, v, level, t0, t1):
+    """First time in [t0, t1] where v crosses `level` (linear interpolation), None if it does not."""
+    for k in range(1, len(t)):
+        if t[k] < t0 or t[k - 1] > t1:
+            continue
+        a, b = v[k - 1] - level, v[k] - level
+        if a == 0:
+            return t[k - 1]
+        if a * b < 0 or b == 0:
+            return t[k - 1] + (t[k] - t[k - 1]) * a / (a - b)
+    return None
+
+
+def _integ(t, y, t0, t1):
+    """Trapezoid integral of y over [t0, t1], end points interpolated."""
+    def at(x):
+        for k in range(1, len(t)):
+            if t[k] >= x:
+                return y[k - 1] + (y[k] - y[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
+        return y[-1]
+    xs = [t0] + [x for x in t if t0 < x < t1] + [t1]
+    ys = [at(t0)] + [yy for x, yy in zip(t, y) if t0 < x < t1] + [at(t1)]
+    return sum((xs[k] - xs[k - 1]) * (ys[k] + ys[k - 1]) / 2 for k in range(1, len(xs)))
+
+
+def window_caps(netlist, corner, row, pin, side, points, workdir, window=KIT_WINDOW, settle=SETTLE):
+    """Per point (slew, load): (rise cap, fall cap) in pF = charge into the pin between the input's
+    window[0] and window[1] crossings (fractions of VDD along the edge: 0.2, 0.5 = 20 % -> 50 % on a rising
+    input, 80 % -> 50 % on a falling one) / ((window[1] - window[0]) VDD)."""
+    vdd = spice.CORNERS[corner]["vdd"]
+    rc, _ = spice.run_ngspice(edge_deck(netlist, corner, row, pin, side, points, settle), workdir, netlist)
+    if rc != 0:
+        raise RuntimeError(f"ngspice rc {rc} ({workdir}/ngspice.log)")
+    lo, hi = window
+    res = []
+    for k, (slew, load) in enumerate(points):
+        t, vi, ii, _, _ = _read_waves(os.path.join(workdir, f"w{k}.dat"))
+        hold = (slew / (spice.SLEW_HI - spice.SLEW_LO) + settle) * 1e-9
+        e0 = spice.T1 * 1e-9
+        caps = []
+        for a, b, rising in ((e0, e0 + hold, True), (e0 + hold, e0 + 2 * hold, False)):
+            la, lb = (lo * vdd, hi * vdd) if rising else ((1 - lo) * vdd, (1 - hi) * vdd)
+            ta, tb = _cross(t, vi, la, a, b), _cross(t, vi, lb, a, b)
+            if ta is None or tb is None:
+                raise RuntimeError(f"{row['name']} {pin}: input does not cross {la:.3f}/{lb:.3f} V ({workdir})")
+            q = _integ(t, ii, ta, tb)          # i(VIN0) < 0 while the source charges the pin
+            caps.append((-q if rising else q) / ((hi - lo) * vdd) * 1e12)
+        res.append(tuple(caps))
+    return res
+
+
+def leak_deck(netlist, corner, row, mode="tran", temp=None):
+    """One copy per input state, each with its own VDD source and one source per input pin (so that the
+    current drawn through each input is measured). mode 'tran': ramp up, transient to spice's last leakage
+    window with uic, mean currents over each window (as spice.leakage); 'op': DC operating point."""
+    subckt, ports = spice.subckt_line(netlist)
+    vdd = spice.CORNERS[corner]["vdd"]
+    states = list(boolexpr.vectors(row["inputs"]))
+    up = f"PWL(0 0 {_n(spice.LEAK_RAMP)}n {_n(vdd)})" if mode == "tran" else _n(vdd)
+    L = spice.header(netlist, corner)
+    if temp is not None:
+        L = [f".temp {temp}" if x.startswith(".temp") else x for x in L]
+    L.append("VSS vss 0 0")
+    srcs = []
+    for k, st in enumerate(states):
+        L.append(f"VDD{k} vdd{k} 0 {up}")
+        srcs.append((k, "VDD", f"VDD{k}", vdd))
+        m = {"VDD": f"vdd{k}", "VSS": "vss"}
+        for p, v in st.items():
+            m[p] = f"i{k}_{p.lower()}"
+            L.append(f"VI{k}_{p.lower()} i{k}_{p.lower()} 0 {up if v else 0}")
+            srcs.append((k, p, f"VI{k}_{p.lower()}", vdd if v else 0.0))
+        for o in row["outputs"]:
+            m[o] = f"o{k}_{o.lower()}"
+            L.append(f"CL{k}_{o.lower()} o{k}_{o.lower()} 0 {_n(spice.MIN_LOAD)}p")
+        L.append(f"X{k} {spice.port_map(ports, m, k)} {subckt}")
+    if mode == "tran":
+        L.append(f".tran {_n(spice.LEAK_STEP)}n {_n(spice.LEAK_WINDOWS[-1][1])}n uic")
+        L += [f".measure tran lk{w}_{j} AVG i({s[2]}) FROM={_n(t0)}n TO={_n(t1)}n"
+              for j, s in enumerate(srcs) for w, (t0, t1) in enumerate(spice.LEAK_WINDOWS)]
+    else:
+        L.append(".op")
+        L += [".control", "run"] + [f"echo \"LK {j} $&i({s[2]})\"" for j, s in enumerate(srcs)] + [".endc"]
+    L.append(".end")
+    return "\n".join(L) + "\n", states, srcs
+
+
+def leak_parts(netlist, corner, row, workdir, mode="tran", temp=None):
+    """Per input state: dict(vdd=pW from the VDD source, inputs=pW delivered by the input sources (the
+    driver's share: V*I of each input at 1), i_in={pin: current into the pin, pA}). Signs: power
+    delivered by a source is positive."""
+    deck, states, srcs = leak_deck(netlist, corner, row, mode, temp)
+    rc, text = spice.run_ngspice(deck, workdir)
+    if rc != 0:
+        raise RuntimeError(f"ngspice rc {rc} ({workdir}/ngspice.log)")
+    if mode == "tran":
+        last = len(spice.LEAK_WINDOWS) - 1
+        got = {int(j): float(v) for w, j, v in re.findall(r"^lk(\d+)_(\d+)\s*=\s*([-+0-9.eE]+)", text, re.M)
+               if int(w) == last}
+    else:
+        got = {int(j): float(v) for j, v in re.findall(r"^LK (\d+) ([-+0-9.eE]+)", text, re.M)}
+    if len(got) != len(srcs):
+        raise RuntimeError(f"leakage: {len(got)}/{len(srcs)} currents ({workdir}/ngspice.log)")
+    out = [dict(state=st, vdd=0.0, inputs=0.0, i_in={}) for st in states]
+    for j, (k, what, name, v) in enumerate(srcs):
+        i_into = -got[j]                   # ngspice: source current flows + -> - inside the source
+        if what == "VDD":
+            out[k]["vdd"] = v * i_into * 1e12
+        else:
+            out[k]["inputs"] += v * i_into * 1e12
+            out[k]["i_in"][what] = i_into * 1e12
+    return out
+
+
+# ---------------------------------------------------------------- per cell
+def kit_row(row, kit_cell):
+    """Our cell-table row renamed to the kit cell (same pins and function; drive from the kit name)."""
+    m = re.search(r"_(\d+)$", kit_cell)
+    return dict(row, name=kit_cell, drive=int(m.group(1)) if m else row.get("drive"))
+
+
+def kit_grid(kitlib, kit_cell):
+    """(slews, smallest load) of the kit cell's timing tables (index_1, index_2[0])."""
+    import libparse
+    cell = kitlib.cell(kit_cell)
+    for p in cell.sub("pin"):
+        for t in p.sub("timing"):
+            tb = libparse.Table(t.one("cell_rise"), kitlib.tmpl)
+            return list(tb.index_1), tb.index_2[0]
+    return None, None
+
+
+def pin_states(row, pin):
+    """[(output, side, positive)] of every timing arc of `pin` (boolexpr.arcs: the sensitizing states)."""
+    return [(a["output"], a["side"], a["sense"] == "positive_unate") for a in boolexpr.arcs(row) if a["input"] == pin]
+
+
+def _wd(workdir, *parts):
+    return os.path.join(workdir, "_".join(str(x) for x in parts).replace("&", "").replace("!", "n"))
+
+
+def _mean(xs):
+    return sum(xs) / len(xs)
+
+
+def caps_ours(netlist, corner, row, pin, workdir):
+    """OUR method (spice.measure, as char.py): (rise, fall) pF, means over every arc of `pin` and char.SLEWS
+    at the smallest table load."""
+    import char
+    pts = [(s, char.loads(row)[0]) for s in char.SLEWS]
+    rise, fall = [], []
+    for k, (out, side, positive) in enumerate(pin_states(row, pin)):
+        for r in spice.measure(netlist, corner, row, pin, out, side, positive, pts, char.SETTLE,
+                               _wd(workdir, "ours", pin, k)):
+            rise.append(r["in_rise_cap"])
+            fall.append(r["in_fall_cap"])
+    return _mean(rise), _mean(fall)
+
+
+def caps_kitlike(netlist, corner, row, pin, slews, load, workdir):
+    """The kit-like variant: (rise, fall) pF, means over every sensitizing state and `slews` at `load`."""
+    rise, fall = [], []
+    seen = []
+    for out, side, positive in pin_states(row, pin):
+        if side in seen:            # one run per state (the charge into the pin does not depend on which output)
+            continue
+        seen.append(side)
+        for r, f in window_caps(netlist, corner, row, pin, side, [(s, load) for s in slews],
+                                _wd(workdir, "kit", pin, len(seen))):
+            rise.append(r)
+            fall.append(f)
+    return _mean(rise), _mean(fall)
+
+
+def measure(netlist, corner, row, slews, load, workdir, ours=True):
+    """{'C(pin)': {...}, 'leakage': {...}} with 'kitlike' (and 'ours' when asked) for one netlist."""
+    res = {}
+    for pin in row["inputs"]:
+        d = {}
+        if ours:
+            r, f = caps_ours(netlist, corner, row, pin, workdir)
+            d["ours"] = (r + f) / 2 * 1e3
+        r, f = caps_kitlike(netlist, corner, row, pin, slews, load, workdir)
+        d["kitlike"] = (r + f) / 2 * 1e3
+        res[f"C({pin})"] = d
+    parts = leak_parts(netlist, corner, row, _wd(workdir, "leak", "tran"))
+    d = {"kitlike": _mean([p["vdd"] + p["inputs"] for p in parts])}
+    if ours:
+        d["ours"] = _mean([p for _, p in spice.leakage(netlist, corner, row, _wd(workdir, "leak", "ours"))])
+        vdd_share = _mean([p["vdd"] for p in parts])
+        if abs(vdd_share - d["ours"]) > 0.01 * abs(d["ours"]) + 0.01:
+            raise RuntimeError(f"{row['name']}: VDD share {vdd_share:.4g} pW of the per-source deck differs from "
+                               f"spice.leakage {d['ours']:.4g} pW ({workdir})")
+        op = leak_parts(netlist, corner, row, _wd(workdir, "leak", "op"), mode="op")
+        d["kitlike_op"] = _mean([p["vdd"] + p["inputs"] for p in op])
+    res["leakage"] = d
+    return res
+
+
+def cells_in_scope(names=None):
+    import celltable
+    import datasheets as D
+    out = []
+    for row in celltable.CELLS:
+        kc, _ = D.kit_names(row)
+        if kc and row["kind"] in ("core", "tie") and (not names or row["name"] in names):
+            out.append((row, kc))
+    return out
+
+
+def our_netlist(cell):
+    return C.need_file(os.path.join(C.BUILD, "pex", cell, cell + "_pex.spice"), f"extracted netlist of {cell} (make pex)")
+
+
+def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
+    """{corner: [row dict]} with one row per (cell, quantity): kit, ours_kit, kitlike_kit, lib, kitlike_ours."""
+    import datasheets as D
+    C.need_tool("ngspice")
+    C.need_file(C.NGSPICE_INIT, "kit ngspice .spiceinit")
+    workroot = workroot or os.path.join(C.BUILD, "conventions")
+    table = {}
+    for corner in corners:
+        kitlib = D.Lib(D.KIT[corner])
+        ourlib = D.Lib(D.OURS[corner]) if with_ours else None
+        done = {}
+        rows = []
+        for row, kc in cells_in_scope(names):
+            kr = kit_row(row, kc)
+            slews, load = kit_grid(kitlib, kc)
+            if kc not in done:
+                wd = os.path.join(workroot, corner, kc)
+                done[kc] = measure(kit_netlist(kc, wd), corner, kr, slews, load, wd)
+            mk = done[kc]
+            mo = None
+            if with_ours:
+                wd = os.path.join(workroot, corner, row["name"])
+                mo = measure(our_netlist(row["name"]), corner, row, slews or [], load, wd, ours=False)
+            kcell, ocell = kitlib.cell(kc), (ourlib.cell(row["name"]) if ourlib else None)
+            for q in [f"C({p})" for p in row["inputs"]] + ["leakage"]:
+                if q == "leakage":
+                    kit = float(kcell.attrs["cell_leakage_power"])
+                    lib = float(ocell.attrs["cell_leakage_power"]) if ocell is not None else None
+                else:
+                    kit = D.Lib.pin_cap(kcell, q[2:-1]) * 1e3
+                    lib = D.Lib.pin_cap(ocell, q[2:-1]) * 1e3 if ocell is not None else None
+                rows.append(dict(cell=row["name"], kit_cell=kc, q=q, kit=kit, ours_kit=mk[q]["ours"],
+                                 kitlike_kit=mk[q]["kitlike"], kitlike_op=mk[q].get("kitlike_op"), lib=lib,
+                                 kitlike_ours=mo[q]["kitlike"] if mo else None))
+            line = "  ".join(f"{r['q']} kit {r['kit']:.4g} ours-on-kit {r['ours_kit']:.4g} "
+                             f"(x{r['ours_kit'] / r['kit']:.2f}) kit-like {r['kitlike_kit']:.4g}"
+                             + (f" ours {r['lib']:.4g} kit-like-on-ours {r['kitlike_ours']:.4g}" if r["lib"] is not None else "")
+                             for r in rows if r["cell"] == row["name"])
+            print(f"conventions {corner:4s} {row['name']:12s} ({kc}): {line}", flush=True)
+        table[corner] = rows
+    return table
+
+
+STIMULUS_CELL = ("nt_inv_1", "sg13g2_inv_1")
+
+
+def stimulus_check(corners=CORNERS, workroot=None):
+    """Kit Liberty / our simulation of the kit's schematic inverter (our linear ramp, spice.measure) for
+    cell_rise and rise_transition at the kit's first, middle and last slew index, at its 4th load index."""
+    import celltable
+    import datasheets as D
+    workroot = workroot or os.path.join(C.BUILD, "conventions")
+    ours, kc = STIMULUS_CELL
+    out = []
+    for corner in corners:
+        kitlib = D.Lib(D.KIT[corner])
+        kr = kit_row(celltable.get(ours), kc)
+        slews, _ = kit_grid(kitlib, kc)
+        t = kitlib.default_group(kitlib.cell(kc), "timing", kr["outputs"][0], kr["inputs"][0])
+        import libparse
+        load = libparse.Table(t.one("cell_rise"), kitlib.tmpl).index_2[3]
+        pts = [(slews[0], load), (slews[len(slews) // 2], load), (slews[-1], load)]
+        wd = os.path.join(workroot, corner, kc, "stimulus")
+        out_, side, positive = pin_states(kr, kr["inputs"][0])[0]
+        res = spice.measure(kit_netlist(kc, wd), corner, kr, kr["inputs"][0], out_, side, positive, pts, SETTLE, wd)
+        for r, (s, l) in zip(res, pts):
+            out.append(dict(corner=corner, cell=kc, slew=s, load=l,
+                            delay=kitlib.at(t, "cell_rise", s, l) / r["cell_rise"],
+                            trans=kitlib.at(t, "rise_transition", s, l) / r["rise_transition"]))
+    return out
+
+
+# ---------------------------------------------------------------- the document
+COLS = ("cell", "kit cell", "quantity", "kit Liberty", "ours on kit", "ours / kit", "kit-like on kit",
+        "kit-like / kit", "our Liberty", "kit-like on ours")
+
+
+def table_lines(rows):
+    L = ["| " + " | ".join(COLS) + " |", "|" + "---|" * len(COLS)]
+    for r in rows:
+        unit = "pW" if r["q"] == "leakage" else "fF"
+        L.append(f"| {r['cell']} | {r['kit_cell']} | {r['q']} ({unit}) | {r['kit']:.4g} | {r['ours_kit']:.4g} | "
+                 f"{r['ours_kit'] / r['kit']:.2f} | {r['kitlike_kit']:.4g} | {r['kitlike_kit'] / r['kit']:.2f} | "
+                 f"{'-' if r['lib'] is None else format(r['lib'], '.4g')} | "
+                 f"{'-' if r['kitlike_ours'] is None else format(r['kitlike_ours'], '.4g')} |")
+    return L
+
+
+def _span(xs):
+    a, b = f"{min(xs):.2f}", f"{max(xs):.2f}"
+    return a if a == b else f"{a}-{b}"
+
+
+def write_doc(table, path=DOC):
+    import char
+    import datasheets as D
+    lo, hi = KIT_WINDOW
+    first = next(r for rows in table.values() if rows and "q" in rows[0] for r in rows)
+    kslews, kload = kit_grid(D.Lib(D.KIT[CORNERS[0]]), first["kit_cell"])
+    L = ["# Conventions a user compares by: input capacitance and leakage", "",
+         "Generated by `make conventions` (flow/conventions.py); every number below is simulated (ngspice, kit "
+         "models) or read from a Liberty file. Datasheets (flow/datasheets.py) quote this table.", "",
+         "## How ours and the kit's are measured", "",
+         "| | ours (views/lib/nibbletree_*.lib) | the kit's (sg13g2_stdcell_*.lib), as measured here |", "|---|---|---|",
+         "| input capacitance | charge into the pin over the **full** input edge / VDD (the Miller charge of the "
+         f"switching output included), at the smallest table load ({char.LOADS_X1[0] * 1e3:g} fF x drive), mean over "
+         f"every sensitizing state and every grid slew ({char.SLEWS[0]:g}-{char.SLEWS[-1]:g} ns); rise and fall "
+         "separately, `capacitance` = their mean, "
+         "`*_range` = min/max | reproduced by the charge between the input's "
+         f"{lo * 100:.0f} % and {hi * 100:.0f} % crossings ({(1 - lo) * 100:.0f} % -> {(1 - hi) * 100:.0f} % on a "
+         f"falling input) / {hi - lo:.1f} VDD, at the kit's smallest load index ({kload * 1e3:g} fF), mean over every "
+         f"sensitizing state and the kit's slews ({kslews[0]:g}-{kslews[-1]:g} ns): the Miller charge that flows "
+         f"after the input's {hi * 100:.0f} % point is left out |",
+         "| leakage | VDD supply current x VDD per input state (transient from 0 to "
+         f"{spice.LEAK_WINDOWS[-1][1] / 1e6:g} ms with uic, mean over {spice.LEAK_WINDOWS[-1][0] / 1e6:g}-"
+         f"{spice.LEAK_WINDOWS[-1][1] / 1e6:g} ms), mean over the states; current drawn through the input pins (gate leakage of the input "
+         "transistors, supplied by the driver) is **not** counted | reproduced by the power of **every** source: "
+         "VDD plus each input held at 1 (V x the gate-leakage current it supplies), mean over the states |", ""]
+    for corner, rows in table.items():
+        if corner == "stimulus":
+            continue
+        cv = spice.CORNERS[corner]
+        caps = [r for r in rows if r["q"] != "leakage"]
+        lk = [r for r in rows if r["q"] == "leakage" and r["kit"] > 0 and r["kit_cell"] not in ("sg13g2_tiehi", "sg13g2_tielo")]
+        uniq = {}
+        for r in caps + lk:
+            uniq[(r["kit_cell"], r["q"])] = r
+        ucaps = [r for k, r in uniq.items() if k[1] != "leakage"]
+        ulk = [r for k, r in uniq.items() if k[1] == "leakage"]
+        L += [f"## {corner} ({cv['vdd']:g} V, {cv['temp']} C)", "",
+              f"* Input capacitance: our method on the kit's own schematic cells reads "
+              f"**{_span([r['ours_kit'] / r['kit'] for r in ucaps])} x** the kit's Liberty "
+              f"(over {len(ucaps)} kit pins); the kit-like variant reads {_span([r['kitlike_kit'] / r['kit'] for r in ucaps])} x.",
+              f"* Leakage: our method (VDD only) on the kit cells reads **{_span([r['ours_kit'] / r['kit'] for r in ulk])} x** "
+              f"the kit's Liberty; every source counted: {_span([r['kitlike_kit'] / r['kit'] for r in ulk])} x "
+              f"(.op instead of the 1 ms transient: within "
+              f"{max(abs(r['kitlike_op'] / r['kitlike_kit'] - 1) for r in ulk) * 100:.2f} %). Tie cells have no "
+              "inputs: both methods agree there.",
+              "* To compare a row with the kit: divide our Liberty number by the `ours / kit` factor of its kit cell, "
+              "or read `kit-like on ours` (the kit-like variant on our extracted cell).", ""]
+        L += table_lines(rows) + [""]
+    st = table.get("stimulus")
+    L += ["What remains between `kit-like on kit` and the kit's Liberty is not explained by a method measured "
+          "here. One difference is measured: the kit's input stimulus is not our linear ramp of the same 20-80 % "
+          "slew. On the kit's own schematic inverter, our ramp gives the kit's delays and transitions at its fastest "
+          "slew index" + (f" (within {max(max(abs(r['delay'] - 1), abs(r['trans'] - 1)) for r in st if r['slew'] == min(x['slew'] for x in st)) * 100:.1f} %)"
+                          f" but not at slower ones (up to {max(max(abs(r['delay'] - 1), abs(r['trans'] - 1)) for r in st) * 100:.0f} %)"
+                          if st else "") + ":", ""]
+    if st:
+        L += ["| corner | kit cell | input slew (ns) | load (pF) | kit cell_rise / ours | kit rise_transition / ours |",
+              "|---|---|---|---|---|---|"]
+        L += [f"| {r['corner']} | {r['cell']} | {r['slew']:g} | {r['load']:g} | {r['delay']:.3f} | {r['trans']:.3f} |"
+              for r in st]
+        L.append("")
+    L += ["Not measured: the netlists the kit characterized (layout parasitics would add to its capacitance and "
+          "leakage, which the schematic cells simulated here do not have).", ""]
+    with open(path, "w") as f:
+        f.write("\n".join(L))
+    return path
+
+
+def read_doc(path=DOC):
+    """{corner: {(cell, quantity): row dict of floats/None}} from the tables of docs/conventions.md."""
+    out, corner = {}, None
+    for line in open(C.need_file(path, "conventions report (make conventions)")):
+        m = re.match(r"^## (\w+) \(", line)
+        if m:
+            corner = m.group(1)
+            out[corner] = {}
+            continue
+        cols = [x.strip() for x in line.strip().strip("|").split("|")]
+        if corner and len(cols) == len(COLS) and cols[0].startswith("nt_"):
+            q = cols[2].split(" (")[0]
+            vals = [None if x == "-" else float(x) for x in cols[3:]]
+            out[corner][(cols[0], q)] = dict(zip(("kit", "ours_kit", "ours_over_kit", "kitlike_kit", "kitlike_over_kit",
+                                                  "lib", "kitlike_ours"), vals), kit_cell=cols[1])
+    return out
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--out", default=DOC)
+    ap.add_argument("--work", default=None, help="run folder (default $NT_BUILD/conventions)")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv[1:])
+    corners = a.corners.split(",")
+    table = run(corners, a.cells or None, a.work)
+    table["stimulus"] = stimulus_check(corners, a.work)
+    for r in table["stimulus"]:
+        print(f"conventions {r['corner']:4s} stimulus {r['cell']} slew {r['slew']:g} ns load {r['load']:g} pF: "
+              f"kit/ours cell_rise {r['delay']:.3f} rise_transition {r['trans']:.3f}")
+    print(f"conventions -> {os.path.relpath(write_doc(table, a.out), ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
