@@ -34,6 +34,9 @@ import spice  # noqa: E402
 CORNERS = ("typ", "slow")
 KIT_WINDOW = (0.2, 0.5)        # input crossings (fraction of VDD along the edge) of the kit-like charge window
 SETTLE = 3.0                   # ns after each input ramp (window_caps)
+FULL_EDGE = "full edge / VDD"  # our method's window, here at the kit's slews and load
+# windows tried on the kit's cells (docs/conventions.md lists how close each comes to the kit's numbers)
+SCAN = (KIT_WINDOW, (0.0, 0.5), (0.1, 0.5), (0.3, 0.5), (0.2, 0.8), (0.1, 0.9), (0.0, 1.0), FULL_EDGE)
 DOC = os.path.join(ROOT, "docs", "conventions.md")
 
 
@@ -113,41 +116,59 @@ def _cross(t, v, level, t0, t1):
     return None
 
 
-def _integ(t, y, t0, t1):
-    """Trapezoid integral of y over [t0, t1], end points interpolated."""
-    def at(x):
-        for k in range(1, len(t)):
-            if t[k] >= x:
-                return y[k - 1] + (y[k] - y[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
-        return y[-1]
-    xs = [t0] + [x for x in t if t0 < x < t1] + [t1]
-    ys = [at(t0)] + [yy for x, yy in zip(t, y) if t0 < x < t1] + [at(t1)]
-    return sum((xs[k] - xs[k - 1]) * (ys[k] + ys[k - 1]) / 2 for k in range(1, len(xs)))
+def _cumulative(t, y):
+    """Running trapezoid integral of y over t (same length as t)."""
+    c = [0.0]
+    for k in range(1, len(t)):
+        c.append(c[-1] + (t[k] - t[k - 1]) * (y[k] + y[k - 1]) / 2)
+    return c
 
 
-def window_caps(netlist, corner, row, pin, side, points, workdir, window=KIT_WINDOW, settle=SETTLE):
-    """Per point (slew, load): (rise cap, fall cap) in pF = charge into the pin between the input's
-    window[0] and window[1] crossings (fractions of VDD along the edge: 0.2, 0.5 = 20 % -> 50 % on a rising
-    input, 80 % -> 50 % on a falling one) / ((window[1] - window[0]) VDD)."""
+def _integ(t, y, t0, t1, cum=None):
+    """Integral of y over [t0, t1] (trapezoids, end points interpolated linearly); `cum` = _cumulative(t, y)."""
+    import bisect
+    cum = cum or _cumulative(t, y)
+
+    def upto(x):
+        k = min(max(bisect.bisect_left(t, x), 1), len(t) - 1)
+        f = (x - t[k - 1]) / (t[k] - t[k - 1])
+        yx = y[k - 1] + (y[k] - y[k - 1]) * f
+        return cum[k - 1] + (x - t[k - 1]) * (y[k - 1] + yx) / 2
+    return upto(t1) - upto(t0)
+
+
+def window_caps(netlist, corner, row, pin, side, points, workdir, windows=(KIT_WINDOW,), settle=SETTLE):
+    """Per point (slew, load): {window: (rise cap, fall cap) in pF}; a window (lo, hi) is the charge into the
+    pin between the input's lo and hi crossings (fractions of VDD along the edge: 0.2, 0.5 = 20 % -> 50 % on a
+    rising input, 80 % -> 50 % on a falling one; 0 = the ramp's start, 1 = its end) / ((hi - lo) VDD);
+    FULL_EDGE is our method's window (the whole window of the edge / VDD)."""
     vdd = spice.CORNERS[corner]["vdd"]
     rc, _ = spice.run_ngspice(edge_deck(netlist, corner, row, pin, side, points, settle), workdir, netlist)
     if rc != 0:
         raise RuntimeError(f"ngspice rc {rc} ({workdir}/ngspice.log)")
-    lo, hi = window
     res = []
     for k, (slew, load) in enumerate(points):
         t, vi, ii, _, _ = _read_waves(os.path.join(workdir, f"w{k}.dat"))
-        hold = (slew / (spice.SLEW_HI - spice.SLEW_LO) + settle) * 1e-9
+        cum = _cumulative(t, ii)
+        ramp = slew / (spice.SLEW_HI - spice.SLEW_LO) * 1e-9
+        hold = ramp + settle * 1e-9
         e0 = spice.T1 * 1e-9
-        caps = []
+        caps = {w: [] for w in windows}
         for a, b, rising in ((e0, e0 + hold, True), (e0 + hold, e0 + 2 * hold, False)):
-            la, lb = (lo * vdd, hi * vdd) if rising else ((1 - lo) * vdd, (1 - hi) * vdd)
-            ta, tb = _cross(t, vi, la, a, b), _cross(t, vi, lb, a, b)
-            if ta is None or tb is None:
-                raise RuntimeError(f"{row['name']} {pin}: input does not cross {la:.3f}/{lb:.3f} V ({workdir})")
-            q = _integ(t, ii, ta, tb)          # i(VIN0) < 0 while the source charges the pin
-            caps.append((-q if rising else q) / ((hi - lo) * vdd) * 1e12)
-        res.append(tuple(caps))
+            def at(x):
+                if x == 0:
+                    return a
+                if x == 1:
+                    return a + ramp
+                tx = _cross(t, vi, (x if rising else 1 - x) * vdd, a, b)
+                if tx is None:
+                    raise RuntimeError(f"{row['name']} {pin}: input does not cross {x:.2f} VDD ({workdir})")
+                return tx
+            for w in windows:
+                ta, tb, sw = (a, b, vdd) if w == FULL_EDGE else (at(w[0]), at(w[1]), (w[1] - w[0]) * vdd)
+                q = _integ(t, ii, ta, tb, cum)     # i(VIN0) < 0 while the source charges the pin
+                caps[w].append((-q if rising else q) / sw * 1e12)
+        res.append({w: tuple(c) for w, c in caps.items()})
     return res
 
 
@@ -259,19 +280,20 @@ def caps_ours(netlist, corner, row, pin, workdir):
     return _mean(rise), _mean(fall)
 
 
-def caps_kitlike(netlist, corner, row, pin, slews, load, workdir):
-    """The kit-like variant: (rise, fall) pF, means over every sensitizing state and `slews` at `load`."""
-    rise, fall = [], []
+def caps_kitlike(netlist, corner, row, pin, slews, load, workdir, windows=(KIT_WINDOW,)):
+    """The kit-like variant: {window: (rise, fall) pF}, means over every sensitizing state and `slews` at `load`."""
+    got = {w: ([], []) for w in windows}
     seen = []
     for out, side, positive in pin_states(row, pin):
         if side in seen:            # one run per state (the charge into the pin does not depend on which output)
             continue
         seen.append(side)
-        for r, f in window_caps(netlist, corner, row, pin, side, [(s, load) for s in slews],
-                                _wd(workdir, "kit", pin, len(seen))):
-            rise.append(r)
-            fall.append(f)
-    return _mean(rise), _mean(fall)
+        for pt in window_caps(netlist, corner, row, pin, side, [(s, load) for s in slews],
+                              _wd(workdir, "kit", pin, len(seen)), windows):
+            for w, (r, f) in pt.items():
+                got[w][0].append(r)
+                got[w][1].append(f)
+    return {w: (_mean(r), _mean(f)) for w, (r, f) in got.items()}
 
 
 def measure(netlist, corner, row, slews, load, workdir, ours=True):
@@ -282,8 +304,10 @@ def measure(netlist, corner, row, slews, load, workdir, ours=True):
         if ours:
             r, f = caps_ours(netlist, corner, row, pin, workdir)
             d["ours"] = (r + f) / 2 * 1e3
-        r, f = caps_kitlike(netlist, corner, row, pin, slews, load, workdir)
-        d["kitlike"] = (r + f) / 2 * 1e3
+        caps = caps_kitlike(netlist, corner, row, pin, slews, load, workdir, SCAN if ours else (KIT_WINDOW,))
+        d["kitlike"] = sum(caps[KIT_WINDOW]) / 2 * 1e3
+        if ours:
+            d["scan"] = {w: sum(rf) / 2 * 1e3 for w, rf in caps.items()}
         res[f"C({pin})"] = d
     parts = leak_parts(netlist, corner, row, _wd(workdir, "leak", "tran"))
     d = {"kitlike": _mean([p["vdd"] + p["inputs"] for p in parts])}
@@ -346,7 +370,7 @@ def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
                     kit = D.Lib.pin_cap(kcell, q[2:-1]) * 1e3
                     lib = D.Lib.pin_cap(ocell, q[2:-1]) * 1e3 if ocell is not None else None
                 rows.append(dict(cell=row["name"], kit_cell=kc, q=q, kit=kit, ours_kit=mk[q]["ours"],
-                                 kitlike_kit=mk[q]["kitlike"], kitlike_op=mk[q].get("kitlike_op"), lib=lib,
+                                 kitlike_kit=mk[q]["kitlike"], kitlike_op=mk[q].get("kitlike_op"), scan=mk[q].get("scan"), lib=lib,
                                  kitlike_ours=mo[q]["kitlike"] if mo else None))
             line = "  ".join(f"{r['q']} kit {r['kit']:.4g} ours-on-kit {r['ours_kit']:.4g} "
                              f"(x{r['ours_kit'] / r['kit']:.2f}) kit-like {r['kitlike_kit']:.4g}"
@@ -443,6 +467,7 @@ def write_doc(table, path=DOC):
             uniq[(r["kit_cell"], r["q"])] = r
         ucaps = [r for k, r in uniq.items() if k[1] != "leakage"]
         ulk = [r for k, r in uniq.items() if k[1] == "leakage"]
+        ties = [r for r in rows if r["kit_cell"] in ("sg13g2_tiehi", "sg13g2_tielo")]
         L += [f"## {corner} ({cv['vdd']:g} V, {cv['temp']} C)", "",
               f"* Input capacitance: our method on the kit's own schematic cells reads "
               f"**{_span([r['ours_kit'] / r['kit'] for r in ucaps])} x** the kit's Liberty "
@@ -451,10 +476,12 @@ def write_doc(table, path=DOC):
               f"the kit's Liberty; every source counted: {_span([r['kitlike_kit'] / r['kit'] for r in ulk])} x "
               f"(.op instead of the 1 ms transient: within "
               f"{max(abs(r['kitlike_op'] / r['kitlike_kit'] - 1) for r in ulk) * 100:.2f} %). Tie cells have no "
-              "inputs: both methods agree there.",
+              "inputs: both methods agree there" + (f" and read {_span([r['ours_kit'] / r['kit'] for r in ties])} x the "
+                                                    "kit's Liberty." if ties else "."),
               "* To compare a row with the kit: divide our Liberty number by the `ours / kit` factor of its kit cell, "
               "or read `kit-like on ours` (the kit-like variant on our extracted cell).", ""]
         L += table_lines(rows) + [""]
+    L += scan_lines(table)
     st = table.get("stimulus")
     L += ["What remains between `kit-like on kit` and the kit's Liberty is not explained by a method measured "
           "here. One difference is measured: the kit's input stimulus is not our linear ramp of the same 20-80 % "
@@ -473,6 +500,38 @@ def write_doc(table, path=DOC):
     with open(path, "w") as f:
         f.write("\n".join(L))
     return path
+
+
+def _wname(w):
+    return w if w == FULL_EDGE else f"{w[0] * 100:.0f} -> {w[1] * 100:.0f} % / {w[1] - w[0]:.1g} VDD"
+
+
+def scan_lines(table):
+    """How close each window of SCAN comes to the kit's capacitance on the kit's own pins (each kit pin once)."""
+    cols, body, worst, best = [], {w: [] for w in SCAN}, {w: 0.0 for w in SCAN}, []
+    for corner, rows in table.items():
+        if corner == "stimulus":
+            continue
+        uniq = {(r["kit_cell"], r["q"]): r for r in rows if r["q"] != "leakage" and r.get("scan")}
+        if not uniq:
+            continue
+        cols.append(f"{corner}: range (x kit) | {corner}: rms")
+        rmss = {}
+        for w in SCAN:
+            e = [r["scan"][w] / r["kit"] for r in uniq.values()]
+            rmss[w] = (sum((x - 1) ** 2 for x in e) / len(e)) ** 0.5
+            worst[w] = max(worst[w], max(abs(x - 1) for x in e))
+            body[w].append(f"{min(e):.2f}-{max(e):.2f} | {rmss[w] * 100:.1f} %")
+        best.append(f"{_wname(min(rmss, key=rmss.get))} at {corner}")
+    if not cols:
+        return []
+    L = ["Charge windows tried on the kit's own cells (kit slews, 1 fF, every sensitizing state, our linear ramp). "
+         f"The kit-like variant is {_wname(KIT_WINDOW)}, from the lower slew threshold to the delay threshold. "
+         f"Smallest rms: {', '.join(best)}; every window misses some kit pin by "
+         f"{min(worst.values()) * 100:.0f} % or more:", "",
+         "| window | " + " | ".join(cols) + " |", "|---|" + "---|---|" * len(cols)]
+    L += [f"| {_wname(w)} | " + " | ".join(body[w]) + " |" for w in SCAN]
+    return L + [""]
 
 
 def read_doc(path=DOC):
