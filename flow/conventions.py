@@ -172,7 +172,7 @@ def window_caps(netlist, corner, row, pin, side, points, workdir, windows=(KIT_W
     return res
 
 
-def leak_deck(netlist, corner, row, mode="tran", temp=None):
+def leak_deck(netlist, corner, row, mode="tran"):
     """One copy per input state, each with its own VDD source and one source per input pin (so that the
     current drawn through each input is measured). mode 'tran': ramp up, transient to spice's last leakage
     window with uic, mean currents over each window (as spice.leakage); 'op': DC operating point."""
@@ -180,10 +180,7 @@ def leak_deck(netlist, corner, row, mode="tran", temp=None):
     vdd = spice.CORNERS[corner]["vdd"]
     states = list(boolexpr.vectors(row["inputs"]))
     up = f"PWL(0 0 {_n(spice.LEAK_RAMP)}n {_n(vdd)})" if mode == "tran" else _n(vdd)
-    L = spice.header(netlist, corner)
-    if temp is not None:
-        L = [f".temp {temp}" if x.startswith(".temp") else x for x in L]
-    L.append("VSS vss 0 0")
+    L = spice.header(netlist, corner) + ["VSS vss 0 0"]
     srcs = []
     for k, st in enumerate(states):
         L.append(f"VDD{k} vdd{k} 0 {up}")
@@ -208,31 +205,42 @@ def leak_deck(netlist, corner, row, mode="tran", temp=None):
     return "\n".join(L) + "\n", states, srcs
 
 
-def leak_parts(netlist, corner, row, workdir, mode="tran", temp=None):
+def leak_parts(netlist, corner, row, workdir, mode="tran"):
     """Per input state: dict(vdd=pW from the VDD source, inputs=pW delivered by the input sources (the
     driver's share: V*I of each input at 1), i_in={pin: current into the pin, pA}). Signs: power
-    delivered by a source is positive."""
-    deck, states, srcs = leak_deck(netlist, corner, row, mode, temp)
-    rc, text = spice.run_ngspice(deck, workdir)
+    delivered by a source is positive. 'tran': the last of spice.LEAK_WINDOWS, the total checked settled
+    against the window before (spice.leak_settled), as spice.leakage does."""
+    deck, states, srcs = leak_deck(netlist, corner, row, mode)
+    rc, text = spice.run_ngspice(deck, workdir, netlist)
     if rc != 0:
         raise RuntimeError(f"ngspice rc {rc} ({workdir}/ngspice.log)")
     if mode == "tran":
-        last = len(spice.LEAK_WINDOWS) - 1
-        got = {int(j): float(v) for w, j, v in re.findall(r"^lk(\d+)_(\d+)\s*=\s*([-+0-9.eE]+)", text, re.M)
-               if int(w) == last}
+        got = {(int(w), int(j)): float(v)
+               for w, j, v in re.findall(r"^lk(\d+)_(\d+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+        windows = range(len(spice.LEAK_WINDOWS))
     else:
-        got = {int(j): float(v) for j, v in re.findall(r"^LK (\d+) ([-+0-9.eE]+)", text, re.M)}
-    if len(got) != len(srcs):
-        raise RuntimeError(f"leakage: {len(got)}/{len(srcs)} currents ({workdir}/ngspice.log)")
-    out = [dict(state=st, vdd=0.0, inputs=0.0, i_in={}) for st in states]
-    for j, (k, what, name, v) in enumerate(srcs):
-        i_into = -got[j]                   # ngspice: source current flows + -> - inside the source
-        if what == "VDD":
-            out[k]["vdd"] = v * i_into * 1e12
-        else:
-            out[k]["inputs"] += v * i_into * 1e12
-            out[k]["i_in"][what] = i_into * 1e12
-    return out
+        got = {(0, int(j)): float(v) for j, v in re.findall(r"^LK (\d+) ([-+0-9.eE]+)", text, re.M)}
+        windows = [0]
+    if len(got) != len(srcs) * len(windows):
+        raise RuntimeError(f"leakage: {len(got)}/{len(srcs) * len(windows)} currents ({workdir}/ngspice.log)")
+    per_window = []
+    for w in windows:
+        out = [dict(state=st, vdd=0.0, inputs=0.0, i_in={}) for st in states]
+        for j, (k, what, name, v) in enumerate(srcs):
+            i_into = -got[(w, j)]              # ngspice: source current flows + -> - inside the source
+            if what == "VDD":
+                out[k]["vdd"] = v * i_into * 1e12
+            else:
+                out[k]["inputs"] += v * i_into * 1e12
+                out[k]["i_in"][what] = i_into * 1e12
+        per_window.append(out)
+    if mode == "tran":
+        for a, b in zip(per_window[-2], per_window[-1]):
+            ta, tb = a["vdd"] + a["inputs"], b["vdd"] + b["inputs"]
+            if not spice.leak_settled(ta, tb):
+                raise RuntimeError(f"leakage of {row['name']} {b['state']} not settled: {ta:.4g} then {tb:.4g} pW "
+                                   f"({workdir})")
+    return per_window[-1]
 
 
 # ---------------------------------------------------------------- per cell
