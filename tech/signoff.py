@@ -51,6 +51,13 @@ SETTLE_TOL = 0.02        # characterization: output within 0.02 VDD of its rail 
 LEAK_SETTLED = 0.01      # characterization: leakage windows agree within 1 % (or LEAK_SETTLED_ABS pW)
 LEAK_SETTLED_ABS = 0.01  # pW
 VIEW_MAX_BYTES = 1_000_000  # a committed LEF or Liberty file stays under 1 MB (the project's size check)
+# independent Liberty check (verification/libcheck): Liberty vs libcheck's own ngspice runs, relative to the simulation
+LIBCHECK_TIMING_TOL = 0.08    # cell_rise/fall, rise/fall_transition at an off-grid point, each `when` state and the default
+LIBCHECK_POWER_TOL = 0.10     # internal energy per input edge summed over the toggling outputs
+LIBCHECK_POWER_FLOOR = 0.25   # x C_in*VDD^2: error denominator at least this (internal energies cross zero)
+LIBCHECK_CAP_TOL = 0.05       # rise/fall_capacitance (mean), their ranges
+LIBCHECK_LEAK_TOL = 0.02      # leakage_power per state, cell_leakage_power
+LIBCHECK_LEAK_FLOOR = 1e-12   # W
 
 
 def corner(name):

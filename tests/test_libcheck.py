@@ -1,0 +1,381 @@
+"""The independent Liberty check (verification/libcheck, issue 12 deliverable 2).
+
+* Every core cell of the committed Liberty passes at typ, slow and fast (one test per corner and cell, so
+  xdist workers share the corners; each simulates its own cell: NT_JOBS=1 per worker).
+* Damaged copies of the committed typ Liberty, each judged against ONE real simulation of the cell: one
+  timing table x2, cell_rise <-> cell_fall swapped, timing_sense swapped, the default group replaced by
+  the MIN over its `when` groups, the internal power of every toggling output multiplied by their number
+  (the old double count), a capacitance x2, one leakage state x2; a CLI run on a damaged file exits 1.
+* Just past each tolerance on both sides (Liberty above and below the simulation): copies scaled so the
+  judged error is 1.05 x the limit fail, 0.95 x pass; the limits are inclusive (9 digits).
+Everything written goes to tmp_path; the shared library build's extracted netlists are only read.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, ".."))
+sys.path[:0] = [os.path.join(ROOT, "verification", "libcheck"), os.path.join(ROOT, "flow"), os.path.join(ROOT, "views")]
+import common as C  # noqa: E402
+import signoff as S  # noqa: E402
+import lcread  # noqa: E402
+import lcjudge  # noqa: E402
+import libcheck  # noqa: E402
+import testbuild  # noqa: E402
+
+CORNERS = list(S.CORNERS)
+LIBS = {c: libcheck.lib_path(c) for c in CORNERS}
+SEED = libcheck.seed_from()       # NT_LIBCHECK_SEED, else 1: the same on every run and worker
+PAST, INSIDE = 1.05, 0.95
+CORE = {c: lcread.read(LIBS[c]).core_cells() for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def pex(library_build):
+    """The shared build's extracted netlists (read only); a missing magic/ngspice fails naming it."""
+    return testbuild.pex_build(library_build)["build"]
+
+
+def simulate(build, workroot, corner, cell, pair=None, path=None):
+    """(Lib, sim dict) of one cell: libcheck's plan (the seed's pair, or `pair`) and its three runs."""
+    C.need_tool("ngspice")
+    lib = lcread.read(path or LIBS[corner])
+    net = os.path.join(build, "pex", cell, cell + "_pex.spice")
+    return lib, libcheck.simulate(libcheck.plan(lib, cell, SEED, net, pair), str(workroot))
+
+
+def verdicts(lib, sim):
+    return {r["check"]: r for r in lcjudge.judge(lib, sim)}
+
+
+# ==== the committed Liberty =================================================================================
+@pytest.mark.parametrize("corner,cell", [(c, x) for c in CORNERS for x in CORE[c]])
+def test_committed_liberty_passes(pex, tmp_path, corner, cell):
+    lib, sim = simulate(pex, tmp_path, corner, cell)
+    res = lcjudge.judge(lib, sim)
+    for r in res:
+        print(f"libcheck {corner} {cell} {r['check']} {'pass' if r['ok'] else 'FAIL'} {r['text']}")
+    assert all(r["ok"] for r in res), [f"{r['check']}: {r['text']}" for r in res if not r["ok"]]
+
+
+# ==== damaged copies of the committed typ Liberty ==========================================================
+def _blocks(text, a, b):
+    """[(header, start of body, end of body)] of the groups directly inside text[a:b]."""
+    out, i = [], a
+    while True:
+        m = re.compile(r"([A-Za-z_]\w*)\s*\(([^()]*)\)\s*\{").search(text, i, b)
+        if not m:
+            return out
+        depth, j = 1, m.end()
+        while depth:
+            j = text.index("}", j) if text.find("{", j, text.index("}", j)) < 0 else text.index("{", j)
+            depth += 1 if text[j] == "{" else -1
+            j += 1
+        out.append((f"{m.group(1)}({m.group(2).strip()})", m.end(), j - 1))
+        i = j
+
+
+def _own(text, a, b, attr):
+    """The value of a simple attribute at this group's own level (not inside its sub-groups)."""
+    inner = [(s, e) for _, s, e in _blocks(text, a, b)]
+    for m in re.finditer(rf"\b{attr}\s*:\s*\"?([^\";]*)\"?\s*;", text[a:b]):
+        if not any(s <= a + m.start() < e for s, e in inner):
+            return m.group(1)
+    return None
+
+
+def _span(text, cell, pin=None, kind=None, related=None, when="-"):
+    """(start, end) of the cell, of one of its pins, or of the group `kind` of that pin related to
+    `related` with that `when` ('-': none)."""
+    cs = next((s, e) for h, s, e in _blocks(text, 0, len(text)) for hh, s, e in _blocks(text, s, e)
+              if hh == f"cell({cell})")
+    if pin is None:
+        return cs
+    ps = next((s, e) for h, s, e in _blocks(text, *cs) if h == f"pin({pin})")
+    if kind is None:
+        return ps
+    return next((s, e) for h, s, e in _blocks(text, *ps) if h == f"{kind}()" and _own(text, s, e, "related_pin") == related
+                and (_own(text, s, e, "when") or "-") == when)
+
+
+def scale_tables(text, span, factors):
+    """Every number of the tables {name: factor} directly in the group `span`, written exactly (repr)."""
+    out, last = [], 0
+    for h, s, e in sorted(_blocks(text, *span), key=lambda x: x[1]):
+        name = h.split("(")[0]
+        if name in factors:
+            v = text.index("values", s, e)
+            body = re.sub(r"-?\d+(\.\d+)?(e[-+]?\d+)?", lambda m: repr(float(m.group(0)) * factors[name]), text[v:e])
+            out += [text[last:v], body]
+            last = e
+    return "".join(out) + text[last:]
+
+
+def set_attr(text, span, attr, value):
+    """The simple attribute `attr` of the group `span` (its own level) set to `value`."""
+    inner = [(s, e) for _, s, e in _blocks(text, *span)]
+    for m in re.finditer(rf"\b({attr}\s*:\s*)([^;]*);", text[span[0]:span[1]]):
+        if not any(s <= span[0] + m.start() < e for s, e in inner):
+            a, b = span[0] + m.start(2), span[0] + m.end(2)
+            return text[:a] + value + text[b:]
+    raise KeyError(attr)
+
+
+def write(tmp_path, name, text):
+    p = tmp_path / name
+    p.write_text(text)
+    return lcread.read(str(p))
+
+
+@pytest.fixture(scope="module")
+def mux_sim(pex, tmp_path_factory):
+    """ONE real simulation of nt_mux2_1 at typ with its S->X pair (two states of opposite sense whose
+    delays differ), the seed's point."""
+    return simulate(pex, tmp_path_factory.mktemp("mux"), "typ", "nt_mux2_1", pair=("S", "X"))
+
+
+@pytest.fixture(scope="module")
+def fa_sim(pex, tmp_path_factory):
+    """ONE real simulation of nt_fa_1 at typ with its A->CO pair: in both states S and CO toggle."""
+    return simulate(pex, tmp_path_factory.mktemp("fa"), "typ", "nt_fa_1", pair=("A", "CO"))
+
+
+@pytest.fixture(scope="module")
+def inv_sim(pex, tmp_path_factory):
+    """ONE real simulation of nt_inv_1 at typ (the seed's point)."""
+    return simulate(pex, tmp_path_factory.mktemp("inv"), "typ", "nt_inv_1")
+
+
+def _base(sim_fixture, *checks):
+    lib, sim = sim_fixture
+    v = verdicts(lib, sim)
+    for c in checks:
+        assert v[c]["ok"], f"the committed Liberty itself fails {c}: {v[c]['text']}"
+    return lib, sim, open(lib.path).read()
+
+
+def test_damaged_timing_table_doubled(mux_sim, tmp_path):
+    lib, sim, text = _base(mux_sim, "timing", "default")
+    bad = write(tmp_path, "x2.lib", scale_tables(text, _span(text, "nt_mux2_1", "X", "timing", "S", "!A0&A1"),
+                                                 {"cell_fall": 2.0}))
+    v = verdicts(bad, sim)
+    print(v["timing"]["text"])
+    assert not v["timing"]["ok"] and v["timing"]["worst"] == pytest.approx(1.0, abs=0.1)
+
+
+def _when_groups(lib, cell, i, o):
+    return [g for _, g in lib.cells[cell].timing(i, o) if g.get("when")]
+
+
+def test_damaged_rise_fall_swapped(mux_sim, fa_sim, inv_sim, tmp_path):
+    """cell_rise <-> cell_fall swapped in the timing group (of the three simulated pairs) where they differ
+    most at the point: more than twice the tolerance (asserted)."""
+    best = None
+    for lib, sim in (mux_sim, fa_sim, inv_sim):
+        c, p, tm = lib.cells[sim["cell"]], sim["pick"], sim["timing"]
+        for _, g in c.timing(tm["input"], tm["output"]):
+            r, f = (c.table(g, q)(p["slew"], p["load"]) for q in ("cell_rise", "cell_fall"))
+            d = abs(r - f) / min(r, f)
+            if best is None or d > best[0]:
+                best = (d, lib, sim, g.get("when") or "-")
+    d, lib, sim, when = best
+    assert d > 2 * S.LIBCHECK_TIMING_TOL, best
+    cell, tm = sim["cell"], sim["timing"]
+    text = open(lib.path).read()
+    sp = _span(text, cell, tm["output"], "timing", tm["input"], when)
+    t = text[:sp[0]] + text[sp[0]:sp[1]].replace("cell_rise (", "@@ (").replace("cell_fall (", "cell_rise (").replace(
+        "@@ (", "cell_fall (") + text[sp[1]:]
+    v = verdicts(write(tmp_path, "swap.lib", t), sim)
+    base = verdicts(lib, sim)
+    print(cell, when, d, v["timing"]["text"], v.get("default", {}).get("text"))
+    kind = "timing" if when != "-" or "default" not in base else "default"
+    assert base[kind]["ok"] and not v[kind]["ok"]
+
+
+def test_damaged_sense_swapped(mux_sim, tmp_path):
+    lib, sim, text = _base(mux_sim, "sense")
+    for g in _when_groups(lib, "nt_mux2_1", "S", "X"):
+        w, sense = g.get("when"), g.get("timing_sense")
+        other = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[sense]
+        t = set_attr(text, _span(text, "nt_mux2_1", "X", "timing", "S", w), "timing_sense", other)
+        v = verdicts(write(tmp_path, f"sense_{w}.lib", t), sim)
+        print(w, v["sense"]["text"])
+        assert not v["sense"]["ok"], w
+    # the default group of states of opposite sense must be non_unate
+    t = set_attr(text, _span(text, "nt_mux2_1", "X", "timing", "S", "-"), "timing_sense", "positive_unate")
+    assert not verdicts(write(tmp_path, "sense_default.lib", t), sim)["sense"]["ok"]
+
+
+def test_damaged_default_is_min(mux_sim, tmp_path):
+    """The unconditional group's tables replaced by the pointwise MIN over its `when` groups: the default
+    must be the worst state; the states differ by more than the tolerance here (asserted)."""
+    lib, sim, text = _base(mux_sim, "default")
+    c = lib.cells["nt_mux2_1"]
+    gs = _when_groups(lib, "nt_mux2_1", "S", "X")
+    sp = _span(text, "nt_mux2_1", "X", "timing", "S", "-")
+    t, spread = text, 0.0
+    for q in lcjudge.QUANT:
+        tabs = [c.table(g, q).v for g in gs]
+        mins = [[min(t_[i][j] for t_ in tabs) for j in range(len(tabs[0][0]))] for i in range(len(tabs[0]))]
+        p = sim["pick"]
+        vals = [c.table(g, q)(p["slew"], p["load"]) for g in gs]
+        spread = max(spread, max(vals) / min(vals) - 1)
+        blk = next((s, e) for h, s, e in _blocks(t, *_span(t, "nt_mux2_1", "X", "timing", "S", "-")) if h.startswith(q + "("))
+        v0 = t.index("values", *blk)
+        rows = ", \\\n".join('"' + ", ".join(repr(x) for x in r) + '"' for r in mins)
+        t = t[:v0] + f"values ( \\\n{rows} \\\n);" + t[t.index(";", v0) + 1:]
+    assert spread > 2 * S.LIBCHECK_TIMING_TOL, spread
+    v = verdicts(write(tmp_path, "min.lib", t), sim)
+    print(sp, v["default"]["text"])
+    assert not v["default"]["ok"]
+
+
+def test_damaged_power_not_split(fa_sim, tmp_path):
+    """Each output's internal_power tables multiplied by the number of outputs toggling in the state (the
+    old double count: every output carrying the whole cell energy)."""
+    lib, sim, text = fa_sim[0], fa_sim[1], open(fa_sim[0].path).read()
+    c = lib.cells["nt_fa_1"]
+    t = text
+    for st in sim["timing"]["states"]:
+        n = len(c.toggles("A", st["state"]))
+        assert n == 2, st["state"]
+    for o in ("S", "CO"):
+        for g in c.power("A", o):
+            t = scale_tables(t, _span(t, "nt_fa_1", o, "internal_power", "A", g.get("when") or "-"),
+                             {"rise_power": 2.0, "fall_power": 2.0})
+    base, v = verdicts(lib, sim)["power"], verdicts(write(tmp_path, "double.lib", t), sim)["power"]
+    print(base["text"], "\n", v["text"])
+    assert not v["ok"] and v["worst"] > base["worst"] + 0.9
+
+
+def test_damaged_capacitance_and_leakage(inv_sim, tmp_path):
+    lib, sim, text = _base(inv_sim, "capacitance", "leakage")
+    pin = _span(text, "nt_inv_1", "A")
+    t = set_attr(text, pin, "rise_capacitance", repr(2 * float(lib.cells["nt_inv_1"].pin["A"].get("rise_capacitance"))))
+    v = verdicts(write(tmp_path, "cap.lib", t), sim)["capacitance"]
+    print(v["text"])
+    assert not v["ok"]
+    cs = _span(text, "nt_inv_1")
+    lk = next((s, e) for h, s, e in _blocks(text, *cs) if h == "leakage_power()")
+    t = set_attr(text, lk, "value", repr(2 * float(_own(text, *lk, "value"))))
+    v = verdicts(write(tmp_path, "leak.lib", t), sim)["leakage"]
+    print(v["text"])
+    assert not v["ok"]
+
+
+def test_cli_exits_1_on_a_damaged_file(pex, tmp_path):
+    text = open(LIBS["typ"]).read()
+    pin = _span(text, "nt_inv_1", "A")
+    (tmp_path / "bad.lib").write_text(set_attr(text, pin, "fall_capacitance", "0.0086"))
+    env = dict(os.environ, NT_JOBS="1")
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "verification", "libcheck", "libcheck.py"), "--lib",
+                        str(tmp_path / "bad.lib"), "--build", pex, "--workroot", str(tmp_path / "runs"), "nt_inv_1"],
+                       capture_output=True, text=True, env=env)
+    print(p.stdout, p.stderr)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert re.search(r"^libcheck typ nt_inv_1 capacitance FAIL ", p.stdout, re.M)
+    assert re.search(r"^libcheck typ: \d+ checks, \d+ pass, 1 FAIL \(seed \d+\)$", p.stdout, re.M), p.stdout
+
+
+def test_missing_model_section_fails_clearly(tmp_path):
+    text = open(LIBS["typ"]).read().replace("cornerMOSlv.lib mos_tt", "models")
+    with pytest.raises(ValueError, match="model section"):
+        write(tmp_path, "nomodel.lib", text)
+
+
+# ==== just past each tolerance =============================================================================
+@pytest.mark.parametrize("sign", [1, -1], ids=["lib_above", "lib_below"])
+@pytest.mark.parametrize("q", lcjudge.QUANT)
+def test_timing_tolerance_just_past(inv_sim, tmp_path, q, sign):
+    """The inverter's table of one quantity scaled so its interpolation lands 1.05 / 0.95 x the tolerance
+    above or below the simulation (interpolation is linear in the table values)."""
+    lib, sim, text = _base(inv_sim, "timing")
+    c, p = lib.cells["nt_inv_1"], sim["pick"]
+    g = c.timing("A", "Y")[0][1]
+    simv = lcjudge._sim_quant(sim["timing"]["states"][0])[q]
+    libv = c.table(g, q)(p["slew"], p["load"]) * lib.time
+    for frac, passes in ((PAST, False), (INSIDE, True)):
+        t = scale_tables(text, _span(text, "nt_inv_1", "Y", "timing", "A"), {q: simv * (1 + sign * frac * S.LIBCHECK_TIMING_TOL) / libv})
+        v = verdicts(write(tmp_path, f"{q}_{frac}.lib", t), sim)["timing"]
+        print(frac, v["text"])
+        assert v["worst"] == pytest.approx(sign * frac * S.LIBCHECK_TIMING_TOL, rel=1e-6) and v["ok"] is passes
+
+
+def _power_item(lib, sim, edge):
+    """(simulated internal energy, Liberty value, denominator) of the inverter's input `edge` item."""
+    items = {}
+    c, p, tm = lib.cells["nt_inv_1"], sim["pick"], sim["timing"]
+    st = tm["states"][0]
+    rec = st["edges"][edge]
+    leak = {lcjudge._key(r["state"]): r["power"] for r in sim["leak"]["states"]}
+    after = {"A": 1 if edge == "rise" else 0}
+    internal = rec["energy"] - leak[lcjudge._key(after)] * rec["window"]
+    q = "fall_power" if edge == "rise" else "rise_power"
+    if q == "rise_power":
+        internal -= tm["load"] * lib.vdd ** 2
+    libv = c.table(c.power("A", "Y")[0], q)(p["slew"], p["load"]) * lib.energy
+    items[edge] = (internal, libv, max(abs(internal), lcjudge.power_floor(lib, sim)), q)
+    return items[edge]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["lib_above", "lib_below"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_power_tolerance_just_past(inv_sim, tmp_path, edge, sign):
+    lib, sim, text = _base(inv_sim, "power")
+    simv, libv, den, q = _power_item(lib, sim, edge)
+    for frac, passes in ((PAST, False), (INSIDE, True)):
+        target = simv + sign * frac * S.LIBCHECK_POWER_TOL * den
+        t = scale_tables(text, _span(text, "nt_inv_1", "Y", "internal_power", "A"), {q: target / libv})
+        v = verdicts(write(tmp_path, f"{q}_{frac}.lib", t), sim)["power"]
+        print(frac, v["text"])
+        assert v["worst"] == pytest.approx(sign * frac * S.LIBCHECK_POWER_TOL, rel=1e-6) and v["ok"] is passes
+
+
+def _cap_mean(lib, sim, kind):
+    pts = [p[f"q_{kind}"] / lib.vdd for st in sim["cap"]["states"] for p in st["points"]]
+    return sum(pts) / len(pts)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["lib_above", "lib_below"])
+@pytest.mark.parametrize("kind", ["rise", "fall"])
+def test_capacitance_tolerance_just_past(inv_sim, tmp_path, kind, sign):
+    """{kind}_capacitance set 1.05 / 0.95 x the tolerance off the simulated mean (one state: weights 1)."""
+    lib, sim, text = _base(inv_sim, "capacitance")
+    mean = _cap_mean(lib, sim, kind)
+    for frac, passes in ((PAST, False), (INSIDE, True)):
+        val = mean * (1 + sign * frac * S.LIBCHECK_CAP_TOL) / lib.cap
+        v = verdicts(write(tmp_path, f"{kind}_{frac}.lib", set_attr(text, _span(text, "nt_inv_1", "A"),
+                                                                      f"{kind}_capacitance", repr(val))), sim)
+        v = v["capacitance"]
+        print(frac, v["text"])
+        assert v["worst"] == pytest.approx(sign * frac * S.LIBCHECK_CAP_TOL, rel=1e-6) and v["ok"] is passes
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["lib_above", "lib_below"])
+def test_leakage_tolerance_just_past(inv_sim, tmp_path, sign):
+    """One leakage_power state 1.05 / 0.95 x the tolerance off its simulated value."""
+    lib, sim, text = _base(inv_sim, "leakage")
+    cs = _span(text, "nt_inv_1")
+    lk = next((s, e) for h, s, e in _blocks(text, *cs) if h == "leakage_power()")
+    st = lib.cells["nt_inv_1"].leak_states(_own(text, *lk, "when"))[0]
+    simv = next(r["power"] for r in sim["leak"]["states"] if r["state"] == st)
+    for frac, passes in ((PAST, False), (INSIDE, True)):
+        val = (simv + sign * frac * S.LIBCHECK_LEAK_TOL * max(simv, S.LIBCHECK_LEAK_FLOOR)) / lib.leak_unit
+        v = verdicts(write(tmp_path, f"leak_{frac}.lib", set_attr(text, lk, "value", repr(val))), sim)["leakage"]
+        print(frac, v["text"])
+        assert v["worst"] == pytest.approx(sign * frac * S.LIBCHECK_LEAK_TOL, rel=1e-6) and v["ok"] is passes
+
+
+@pytest.mark.parametrize("tol", ["LIBCHECK_TIMING_TOL", "LIBCHECK_POWER_TOL", "LIBCHECK_CAP_TOL", "LIBCHECK_LEAK_TOL"])
+def test_judge_limits_are_inclusive(tol):
+    """An error exactly at the limit passes (9-digit comparison), 1.05 x fails, both signs."""
+    t = getattr(S, tol)
+    for sim in (0.0123, 1.7e-15, 4.2e-11):
+        for sign in (1, -1):
+            assert lcjudge.ok(lcjudge.err(sim * (1 + sign * t), sim), t)
+            assert not lcjudge.ok(lcjudge.err(sim * (1 + sign * PAST * t), sim), t)
+            assert lcjudge.ok(lcjudge.err(sim * (1 + sign * INSIDE * t), sim), t)
