@@ -51,13 +51,20 @@ SETTLE_TOL = 0.02        # characterization: output within 0.02 VDD of its rail 
 LEAK_SETTLED = 0.01      # characterization: leakage windows agree within 1 % (or LEAK_SETTLED_ABS pW)
 LEAK_SETTLED_ABS = 0.01  # pW
 VIEW_MAX_BYTES = 1_000_000  # a committed LEF or Liberty file stays under 1 MB (the project's size check)
-# independent Liberty check (verification/libcheck): Liberty vs libcheck's own ngspice runs, relative to the simulation
-LIBCHECK_TIMING_TOL = 0.08    # cell_rise/fall, rise/fall_transition at an off-grid point, each `when` state and the default
-LIBCHECK_POWER_TOL = 0.10     # internal energy per input edge summed over the toggling outputs
-LIBCHECK_POWER_FLOOR = 0.25   # x C_in*VDD^2: error denominator at least this (internal energies cross zero)
-LIBCHECK_CAP_TOL = 0.05       # rise/fall_capacitance (mean), their ranges
-LIBCHECK_LEAK_TOL = 0.02      # leakage_power per state, cell_leakage_power
-LIBCHECK_LEAK_FLOOR = 1e-12   # W
+# independent Liberty check (verification/libcheck): the Liberty vs libcheck's own ngspice runs, errors relative to
+# the simulation. Measured on the committed files (seed 1 at typ/slow/fast, seeds 2-3 at typ; 24 core cells):
+# timing worst 5.0 % (an xor2's default group at an off-grid point: bilinear interpolation of a 7x7 grid between
+# slews 0.08 and 0.18 ns), capacitance 4.7 %, leakage 0.03 %, single-output internal power 9 % (inverters where
+# the table crosses zero). Each limit sits above the measured interpolation error and below what it must catch.
+LIBCHECK_TIMING_TOL = 0.08    # catches x2, cell_rise<->cell_fall and min-for-max wherever they differ by > 8 %
+LIBCHECK_POWER_TOL = 0.10     # internal energy per input edge summed over the toggling outputs: catches x2 per output
+LIBCHECK_POWER_FLOOR = 0.25   # x C_in*VDD^2 (J): error denominator at least this; internal energies cross zero
+#                               (an inverter's output falling at slow input slews), judged on the pin's energy scale
+LIBCHECK_CAP_TOL = 0.05       # rise/fall_capacitance (mean), ranges, capacitance: the simulated charge is exact to
+#                               0.1 %; 5 % holds the mean over derived states' sub-grid slews (measured 4.7 %)
+LIBCHECK_LEAK_TOL = 0.02      # leakage_power per state, cell_leakage_power: the DC point agrees with a 1 ms transient
+#                               to 0.03 %; 2 % still catches another corner's or temperature's leakage
+LIBCHECK_LEAK_FLOOR = 1e-12   # W: error denominator at least 1 pW (the smallest state leaks 6.9 pW, nor2 fast)
 
 
 def corner(name):

@@ -25,6 +25,9 @@ def _g(gate, limit, check, side, *tests):
     return dict(gate=gate, limit=limit, check=check, side=side, tests=list(tests))
 
 
+LIBC = "tests/test_libcheck.py"
+LIBJ = "verification/libcheck/lcjudge.py"
+
 GATES = [
     # --- functional simulation of the extracted cells
     _g("sim level high", f">= {S.LEVEL_HIGH} VDD", "verification/sim/run_sim.py level_ok",
@@ -35,6 +38,33 @@ GATES = [
     _g("Liberty vs re-simulation", f"{S.RESIM_TOL:.0%} of the simulation", "characterization/resim.py judge",
        "cell_rise, cell_fall, rise/fall_transition, Liberty above and below: 10.5 % fails, 9.5 % passes",
        f"{NUM}::test_resim_judge", f"{NUM}::test_resim_end_to_end", "tests/test_liberty.py::test_mutation_halved_delay_is_caught"),
+    # --- the independent Liberty check (verification/libcheck): its own parser, decks and judge
+    _g("Liberty timing vs independent simulation", f"{S.LIBCHECK_TIMING_TOL:.0%} of the simulation, every `when` state "
+       "and the default (= worst state)", f"{LIBJ} judge_timing",
+       "each of cell_rise/fall, rise/fall_transition above and below: 1.05 x tol fails, 0.95 x passes; a table x2, "
+       "cell_rise <-> cell_fall swapped, the default = MIN of its states fail",
+       f"{LIBC}::test_timing_tolerance_just_past", f"{LIBC}::test_damaged_timing_table_doubled",
+       f"{LIBC}::test_damaged_rise_fall_swapped", f"{LIBC}::test_damaged_default_is_min",
+       f"{LIBC}::test_judge_limits_are_inclusive", f"{LIBC}::test_committed_liberty_passes"),
+    _g("Liberty timing_sense", "the direction the output moves in every simulated state (non_unate: states differ)",
+       f"{LIBJ} judge_sense", "each `when` group's sense swapped fails; a unate default over states of both senses fails",
+       f"{LIBC}::test_damaged_sense_swapped"),
+    _g("Liberty internal power vs independent simulation", f"{S.LIBCHECK_POWER_TOL:.0%} of the simulation (floor "
+       f"{S.LIBCHECK_POWER_FLOOR} x C_in VDD^2), summed over the toggling outputs", f"{LIBJ} judge_power",
+       "rise and fall power above and below: 1.05 x tol fails, 0.95 x passes; each output's table x the number of "
+       "toggling outputs (the cell's energy counted per output) fails",
+       f"{LIBC}::test_power_tolerance_just_past", f"{LIBC}::test_damaged_power_not_split",
+       f"{LIBC}::test_judge_limits_are_inclusive"),
+    _g("Liberty pin capacitance vs independent simulation", f"{S.LIBCHECK_CAP_TOL:.0%} of the simulated mean; ranges "
+       "= simulated min/max", f"{LIBJ} judge_capacitance",
+       "rise and fall above and below: 1.05 x tol fails, 0.95 x passes; x2 fails (also through the CLI: exit 1)",
+       f"{LIBC}::test_capacitance_tolerance_just_past", f"{LIBC}::test_damaged_capacitance_and_leakage",
+       f"{LIBC}::test_cli_exits_1_on_a_damaged_file", f"{LIBC}::test_judge_limits_are_inclusive"),
+    _g("Liberty leakage vs independent simulation", f"{S.LIBCHECK_LEAK_TOL:.0%} of the simulated state (floor "
+       f"{S.LIBCHECK_LEAK_FLOOR * 1e12:g} pW)", f"{LIBJ} judge_leakage",
+       "one state above and below: 1.05 x tol fails, 0.95 x passes; one state x2 fails",
+       f"{LIBC}::test_leakage_tolerance_just_past", f"{LIBC}::test_damaged_capacitance_and_leakage",
+       f"{LIBC}::test_judge_limits_are_inclusive"),
     _g("Liberty regenerated equals committed", "REGEN_TOL 2e-3 (views/lib/make_liberty.py), floor 1e-6",
        "views/lib/make_liberty.py same_number", "+-1.05 x tol fails, +-0.95 x passes, both signs; the floor likewise",
        f"{NUM}::test_regen_judge", f"{NUM}::test_regen_judge_at_the_limit_and_the_floor", f"{NUM}::test_regen_end_to_end"),

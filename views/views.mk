@@ -1,6 +1,6 @@
 # views.mk - characterization and library views (included by the top Makefile: `include views/views.mk`)
 # Uses PY, GDS, BUILD from the Makefile. Outputs committed: views/lef/*, views/lib/*.lib, views/verilog/*.v
-.PHONY: char lib lef verilog views resim test-views lib-check char-bench datasheets
+.PHONY: char lib lef verilog views resim libcheck test-views lib-check char-bench datasheets
 
 NT_JOBS ?= $(shell nproc)
 export NT_JOBS
@@ -16,6 +16,8 @@ views: lef lib              ## every view, then the Verilog from the new typ Lib
 	$(PY) views/verilog/make_verilog.py
 resim: pex                  ## one random arc per cell re-simulated against the committed Liberty (prints its seed)
 	$(PY) characterization/resim.py --corner typ
+libcheck: pex               ## independent Liberty check (verification/libcheck) of typ, slow, fast: one line per check, exit 1 on any FAIL
+	@rc=0; for c in typ slow fast; do $(PY) verification/libcheck/libcheck.py --corner $$c || rc=1; done; exit $$rc
 test-views:                 ## the view tests alone
 	$(PY) -m pytest -q -n $(shell nproc) -s tests/test_views.py tests/test_liberty.py
 lib-check: pex             ## full re-characterization into build/, committed Liberty must equal it (minutes)

@@ -239,9 +239,9 @@ def main(argv):
     for x in lines[:-1]:
         print(x)
     for c, sm in sims.items():
-        print(f"libcheck {corner} {c} cost: ngspice " + ", ".join(f"{k} {sm[k]['cpu']:.1f}" for k in ("timing", "cap", "leak"))
+        print(f"libcheck-cost {corner} {c}: ngspice " + ", ".join(f"{k} {sm[k]['cpu']:.1f}" for k in ("timing", "cap", "leak"))
               + " CPU-s")
-    print(f"libcheck {corner}: ngspice {_child_cpu() - c0:.1f} CPU-s, {time.time() - t0:.1f} s wall on {C.jobs()} jobs")
+    print(f"libcheck-cost {corner}: ngspice {_child_cpu() - c0:.1f} CPU-s, {time.time() - t0:.1f} s wall on {C.jobs()} jobs")
     print(lines[-1])
     return 1 if bad else 0
 

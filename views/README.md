@@ -45,6 +45,29 @@ Everything here is generated; the generators live next to their outputs. Make li
 * OpenSTA reads each corner and times a netlist; Yosys/abc maps a design (checked equivalent in
   iverilog); OpenROAD places a block on `NibbleSite`; committed files equal regenerated ones.
 
+## Independent check (`verification/libcheck/`, `make libcheck`, tests/test_libcheck.py)
+The Liberty read as a library user reads it, against ngspice runs that share no code with
+`characterization/`: its own Liberty parser and Boolean evaluator for `function`/`when` (`lcread.py`),
+its own decks on `build/pex/<cell>/<cell>_pex.spice` built from the Liberty header alone (thresholds,
+slew derate, units, `nom_voltage`, `nom_temperature`, the model section named in the header comment)
+(`lcsim.py`), and a judge that is a pure function of the parsed Liberty and the simulation dicts
+(`lcjudge.py`), so damaged copies are judged against one real simulation.
+* Sample (seed printed; `--seed`, `NT_LIBCHECK_SEED`, default 1): every core cell, one (input, output)
+  pair, one (slew, load) strictly between grid points. Every side state of the pair (sensitizing states
+  from `function` and every state of every `when`) is simulated, input rising then falling, the same
+  load on every output: each `when` group's four tables vs its states, the default vs the worst state,
+  `timing_sense` vs the direction the output moved, internal energy (VDD charge x VDD, DC leakage of
+  the state after the edge off, C_load*VDD^2 per rising output off) vs the SUM over the toggling outputs
+  of their `internal_power` table; the pair's input: charge over a full edge / VDD at the smallest load,
+  every sensitizing state of every arc x every grid slew, each from the DC operating point, vs
+  rise/fall_capacitance (mean), the ranges (min/max) and `capacitance` (their mean); every input state's
+  DC supply power vs its `leakage_power` group and `cell_leakage_power` (mean). `when` coverage: every
+  pair's groups hold in sensitizing states only and cover all of them.
+* Charges and energies come from the solver's own integrators (a 1 F capacitor fed a copy of the
+  source current): exact at any step, so the capacitance runs can take long steps.
+* Limits (tech/signoff.py `LIBCHECK_*`, relative to the simulation, 9 digits): timing 8 %, internal power
+  10 % (denominator at least 0.25 x C_in*VDD^2: internal energies cross zero), capacitance 5 %, leakage 2 %.
+
 ## Fixed: nt_fapass S fall (was the one red line of the table-structure check)
 With the 6 T pass-XOR pairs (fa_pass22), S of nt_fapass_1/2 had a fall_transition that *fell* with
 load up to ~20 fF (0.156 ... 0.085 ... 0.193 ns, typ): the second pair's nMOS passed CI=1 to s2n only
