@@ -210,6 +210,16 @@ def test_damaged_sense_swapped(mux_sim, tmp_path):
     assert not verdicts(write(tmp_path, "sense_default.lib", t), sim)["sense"]["ok"]
 
 
+def test_damaged_when_coverage(mux_sim, tmp_path):
+    """A `when` group moved onto a state that does not toggle the output, and a state left without a group:
+    caught from the functions alone."""
+    lib, sim, text = _base(mux_sim, "when")
+    t = set_attr(text, _span(text, "nt_mux2_1", "X", "timing", "S", "!A0&A1"), "when", '"A0&A1"')
+    v = verdicts(write(tmp_path, "when.lib", t), sim)["when"]
+    print(v["text"])
+    assert not v["ok"] and "does not toggle" in v["text"] and "without a when group" in v["text"]
+
+
 def test_damaged_default_is_min(mux_sim, tmp_path):
     """The unconditional group's tables replaced by the pointwise MIN over its `when` groups: the default
     must be the worst state; the states differ by more than the tolerance here (asserted)."""

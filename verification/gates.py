@@ -49,6 +49,9 @@ GATES = [
     _g("Liberty timing_sense", "the direction the output moves in every simulated state (non_unate: states differ)",
        f"{LIBJ} judge_sense", "each `when` group's sense swapped fails; a unate default over states of both senses fails",
        f"{LIBC}::test_damaged_sense_swapped"),
+    _g("Liberty `when` coverage", "every pair's `when` groups hold in sensitizing states only and cover them all",
+       f"{LIBJ} judge_when", "a group moved onto a state that does not toggle the output (leaving one uncovered) fails",
+       f"{LIBC}::test_damaged_when_coverage"),
     _g("Liberty internal power vs independent simulation", f"{S.LIBCHECK_POWER_TOL:.0%} of the simulation (floor "
        f"{S.LIBCHECK_POWER_FLOOR} x C_in VDD^2), summed over the toggling outputs", f"{LIBJ} judge_power",
        "rise and fall power above and below: 1.05 x tol fails, 0.95 x passes; each output's table x the number of "

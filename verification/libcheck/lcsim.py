@@ -89,8 +89,9 @@ def read_raw(path):
 
 def ngspice(deck, workdir):
     """ngspice -b deck in workdir (the kit's .spiceinit beside it, one thread); -> (rc, log text, CPU s)."""
+    C.need_tool("ngspice")
     os.makedirs(workdir, exist_ok=True)
-    shutil.copyfile(C.NGSPICE_INIT, os.path.join(workdir, ".spiceinit"))
+    shutil.copyfile(C.need_file(C.NGSPICE_INIT, "kit ngspice .spiceinit"), os.path.join(workdir, ".spiceinit"))
     for f in os.listdir(workdir):
         if f.endswith(".raw"):
             os.remove(os.path.join(workdir, f))

@@ -147,6 +147,7 @@ def plan(lib, cell, seed, netlist, pair=None):
 
 def simulate(pl, workdir):
     """All three runs of one cell's plan, one after the other in `workdir`."""
+    C.need_file(pl["timing"]["netlist"], f"extracted netlist of {pl['cell']} (make pex)")
     return dict(cell=pl["cell"], pick=pl["pick"], timing=lcsim.timing(pl["timing"], workdir),
                 cap=lcsim.capacitance(pl["cap"], workdir), leak=lcsim.leakage(pl["leak"], workdir))
 
