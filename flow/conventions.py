@@ -346,6 +346,24 @@ def our_netlist(cell):
     return C.need_file(os.path.join(C.BUILD, "pex", cell, cell + "_pex.spice"), f"extracted netlist of {cell} (make pex)")
 
 
+def our_schematic(cell, workdir):
+    """Our hand CDL (cdl/<cell>.cdl, no layout parasitics) as a SPICE netlist in workdir: its M device lines
+    become X lines (the kit's MOS models are subcircuits)."""
+    os.makedirs(workdir, exist_ok=True)
+    path = os.path.join(workdir, cell + "_cdl.spice")
+    with open(C.need_file(os.path.join(C.CDL_DIR, cell + ".cdl"), f"hand CDL of {cell}")) as f, open(path, "w") as g:
+        for line in f:
+            g.write("X" + line if line[:1] in "Mm" else line)
+    return path
+
+
+def ours_only(netlist, corner, row, workdir):
+    """{quantity: our method's number} (capacitance fF, leakage pW) of one netlist."""
+    res = {f"C({p})": sum(caps_ours(netlist, corner, row, p, workdir)) / 2 * 1e3 for p in row["inputs"]}
+    res["leakage"] = _mean([p for _, p in spice.leakage(netlist, corner, row, _wd(workdir, "leak", "ours"))])
+    return res
+
+
 def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
     """{corner: [row dict]} with one row per (cell, quantity): kit, ours_kit, kitlike_kit, lib, kitlike_ours."""
     import datasheets as D
@@ -365,10 +383,11 @@ def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
                 wd = os.path.join(workroot, corner, kc)
                 done[kc] = measure(kit_netlist(kc, wd), corner, kr, slews, load, wd)
             mk = done[kc]
-            mo = None
+            mo = ms = None
             if with_ours:
                 wd = os.path.join(workroot, corner, row["name"])
                 mo = measure(our_netlist(row["name"]), corner, row, slews or [], load, wd, ours=False)
+                ms = ours_only(our_schematic(row["name"], os.path.join(wd, "cdl")), corner, row, os.path.join(wd, "cdl"))
             kcell, ocell = kitlib.cell(kc), (ourlib.cell(row["name"]) if ourlib else None)
             for q in [f"C({p})" for p in row["inputs"]] + ["leakage"]:
                 if q == "leakage":
@@ -378,7 +397,7 @@ def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
                     kit = D.Lib.pin_cap(kcell, q[2:-1]) * 1e3
                     lib = D.Lib.pin_cap(ocell, q[2:-1]) * 1e3 if ocell is not None else None
                 rows.append(dict(cell=row["name"], kit_cell=kc, q=q, kit=kit, ours_kit=mk[q]["ours"],
-                                 kitlike_kit=mk[q]["kitlike"], kitlike_op=mk[q].get("kitlike_op"), scan=mk[q].get("scan"), lib=lib,
+                                 kitlike_kit=mk[q]["kitlike"], kitlike_op=mk[q].get("kitlike_op"), scan=mk[q].get("scan"), lib=lib, ours_cdl=ms[q] if ms else None,
                                  kitlike_ours=mo[q]["kitlike"] if mo else None))
             line = "  ".join(f"{r['q']} kit {r['kit']:.4g} ours-on-kit {r['ours_kit']:.4g} "
                              f"(x{r['ours_kit'] / r['kit']:.2f}) kit-like {r['kitlike_kit']:.4g}"
@@ -420,7 +439,8 @@ def stimulus_check(corners=CORNERS, workroot=None):
 
 # ---------------------------------------------------------------- the document
 COLS = ("cell", "kit cell", "quantity", "kit Liberty", "ours on kit", "ours / kit", "kit-like on kit",
-        "kit-like / kit", "our Liberty", "kit-like on ours")
+        "kit-like / kit", "ours on our CDL", "our Liberty", "kit-like on ours")
+EXAMPLE = ("nt_nand2_1", "C(A)")   # the row the doc takes apart factor by factor
 
 
 def table_lines(rows):
@@ -429,6 +449,7 @@ def table_lines(rows):
         unit = "pW" if r["q"] == "leakage" else "fF"
         L.append(f"| {r['cell']} | {r['kit_cell']} | {r['q']} ({unit}) | {r['kit']:.4g} | {r['ours_kit']:.4g} | "
                  f"{r['ours_kit'] / r['kit']:.2f} | {r['kitlike_kit']:.4g} | {r['kitlike_kit'] / r['kit']:.2f} | "
+                 f"{'-' if r.get('ours_cdl') is None else format(r['ours_cdl'], '.4g')} | "
                  f"{'-' if r['lib'] is None else format(r['lib'], '.4g')} | "
                  f"{'-' if r['kitlike_ours'] is None else format(r['kitlike_ours'], '.4g')} |")
     return L
@@ -487,7 +508,16 @@ def write_doc(table, path=DOC):
               "inputs: both methods agree there" + (f" and read {_span([r['ours_kit'] / r['kit'] for r in ties])} x the "
                                                     "kit's Liberty." if ties else "."),
               "* To compare a row with the kit: divide our Liberty number by the `ours / kit` factor of its kit cell, "
-              "or read `kit-like on ours` (the kit-like variant on our extracted cell).", ""]
+              "or read `kit-like on ours` (the kit-like variant on our extracted cell). `ours on our CDL` is our "
+              "method on our hand schematic (no layout parasitics): it separates our devices from our wiring."]
+        ex = next((r for r in rows if (r["cell"], r["q"]) == EXAMPLE and r.get("ours_cdl") and r["lib"]), None)
+        if ex:
+            L.append(f"* {ex['cell']} {ex['q']}: our Liberty {ex['lib']:.3g} fF = the kit's {ex['kit']:.3g} fF x "
+                     f"{ex['ours_kit'] / ex['kit']:.2f} (method: ours on the kit cell) x "
+                     f"{ex['ours_cdl'] / ex['ours_kit']:.2f} (our devices: ours on our CDL / on the kit cell) x "
+                     f"{ex['lib'] / ex['ours_cdl']:.2f} (our layout parasitics: Liberty / CDL); the kit-like method on our "
+                     f"cell reads {ex['kitlike_ours']:.3g} fF, {ex['kitlike_ours'] / ex['kit']:.2f} x the kit's.")
+        L.append("")
         L += table_lines(rows) + [""]
     L += scan_lines(table)
     st = table.get("stimulus")
@@ -556,7 +586,7 @@ def read_doc(path=DOC):
             q = cols[2].split(" (")[0]
             vals = [None if x == "-" else float(x) for x in cols[3:]]
             out[corner][(cols[0], q)] = dict(zip(("kit", "ours_kit", "ours_over_kit", "kitlike_kit", "kitlike_over_kit",
-                                                  "lib", "kitlike_ours"), vals), kit_cell=cols[1])
+                                                  "ours_cdl", "lib", "kitlike_ours"), vals), kit_cell=cols[1])
     return out
 
 
