@@ -389,3 +389,23 @@ def test_judge_limits_are_inclusive(tol):
             assert lcjudge.ok(lcjudge.err(sim * (1 + sign * t), sim), t)
             assert not lcjudge.ok(lcjudge.err(sim * (1 + sign * PAST * t), sim), t)
             assert lcjudge.ok(lcjudge.err(sim * (1 + sign * INSIDE * t), sim), t)
+
+
+def test_reader_reads_tables_from_templates_and_or_whens(tmp_path):
+    """Tables without their own index_1/index_2 take the template's; an OR of terms in `when` covers each
+    term's states; Liberty operators (! ' & * space | + ^) and their precedence (^ before &, & before |)."""
+    text = open(LIBS["typ"]).read()
+    lib = lcread.read(LIBS["typ"])
+    stripped = re.sub(r"\n\s*index_1 \([^)]*\);\n\s*index_2 \([^)]*\);(?=\n\s*values)", "", text)
+    n = text.count("_template (")
+    assert stripped.count("index_1 (") == n < text.count("index_1 (")      # only the templates keep theirs
+    bare = write(tmp_path, "bare.lib", stripped)
+    c0, c1 = lib.cells["nt_mux2_1"], bare.cells["nt_mux2_1"]
+    for (_, g0), (_, g1) in zip(c0.timing("S", "X"), c1.timing("S", "X")):
+        assert c0.table(g0, "cell_rise")(0.123, 0.0123) == c1.table(g1, "cell_rise")(0.123, 0.0123)
+    assert [s for s in c0.when_states("(!A0&A1)|(A0&!A1)", "S")] == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
+    e = lcread.Expr
+    for expr, vals, want in (("A B + C'", dict(A=1, B=0, C=1), 0), ("A*B+!C", dict(A=1, B=1, C=1), 1),
+                             ("A^B&C", dict(A=1, B=1, C=0), 0), ("A|B^C", dict(A=0, B=1, C=1), 0),
+                             ("!(A&B)", dict(A=1, B=1), 0), ("A'", dict(A=0), 1)):
+        assert e(expr)(vals) == want, expr
