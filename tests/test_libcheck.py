@@ -131,11 +131,36 @@ def write(tmp_path, name, text):
     return lcread.read(str(p))
 
 
+MULTI_CELLS = ("nt_mux2_1", "nt_xor2_1", "nt_xnor2_1", "nt_ha_1", "nt_fa_1", "nt_c42cfa_1")
+
+
+def multi_pair(lib):
+    """(cell, (input, output)): the first pair (cheap cells first) with `when` groups of opposite sense
+    whose tables differ by more than twice the timing tolerance at the seed's point."""
+    for cell in MULTI_CELLS:
+        c = lib.cells[cell]
+        p = libcheck.pick(lib, cell, SEED)
+        for i, o in c.pairs():
+            gs = [g for _, g in c.timing(i, o) if g.get("when")]
+            if len({g.get("timing_sense") for g in gs}) < 2:
+                continue
+            for q in lcjudge.QUANT:
+                v = [c.table(g, q)(p["slew"], p["load"]) for g in gs]
+                if max(v) / min(v) - 1 > 2 * S.LIBCHECK_TIMING_TOL:
+                    return cell, (i, o)
+    raise AssertionError("no pair with `when` states of opposite sense that differ by 2 x the tolerance")
+
+
 @pytest.fixture(scope="module")
-def mux_sim(pex, tmp_path_factory):
-    """ONE real simulation of nt_mux2_1 at typ with its S->X pair (two states of opposite sense whose
-    delays differ), the seed's point."""
-    return simulate(pex, tmp_path_factory.mktemp("mux"), "typ", "nt_mux2_1", pair=("S", "X"))
+def multi_sim(pex, tmp_path_factory):
+    """ONE real simulation at typ of the pair multi_pair() finds (nt_mux2_1 S->X in today's Liberty: two
+    states of opposite sense whose delays differ), the seed's point."""
+    cell, pair = multi_pair(lcread.read(LIBS["typ"]))
+    return simulate(pex, tmp_path_factory.mktemp("multi"), "typ", cell, pair=pair)
+
+
+def _pair(sim):
+    return sim["cell"], sim["timing"]["input"], sim["timing"]["output"]
 
 
 @pytest.fixture(scope="module")
@@ -158,10 +183,11 @@ def _base(sim_fixture, *checks):
     return lib, sim, open(lib.path).read()
 
 
-def test_damaged_timing_table_doubled(mux_sim, tmp_path):
-    lib, sim, text = _base(mux_sim, "timing", "default")
-    bad = write(tmp_path, "x2.lib", scale_tables(text, _span(text, "nt_mux2_1", "X", "timing", "S", "!A0&A1"),
-                                                 {"cell_fall": 2.0}))
+def test_damaged_timing_table_doubled(multi_sim, tmp_path):
+    lib, sim, text = _base(multi_sim, "timing", "default")
+    cell, i, o = _pair(sim)
+    w = _when_groups(lib, cell, i, o)[0].get("when")
+    bad = write(tmp_path, "x2.lib", scale_tables(text, _span(text, cell, o, "timing", i, w), {"cell_fall": 2.0}))
     v = verdicts(bad, sim)
     print(v["timing"]["text"])
     assert not v["timing"]["ok"] and v["timing"]["worst"] == pytest.approx(1.0, abs=0.1)
@@ -171,11 +197,11 @@ def _when_groups(lib, cell, i, o):
     return [g for _, g in lib.cells[cell].timing(i, o) if g.get("when")]
 
 
-def test_damaged_rise_fall_swapped(mux_sim, fa_sim, inv_sim, tmp_path):
+def test_damaged_rise_fall_swapped(multi_sim, fa_sim, inv_sim, tmp_path):
     """cell_rise <-> cell_fall swapped in the timing group (of the three simulated pairs) where they differ
     most at the point: more than twice the tolerance (asserted)."""
     best = None
-    for lib, sim in (mux_sim, fa_sim, inv_sim):
+    for lib, sim in (multi_sim, fa_sim, inv_sim):
         c, p, tm = lib.cells[sim["cell"]], sim["pick"], sim["timing"]
         for _, g in c.timing(tm["input"], tm["output"]):
             r, f = (c.table(g, q)(p["slew"], p["load"]) for q in ("cell_rise", "cell_fall"))
@@ -196,51 +222,53 @@ def test_damaged_rise_fall_swapped(mux_sim, fa_sim, inv_sim, tmp_path):
     assert base[kind]["ok"] and not v[kind]["ok"]
 
 
-def test_damaged_sense_swapped(mux_sim, tmp_path):
-    lib, sim, text = _base(mux_sim, "sense")
-    for g in _when_groups(lib, "nt_mux2_1", "S", "X"):
-        w, sense = g.get("when"), g.get("timing_sense")
-        other = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[sense]
-        t = set_attr(text, _span(text, "nt_mux2_1", "X", "timing", "S", w), "timing_sense", other)
-        v = verdicts(write(tmp_path, f"sense_{w}.lib", t), sim)
+def test_damaged_sense_swapped(multi_sim, tmp_path):
+    """Each `when` group's timing_sense swapped; the default group's set to one of its states' senses."""
+    lib, sim, text = _base(multi_sim, "sense")
+    cell, i, o = _pair(sim)
+    swap = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "positive_unate"}
+    for g in _when_groups(lib, cell, i, o):
+        w = g.get("when")
+        t = set_attr(text, _span(text, cell, o, "timing", i, w), "timing_sense", swap[g.get("timing_sense")])
+        v = verdicts(write(tmp_path, "sense.lib", t), sim)
         print(w, v["sense"]["text"])
         assert not v["sense"]["ok"], w
-    # the default group of states of opposite sense must be non_unate
-    t = set_attr(text, _span(text, "nt_mux2_1", "X", "timing", "S", "-"), "timing_sense", "positive_unate")
+    # the default group over states of opposite sense must be non_unate
+    t = set_attr(text, _span(text, cell, o, "timing", i, "-"), "timing_sense", "positive_unate")
     assert not verdicts(write(tmp_path, "sense_default.lib", t), sim)["sense"]["ok"]
 
 
-def test_damaged_when_coverage(mux_sim, tmp_path):
-    """A `when` group moved onto a state that does not toggle the output, and a state left without a group:
-    caught from the functions alone."""
-    lib, sim, text = _base(mux_sim, "when")
-    t = set_attr(text, _span(text, "nt_mux2_1", "X", "timing", "S", "!A0&A1"), "when", '"A0&A1"')
+def test_damaged_when_coverage(multi_sim, tmp_path):
+    """A `when` group moved onto a state that does not toggle the output, leaving its own states without a
+    group: caught from the functions alone."""
+    lib, sim, text = _base(multi_sim, "when")
+    cell, i, o = _pair(sim)
+    c = lib.cells[cell]
+    quiet = next(st for st in c.side_states(i) if o not in c.toggles(i, st))
+    w = _when_groups(lib, cell, i, o)[0].get("when")
+    t = set_attr(text, _span(text, cell, o, "timing", i, w), "when", '"' + lcjudge._sname(quiet) + '"')
     v = verdicts(write(tmp_path, "when.lib", t), sim)["when"]
     print(v["text"])
     assert not v["ok"] and "does not toggle" in v["text"] and "without a when group" in v["text"]
 
 
-def test_damaged_default_is_min(mux_sim, tmp_path):
+def test_damaged_default_is_min(multi_sim, tmp_path):
     """The unconditional group's tables replaced by the pointwise MIN over its `when` groups: the default
-    must be the worst state; the states differ by more than the tolerance here (asserted)."""
-    lib, sim, text = _base(mux_sim, "default")
-    c = lib.cells["nt_mux2_1"]
-    gs = _when_groups(lib, "nt_mux2_1", "S", "X")
-    sp = _span(text, "nt_mux2_1", "X", "timing", "S", "-")
-    t, spread = text, 0.0
+    must be the worst state; the states differ by more than twice the tolerance here (multi_pair)."""
+    lib, sim, text = _base(multi_sim, "default")
+    cell, i, o = _pair(sim)
+    c = lib.cells[cell]
+    gs = _when_groups(lib, cell, i, o)
+    t = text
     for q in lcjudge.QUANT:
         tabs = [c.table(g, q).v for g in gs]
-        mins = [[min(t_[i][j] for t_ in tabs) for j in range(len(tabs[0][0]))] for i in range(len(tabs[0]))]
-        p = sim["pick"]
-        vals = [c.table(g, q)(p["slew"], p["load"]) for g in gs]
-        spread = max(spread, max(vals) / min(vals) - 1)
-        blk = next((s, e) for h, s, e in _blocks(t, *_span(t, "nt_mux2_1", "X", "timing", "S", "-")) if h.startswith(q + "("))
+        mins = [[min(t_[r][k] for t_ in tabs) for k in range(len(tabs[0][0]))] for r in range(len(tabs[0]))]
+        blk = next((a_, b_) for h, a_, b_ in _blocks(t, *_span(t, cell, o, "timing", i, "-")) if h.startswith(q + "("))
         v0 = t.index("values", *blk)
         rows = ", \\\n".join('"' + ", ".join(repr(x) for x in r) + '"' for r in mins)
         t = t[:v0] + f"values ( \\\n{rows} \\\n);" + t[t.index(";", v0) + 1:]
-    assert spread > 2 * S.LIBCHECK_TIMING_TOL, spread
     v = verdicts(write(tmp_path, "min.lib", t), sim)
-    print(sp, v["default"]["text"])
+    print(v["default"]["text"])
     assert not v["default"]["ok"]
 
 
