@@ -1,15 +1,18 @@
 """libcheck's simulation side: ngspice decks of its own on the extracted netlist, results as plain dicts.
 
-Every run is one ngspice process with one copy of the cell per input state, each copy with its own VDD
-source (its supply energy) and its own input source (the charge into the pin); side inputs sit on the
-rails, every output carries a capacitor to ground. ngspice writes the vectors at its own time points
-(binary raw file) and the measurements are made here on them: threshold crossings by linear
-interpolation, charges and energies by the trapezoid rule. Values are SI (s, F, J, W, V).
+A run is one ngspice process with ONE copy of the cell (its own VDD source, a source on every input, a
+capacitor on every output) and a list of cases run one after the other, the sources changed with `alter`
+between them (models and netlist parsed once; many copies in one transient cost far more than one copy
+per case: every copy takes every other copy's steps). Cases: one per side state (timing), per side
+state and grid slew (capacitance), per input state (leakage, DC operating point). ngspice writes the
+vectors at its own time points (binary raw file) and the measurements are made here on them: threshold
+crossings by linear interpolation; charges and energies from charge meters the solver integrates itself
+(_charge_meter), exact whatever the step. Values are SI (s, F, J, W, V).
 
-A run starts from the DC operating point; when ngspice finds none (pass-transistor cells), the same
-deck runs from zero with `uic`, supplies and inputs ramped up, and a longer quiet time before the first
-edge. A window whose outputs have not settled at its end is simulated again with the settle time doubled
-(at most SETTLE_TRIES times: counts, never the clock).
+A case starts from the DC operating point; when ngspice finds none (pass-transistor cells), it runs again
+from zero with `uic`, supplies and inputs ramped up, and a longer quiet time before the first edge. A
+case whose outputs have not settled at a window's end runs again with the settle time doubled (at most
+SETTLE_TRIES times: counts, never the clock).
 """
 import array
 import os
@@ -30,12 +33,14 @@ T_START = 0.05e-9      # first edge after the DC operating point
 T_START_UIC = 2e-9     # ... after a start from zero (uic): supplies ramp in T_RAMP, then the cell settles
 T_RAMP = 0.1e-9
 # delays and transitions within 0.8 % of a reltol 1e-5 / 0.5 ps-step reference (inv, nand2, xor2, fapass, c42xm3),
-# 3-4x cheaper than a 5 ps maximum step; chgtol: the default (10 fC) is coarser than the charges measured
-TIMING_OPTIONS = dict(options=".option reltol=1e-4 chgtol=1e-17", tmax=50e-12)
-# charges from _charge_meter are exact at any step: within 0.1 % of the reference at 1/4 of its cost
-CAP_OPTIONS = dict(options=".option reltol=1e-3 chgtol=1e-17", tmax=100e-12)
+# 3-4x cheaper than a 5 ps maximum step; chgtol: the default (10 fC) is coarser than the charges measured;
+# noopiter: straight to gmin stepping (the compressors' direct Newton fails; ~10 % of a capacitance run)
+TIMING_OPTIONS = dict(options=".option reltol=1e-4 chgtol=1e-17 noopiter", tmax=50e-12)
+# charges from _charge_meter are exact at any step, so only the trajectory counts: within 0.1 % of a reltol 1e-4
+# run at half its cost (1.4 % on nt_c42x2_1's pass-XOR input at slow slews; reltol 3e-3 was 4 % off there)
+CAP_OPTIONS = dict(options=".option reltol=1e-3 chgtol=1e-17 noopiter", tmax=100e-12)
 LEAK_T = (0.5e-3, 0.6e-3, 0.9e-3, 1.0e-3)   # leakage: mean supply current over two late windows (s)
-LEAK_OPTIONS = dict(options=".option reltol=1e-4", tmax=20e-6)  # quiet after the ramp: long steps
+LEAK_OPTIONS = dict(options=".option reltol=1e-4 noopiter", tmax=20e-6)  # quiet after the ramp: long steps
 
 
 class _Cpu:
