@@ -343,28 +343,15 @@ def test_timing_tolerance_just_past(inv_sim, tmp_path, q, sign):
         assert v["worst"] == pytest.approx(sign * frac * S.LIBCHECK_TIMING_TOL, rel=1e-6) and v["ok"] is passes
 
 
-def _power_item(lib, sim, edge):
-    """(simulated internal energy, Liberty value, denominator) of the inverter's input `edge` item."""
-    items = {}
-    c, p, tm = lib.cells["nt_inv_1"], sim["pick"], sim["timing"]
-    st = tm["states"][0]
-    rec = st["edges"][edge]
-    leak = {lcjudge._key(r["state"]): r["power"] for r in sim["leak"]["states"]}
-    after = {"A": 1 if edge == "rise" else 0}
-    internal = rec["energy"] - leak[lcjudge._key(after)] * rec["window"]
-    q = "fall_power" if edge == "rise" else "rise_power"
-    if q == "rise_power":
-        internal -= tm["load"] * lib.vdd ** 2
-    libv = c.table(c.power("A", "Y")[0], q)(p["slew"], p["load"]) * lib.energy
-    items[edge] = (internal, libv, max(abs(internal), lcjudge.power_floor(lib, sim)), q)
-    return items[edge]
-
-
 @pytest.mark.parametrize("sign", [1, -1], ids=["lib_above", "lib_below"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_power_tolerance_just_past(inv_sim, tmp_path, edge, sign):
+    """The inverter's internal_power table of the output edge that input `edge` makes, scaled so the sum the
+    judge compares lands 1.05 / 0.95 x the tolerance above or below the simulated internal energy."""
     lib, sim, text = _base(inv_sim, "power")
-    simv, libv, den, q = _power_item(lib, sim, edge)
+    x = next(x for x in lcjudge.power_items(lib, sim) if x["edge"] == edge)
+    (_, q), = x["tables"]
+    simv, libv, den = x["sim"], x["lib"], x["den"]
     for frac, passes in ((PAST, False), (INSIDE, True)):
         target = simv + sign * frac * S.LIBCHECK_POWER_TOL * den
         t = scale_tables(text, _span(text, "nt_inv_1", "Y", "internal_power", "A"), {q: target / libv})

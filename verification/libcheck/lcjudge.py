@@ -175,39 +175,52 @@ def power_floor(lib, sim):
     return S.LIBCHECK_POWER_FLOOR * sum(pts) / len(pts) * lib.vdd
 
 
-def judge_power(lib, sim, tol=None, floor=None):
-    """Per simulated state and input edge: the cell's internal energy vs the sum over the outputs that
-    toggled of their internal_power table (`when` group of the state, else the unconditional one)."""
-    tol = S.LIBCHECK_POWER_TOL if tol is None else tol
+def power_items(lib, sim, floor=None):
+    """Per simulated state and input edge: dict(state, edge, sim = the cell's internal energy (J), lib = the
+    sum over the outputs that toggled of their internal_power table at the point (J; None when a table is
+    missing), tables [(output, rise_power|fall_power)], den = the error's denominator, text)."""
     floor = power_floor(lib, sim) if floor is None else floor
     cell, tm, p = lib.cells[sim["cell"]], sim["timing"], sim["pick"]
     i, vdd = tm["input"], lib.vdd
     leak = {_key(r["state"]): r["power"] for r in sim["leak"]["states"]}
-    items = []
+    out = []
     for st in tm["states"]:
         s = st["state"]
         for n, (e, rec) in enumerate(st["edges"].items()):
             after = dict(s, **{i: 1 if e == "rise" else 0})
             moved = {oo: v[n + 1] - v[n] for oo, v in st["levels"].items() if v[n + 1] != v[n]}
+            if not moved:
+                continue
+            # VDD energy over the window, less the DC leakage of the state after the edge, less the charge
+            # of the load of every output that rose
             internal = rec["energy"] - leak.get(_key(after), 0.0) * rec["window"]
             internal -= sum(tm["load"] * vdd * vdd for d in moved.values() if d > 0)
-            total, parts = 0.0, []
+            total, tables = 0.0, []
             for oo, d in moved.items():
                 gs = cell.power(i, oo)
                 g = next((x for x in gs if x.get("when") and s in cell.when_states(x.get("when"), i)), None)
                 g = g or next((x for x in gs if not x.get("when")), None)
                 q = "rise_power" if d > 0 else "fall_power"
                 tb = cell.table(g, q) if g is not None else None
-                if tb is None:
-                    items.append((None, f"state {_sname(s)} input {e}: no internal_power {q} of {oo} related to {i}"))
-                    break
+                tables.append((oo, q))
+                if tb is None or total is None:
+                    total = None
+                    continue
                 total += tb(p["slew"], p["load"]) * lib.energy
-                parts.append(f"{oo} {q}")
-            else:
-                if moved:
-                    items.append((err(total, internal, floor),
-                                  f"state {_sname(s)} input {e} ({' + '.join(parts)}): lib {_fmt(total, lib.energy)} "
-                                  f"sim {_fmt(internal, lib.energy)}"))
+            txt = f"state {_sname(s)} input {e} ({' + '.join(f'{oo} {q}' for oo, q in tables)})"
+            out.append(dict(state=s, edge=e, sim=internal, lib=total, tables=tables, den=max(abs(internal), floor),
+                            text=txt + (f": lib {_fmt(total, lib.energy)} sim {_fmt(internal, lib.energy)}"
+                                        if total is not None else ": an internal_power table is missing")))
+    return out
+
+
+def judge_power(lib, sim, tol=None, floor=None):
+    """Per simulated state and input edge: the cell's internal energy vs the sum over the outputs that
+    toggled of their internal_power table (`when` group of the state, else the unconditional one)."""
+    tol = S.LIBCHECK_POWER_TOL if tol is None else tol
+    p, i = sim["pick"], sim["timing"]["input"]
+    items = [((x["lib"] - x["sim"]) / x["den"] if x["lib"] is not None else None, x["text"])
+             for x in power_items(lib, sim, floor)]
     return _worst("power", items, tol, f"{i} at slew {p['slew']:.5g} load {p['load']:.5g} on every output")
 
 

@@ -229,7 +229,7 @@ def main(argv):
     if unknown:
         sys.exit(f"libcheck: {', '.join(unknown)} not core cells of {path}")
     corner = corner_of(lib)
-    print(f"libcheck {corner} lib {path} seed {seed} (--seed / NT_LIBCHECK_SEED repeats or changes it), "
+    print(f"libcheck-run {corner} lib {path} seed {seed} (--seed / NT_LIBCHECK_SEED repeats or changes it), "
           f"{C.jobs()} jobs", flush=True)
     t0, c0 = time.time(), _child_cpu()
     sims = run(lib, a.cells or None, seed, a.build, a.workroot)
