@@ -24,6 +24,7 @@ import common as C  # noqa: E402
 import signoff as S  # noqa: E402
 import lcread  # noqa: E402
 import lcjudge  # noqa: E402
+import lcsim  # noqa: E402
 import libcheck  # noqa: E402
 import testbuild  # noqa: E402
 
@@ -424,3 +425,23 @@ def test_reader_reads_tables_from_templates_and_or_whens(tmp_path):
                              ("A^B&C", dict(A=1, B=1, C=0), 0), ("A|B^C", dict(A=0, B=1, C=1), 0),
                              ("!(A&B)", dict(A=1, B=1), 0), ("A'", dict(A=0), 1)):
         assert e(expr)(vals) == want, expr
+
+
+def test_start_from_zero_when_no_operating_point(pex, inv_sim, tmp_path, monkeypatch):
+    """A case ngspice finds no operating point for runs again from zero (uic, supplies ramped): made to
+    happen on the inverter, its delays, transitions and energies agree with the run from the DC point."""
+    lib, sim = inv_sim
+    pl = libcheck.plan(lib, "nt_inv_1", SEED, os.path.join(pex, "pex", "nt_inv_1", "nt_inv_1_pex.spice"))
+    real = lcsim.run_cases
+
+    def no_op(*a, **k):
+        r = real(*a, **k)
+        return r if k.get("uic") else [None] * len(r)
+    monkeypatch.setattr(lcsim, "run_cases", no_op)
+    got = lcsim.timing(pl["timing"], str(tmp_path))
+    a, b = got["states"][0], sim["timing"]["states"][0]
+    assert a["uic"] and not b["uic"]
+    for e in ("rise", "fall"):
+        for q in ("delay", "transition", "energy"):
+            x, y = a["edges"][e][q], b["edges"][e][q]
+            assert abs(x - y) <= 0.01 * abs(y), (e, q, x, y)
