@@ -37,6 +37,7 @@ SETTLE = 3.0                   # ns after each input ramp (window_caps)
 FULL_EDGE = "full edge / VDD"  # our method's window, here at the kit's slews and load
 # windows tried on the kit's cells (docs/conventions.md lists how close each comes to the kit's numbers)
 SCAN = (KIT_WINDOW, (0.0, 0.5), (0.1, 0.5), (0.3, 0.5), (0.2, 0.8), (0.1, 0.9), (0.0, 1.0), FULL_EDGE)
+SHAPED_SCAN = (KIT_WINDOW, FULL_EDGE)   # the same windows with the predriver-shaped input
 DOC = os.path.join(ROOT, "docs", "conventions.md")
 
 
@@ -64,11 +65,12 @@ def kit_netlist(cell, workdir):
 _n = spice._n
 
 
-def edge_deck(netlist, corner, row, pin, side, points, settle, out=None):
+def edge_deck(netlist, corner, row, pin, side, points, settle, out=None, shape=None):
     """The circuit of spice.arc_deck (one cell copy, its own supply, side inputs at the rails, `out` loaded,
     other outputs spice.MIN_LOAD) with a .control script that writes the waveforms of each point (slew ns,
     load pF) to w<k>.dat (time v(in0) i(vin0) v(out) i(vdd0)) instead of measuring: `pin` ramps up at
-    spice.T1 (linear, 20-80 % = slew) and down one window (ramp + settle) later."""
+    spice.T1 (linear, 20-80 % = slew; with `shape`, the predriver shape of that slew) and down one window
+    (ramp + settle) later."""
     out = out or row["outputs"][0]
     deck, _ = spice.arc_deck(netlist, corner, row, pin, out, side, True, points, settle)
     vdd = spice.CORNERS[corner]["vdd"]
@@ -80,9 +82,10 @@ def edge_deck(netlist, corner, row, pin, side, points, settle, out=None):
         ramp = slew / (spice.SLEW_HI - spice.SLEW_LO)
         hold = ramp + settle
         t2, tend = spice.T1 + hold, spice.T1 + 2 * hold
+        pwl = (shaped_pwl(shape, slew, t2, vdd) if shape else
+               f"[ 0 0 {_n(spice.T1)}n 0 {_n(spice.T1 + ramp)}n {_n(vdd)} {_n(t2)}n {_n(vdd)} {_n(t2 + ramp)}n 0 ]")
         L += [f"alter CL_{out.lower()} = {_n(load)}p",
-              f"alter @VIN0[pwl] = [ 0 0 {_n(spice.T1)}n 0 {_n(spice.T1 + ramp)}n {_n(vdd)} {_n(t2)}n {_n(vdd)} "
-              f"{_n(t2 + ramp)}n 0 ]",
+              f"alter @VIN0[pwl] = {pwl}",
               f"tran {_n(spice.TSTEP)}n {_n(tend)}n",
               f"wrdata w{k}.dat v(in0) i(VIN0) {o} i(VDD0)",
               "destroy all"]
@@ -137,13 +140,56 @@ def _integ(t, y, t0, t1, cum=None):
     return upto(t1) - upto(t0)
 
 
-def window_caps(netlist, corner, row, pin, side, points, workdir, windows=(KIT_WINDOW,), settle=SETTLE):
+# ---------------------------------------------------------------- the kit's stimulus
+PREDRIVER = ("nt_inv_1", "sg13g2_inv_1", 0.02)   # row, kit cell, load (pF) whose output gives the input's shape
+SHAPED_SETTLE = 10.0                             # ns: a shaped edge lasts ~3.6 slews (its tails)
+
+
+def predriver_shape(corner, workroot):
+    """The normalized output edges of the kit's schematic inverter (PREDRIVER) driven by a 10 ps ramp:
+    {'rise': [(tau, u)], 'fall': [(tau, u)]}, u from 0 to 1 (the falling edge flipped), tau = time in units of
+    the 20-80 % time from the 20 % crossing. shaped_pwl stretches it to a slew."""
+    import celltable
+    ours, kc, load = PREDRIVER
+    wd = os.path.join(workroot, corner, kc, "predriver")
+    nl = kit_netlist(kc, wd)
+    row = kit_row(celltable.get(ours), kc)
+    slew = 0.01
+    rc, _ = spice.run_ngspice(edge_deck(nl, corner, row, row["inputs"][0], {}, [(slew, load)], SETTLE), wd, nl)
+    if rc != 0:
+        raise RuntimeError(f"ngspice rc {rc} ({wd}/ngspice.log)")
+    t, _, _, vo, _ = _read_waves(os.path.join(wd, "w0.dat"))
+    vdd = spice.CORNERS[corner]["vdd"]
+    hold = (slew / (spice.SLEW_HI - spice.SLEW_LO) + SETTLE) * 1e-9
+    e0 = spice.T1 * 1e-9
+    out = {}
+    for name, (a, b), flip in (("fall", (e0, e0 + hold), True), ("rise", (e0 + hold, e0 + 2 * hold), False)):
+        ts = [x for x in t if a <= x <= b]
+        us = [(1 - v / vdd) if flip else v / vdd for x, v in zip(t, vo) if a <= x <= b]
+        t20, t80 = _cross(ts, us, spice.SLEW_LO, a, b), _cross(ts, us, spice.SLEW_HI, a, b)
+        pts = [((x - t20) / (t80 - t20), min(max(u, 0.0), 1.0)) for x, u in zip(ts, us) if 0.001 < u < 0.999]
+        out[name] = [(pts[0][0] - 0.01, 0.0)] + pts + [(pts[-1][0] + 0.01, 1.0)]
+    return out
+
+
+def shaped_pwl(shape, slew, t2, vdd):
+    """PWL list (ns) of one rising edge at spice.T1 and one falling edge at t2, each the predriver shape with
+    its 20-80 % time = slew."""
+    r, f = shape["rise"], shape["fall"]
+    pts = [(0.0, 0.0)] + [(spice.T1 + (tau - r[0][0]) * slew, u * vdd) for tau, u in r]
+    pts += [(t2 + (tau - f[0][0]) * slew, (1 - u) * vdd) for tau, u in f]
+    return "[ " + " ".join(f"{_n(x)}n {_n(v)}" for x, v in pts) + " ]"
+
+
+def window_caps(netlist, corner, row, pin, side, points, workdir, windows=(KIT_WINDOW,), settle=SETTLE, shape=None):
     """Per point (slew, load): {window: (rise cap, fall cap) in pF}; a window (lo, hi) is the charge into the
     pin between the input's lo and hi crossings (fractions of VDD along the edge: 0.2, 0.5 = 20 % -> 50 % on a
     rising input, 80 % -> 50 % on a falling one; 0 = the ramp's start, 1 = its end) / ((hi - lo) VDD);
-    FULL_EDGE is our method's window (the whole window of the edge / VDD)."""
+    FULL_EDGE is our method's window (the whole window of the edge / VDD). With `shape`, the predriver-shaped
+    input (predriver_shape) and no 0/1 ends."""
     vdd = spice.CORNERS[corner]["vdd"]
-    rc, _ = spice.run_ngspice(edge_deck(netlist, corner, row, pin, side, points, settle), workdir, netlist)
+    deck = edge_deck(netlist, corner, row, pin, side, points, settle, shape=shape)
+    rc, _ = spice.run_ngspice(deck, workdir, netlist)
     if rc != 0:
         raise RuntimeError(f"ngspice rc {rc} ({workdir}/ngspice.log)")
     res = []
@@ -156,6 +202,8 @@ def window_caps(netlist, corner, row, pin, side, points, workdir, windows=(KIT_W
         caps = {w: [] for w in windows}
         for a, b, rising in ((e0, e0 + hold, True), (e0 + hold, e0 + 2 * hold, False)):
             def at(x):
+                if shape and x in (0, 1):
+                    raise ValueError("a shaped edge has no ramp ends: use crossings inside (0, 1)")
                 if x == 0:
                     return a
                 if x == 1:
@@ -288,8 +336,9 @@ def caps_ours(netlist, corner, row, pin, workdir):
     return _mean(rise), _mean(fall)
 
 
-def caps_kitlike(netlist, corner, row, pin, slews, load, workdir, windows=(KIT_WINDOW,)):
-    """The kit-like variant: {window: (rise, fall) pF}, means over every sensitizing state and `slews` at `load`."""
+def caps_kitlike(netlist, corner, row, pin, slews, load, workdir, windows=(KIT_WINDOW,), shape=None):
+    """The kit-like variant: {window: (rise, fall) pF}, means over every sensitizing state and `slews` at `load`
+    (with `shape`: the predriver-shaped input)."""
     got = {w: ([], []) for w in windows}
     seen = []
     for out, side, positive in pin_states(row, pin):
@@ -297,15 +346,17 @@ def caps_kitlike(netlist, corner, row, pin, slews, load, workdir, windows=(KIT_W
             continue
         seen.append(side)
         for pt in window_caps(netlist, corner, row, pin, side, [(s, load) for s in slews],
-                              _wd(workdir, "kit", pin, len(seen)), windows):
+                              _wd(workdir, "kitshaped" if shape else "kit", pin, len(seen)), windows,
+                              SHAPED_SETTLE if shape else SETTLE, shape):
             for w, (r, f) in pt.items():
                 got[w][0].append(r)
                 got[w][1].append(f)
     return {w: (_mean(r), _mean(f)) for w, (r, f) in got.items()}
 
 
-def measure(netlist, corner, row, slews, load, workdir, ours=True):
-    """{'C(pin)': {...}, 'leakage': {...}} with 'kitlike' (and 'ours' when asked) for one netlist."""
+def measure(netlist, corner, row, slews, load, workdir, ours=True, shape=None):
+    """{'C(pin)': {...}, 'leakage': {...}} with 'kitlike' (and 'ours' when asked) for one netlist; with `ours`,
+    every window of SCAN (and, given the predriver `shape`, of SHAPED_SCAN with that input) in 'scan'."""
     res = {}
     for pin in row["inputs"]:
         d = {}
@@ -316,6 +367,9 @@ def measure(netlist, corner, row, slews, load, workdir, ours=True):
         d["kitlike"] = sum(caps[KIT_WINDOW]) / 2 * 1e3
         if ours:
             d["scan"] = {w: sum(rf) / 2 * 1e3 for w, rf in caps.items()}
+            if shape:
+                sc = caps_kitlike(netlist, corner, row, pin, slews, load, workdir, SHAPED_SCAN, shape)
+                d["scan"].update({("shaped", w): sum(rf) / 2 * 1e3 for w, rf in sc.items()})
         res[f"C({pin})"] = d
     parts = leak_parts(netlist, corner, row, _wd(workdir, "leak", "tran"))
     d = {"kitlike": _mean([p["vdd"] + p["inputs"] for p in parts])}
@@ -376,12 +430,13 @@ def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
         ourlib = D.Lib(D.OURS[corner]) if with_ours else None
         done = {}
         rows = []
+        shape = predriver_shape(corner, workroot)
         for row, kc in cells_in_scope(names):
             kr = kit_row(row, kc)
             slews, load = kit_grid(kitlib, kc)
             if kc not in done:
                 wd = os.path.join(workroot, corner, kc)
-                done[kc] = measure(kit_netlist(kc, wd), corner, kr, slews, load, wd)
+                done[kc] = measure(kit_netlist(kc, wd), corner, kr, slews, load, wd, shape=shape)
             mk = done[kc]
             mo = ms = None
             if with_ours:
@@ -408,32 +463,65 @@ def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
     return table
 
 
-STIMULUS_CELL = ("nt_inv_1", "sg13g2_inv_1")
+STIMULUS_CELLS = (("nt_inv_1", "sg13g2_inv_1"), ("nt_nand2_1", "sg13g2_nand2_1"))
+STIMULUS_POINTS = ((0, 3), (2, 1), (3, 3), (4, 4), (6, 3), (6, 6))   # (slew, load) index pairs of the kit's tables
+
+
+def shaped_timing(netlist, corner, row, pin, out, side, positive, points, shape, workdir):
+    """spice.measure's deck with the predriver-shaped input: [{cell_rise, cell_fall, rise_transition,
+    fall_transition} ns] per point."""
+    vdd = spice.CORNERS[corner]["vdd"]
+    deck, names = spice.arc_deck(netlist, corner, row, pin, out, side, positive, points, SHAPED_SETTLE)
+    lines, k = [], 0
+    for line in deck.splitlines():
+        if line.startswith("alter @VIN0[pwl]"):
+            slew = points[k][0]
+            line = "alter @VIN0[pwl] = " + shaped_pwl(shape, slew, spice.T1 + slew / (spice.SLEW_HI - spice.SLEW_LO)
+                                                      + SHAPED_SETTLE, vdd)
+            k += 1
+        lines.append(line)
+    rc, text = spice.run_ngspice("\n".join(lines) + "\n", workdir, netlist)
+    got = {int(m.group(1)): dict(zip(names, map(float, m.group(2).split()))) for m in spice._RESULT.finditer(text)}
+    if rc != 0 or len(got) != len(points) or any(v >= 1e98 for g in got.values() for v in g.values()):
+        raise RuntimeError(f"shaped timing: ngspice rc {rc}, {len(got)}/{len(points)} points ({workdir}/ngspice.log)")
+    res = []
+    for k in range(len(points)):
+        d1, d2, s1, s2 = (got[k][x] * 1e9 for x in ("d1", "d2", "s1", "s2"))
+        res.append(dict(cell_rise=d1, cell_fall=d2, rise_transition=s1, fall_transition=s2) if positive else
+                   dict(cell_fall=d1, cell_rise=d2, fall_transition=s1, rise_transition=s2))
+    return res
 
 
 def stimulus_check(corners=CORNERS, workroot=None):
-    """Kit Liberty / our simulation of the kit's schematic inverter (our linear ramp, spice.measure) for
-    cell_rise and rise_transition at the kit's first, middle and last slew index, at its 4th load index."""
+    """The kit's timing tables against its own schematic cells (STIMULUS_CELLS, first input, default arc) at
+    STIMULUS_POINTS: worst |kit / simulated - 1| over cell_rise/fall and rise/fall_transition, with our linear
+    ramp (spice.measure) and with the predriver-shaped input."""
     import celltable
     import datasheets as D
+    import libparse
     workroot = workroot or os.path.join(C.BUILD, "conventions")
-    ours, kc = STIMULUS_CELL
     out = []
     for corner in corners:
         kitlib = D.Lib(D.KIT[corner])
-        kr = kit_row(celltable.get(ours), kc)
-        slews, _ = kit_grid(kitlib, kc)
-        t = kitlib.default_group(kitlib.cell(kc), "timing", kr["outputs"][0], kr["inputs"][0])
-        import libparse
-        load = libparse.Table(t.one("cell_rise"), kitlib.tmpl).index_2[3]
-        pts = [(slews[0], load), (slews[len(slews) // 2], load), (slews[-1], load)]
-        wd = os.path.join(workroot, corner, kc, "stimulus")
-        out_, side, positive = pin_states(kr, kr["inputs"][0])[0]
-        res = spice.measure(kit_netlist(kc, wd), corner, kr, kr["inputs"][0], out_, side, positive, pts, SETTLE, wd)
-        for r, (s, l) in zip(res, pts):
-            out.append(dict(corner=corner, cell=kc, slew=s, load=l,
-                            delay=kitlib.at(t, "cell_rise", s, l) / r["cell_rise"],
-                            trans=kitlib.at(t, "rise_transition", s, l) / r["rise_transition"]))
+        shape = predriver_shape(corner, workroot)
+        for ours, kc in STIMULUS_CELLS:
+            kr = kit_row(celltable.get(ours), kc)
+            pin = kr["inputs"][0]
+            o, side, positive = pin_states(kr, pin)[0]
+            t = kitlib.default_group(kitlib.cell(kc), "timing", o, pin)
+            tb = libparse.Table(t.one("cell_rise"), kitlib.tmpl)
+            pts = [(tb.index_1[i], tb.index_2[j]) for i, j in STIMULUS_POINTS]
+            wd = os.path.join(workroot, corner, kc, "stimulus")
+            nl = kit_netlist(kc, wd)
+            lin = spice.measure(nl, corner, kr, pin, o, side, positive, pts, SETTLE, os.path.join(wd, "linear"))
+            shp = shaped_timing(nl, corner, kr, pin, o, side, positive, pts, shape, os.path.join(wd, "shaped"))
+
+            def worst(res):
+                return max(abs(kitlib.at(t, q, s, l) / r[q] - 1) for r, (s, l) in zip(res, pts)
+                           for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+            out.append(dict(corner=corner, cell=kc, linear=worst(lin), shaped=worst(shp),
+                            fast=worst([r for r, (s, _) in zip(lin, pts) if s == tb.index_1[0]]),
+                            span=max(e[-1][0] - e[0][0] for e in shape.values())))
     return out
 
 
@@ -521,18 +609,21 @@ def write_doc(table, path=DOC):
         L += table_lines(rows) + [""]
     L += scan_lines(table)
     st = table.get("stimulus")
-    L += ["What remains between `kit-like on kit` and the kit's Liberty is not explained by a method measured "
-          "here. One difference is measured: the kit's input stimulus is not our linear ramp of the same 20-80 % "
-          "slew. On the kit's own schematic inverter, our ramp gives the kit's delays and transitions at its fastest "
-          "slew index" + (f" (within {max(max(abs(r['delay'] - 1), abs(r['trans'] - 1)) for r in st if r['slew'] == min(x['slew'] for x in st)) * 100:.1f} %)"
-                          f" but not at slower ones (up to {max(max(abs(r['delay'] - 1), abs(r['trans'] - 1)) for r in st) * 100:.0f} %)"
-                          if st else "") + ":", ""]
     if st:
-        L += ["| corner | kit cell | input slew (ns) | load (pF) | kit cell_rise / ours | kit rise_transition / ours |",
-              "|---|---|---|---|---|---|"]
-        L += [f"| {r['corner']} | {r['cell']} | {r['slew']:g} | {r['load']:g} | {r['delay']:.3f} | {r['trans']:.3f} |"
-              for r in st]
-        L.append("")
+        ok, sh = PREDRIVER[1], PREDRIVER[2]
+        L += ["**The kit's input stimulus.** The kit's timing tables are reproduced on its own schematic cells when "
+              f"the input is not our linear ramp but a predriver shape: the output edge of {ok} loaded with "
+              f"{sh * 1e3:g} fF (driven by a 10 ps ramp), stretched so that its 20-80 % time is the table's slew "
+              f"(long tails: a 0.1-99.9 % edge lasts {max(r['span'] for r in st):.1f} slews, our ramp "
+              f"{1 / (spice.SLEW_HI - spice.SLEW_LO):.2f}). Worst |kit / simulated - 1| over "
+              f"cell_rise, cell_fall and both transitions at {len(STIMULUS_POINTS)} (slew, load) points of the kit's "
+              "tables:", "",
+              "| corner | kit cell | our linear ramp | linear ramp, fastest slew only | predriver shape |", "|---|---|---|---|---|"]
+        L += [f"| {r['corner']} | {r['cell']} | {r['linear'] * 100:.1f} % | {r['fast'] * 100:.1f} % | "
+              f"{r['shaped'] * 100:.1f} % |" for r in st]
+        L += ["", "So the kit's delays at a given table slew are those of a slower-tailed input than ours; the "
+              "shape changes the kit-like capacitance little (the windows table above). What remains between "
+              "`kit-like on kit` and the kit's capacitance and leakage is not explained by a method measured here.", ""]
     L += ["Not measured: the netlists the kit characterized (layout parasitics would add to its capacitance and "
           "leakage, which the schematic cells simulated here do not have).", ""]
     with open(path, "w") as f:
@@ -541,12 +632,15 @@ def write_doc(table, path=DOC):
 
 
 def _wname(w):
+    if w[0] == "shaped":
+        return _wname(w[1]) + ", predriver-shaped input"
     return w if w == FULL_EDGE else f"{w[0] * 100:.0f} -> {w[1] * 100:.0f} % / {w[1] - w[0]:.1g} VDD"
 
 
 def scan_lines(table):
     """How close each window of SCAN comes to the kit's capacitance on the kit's own pins (each kit pin once)."""
-    cols, body, worst, best = [], {w: [] for w in SCAN}, {w: 0.0 for w in SCAN}, []
+    allw = list(SCAN) + [("shaped", w) for w in SHAPED_SCAN]
+    cols, body, worst, best = [], {w: [] for w in allw}, {w: 0.0 for w in allw}, []
     for corner, rows in table.items():
         if corner == "stimulus":
             continue
@@ -555,7 +649,7 @@ def scan_lines(table):
             continue
         cols.append(f"{corner}: range (x kit) | {corner}: rms")
         rmss = {}
-        for w in SCAN:
+        for w in allw:
             e = [r["scan"][w] / r["kit"] for r in uniq.values()]
             rmss[w] = (sum((x - 1) ** 2 for x in e) / len(e)) ** 0.5
             worst[w] = max(worst[w], max(abs(x - 1) for x in e))
@@ -563,18 +657,20 @@ def scan_lines(table):
         best.append(f"{_wname(min(rmss, key=rmss.get))} at {corner}")
     if not cols:
         return []
-    L = ["Charge windows tried on the kit's own cells (kit slews, 1 fF, every sensitizing state, our linear ramp). "
+    L = ["Charge windows tried on the kit's own cells (kit slews, 1 fF, every sensitizing state, our linear ramp "
+         "unless marked). "
          f"The kit-like variant is {_wname(KIT_WINDOW)}, from the lower slew threshold to the delay threshold. "
          f"Smallest rms: {', '.join(best)}; every window misses some kit pin by "
          f"{min(worst.values()) * 100:.0f} % or more:", "",
          "| window | " + " | ".join(cols) + " |", "|---|" + "---|---|" * len(cols)]
-    L += [f"| {_wname(w)} | " + " | ".join(body[w]) + " |" for w in SCAN]
+    L += [f"| {_wname(w)} | " + " | ".join(body[w]) + " |" for w in allw]
     return L + [""]
 
 
 def read_doc(path=DOC):
-    """{corner: {(cell, quantity): row dict of floats/None}} from the tables of docs/conventions.md."""
-    out, corner = {}, None
+    """{corner: {(cell, quantity): row dict of floats/None}, 'stimulus': [row of the stimulus table]} from the
+    tables of docs/conventions.md."""
+    out, corner = {"stimulus": []}, None
     for line in open(C.need_file(path, "conventions report (make conventions)")):
         m = re.match(r"^## (\w+) \(", line)
         if m:
@@ -582,6 +678,10 @@ def read_doc(path=DOC):
             out[corner] = {}
             continue
         cols = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(cols) == 5 and cols[1].startswith("sg13g2_") and cols[2].endswith("%"):
+            out["stimulus"].append(dict(corner=cols[0], cell=cols[1], linear=float(cols[2][:-2]) / 100,
+                                        fast=float(cols[3][:-2]) / 100, shaped=float(cols[4][:-2]) / 100))
+            continue
         if corner and len(cols) == len(COLS) and cols[0].startswith("nt_"):
             q = cols[2].split(" (")[0]
             vals = [None if x == "-" else float(x) for x in cols[3:]]
@@ -601,8 +701,8 @@ def main(argv):
     table = run(corners, a.cells or None, a.work)
     table["stimulus"] = stimulus_check(corners, a.work)
     for r in table["stimulus"]:
-        print(f"conventions {r['corner']:4s} stimulus {r['cell']} slew {r['slew']:g} ns load {r['load']:g} pF: "
-              f"kit/ours cell_rise {r['delay']:.3f} rise_transition {r['trans']:.3f}")
+        print(f"conventions {r['corner']:4s} stimulus {r['cell']}: worst |kit/sim - 1| linear ramp {r['linear'] * 100:.1f} % "
+              f"(fastest slew {r['fast'] * 100:.1f} %), predriver shape {r['shaped'] * 100:.1f} %", flush=True)
     print(f"conventions -> {os.path.relpath(write_doc(table, a.out), ROOT)}")
     return 0
 

@@ -155,10 +155,16 @@ def conventions_rows(row):
 
 def conventions_spans():
     """{'C' | 'leakage': 'lo-hi x typ, lo-hi x slow'}: how close the kit-like variant comes to the kit's Liberty
-    on the kit's own cells (every row of docs/conventions.md; tie cells, which have no inputs, left out)."""
+    on the kit's own cells (every row of docs/conventions.md; tie cells, which have no inputs, left out);
+    'stimulus': (worst miss with the predriver shape, with our linear ramp, the kit cells) from its stimulus table."""
     import conventions
     doc = conventions.read_doc(CONVENTIONS_DOC)
     out = {}
+    st = doc["stimulus"]
+    if not st:
+        raise SystemExit(f"datasheets: no stimulus table in {os.path.relpath(CONVENTIONS_DOC, ROOT)} (run make conventions)")
+    out["stimulus"] = (f"{max(r['shaped'] for r in st) * 100:.0f} %", f"{max(r['linear'] for r in st) * 100:.0f} %",
+                       " and ".join(sorted({r['cell'] for r in st})))
     for kind in ("C", "leakage"):
         parts = []
         for c in CORNERS:
@@ -183,7 +189,10 @@ def conventions_paragraph(row, conv, spans):
          f"({spans['C']} on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD "
          "at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone "
          "(the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is "
-         f"reproduced ({spans['leakage']}) by the power of every source, inputs included."]
+         f"reproduced ({spans['leakage']}) by the power of every source, inputs included. Delays: the kit's input "
+         "edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own "
+         f"{spans['stimulus'][2]} that shape reproduces its tables within {spans['stimulus'][0]}, our ramp misses "
+         f"them by up to {spans['stimulus'][1]} (at slower slews)."]
     if conv:
         kc = next(iter(conv[CORNERS[0]].values()))["kit_cell"]
         fac = ", ".join(f"{' / '.join(format(conv[c][q]['ours_over_kit'], '.2f') for c in CORNERS)} x its "

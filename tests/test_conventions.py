@@ -40,6 +40,13 @@ def test_our_method_on_the_kit_nand2_differs_from_the_kit_and_the_variant_does_n
     assert abs(c["kitlike_over_kit"] - 1) <= 0.1 and abs(lk["kitlike_over_kit"] - 1) <= 0.1
 
 
+def test_the_kit_timing_is_reproduced_by_the_predriver_shape_not_by_our_ramp():
+    """From the committed stimulus table: within 3 % with the predriver shape, 10 % or more off with our ramp."""
+    st = CV.read_doc()["stimulus"]
+    assert {(r["corner"], r["cell"]) for r in st} == {(c, k) for c in CV.CORNERS for _, k in CV.STIMULUS_CELLS}
+    assert all(r["shaped"] <= 0.03 and r["linear"] >= 0.10 for r in st), st
+
+
 def test_datasheet_quotes_the_table_and_refuses_a_missing_row(tmp_path, monkeypatch):
     row = celltable.get("nt_nand2_1")
     conv = DS.conventions_rows(row)
