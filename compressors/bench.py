@@ -636,7 +636,10 @@ def delay_text(r):
         return "-"
     x = r["worst"]
     n = len(r["problems"])
-    return f"{x[0] * 1e12:.0f} ({x[1]} {x[2]}; {x[3]}{f'; {n} steps with a problem' if n else ''})"
+    a, b = (int(v, 2) for v in x[3].split("->"))
+    q = x[1].split("->")[1]
+    glitch = f", a glitch: {q} does not toggle" if value(r["cell"], a)[q] == value(r["cell"], b)[q] else ""
+    return f"{x[0] * 1e12:.0f} ({x[1]} {x[2]}{glitch}; {x[3]}{f'; {n} steps with a problem' if n else ''})"
 
 
 def level_text(d):
@@ -762,7 +765,9 @@ def write_doc(cells, path):
           "in which every step changes one input and no step repeats (bench.toggle_walk), 3 ns each. Delay of a step: "
           "the input's 50 % crossing at the cell pin to the LATEST 50 % crossing of any output in that step. Worst over "
           "the 160 steps; its path is named by the output that actually crossed last and that output's edge "
-          "(`input->output edge`), then the step (X1 X2 X3 X4 CI before -> after).", "",
+          "(`input->output edge`), then the step (X1 X2 X3 X4 CI before -> after). An output that crosses 50 % "
+          "in a step without changing its value (a glitch, counted in the last column) counts in that step's latest "
+          "crossing as any other; where one decides the worst, the path says so.", "",
           "Why the set holds the worst: a path through the compressor, as STA times it, is one input pin to one "
           "output pin with the other inputs steady (the Liberty's arcs are characterized so, one input switching, "
           "the others held), and its delay depends on the state of those other inputs. The set takes every input in "

@@ -14,7 +14,7 @@ From `make compressors` (compressors/bench.py, extracted netlists; method and ev
 |---|---|---|
 | transistors (CDL) | 28 | |
 | area (um^2) | 116.12 | |
-| worst delay, ps (path) | 2475 (X1->C rise, 8 paths without a crossing) | 1934 (X1->C rise, 8 paths without a crossing) |
+| worst delay, ps (path) | 2554 (X4->S fall; 10101->10111; 80 steps with a problem) | 2335 (X1->S fall; 01011->11011; 80 steps with a problem) |
 | average power at 1 MHz, uW | 31.609 (retry rshunt=1e12, 200p step; plain run: (exit 1: Timestep too small; time = 1.50011e-05)) | |
 | outputs full swing | **NO** | **NO** |
 | CO at CI toggles | 28 mV, independent | 34 mV, independent |

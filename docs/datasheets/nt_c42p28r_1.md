@@ -14,8 +14,8 @@ From `make compressors` (compressors/bench.py, extracted netlists; method and ev
 |---|---|---|
 | transistors (CDL) | 36 | |
 | area (um^2) | 145.15 | |
-| worst delay, ps (path) | 1520 (X1->CO fall, 12 paths without a crossing) | 2585 (X1->C rise, 8 paths without a crossing) |
-| average power at 1 MHz, uW | 12.012 | |
+| worst delay, ps (path) | 2893 (X2->C fall; 10010->11010; 113 steps with a problem) | 2807 (X1->C rise; 01101->11101; 84 steps with a problem) |
+| average power at 1 MHz, uW | 12.015 (retry rshunt=1e12; plain run: (exit 1: Timestep too small; time = 2.90017e-05)) | |
 | outputs full swing | yes | **NO** |
 | CO at CI toggles | 0 mV, independent | 1 mV, independent |
 | chain of 8, every CO right and still at CI toggles | yes | |

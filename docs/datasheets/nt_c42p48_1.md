@@ -14,7 +14,7 @@ From `make compressors` (compressors/bench.py, extracted netlists; method and ev
 |---|---|---|
 | transistors (CDL) | 48 | |
 | area (um^2) | 212.89 | |
-| worst delay, ps (path) | 789 (X4->S rise) | 1219 (X4->S rise) |
+| worst delay, ps (path) | 785 (X4->S rise; 00000->00010) | 1229 (X2->S rise; 01010->00010) |
 | average power at 1 MHz, uW | 0.025 | |
 | outputs full swing | yes | yes |
 | CO at CI toggles | 3 mV, independent | 3 mV, independent |
