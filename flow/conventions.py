@@ -372,9 +372,13 @@ def measure(netlist, corner, row, slews, load, workdir, ours=True, shape=None):
                 d["scan"].update({("shaped", w): sum(rf) / 2 * 1e3 for w, rf in sc.items()})
         res[f"C({pin})"] = d
     parts = leak_parts(netlist, corner, row, _wd(workdir, "leak", "tran"))
-    d = {"kitlike": _mean([p["vdd"] + p["inputs"] for p in parts])}
+    d = {"kitlike": _mean([p["vdd"] + p["inputs"] for p in parts]),
+         "states": [dict(state=p["state"], kitlike=p["vdd"] + p["inputs"]) for p in parts]}
     if ours:
-        d["ours"] = _mean([p for _, p in spice.leakage(netlist, corner, row, _wd(workdir, "leak", "ours"))])
+        per_state = spice.leakage(netlist, corner, row, _wd(workdir, "leak", "ours"))
+        d["ours"] = _mean([p for _, p in per_state])
+        for st, (state, p) in zip(d["states"], per_state):
+            st["ours"] = p
         vdd_share = _mean([p["vdd"] for p in parts])
         if abs(vdd_share - d["ours"]) > 0.01 * abs(d["ours"]) + 0.01:
             raise RuntimeError(f"{row['name']}: VDD share {vdd_share:.4g} pW of the per-source deck differs from "
@@ -418,6 +422,18 @@ def ours_only(netlist, corner, row, workdir):
     return res
 
 
+def state_leakage(cell):
+    """[(input state {pin: 0/1}, pW)] of a Liberty cell's leakage_power groups (output literals of `when` left
+    out; the kit writes A*B for A&B)."""
+    if cell is None:
+        return None
+    out = []
+    for g in cell.sub("leakage_power"):
+        when = g.attrs["when"].strip('"').replace("*", "&")
+        out.append(({t.lstrip("!"): 0 if t.startswith("!") else 1 for t in when.split("&")}, float(g.attrs["value"])))
+    return out
+
+
 def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
     """{corner: [row dict]} with one row per (cell, quantity): kit, ours_kit, kitlike_kit, lib, kitlike_ours."""
     import datasheets as D
@@ -453,7 +469,10 @@ def run(corners=CORNERS, names=None, workroot=None, with_ours=True):
                     lib = D.Lib.pin_cap(ocell, q[2:-1]) * 1e3 if ocell is not None else None
                 rows.append(dict(cell=row["name"], kit_cell=kc, q=q, kit=kit, ours_kit=mk[q]["ours"],
                                  kitlike_kit=mk[q]["kitlike"], kitlike_op=mk[q].get("kitlike_op"), scan=mk[q].get("scan"), lib=lib, ours_cdl=ms[q] if ms else None,
-                                 kitlike_ours=mo[q]["kitlike"] if mo else None))
+                                 kitlike_ours=mo[q]["kitlike"] if mo else None,
+                                 states=dict(kit=mk[q].get("states"), ours=mo[q].get("states") if mo else None,
+                                             kitlib=state_leakage(kcell), lib=state_leakage(ocell))
+                                 if q == "leakage" else None))
             line = "  ".join(f"{r['q']} kit {r['kit']:.4g} ours-on-kit {r['ours_kit']:.4g} "
                              f"(x{r['ours_kit'] / r['kit']:.2f}) kit-like {r['kitlike_kit']:.4g}"
                              + (f" ours {r['lib']:.4g} kit-like-on-ours {r['kitlike_ours']:.4g}" if r["lib"] is not None else "")
@@ -529,6 +548,7 @@ def stimulus_check(corners=CORNERS, workroot=None):
 COLS = ("cell", "kit cell", "quantity", "kit Liberty", "ours on kit", "ours / kit", "kit-like on kit",
         "kit-like / kit", "ours on our CDL", "our Liberty", "kit-like on ours")
 EXAMPLE = ("nt_nand2_1", "C(A)")   # the row the doc takes apart factor by factor
+EXAMPLE_STATE = {"A": 1, "B": 1}   # and the leakage state it quotes
 
 
 def table_lines(rows):
@@ -605,6 +625,18 @@ def write_doc(table, path=DOC):
                      f"{ex['ours_cdl'] / ex['ours_kit']:.2f} (our devices: ours on our CDL / on the kit cell) x "
                      f"{ex['lib'] / ex['ours_cdl']:.2f} (our layout parasitics: Liberty / CDL); the kit-like method on our "
                      f"cell reads {ex['kitlike_ours']:.3g} fF, {ex['kitlike_ours'] / ex['kit']:.2f} x the kit's.")
+        exl = next((r for r in rows if (r["cell"], r["q"]) == (EXAMPLE[0], "leakage") and r["states"]
+                    and r["states"]["ours"] and r["states"]["lib"]), None)
+        if exl:
+            def pick(pairs, st):
+                return next(v for k, v in pairs if all(k.get(p) == x for p, x in st.items()))
+            st = EXAMPLE_STATE
+            kst = next(x for x in exl["states"]["kit"] if x["state"] == st)
+            ost = next(x for x in exl["states"]["ours"] if x["state"] == st)
+            name = "&".join(p if v else "!" + p for p, v in st.items())
+            L.append(f"* {exl['cell']} leakage in state {name}: the kit's Liberty {pick(exl['states']['kitlib'], st):.4g} pW; "
+                     f"on the kit cell our method {kst['ours']:.4g} pW, every source {kst['kitlike']:.4g} pW; our cell: "
+                     f"Liberty {pick(exl['states']['lib'], st):.4g} pW, every source {ost['kitlike']:.4g} pW.")
         L.append("")
         L += table_lines(rows) + [""]
     L += scan_lines(table)
