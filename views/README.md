@@ -21,8 +21,15 @@ Everything here is generated; the generators live next to their outputs. Make li
   every core), longest first; one line per cell as it finishes.
   `.option method=gear reltol=1e-5 trtol=1` (within 1 % of a 0.5 ps fixed-step reference).
 * Grids: slews 0.01 ... 1.5 ns; loads 0.5 ... 80 fF times the drive label.
-* Internal energy (pJ): VDD energy over the edge, leakage taken off, minus C_load*VDD^2 on a rising
-  output. Input capacitance: charge into the pin over a full edge / VDD at the smallest load.
+* Internal energy (pJ): VDD energy over the edge, leakage taken off, minus C_load*VDD^2 on every rising
+  output; the Liberty writer splits it equally among the outputs that toggle with that edge (OpenSTA adds
+  the internal power of every toggling output: the event counts once; before this the whole cell energy
+  stood in each toggling output's table, x1.65-x2.0 too much for ha, fa, fapass and the compressors).
+  Input capacitance: charge into the pin over a full edge / VDD at the smallest load.
+* `when` groups: states of one input/output pair whose tables agree within 5 % (every number; the
+  derivation's VAL_TOL) share one group, `when` = the OR of the states (timing tables: their max; power:
+  their mean); the default arc stays the worst (timing) / mean (power) of all states. Tables take
+  index_1/index_2 from their template.
   Leakage: one transient per cell (one copy per input state) to 1 ms, mean supply current over 0.9-1 ms, checked settled against 90-100 us.
 * Thresholds and units as the kit Liberty (50 % delay, 20-80 % slew, 1ns/1pF/1pW/1uA).
 * ngspice runs with `OMP_WAIT_POLICY=passive OMP_NUM_THREADS=1`: its OpenMP threads otherwise spin
