@@ -50,9 +50,12 @@ import lcjudge  # noqa: E402
 DEFAULT_SEED = 1
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 SETTLE_MIN = 0.3e-9   # s: shortest quiet time after a ramp (lcsim doubles it while outputs have not settled)
+# transitions after the delay before the window ends: timing runs settle within 0.2 % VDD (4: 80 % -> 99.8 %
+# takes ~3.3 transitions of an RC tail), capacitance runs within 2 % (2.5)
+TIMING_TAILS, CAP_TAILS = 4, 2.5
 
 
-def settle_time(lib, cell, inp, slews, load, ramp):
+def settle_time(lib, cell, inp, slews, load, ramp, tails):
     """A first guess of the quiet time the outputs need after a ramp, from the Liberty's own tables (it
     only sizes the window: lcsim checks the outputs settled and doubles it when not): delay plus
     `tails` transitions, less half the ramp, worst over the outputs and `slews`."""
@@ -61,7 +64,7 @@ def settle_time(lib, cell, inp, slews, load, ramp):
         for o, g in c.timing(inp):
             d = max(c.table(g, q)(s, load(o)) for q in ("cell_rise", "cell_fall") if c.table(g, q))
             tr = max(c.table(g, q)(s, load(o)) for q in ("rise_transition", "fall_transition") if c.table(g, q))
-            worst = max(worst, 0.2e-9 + (d + 4 * tr) * lib.time - ramp(s * lib.time) / 2)
+            worst = max(worst, 0.2e-9 + (d + tails * tr) * lib.time - ramp(s * lib.time) / 2)
     return worst
 
 
@@ -128,7 +131,7 @@ def plan(lib, cell, seed, netlist, pair=None):
             states.update({_key(s): s for s in c.when_states(g.get("when"), i)})
     timing = dict(base, input=i, output=o, states=[states[k] for k in sorted(states)],
                   slew=p["slew"] * lib.time, load=p["load"] * lib.cap,
-                  settle=settle_time(lib, cell, i, [p["slew"]], lambda _: p["load"], ramp))
+                  settle=settle_time(lib, cell, i, [p["slew"]], lambda _: p["load"], ramp, TIMING_TAILS))
     # capacitance: every side state of the input that toggles some output, at every grid slew, each output
     # at the smallest load of its table
     cs = [s for s in c.side_states(i) if c.toggles(i, s)]
@@ -140,7 +143,7 @@ def plan(lib, cell, seed, netlist, pair=None):
         tb = c.table(gs[0][1], "cell_rise") or c.table(gs[0][1], "cell_fall")
         loads[oo] = tb.i2[0] * lib.cap
     cap = dict(base, input=i, states=cs, slews=[s * lib.time for s in slews], loads=loads,
-               settle=settle_time(lib, cell, i, slews, lambda oo: loads[oo] / lib.cap, ramp))
+               settle=settle_time(lib, cell, i, slews, lambda oo: loads[oo] / lib.cap, ramp, CAP_TAILS))
     leak = dict(base, states=list(c.all_states()), load=min(loads.values()))
     return dict(cell=cell, pick=p, timing=timing, cap=cap, leak=leak)
 
