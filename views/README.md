@@ -74,6 +74,9 @@ slew derate, units, `nom_voltage`, `nom_temperature`, the model section named in
   source current): exact at any step, so the capacitance runs can take long steps.
 * Limits (tech/signoff.py `LIBCHECK_*`, relative to the simulation, 9 digits): timing 8 %, internal power
   10 % (denominator at least 0.25 x C_in*VDD^2: internal energies cross zero), capacitance 5 %, leakage 2 %.
+* Cost (seed 1, NT_JOBS=2, shared machine at load ~20): ngspice 140 / 124 / 131 CPU-s at typ / slow / fast
+  (~400 CPU-s, 75-81 s wall per corner), two thirds of it the three compressors' capacitance runs (16
+  states x 7 slews, each from its DC point); tests/test_libcheck.py runs one test per corner and cell.
 
 ## Fixed: nt_fapass S fall (was the one red line of the table-structure check)
 With the 6 T pass-XOR pairs (fa_pass22), S of nt_fapass_1/2 had a fall_transition that *fell* with
