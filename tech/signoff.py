@@ -65,6 +65,17 @@ LIBCHECK_CAP_TOL = 0.05       # rise/fall_capacitance (mean), ranges, capacitanc
 LIBCHECK_LEAK_TOL = 0.02      # leakage_power per state, cell_leakage_power: the DC point agrees with a 1 ms transient
 #                               to 0.03 %; 2 % still catches another corner's or temperature's leakage
 LIBCHECK_LEAK_FLOOR = 1e-12   # W: error denominator at least 1 pW (the smallest state leaks 6.9 pW, nor2 fast)
+# docs/compressors.md re-derived in CI (verification/libcheck/compressor_figures.py, nt_c42cfa_1): an independent
+# deck on the same extracted netlists agrees with the bench to 0.05 % (worst delay 573.2 vs 572.9 ps) and 0.004 %
+# (1 MHz power), the doc's printing rounds by < 0.1 % (ps, 4 digits), and a re-extraction reorders Magic's
+# parasitics without moving either. 5 % is over 50 x that, and still fails a figure off by a tenth, let alone by
+# a factor of 2 (delay, power; relative to the re-simulation; sampled delay steps may not exceed the doc's worst
+# by more).
+DOC_FIGURE_TOL = 0.05
+# ... the doc's worst output levels, absolute, as a fraction of VDD: the two decks' settled levels agree within
+# 3 uV and the doc prints 1 mV steps; 0.01 VDD (10.8 mV at slow) is 1/20 of the 0.2 VDD between a rail and the
+# level gate, so any level moved towards the gate is caught.
+DOC_LEVEL_TOL = 0.01
 
 
 def corner(name):

@@ -19,6 +19,7 @@ MUT = "tests/test_mutations.py"
 DRC = "tests/test_drc_runner.py"
 DEMO_U = "tests/test_demo_units.py"
 DEMO = "tests/test_demo.py"
+CFIG = "tests/test_compressor_figures.py"
 
 
 def _g(gate, limit, check, side, *tests):
@@ -86,6 +87,19 @@ GATES = [
     _g("Cout independent of Cin", f"CO keeps its value and moves < {S.COUT_EXCURSION} VDD at a CI toggle",
        "compressors/bench.py co_at_ci_toggle", "0.101 VDD fails, 0.099 passes, CO at 0 and 1, up and down; a flip fails",
        f"{NUM}::test_cout_judge", f"{NUM}::test_cout_judge_flip", f"{NUM}::test_cout_end_to_end"),
+    # docs/compressors.md re-derived independently (issue 12): nt_c42cfa_1 re-simulated by its own decks
+    _g("compressor doc: worst delay and 1 MHz power", f"within {S.DOC_FIGURE_TOL:.0%} of the re-simulation (typ)",
+       "verification/libcheck/compressor_figures.py rel_ok",
+       "1.05 x tol above and below fails, 0.95 x passes (delay, power); delay x2, power x2 and /2 fail",
+       f"{CFIG}::test_just_past_each_tolerance", f"{CFIG}::test_damaged_doc_is_caught",
+       f"{CFIG}::test_committed_doc_is_rederived"),
+    _g("compressor doc: worst path name", "exactly the re-derived output that crossed last and its edge",
+       "verification/libcheck/compressor_figures.py judge", "another output, the other edge fail",
+       f"{CFIG}::test_damaged_doc_is_caught"),
+    _g("compressor doc: output levels", f"verdicts and full-swing flags exact; worst S/C/CO at slow within "
+       f"{S.DOC_LEVEL_TOL} VDD", "verification/libcheck/compressor_figures.py abs_ok",
+       "1.05 x tol above and below fails, 0.95 x passes (worst high, worst low); a verdict, a flag, a level flipped fail",
+       f"{CFIG}::test_just_past_each_tolerance", f"{CFIG}::test_damaged_doc_is_caught"),
     # --- row template deck
     _g("R1 rail width", f"{T.RAIL_W} um (template RAIL_W)", "verification/template/template.drc R1",
        f"{STEP} wider and narrower at either edge, VSS and VDD; the same edit of 0 passes",

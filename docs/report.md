@@ -46,12 +46,21 @@ Every gate of the library, its limit (from tech/signoff.py or tech/template.py),
 | sim level high | >= 0.8 VDD | verification/sim/run_sim.py level_ok | 0.79 VDD fails, 0.80 and 0.81 pass, typ and slow | `tests/test_gates_numeric.py::test_level_judge`<br>`tests/test_gates_numeric.py::test_sim_levels_end_to_end` |
 | sim level low | <= 0.2 VDD | verification/sim/run_sim.py level_ok | 0.21 VDD fails, 0.20 and 0.19 pass, typ and slow | `tests/test_gates_numeric.py::test_level_judge`<br>`tests/test_gates_numeric.py::test_sim_levels_end_to_end` |
 | Liberty vs re-simulation | 10% of the simulation | characterization/resim.py judge | cell_rise, cell_fall, rise/fall_transition, Liberty above and below: 10.5 % fails, 9.5 % passes | `tests/test_gates_numeric.py::test_resim_judge`<br>`tests/test_gates_numeric.py::test_resim_end_to_end`<br>`tests/test_liberty.py::test_mutation_halved_delay_is_caught` |
+| Liberty timing vs independent simulation | 8% of the simulation, every `when` state and the default (= worst state) | verification/libcheck/lcjudge.py judge_timing | each of cell_rise/fall, rise/fall_transition above and below: 1.05 x tol fails, 0.95 x passes; a table x2, cell_rise <-> cell_fall swapped, the default = MIN of its states fail | `tests/test_libcheck.py::test_timing_tolerance_just_past`<br>`tests/test_libcheck.py::test_damaged_timing_table_doubled`<br>`tests/test_libcheck.py::test_damaged_rise_fall_swapped`<br>`tests/test_libcheck.py::test_damaged_default_is_min`<br>`tests/test_libcheck.py::test_judge_limits_are_inclusive`<br>`tests/test_libcheck.py::test_committed_liberty_passes` |
+| Liberty timing_sense | the direction the output moves in every simulated state (non_unate: states differ) | verification/libcheck/lcjudge.py judge_sense | each `when` group's sense swapped fails; a unate default over states of both senses fails | `tests/test_libcheck.py::test_damaged_sense_swapped` |
+| Liberty `when` coverage | every pair's `when` groups hold in sensitizing states only and cover them all | verification/libcheck/lcjudge.py judge_when | a group moved onto a state that does not toggle the output (leaving one uncovered) fails | `tests/test_libcheck.py::test_damaged_when_coverage` |
+| Liberty internal power vs independent simulation | 10% of the simulation (floor 0.25 x C_in VDD^2), summed over the toggling outputs | verification/libcheck/lcjudge.py judge_power | rise and fall power above and below: 1.05 x tol fails, 0.95 x passes; each output's table x the number of toggling outputs (the cell's energy counted per output) fails | `tests/test_libcheck.py::test_power_tolerance_just_past`<br>`tests/test_libcheck.py::test_damaged_power_not_split`<br>`tests/test_libcheck.py::test_judge_limits_are_inclusive` |
+| Liberty pin capacitance vs independent simulation | 5% of the simulated mean; ranges = simulated min/max | verification/libcheck/lcjudge.py judge_capacitance | rise and fall above and below: 1.05 x tol fails, 0.95 x passes; x2 fails (also through the CLI: exit 1) | `tests/test_libcheck.py::test_capacitance_tolerance_just_past`<br>`tests/test_libcheck.py::test_damaged_capacitance_and_leakage`<br>`tests/test_libcheck.py::test_cli_exits_1_on_a_damaged_file`<br>`tests/test_libcheck.py::test_judge_limits_are_inclusive` |
+| Liberty leakage vs independent simulation | 2% of the simulated state (floor 1 pW) | verification/libcheck/lcjudge.py judge_leakage | one state above and below: 1.05 x tol fails, 0.95 x passes; one state x2 fails | `tests/test_libcheck.py::test_leakage_tolerance_just_past`<br>`tests/test_libcheck.py::test_damaged_capacitance_and_leakage`<br>`tests/test_libcheck.py::test_judge_limits_are_inclusive` |
 | Liberty regenerated equals committed | REGEN_TOL 2e-3 (views/lib/make_liberty.py), floor 1e-6 | views/lib/make_liberty.py same_number | +-1.05 x tol fails, +-0.95 x passes, both signs; the floor likewise | `tests/test_gates_numeric.py::test_regen_judge`<br>`tests/test_gates_numeric.py::test_regen_judge_at_the_limit_and_the_floor`<br>`tests/test_gates_numeric.py::test_regen_end_to_end` |
 | netlist fingerprint | FINGERPRINT_TOL 1e-3 (characterization/spice.py) on the R and C sums; structure exact | views/lib/libchecks.py fingerprint_mismatch | R and C sums +-1.05 x tol fail, +-0.95 x pass; changed structure fails | `tests/test_gates_numeric.py::test_fingerprint_judge`<br>`tests/test_gates_numeric.py::test_fingerprint_judge_structure`<br>`tests/test_gates_numeric.py::test_fingerprint_end_to_end` |
 | delay and transition grow with the load | strictly increasing along every table row | views/lib/libchecks.py non_increasing_steps | an equal step fails, the smallest printed step passes | `tests/test_gates_numeric.py::test_monotone_judge`<br>`tests/test_gates_numeric.py::test_monotone_end_to_end` |
 | characterization output settled | within 0.02 VDD of the rail at a window's end | characterization/spice.py settled | both rails, above and below, typ/slow/fast: 0.021 VDD fails, 0.019 passes | `tests/test_gates_numeric.py::test_settle_judge`<br>`tests/test_gates_numeric.py::test_settle_end_to_end` |
 | leakage settled | two windows within 1% (floor 0.01 pW) | characterization/spice.py leak_settled | +-1.05 x fails, +-0.95 x passes, relative and floor | `tests/test_gates_numeric.py::test_leak_settled_judge`<br>`tests/test_gates_numeric.py::test_leak_settled_end_to_end` |
 | Cout independent of Cin | CO keeps its value and moves < 0.1 VDD at a CI toggle | compressors/bench.py co_at_ci_toggle | 0.101 VDD fails, 0.099 passes, CO at 0 and 1, up and down; a flip fails | `tests/test_gates_numeric.py::test_cout_judge`<br>`tests/test_gates_numeric.py::test_cout_judge_flip`<br>`tests/test_gates_numeric.py::test_cout_end_to_end` |
+| compressor doc: worst delay and 1 MHz power | within 5% of the re-simulation (typ) | verification/libcheck/compressor_figures.py rel_ok | 1.05 x tol above and below fails, 0.95 x passes (delay, power); delay x2, power x2 and /2 fail | `tests/test_compressor_figures.py::test_just_past_each_tolerance`<br>`tests/test_compressor_figures.py::test_damaged_doc_is_caught`<br>`tests/test_compressor_figures.py::test_committed_doc_is_rederived` |
+| compressor doc: worst path name | exactly the re-derived output that crossed last and its edge | verification/libcheck/compressor_figures.py judge | another output, the other edge fail | `tests/test_compressor_figures.py::test_damaged_doc_is_caught` |
+| compressor doc: output levels | verdicts and full-swing flags exact; worst S/C/CO at slow within 0.01 VDD | verification/libcheck/compressor_figures.py abs_ok | 1.05 x tol above and below fails, 0.95 x passes (worst high, worst low); a verdict, a flag, a level flipped fail | `tests/test_compressor_figures.py::test_just_past_each_tolerance`<br>`tests/test_compressor_figures.py::test_damaged_doc_is_caught` |
 | R1 rail width | 0.48 um (template RAIL_W) | verification/template/template.drc R1 | one grid step (0.005 um) wider and narrower at either edge, VSS and VDD; the same edit of 0 passes | `tests/test_template_deck.py::test_one_grid_step_past_the_gate_fails`<br>`tests/test_template_deck.py::test_same_edit_at_the_gate_value_passes` |
 | R1 rail centre | y = 0 and 5.04 um | template.drc R1 | one grid step (0.005 um) off-centre either way, VSS and VDD | `tests/test_template_deck.py::test_one_grid_step_past_the_gate_fails` |
 | R1 Metal1 inside the cell | prBoundary widened by the rails | template.drc R1 | one grid step (0.005 um) outside | `tests/test_template_deck.py::test_one_grid_step_past_the_gate_fails`<br>`tests/test_template_deck.py::test_same_edit_at_the_gate_value_passes` |
