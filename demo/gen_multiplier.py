@@ -14,8 +14,8 @@ COMPRESSORS = {   # topology -> cell name (pins X1 X2 X3 X4 CI -> S C CO)
     "p28r": "nt_c42p28r_1", "p48": "nt_c42p48_1",
 }
 LOGIC = {"p28r": "p28", "p48": "p28"}       # topologies sharing the logic of another (compressors/logic.TOPOLOGIES)
-# The default: the fastest topology that passes every check: nt_c42cfa_1 (docs/compressors.md: 527 ps typ,
-# 837 ps slow, lowest power; xm3 654/1033, x2 665/1196). cfa, xm3 and x2 are wider than the 28.80 um gap
+# The default: the fastest topology that passes every check: nt_c42cfa_1 (docs/compressors.md: 573 ps typ,
+# 909 ps slow, lowest power; xm3 659/1039, x2 750/1311). cfa, xm3 and x2 are wider than the 28.80 um gap
 # between two taps of a row; demo/platform/tapcell.tcl pre-places such cells before the taps (fit stage:
 # all five place). p28 is not full swing and p28r fails at the slow corner (compressors/rows.py).
 DEFAULT_COMPRESSOR = "cfa"
