@@ -12,8 +12,9 @@ another route that shares no code and no modelling choice with it:
   * the side inputs are not chosen per stage from the Liberty but as a real input vector of the block: every
     assignment of the other inputs in the end port's fan-in cone (exhaustive up to 2^16, else a fixed-seed
     sample of 65536) is simulated in Icarus on 6_final.v with the cells' Verilog models and their path delays
-    (-gspecify), the start port toggled with OpenSTA's edge; the K assignments whose end port settles last
-    with OpenSTA's edge are the candidates;
+    (-gspecify), the start port toggled with OpenSTA's edge; among the assignments under which the end port
+    makes OpenSTA's edge, the K whose end port settles last among those under which the most pins of OpenSTA's
+    path make their reported edges, and the K slowest of all, are the candidates;
   * each candidate runs in ngspice on the whole routed block (block_power.block_deck: every cell extracted,
     every net its SPEF RC with the couplings as capacitors, every real fan-out, the SDC's input transition
     and output load), supplies ramped from 0 (uic), the vector settled, then the start port's edge; delay =
@@ -35,7 +36,8 @@ sys.path.insert(0, HERE)
 import block_power as B  # noqa: E402   (our own Verilog/SPEF readers and block deck)
 from block_power import C, S  # noqa: E402
 
-CANDIDATES = 3          # vectors simulated in ngspice (the slowest in Icarus)
+CANDIDATES = 2          # vectors simulated in ngspice: this many following OpenSTA's path furthest + as many of
+                        # all, the slowest in Icarus of each
 EXHAUSTIVE = 16         # side inputs up to this many: every assignment; more: SAMPLE of them
 SAMPLE = 65536
 SEED = 12
@@ -130,9 +132,9 @@ def search_bench(netlist, path, side, assignments, hexfile):
     groups = B._port_groups(netlist)
     conn = ", ".join(f".{n}({{{', '.join(_bit(netlist, b) for b in bits)}}})" for n, bits in groups)
     lines = ["`timescale 1ps/1ps", "module tb;", f"  reg [{len(ins) - 1}:0] v;",
-             f"  wire [{len(netlist['outputs']) - 1}:0] o;", "  integer k, t0, last;", "  reg [63:0] i;",
-             f"  reg [63:0] asg [0:{len(assignments) - 1}];", "  reg before;",
-             f"  {netlist['top']} dut ({conn});", f"  always @({_bit(netlist, path['end'])}) last = $time;",
+             f"  wire [{len(netlist['outputs']) - 1}:0] o;", "  integer k, t0, t_last;", "  reg [63:0] i;",
+             f"  reg [63:0] asg [0:{len(assignments) - 1}];", "  reg was;",
+             f"  {netlist['top']} dut ({conn});", f"  always @({_bit(netlist, path['end'])}) t_last = $time;",
              "  initial begin", "    v = 0;"]
     lines.append(f'    $readmemh("{hexfile}", asg);')
     lines.append("    for (k = 0; k < %d; k = k + 1) begin" % len(assignments))
@@ -140,12 +142,26 @@ def search_bench(netlist, path, side, assignments, hexfile):
     for b, p in enumerate(side):
         lines.append(f"      v[{idx[p]}] = i[{b}];")
     end = _bit(netlist, path["end"])
+    # the nets of OpenSTA's path pins (cell outputs), each must make its reported edge for a PATH hit
+    nets = {f"{inst}/{q}": n for _, inst, pins in netlist["insts"] for q, n in pins.items()}
+    on_path = [(f"dut.{_esc(nets[p])}", r) for p, _, r in path["pins"][1:-1] if p in nets]
+    lines[lines.index("  reg was;")] = f"  reg was; reg [{max(len(on_path), 1) - 1}:0] pw;"
     lines += [f"      v[{s}] = {0 if path['start_rise'] else 1};", f"      #{SETTLE_PS};",
-              f"      before = {end}; t0 = $time; last = t0;", f"      v[{s}] = {1 if path['start_rise'] else 0};",
-              f"      #{SETTLE_PS};",
-              f"      if (before === {0 if path['end_rise'] else 1} && {end} === {1 if path['end_rise'] else 0})",
-              "        $display(\"HIT %0d %0d\", i, last - t0);", "    end", "    $finish;", "  end", "endmodule"]
+              f"      was = {end}; t0 = $time; t_last = t0;"]
+    lines += [f"      pw[{j}] = {n};" for j, (n, _) in enumerate(on_path)]
+    lines += [f"      v[{s}] = {1 if path['start_rise'] else 0};", f"      #{SETTLE_PS};"]
+    # how many of the path's pins make their reported edge (OpenSTA's path as far as the vector follows it)
+    count = " + ".join(f"((pw[{j}] === 1'b{0 if r else 1} && {n} === 1'b{1 if r else 0}) ? 32'd1 : 32'd0)"
+                       for j, (n, r) in enumerate(on_path))
+    lines += [f"      if (was === {0 if path['end_rise'] else 1} && {end} === {1 if path['end_rise'] else 0})",
+              f"        $display(\"HIT %0d %0d %0d\", i, t_last - t0, {count or '0'});", "    end",
+              "    $finish;", "  end", "endmodule"]
     return "\n".join(lines) + "\n"
+
+
+def _esc(name):
+    """A net name as a Verilog identifier (escaped when it is not a simple one)."""
+    return name if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*(\[\d+\])?", name) else "\\" + name + " "
 
 
 def _bit(netlist, port):
@@ -177,11 +193,16 @@ def candidates(res, models, netlist, path, d, k=CANDIDATES, seed=SEED):
     if r.returncode:
         raise RuntimeError(f"iverilog failed: {r.stderr[-2000:]}")
     r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True, cwd=d)
-    hits = [(int(a), int(b)) for a, b in re.findall(r"^HIT (\d+) (\d+)", r.stdout, re.M)]
+    hits = [(int(a), int(b), int(c)) for a, b, c in re.findall(r"^HIT (\d+) (\d+) (\d+)", r.stdout, re.M)]
     if r.returncode or not hits:
         raise RuntimeError(f"no vector moves {path['end']} with OpenSTA's edge ({r.returncode}): {r.stdout[-500:]}")
-    best = sorted(hits, key=lambda h: (-h[1], h[0]))[:k]
-    return side, best, len(hits), len(assignments)
+    most = max(h[2] for h in hits)
+    # the K slowest of the vectors that follow OpenSTA's path furthest, and the K slowest of all
+    best = sorted((h for h in hits if h[2] == most), key=lambda h: (-h[1], h[0]))[:k]
+    best += [h for h in sorted(hits, key=lambda h: (-h[1], h[0])) if h not in best][:k]
+    return side, [(a, b) for a, b, _ in best], dict(end_edge=len(hits), path_pins=len(path["pins"]) - 2,
+                                                    path_pins_followed=most, tried=len(assignments),
+                                                    following_most=sum(1 for h in hits if h[2] == most))
 
 
 def spice_delay(res, netlist, spef, delim, pex, lib, path, side, assignment, corner, d):
@@ -214,7 +235,7 @@ def measure(res, lib, models, pex, out, corner="typ", k=CANDIDATES, top=None):
     netlist = B.read_verilog(os.path.join(res, "6_final.v"), top)
     path = sta_path(res, lib, os.path.join(out, "sta"), netlist["top"])
     t = time.monotonic()
-    side, best, hits, tried = candidates(res, models, netlist, path, os.path.join(out, "search"), k)
+    side, best, counts = candidates(res, models, netlist, path, os.path.join(out, "search"), k)
     search_s = time.monotonic() - t
     spef, delim = B.read_spef(os.path.join(res, "6_final.spef"))
     runs = []
@@ -225,7 +246,7 @@ def measure(res, lib, models, pex, out, corner="typ", k=CANDIDATES, top=None):
                          spice_ns=round(dly, 4), end_level=round(vend, 3), wall_s=round(wall, 1), cpu_s=round(cpu, 1)))
     worst = max(runs, key=lambda r: r["spice_ns"])
     r = dict(corner=corner, top=netlist["top"], path={k: v for k, v in path.items() if k != "pins"},
-             side_inputs=side, assignments_tried=tried, assignments_with_edge=hits, search_s=round(search_s, 1),
+             side_inputs=side, search=counts, search_s=round(search_s, 1),
              candidates=runs, spice_ns=worst["spice_ns"], over_sta=worst["spice_ns"] / path["arrival"])
     with open(os.path.join(out, "block_path.json"), "w") as f:
         json.dump(r, f, indent=1, sort_keys=True)
@@ -273,8 +294,10 @@ def damage_doc_path(text, corner, factor):
 def summary(r):
     p = r["path"]
     return (f"{r['top']} {r['corner']}: OpenSTA {p['start']} {'^' if p['start_rise'] else 'v'} -> {p['end']} "
-            f"{'^' if p['end_rise'] else 'v'} {p['arrival']:.3f} ns; {r['assignments_with_edge']} of "
-            f"{r['assignments_tried']} vectors of {len(r['side_inputs'])} side inputs give that edge (Icarus "
+            f"{'^' if p['end_rise'] else 'v'} {p['arrival']:.3f} ns; {r['search']['end_edge']} of "
+            f"{r['search']['tried']} vectors of {len(r['side_inputs'])} side inputs give that edge, "
+            f"{r['search']['following_most']} of them follow {r['search']['path_pins_followed']} of the "
+            f"{r['search']['path_pins']} path pins with OpenSTA's edges (Icarus "
             f"{r['search_s']} s); ngspice of the whole block, slowest {len(r['candidates'])}: " +
             ", ".join(f"{c['spice_ns']:.3f} ns (Icarus {c['icarus_ns']:.3f}, {c['cpu_s']} s CPU)" for c in r["candidates"]) +
             f"; worst {r['spice_ns']:.3f} ns = {r['over_sta']:.3f} x OpenSTA")

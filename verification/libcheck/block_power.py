@@ -23,9 +23,18 @@ OpenSTA on the same block, typ Liberty, 6_final.sdc, SPEF:
   (a) `set_power_activity -input -activity A` propagated (the doc's method, docs/multiplier.md);
   (b) the same vectors: Icarus on 6_final.v with the cells' Verilog models -> VCD of the measured window ->
       read_vcd -> report_power, once with zero delays (functional toggles only) and once with the models'
-      specify delays (-gspecify: glitches as the timing model makes them).
-SPICE vs (b, delays) judges the Liberty's power model; (b, delays) vs (b, zero) is the glitch share;
-(b) vs (a) is OpenSTA's activity estimate.
+      specify delays (-gspecify: glitches as the timing model makes them);
+  (c) the very toggles of the ngspice run: every net driver's voltage saved (rawfile), its VDD/2 crossings
+      written as a VCD of every pin -> read_vcd -> report_power (also for each half of the window).
+SPICE vs (c) judges the Liberty's power model alone (same toggles, glitches included: signoff.BLOCK_POWER_TOL);
+(c) vs (b) is how well the models' delays reproduce the glitches; (b) vs (a) is OpenSTA's activity estimate
+(probabilistic propagation through the XOR-rich compressors), which the doc's figure uses.
+Cost: ~11-13 s CPU per 10 ns period on the 152-cell multiplier (ngspice-45, KLU, one thread); PERIODS = 20 with
+WARMUP = 3 is ~4.5 min CPU. Measured on the multiplier with the double-counting Liberty (before issue 12's fix),
+40 periods: ngspice 0.2615 mW (halves 0.2415 / 0.2815: the vectors' own spread); OpenSTA (c) 1.326 x (halves
+1.316 / 1.334: the comparison converges long before the absolute power), internal 0.244 mW against the 0.159 mW
+ngspice leaves after the switching (x1.53: the double count); (b) 1.139 x with the models' delays, 0.922 x with
+zero delay; (a) 5.41 x: the doc's 1.416 mW.
 """
 import argparse
 import json
@@ -46,7 +55,7 @@ import signoff as S  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "verification", "pex"))
 from run_pex import subckt_ports  # noqa: E402   (name and port order of an extracted netlist's .subckt)
 
-PERIODS = 40        # measured periods (count): CI cost and convergence in verification/libcheck/README-less doc below
+PERIODS = 20        # measured periods (count): ~11-13 s CPU each on the multiplier (block_power.json: wall_s, cpu_s)
 WARMUP = 3          # unmeasured periods first (the supply ramp and the power-up state settle)
 SEED = 12           # fixed seed of the stimulus
 OFFSET = 1.0        # ns into each period at which the inputs toggle
@@ -271,7 +280,7 @@ def block_deck(netlist, spef, delim, pex_dir, waves, corner, t_stop, measures, s
 
     k = 0
     facts = dict(instances=0, cells={}, res=0, gnd_caps=0, cpl_caps=0, cap_total_fF=0.0, unrouted_nets=[])
-    used_nets = set()
+    used_nets, pin_nodes = set(), {}
     for cell, inst, pins in netlist["insts"]:
         name, order = ports[cell]
         conn = []
@@ -286,6 +295,7 @@ def block_deck(netlist, spef, delim, pex_dir, waves, corner, t_stop, measures, s
             if net is not None:
                 used_nets.add(find(net))
             conn.append(pin_node(inst, q, net))
+            pin_nodes[f"{inst}/{q}"] = conn[-1]
         lines.append(f"X{facts['instances']}_{re.sub(r'[^A-Za-z0-9_]', '_', inst)} {' '.join(conn)} {name}")
         facts["instances"] += 1
         facts["cells"][cell] = facts["cells"].get(cell, 0) + 1
@@ -332,32 +342,62 @@ def block_deck(netlist, spef, delim, pex_dir, waves, corner, t_stop, measures, s
     # KLU: the same result as the default sparse solver on this deck, in half the CPU time; steps of at most
     # TMAX (a larger one stalls the supply ramp with KLU)
     lines += [".option method=gear klu", f".tran {TMAX}n {t_stop:.6g}n 0 {TMAX}n uic"]
-    lines += [m(port_node) if callable(m) else m for m in measures]
+    def lookup(name):
+        """The node of a port ('p[15]') or an instance pin ('u66/S')."""
+        if name in pin_nodes:
+            return pin_nodes[name]
+        return port_node(name)
+
+    lines += [m(lookup) if callable(m) else m for m in measures]
     lines.append(".end")
     facts["nodes"] = len(node.ids)
-    return "\n".join(lines) + "\n", facts, port_node
+    return "\n".join(lines) + "\n", facts, lookup
 
 
 def power_deck(netlist, spef, delim, pex_dir, stim, corner, periods, warmup, slew_frac):
-    """The block power deck: STIM (stimulus()) as input edges OFFSET ns into their period, the charge VDD
-    delivers over the measured window, its halves and its CHUNKS tenths."""
+    """The block power deck: STIM (stimulus()) as input edges OFFSET ns into their period; the VDD current and
+    every net driver's voltage saved (the rawfile)."""
     period = S.SDC["period"]
     waves = {p: (init, [T0 + j * period + OFFSET for j in tog]) for p, (init, tog) in stim.items()}
     t_a, t_b = window(periods, warmup)
-    half = (t_a + t_b) / 2
-    meas = [f".measure tran q_all integ i(VDD) from={t_a:.6g}n to={t_b:.6g}n",
-            f".measure tran q_h1 integ i(VDD) from={t_a:.6g}n to={half:.6g}n",
-            f".measure tran q_h2 integ i(VDD) from={half:.6g}n to={t_b:.6g}n"]
-    step = (t_b - t_a) / CHUNKS
-    meas += [f".measure tran q_c{i} integ i(VDD) from={t_a + i * step:.6g}n to={t_a + (i + 1) * step:.6g}n"
-             for i in range(CHUNKS)]
-    text, facts, _ = block_deck(netlist, spef, delim, pex_dir, waves, corner, t_b, meas, slew_frac,
-                                f"Power over {periods} periods after {warmup}.")
-    return text, facts
+    meas = []       # ngspice measures nothing with -r in batch mode: the charge is integrated from the rawfile
+    drivers = driver_pins(netlist, spef, delim)
+    meas.append(lambda n: ".save vdd#branch " + " ".join(f"v({n(p)})" for p in sorted(set(drivers.values()))))
+    text, facts, lookup = block_deck(netlist, spef, delim, pex_dir, waves, corner, t_b, meas, slew_frac,
+                                     f"Power over {periods} periods after {warmup}.")
+    facts["saved"] = {p: lookup(p) for p in sorted(set(drivers.values()))}
+    return text, facts, drivers
 
 
-def run_ngspice(text, d):
-    """ngspice -b in D (the kit's .spiceinit, one OpenMP thread): (rc, log text, wall s, cpu s)."""
+def driver_pins(netlist, spef, delim):
+    """{pin: its net's driver} for every instance pin ('inst/pin') and port of the block: the driver is the
+    SPEF's output connection of the net (an instance output or an input port); nets without a SPEF entry (a
+    dangling output) drive only themselves."""
+    union = dict(netlist["assigns"])
+
+    def find(n):
+        while n in union:
+            n = union[n]
+        return n
+
+    drv = {}
+    for net, d in spef.items():
+        src = [c for c, io in d["conn"] if io == "O" and delim in c] + [c for c, io in d["conn"] if io == "I" and delim not in c]
+        if len(src) == 1:
+            drv[find(net)] = src[0].replace(delim, "/")
+    out = {}
+    for _, inst, pins in netlist["insts"]:
+        for q, net in pins.items():
+            if net not in ("1'b0", "1'b1"):
+                out[f"{inst}/{q}"] = drv.get(find(net), f"{inst}/{q}")
+    for p in netlist["inputs"] + netlist["outputs"]:
+        out[p] = drv.get(find(p), p)
+    return out
+
+
+def run_ngspice(text, d, raw=False):
+    """ngspice -b in D (the kit's .spiceinit, one OpenMP thread), with RAW the saved vectors in D/block.raw:
+    (rc, log text, wall s, cpu s)."""
     os.makedirs(d, exist_ok=True)
     C.need_file(C.NGSPICE_INIT, "the kit's ngspice init file")
     shutil.copyfile(C.NGSPICE_INIT, os.path.join(d, ".spiceinit"))
@@ -365,7 +405,7 @@ def run_ngspice(text, d):
         f.write(text)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.monotonic()
-    p = subprocess.run(["ngspice", "-b", "block.sp"], cwd=d, env=C.spice_env(), capture_output=True, text=True,
+    p = subprocess.run(["ngspice", "-b"] + (["-r", "block.raw"] if raw else []) + ["block.sp"], cwd=d, env=C.spice_env(), capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
     wall = time.monotonic() - t0
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -382,26 +422,122 @@ def spice_power(res, lib, pex_dir, out, periods=PERIODS, warmup=WARMUP, seed=SEE
     net = read_verilog(os.path.join(res, "6_final.v"), top)
     spef, delim = read_spef(os.path.join(res, "6_final.spef"))
     stim = stimulus(net["inputs"], periods, warmup, activity, seed)
-    text, facts = power_deck(net, spef, delim, pex_dir, stim, corner, periods, warmup, liberty_slew_fraction(lib))
-    rc, log, wall, cpu = run_ngspice(text, os.path.join(out, "spice"))
-    got = {k: float(v) for k, v in re.findall(r"^(q_\w+)\s*=\s*(\S+)", log, re.M)}
-    if rc or "q_all" not in got:
-        raise RuntimeError(f"ngspice rc={rc}, no measurement; see {out}/spice/ngspice.log")
+    text, facts, drivers = power_deck(net, spef, delim, pex_dir, stim, corner, periods, warmup,
+                                      liberty_slew_fraction(lib))
+    rc, log, wall, cpu = run_ngspice(text, os.path.join(out, "spice"), raw=True)
+    raw_path = os.path.join(out, "spice", "block.raw")
+    if rc or not os.path.exists(raw_path):
+        raise RuntimeError(f"ngspice rc={rc}, no rawfile; see {out}/spice/ngspice.log")
+    raw = read_raw(raw_path)
     vdd, period = S.corner(corner)["vdd"], S.SDC["period"] * 1e-9
-    pw = lambda q, n: -q * vdd / (n * period)  # noqa: E731   (i(VDD) flows into the source's + terminal)
-    return dict(power_w=pw(got["q_all"], periods), halves_w=[pw(got["q_h1"], periods / 2), pw(got["q_h2"], periods / 2)],
-                chunks_w=[pw(got[f"q_c{i}"], periods / CHUNKS) for i in range(CHUNKS)], wall_s=round(wall, 1),
+    t_a, t_b = window(periods, warmup)
+    if raw["time"][-1] < t_b * 1e-9 * (1 - 1e-9):
+        raise RuntimeError(f"ngspice stopped at {raw['time'][-1]:.4g} s before the window's end; see {out}/spice/ngspice.log")
+    # power = VDD x the charge VDD delivers / the time (i(VDD) flows into the source's + terminal: negative)
+    pw = lambda a, b: -vdd * charge(raw["time"], raw["i(vdd)"], a * 1e-9, b * 1e-9) / ((b - a) * 1e-9)  # noqa: E731
+    half, step = (t_a + t_b) / 2, (t_b - t_a) / CHUNKS
+    got = dict(all=pw(t_a, t_b), h1=pw(t_a, half), h2=pw(half, t_b),
+               chunks=[pw(t_a + i * step, t_a + (i + 1) * step) for i in range(CHUNKS)])
+    edges = {p: crossings(raw["time"], raw[f"v({n})"], vdd / 2) for p, n in facts["saved"].items()}
+    os.remove(raw_path)       # tens of MB: the charge and the crossings are all we keep
+    vcds = {}
+    for tag, (a, b) in (("all", (t_a, t_b)), ("h1", (t_a, (t_a + t_b) / 2)), ("h2", ((t_a + t_b) / 2, t_b))):
+        vcds[tag] = write_vcd(os.path.join(out, "spice", f"spice_{tag}.vcd"), drivers, edges, a, b)
+    return dict(power_w=got["all"], halves_w=[got["h1"], got["h2"]], chunks_w=got["chunks"], wall_s=round(wall, 1),
                 cpu_s=round(cpu, 1), facts=facts, periods=periods, warmup=warmup, seed=seed, corner=corner,
-                activity=activity, top=net["top"],
+                activity=activity, top=net["top"], vcds=vcds,
+                driver_pins=sorted(p for p, q in drivers.items() if "/" in p and p == q),
+                transitions=sum(len([t for t in e[1] if t_a < t <= t_b]) for p, e in edges.items()
+                                if "/" in p and drivers.get(p) == p),
                 toggles={p: len([j for j in t if j >= warmup]) for p, (_, t) in stim.items()})
 
 
+# ----------------------------------------------------------------------------------------- SPICE -> VCD
+def read_raw(path):
+    """ngspice binary rawfile (one real transient) -> {vector name: numpy array}, 'time' among them."""
+    import numpy as np
+    with open(path, "rb") as f:
+        data = f.read()
+    head, _, body = data.partition(b"Binary:\n")
+    text = head.decode("latin-1")
+    nv = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
+    npts = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", text.split("Variables:", 2)[-1], re.M)[:nv]
+    if "complex" in re.search(r"Flags:\s*(.*)", text).group(1) or len(names) != nv:
+        raise ValueError(f"{path}: not a real rawfile of {nv} vectors")
+    a = np.frombuffer(body[:8 * nv * npts], dtype="<f8").reshape(npts, nv)
+    return {n.lower(): a[:, k] for k, n in enumerate(names)}
+
+
+def charge(t, i, a, b):
+    """Integral of i over [a, b] (s), trapezoids on the solver's own time points, linear at the two ends."""
+    import numpy as np
+    k = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[k], [b]))
+    ii = np.concatenate(([np.interp(a, t, i)], i[k], [np.interp(b, t, i)]))
+    return float(np.sum((tt[1:] - tt[:-1]) * (ii[1:] + ii[:-1]) / 2))
+
+
+def crossings(t, v, level):
+    """(initial logic value at t[0], [times s of every crossing of LEVEL, linear between the samples])."""
+    import numpy as np
+    hi = v > level
+    k = np.nonzero(hi[1:] != hi[:-1])[0]
+    tc = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return int(hi[0]), [float(x) * 1e9 for x in tc]
+
+
+def value_at(e, t):
+    """Logic value at time t (ns) of a crossings() record."""
+    return (e[0] + sum(1 for x in e[1] if x <= t)) % 2
+
+
+def write_vcd(path, drivers, edges, t_a, t_b):
+    """A VCD of scope tb/dut for OpenSTA read_vcd: every pin of DRIVERS (ports at the top, instance pins in a
+    scope per instance) carries its net driver's SPICE crossings between t_a and t_b (ns, 1 ps steps); the first
+    and last time stamps are t_a and t_b. -> the number of pins written."""
+    ids, scopes = {}, {}
+    for p in sorted(drivers):
+        if drivers[p] in edges:
+            inst, _, pin = p.rpartition("/")
+            scopes.setdefault(inst, []).append((pin, p))
+    code = lambda k: "".join(chr(33 + (k // 94 ** i) % 94) for i in range(3))  # noqa: E731
+    out = ["$timescale 1ps $end", "$scope module tb $end", "$scope module dut $end"]
+    for inst in sorted(scopes):
+        if inst:
+            out.append(f"$scope module {inst} $end")
+        for pin, p in scopes[inst]:
+            ids[p] = code(len(ids))
+            out.append(f"$var wire 1 {ids[p]} {pin} $end")
+        if inst:
+            out.append("$upscope $end")
+    out += ["$upscope $end", "$upscope $end", "$enddefinitions $end", f"#{round(t_a * 1000)}", "$dumpvars"]
+    out += [f"{value_at(edges[drivers[p]], t_a)}{i}" for p, i in ids.items()]
+    out.append("$end")
+    ev = {}
+    for p, i in ids.items():
+        e = edges[drivers[p]]
+        v = value_at(e, t_a)
+        for x in e[1]:
+            if t_a < x <= t_b:
+                v = 1 - v
+                ev.setdefault(round(x * 1000), []).append(f"{v}{i}")
+    for t in sorted(ev):
+        out.append(f"#{t}")
+        out += ev[t]
+    out.append(f"#{round(t_b * 1000)}")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return path
+
+
 # ----------------------------------------------------------------------------------------- Icarus -> VCD
-def testbench(netlist, stim, periods, warmup, vcd):
+def testbench(netlist, stim, periods, warmup, vcd, win=None):
     """Verilog bench (1 ps units): the block's inputs follow STIM (toggles OFFSET ns into their period),
-    the VCD holds exactly the measured window (dump from its start, a time stamp at its end)."""
+    the VCD holds exactly the window WIN (ns; default the measured periods): dump from its start, a time stamp
+    at its end."""
     period_ps = round(S.SDC["period"] * 1000)
-    t_a, t_b = (round(t * 1000) for t in window(periods, warmup))
+    t_a, t_b = (round(t * 1000) for t in (win or window(periods, warmup)))
     ev = {}
     for p in netlist["inputs"]:
         for j in stim[p][1]:
@@ -443,16 +579,16 @@ def _port_groups(netlist):
     return list(groups.items())
 
 
-def icarus_vcd(res, models, stim, periods, warmup, d, delays, top=None):
-    """Icarus on 6_final.v + MODELS with the bench of STIM -> VCD path; delays: -gspecify (the models'
-    path delays), else zero delay."""
+def icarus_vcd(res, models, stim, periods, warmup, d, delays, top=None, win=None):
+    """Icarus on 6_final.v + MODELS with the bench of STIM -> VCD path (window WIN, ns); delays: -gspecify (the
+    models' path delays), else zero delay."""
     C.need_tool("iverilog")
     net = read_verilog(os.path.join(res, "6_final.v"), top)
     os.makedirs(d, exist_ok=True)
     vcd = os.path.join(d, "block.vcd")
     tb = os.path.join(d, "tb.v")
     with open(tb, "w") as f:
-        f.write(testbench(net, stim, periods, warmup, vcd))
+        f.write(testbench(net, stim, periods, warmup, vcd, win))
     exe = os.path.join(d, "tb.vvp")
     cmd = ["iverilog", "-g2012"] + (["-gspecify"] if delays else []) + ["-o", exe, tb, os.path.join(res, "6_final.v"),
                                                                         models]
@@ -498,23 +634,64 @@ def sta_power(res, lib, d, activity=None, vcd=None, top=None):
 
 # ----------------------------------------------------------------------------------------- all
 def measure(res, lib, models, pex_dir, out, periods=PERIODS, warmup=WARMUP, seed=SEED, top=None):
-    """SPICE power and OpenSTA (a) propagated, (b) VCD zero delay and with the models' delays -> dict."""
+    """SPICE power, and OpenSTA report_power with (a) the activity propagated, (b) the VCD of the same vectors
+    from Icarus (zero delay; the models' delays), (c) the VCD of the SPICE waveforms themselves (every driver's
+    crossings of VDD/2: the very toggles, glitches included, that drew the measured power) -> dict; (b, delays)
+    and (c) also for each half of the window."""
     out = os.path.abspath(out)
     sp = spice_power(res, lib, pex_dir, out, periods, warmup, seed, top=top)
     net = read_verilog(os.path.join(res, "6_final.v"), top)
     stim = stimulus(net["inputs"], periods, warmup, S.POWER_ACTIVITY, seed)
+    t_a, t_b = window(periods, warmup)
+    wins = dict(all=(t_a, t_b), h1=(t_a, (t_a + t_b) / 2), h2=((t_a + t_b) / 2, t_b))
     r = dict(spice=sp, sta_propagated=sta_power(res, lib, os.path.join(out, "sta_prop"), activity=S.POWER_ACTIVITY,
                                                 top=net["top"]))
-    for tag, delays in (("sta_vcd_zero", False), ("sta_vcd_delays", True)):
-        t = time.monotonic()
-        vcd = icarus_vcd(res, models, stim, periods, warmup, os.path.join(out, tag), delays, top)
-        r[tag] = sta_power(res, lib, os.path.join(out, tag), vcd=vcd, top=net["top"])
-        r[tag]["seconds"] = round(time.monotonic() - t, 1)
-    for k in ("sta_propagated", "sta_vcd_zero", "sta_vcd_delays"):
+    t = time.monotonic()
+    for tag, delays, halves in (("sta_vcd_zero", False, False), ("sta_vcd_delays", True, True)):
+        for w in (("all", "h1", "h2") if halves else ("all",)):
+            d = os.path.join(out, tag, w)
+            vcd = icarus_vcd(res, models, stim, periods, warmup, d, delays, top, wins[w])
+            v = sta_power(res, lib, d, vcd=vcd, top=net["top"])
+            if w == "all":
+                r[tag] = dict(v, transitions=vcd_transitions(vcd, sp["driver_pins"]))
+            else:
+                r[tag][w] = v
+    for w in ("all", "h1", "h2"):
+        v = sta_power(res, lib, os.path.join(out, "sta_vcd_spice", w), vcd=sp["vcds"][w], top=net["top"])
+        if w == "all":
+            r["sta_vcd_spice"] = dict(v, transitions=sp["transitions"])
+        else:
+            r["sta_vcd_spice"][w] = v
+    r["sta_seconds"] = round(time.monotonic() - t, 1)
+    for k in ("sta_propagated", "sta_vcd_zero", "sta_vcd_delays", "sta_vcd_spice"):
         r[k]["over_spice"] = r[k]["total"] / sp["power_w"]
+    for k in ("sta_vcd_delays", "sta_vcd_spice"):
+        r[k]["halves_over_spice"] = [r[k][h]["total"] / sp["halves_w"][n] for n, h in enumerate(("h1", "h2"))]
     with open(os.path.join(out, "block_power.json"), "w") as f:
         json.dump(r, f, indent=1, sort_keys=True)
     return r
+
+
+def vcd_transitions(path, pins):
+    """Value changes after the first time stamp of a VCD on the 1-bit variables that are PINS ('inst/pin' in
+    scope tb/dut): the toggles of the cells' outputs, to compare VCDs of the same block."""
+    stack, ids, n, started = [], set(), 0, False
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if not w:
+                continue
+            if w[0] == "$scope":
+                stack.append(w[2].lstrip("\\"))
+            elif w[0] == "$upscope":
+                stack.pop()
+            elif w[0] == "$var" and len(stack) == 3 and w[2] == "1" and f"{stack[2]}/{w[4]}" in pins:
+                ids.add(w[3])
+            elif w[0].startswith("#"):
+                started = True
+            elif started and w[0][0] in "01xz" and w[0][1:] in ids:
+                n += 1
+    return n
 
 
 # ----------------------------------------------------------------------------------------- judges, the doc
@@ -574,11 +751,15 @@ def summary(r):
     s = [f"ngspice {sp['top']}: {sp['power_w'] * 1e3:.4f} mW over {sp['periods']} periods (seed {sp['seed']}; halves "
          f"{h[0] * 1e3:.4f} / {h[1] * 1e3:.4f} mW, {100 * (h[1] - h[0]) / sp['power_w']:+.1f} %), "
          f"{sp['wall_s']} s wall, {sp['cpu_s']} s CPU, {sp['facts']['instances']} instances"]
-    for k, what in (("sta_propagated", "activity propagated"), ("sta_vcd_zero", "VCD, zero delay"),
-                    ("sta_vcd_delays", "VCD, model delays")):
+    for k, what in (("sta_propagated", "activity propagated (the doc's method)"),
+                    ("sta_vcd_zero", "Icarus VCD, zero delay"), ("sta_vcd_delays", "Icarus VCD, model delays"),
+                    ("sta_vcd_spice", "VCD of the SPICE toggles")):
         v = r[k]
         s.append(f"OpenSTA {what}: {v['total'] * 1e3:.4f} mW (internal {v['internal'] * 1e3:.4f}, switching "
                  f"{v['switching'] * 1e3:.4f}, leakage {v['leakage'] * 1e6:.3f} uW) = {v['over_spice']:.3f} x SPICE"
+                 + (f"; halves {v['halves_over_spice'][0]:.3f} / {v['halves_over_spice'][1]:.3f}"
+                    if v.get("halves_over_spice") else "")
+                 + (f"; {v['transitions']} cell-output toggles" if v.get("transitions") is not None else "")
                  + (f", {v['annotated']} pins annotated" if v.get("annotated") is not None else ""))
     return "\n".join(s)
 
