@@ -244,16 +244,23 @@ def measure(netlist, corner, row, pin, out, side, positive, points, settle, work
                         f"windows {settle:.1f} ns after the ramp ({workdir}/ngspice.log)")
                 again.append(k)
                 continue
-            # supply energy per window, leakage (state after the edge) taken off; source current < 0
-            e1 = -vdd * (m["e1"] - m["l1"] * hold_s) * 1e12
-            e2 = -vdd * (m["e2"] - m["l2"] * hold_s) * 1e12
-            # load charging energy C*VDD^2 (from VDD) belongs to the rising output, not internal power
+            # supply energy per window, leakage taken off; source current < 0. The leakage current is the
+            # smaller of the two window-end currents: the end of the window in which the measured output
+            # rises may still carry its load's charging tail (inv_8 at slow, 0.64 pF: 2.5 uA at the end of a
+            # 4 ns window, which taken as leakage removed 0.011 pJ of a 0.033 pJ edge), the other end is
+            # quiescent; the two states' leakages differ by pW, i.e. < 1e-5 pJ over a window.
+            i_q = min(m["l1"], m["l2"], key=abs)
+            e1 = -vdd * (m["e1"] - i_q * hold_s) * 1e12
+            e2 = -vdd * (m["e2"] - i_q * hold_s) * 1e12
+            # load charging energy (from VDD) belongs to the rising output, not internal power: C * V_end * VDD
+            # with the measured output's level at the window end (within SETTLE_TOL of VDD, not exactly VDD)
             for oo, rises1 in toggling_outputs(row, pin, side).items():
                 cl = load if oo == out else MIN_LOAD
+                v_end = (m["f1"] if rises1 else m["f2"]) if oo == out else vdd
                 if rises1:
-                    e1 -= cl * vdd * vdd
+                    e1 -= cl * vdd * v_end
                 else:
-                    e2 -= cl * vdd * vdd
+                    e2 -= cl * vdd * v_end
             r = dict(slew=slew, load=load, settle=settle,
                      in_rise_cap=-m["q1"] * 1e12 / vdd, in_fall_cap=m["q2"] * 1e12 / vdd)
             d1, d2, s1, s2 = (m[x] * 1e9 for x in ("d1", "d2", "s1", "s2"))

@@ -1,9 +1,9 @@
 """The Liberty writer's two rules that change numbers (views/lib/make_liberty.py), on fabricated
 characterization records (no simulation):
 
-- internal power: each input edge's energy is split equally among the outputs that toggle with it, so
-  the sum over the toggling outputs (what OpenSTA adds) is the cell's energy once; an output that does
-  not toggle gets nothing from that edge;
+- internal power: each input edge's energy at the smallest load is split equally among the outputs that
+  toggle with it, and each output adds what its own load adds, so the sum over the toggling outputs (what
+  OpenSTA adds) is the cell's energy once; an output that does not toggle gets nothing from that edge;
 - `when` merging: states of one input/output pair share a group only when every number of their
   tables agrees within MERGE_TOL; one step past it (1.05 x) keeps them apart, 0.95 x merges them; the
   merged timing group carries the max of its states, the power group their mean, the default arc the
@@ -93,7 +93,8 @@ def test_power_split_matches_the_toggling_set_of_every_state():
         seen.add(n)
         got = M.split_power(row, arc)
         assert got["rise_power"][0][0] == pytest.approx(0.03 / n)
-        assert got["fall_power"][3][2] == pytest.approx(arc["tables"]["fall_power"][3][2] / n)
+        fp = arc["tables"]["fall_power"]
+        assert got["fall_power"][3][2] == pytest.approx(fp[3][0] / n + fp[3][2] - fp[3][0])
     assert seen == {1, 2}
 
 
@@ -161,3 +162,34 @@ def test_tables_take_their_indices_from_the_template():
     text = M.cell_text(_ha())
     assert "index_1" not in text and "index_2" not in text
     assert re.search(r"cell_rise \(nt_delay_x1\) \{\n\s+values \(", text)
+
+
+def test_power_shares_add_up_at_any_loads():
+    """Two outputs toggling with one edge, each at its own load: the two shares add up to the energy at the
+    smallest loads plus what each load adds (a pass-gate output whose load lowers the cell's VDD energy
+    included), never to twice the shared part."""
+    fn = {"S": "A ^ B", "CO": "A & B"}
+    e0 = 0.02
+    s = _arc("A", "S", {"B": 1}, "negative_unate", energy=e0)
+    co = _arc("A", "CO", {"B": 1}, "positive_unate", energy=e0)
+    co["tables"]["rise_power"] = [[e0 - 0.001 * j for j in range(7)] for _ in range(7)]   # load lowers it
+    row = dict(inputs=["A", "B"], outputs=["S", "CO"], function=fn)
+    ps, pc = M.split_power(row, s)["rise_power"], M.split_power(row, co)["rise_power"]
+    es, ec = s["tables"]["rise_power"], co["tables"]["rise_power"]
+    for i in range(7):
+        for js, jc in ((0, 0), (6, 0), (2, 5), (6, 6)):
+            want = (es[i][0] + ec[i][0]) / 2 + (es[i][js] - es[i][0]) + (ec[i][jc] - ec[i][0])
+            assert ps[i][js] + pc[i][jc] == pytest.approx(want)
+
+
+def test_capacitance_mean_weighs_every_state_once():
+    """A reference state carries 7 slews' capacitances, a derived one 3: the pin's capacitance is the mean
+    over the states of each state's mean (not the mean over all points); the range spans all points."""
+    fn = {"X": "S ? A1 : A0"}
+    a = _arc("A0", "X", {"A1": 0, "S": 0}, "positive_unate")
+    b = _arc("A0", "X", {"A1": 1, "S": 0}, "positive_unate")
+    a["in_rise_cap"], b["in_rise_cap"] = [0.002] * 7, [0.004] * 3
+    d = _cell("nt_test_mux", ["A0", "A1", "S"], ["X"], fn, [a, b])
+    pin = libparse.parse("library (x) {\n" + M.cell_text(d) + "}\n").one("cell").one("pin", "A0")
+    assert float(pin.attrs["rise_capacitance"]) == pytest.approx(0.003)
+    assert [float(x) for x in pin.attrs["rise_capacitance_range"]] == pytest.approx([0.002, 0.004])

@@ -96,12 +96,16 @@ def emean(tabs):
 
 
 def split_power(d, a):
-    """The internal energy tables of arc `a` as its output's share: the cell's energy per input edge
-    (characterization: all of the cell's VDD energy, leakage and every rising output's C*VDD^2 taken off)
-    divided equally among the outputs that toggle with that edge, so that a timer that adds the
-    internal power of every toggling output (OpenSTA does) counts the event once."""
+    """The internal energy tables of arc `a` as its output's share. Characterization gives, per input slew
+    and load of this output (the other outputs at their minimum load), the cell's energy per input edge
+    (VDD energy, leakage and every rising output's load charge taken off). Shared part: the energy at the
+    smallest load, split equally among the outputs that toggle with that edge; own part: what this
+    output's load adds over the smallest load (E(slew, load) - E(slew, smallest load)). A timer that adds
+    the internal power of every toggling output, each at its own load (OpenSTA does), so counts the
+    event once, and a load on one output is counted once even where it changes the cell's own energy
+    (a pass-gate output: its load is charged through the input, not from VDD)."""
     n = len(spice.toggling_outputs(d, a["input"], a["side"]))
-    return {k: [[x / n for x in r] for r in a["tables"][k]] for k in POWER}
+    return {k: [[r[0] / n + (x - r[0]) for x in r] for r in a["tables"][k]] for k in POWER}
 
 
 def tables_agree(a, b, keys, tol=None):
@@ -211,12 +215,15 @@ def write_cell(w, d, tmpl):
                 w.close()
         w.close()
     for i in d["inputs"]:
-        cr = [c for a in d["arcs"] if a["input"] == i for c in a["in_rise_cap"]]
-        cf = [c for a in d["arcs"] if a["input"] == i for c in a["in_fall_cap"]]
+        arcs_i = [a for a in d["arcs"] if a["input"] == i]
+        cr = [c for a in arcs_i for c in a["in_rise_cap"]]
+        cf = [c for a in arcs_i for c in a["in_fall_cap"]]
         w.open(f"pin ({i})")
         w('direction : "input";')
         if cr and cf:
-            r, f = sum(cr) / len(cr), sum(cf) / len(cf)
+            # mean over the states (arcs) of each state's mean over its slews: a reference state holds 7
+            # slews, a derived one its sub-grid's 3, and every state weighs the same
+            r, f = (sum(sum(a[k]) / len(a[k]) for a in arcs_i) / len(arcs_i) for k in ("in_rise_cap", "in_fall_cap"))
             w(f"capacitance : {num((r + f) / 2)};")
             w(f"rise_capacitance : {num(r)};")
             w(f"rise_capacitance_range ({num(min(cr))}, {num(max(cr))});")
@@ -247,9 +254,10 @@ def write_lib(corner, cells, path):
       f"{cv['lib']}, {cv['vdd']:.2f} V, {cv['temp']} C.")
     w(" Input ramps linear (20-80 % slew = index_1); delays 50 %/50 %; transitions 20-80 %.")
     w(" Internal energy of an input edge: the cell's energy from VDD over the edge, leakage taken off and")
-    w(" C_load*VDD^2 of every rising output; SPLIT EQUALLY among the outputs that toggle with that edge")
-    w(" (each output's rise_power/fall_power is its share, so a timer that adds the internal power of every")
-    w(" toggling output, as OpenSTA does, counts the event once).")
+    w(" the load charge C_load*V_end*VDD of every rising output. Split among the outputs that toggle with that")
+    w(" edge: the energy with every output at its smallest load EQUALLY, plus to each output what its own load")
+    w(" adds (E(slew, load) - E(slew, smallest load)); summed over the toggling outputs, each at its own load")
+    w(" (as OpenSTA adds them), it is the cell's energy once.")
     w(" Input capacitance: charge into the pin over the full input edge / VDD (Miller charge of the switching")
     w(" output included), smallest table load, mean over every sensitizing state and grid slew (rise and fall")
     w(" apart, *_range = min/max). sg13g2_stdcell's values are reproduced (0.87-1.06x) by the charge from the")
