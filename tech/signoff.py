@@ -46,6 +46,25 @@ LEVEL_HIGH = 0.8         # a logic 1 at >= 0.8 VDD (verification/sim, compressor
 LEVEL_LOW = 0.2          # a logic 0 at <= 0.2 VDD
 RESIM_TOL = 0.10         # Liberty vs an off-grid re-simulation, relative to the simulation
 PATH_SPICE_TOL = 0.10    # demo: critical path in SPICE vs OpenSTA, relative to OpenSTA
+# demo figures re-derived in CI by independent simulations (issue 12; verification/libcheck/block_power.py,
+# block_path.py; tests/test_block_figures.py). Errors relative to the independent ngspice of the routed block.
+BLOCK_POWER_TOL = 0.20   # OpenSTA report_power fed the very toggles of the ngspice run (a VCD of every net
+#   driver's VDD/2 crossings, glitches included) vs the ngspice power of the routed multiplier: what is left is the
+#   Liberty's power model (internal tables, pin capacitances) with the SPEF's switching, and partial swings that
+#   no toggle counts. Catches a factor 2 either way and the double count of multi-output cells' internal power
+#   (issue 12), which reads +30 % (20 periods) / +33 % (40) on this block: internal x1.53 of what ngspice leaves.
+DOC_POWER_TOL = 0.35     # docs/multiplier.md "power typ (mW)" vs the ngspice power at the doc's activity. ngspice's
+#   average over block_power.PERIODS (20) random periods moves with the vectors: two samples (20 and 40 periods)
+#   read 0.213 and 0.262 mW, 2-4-period chunks 0.10-0.42 mW; a figure from other vectors, or an activity estimate
+#   as good as they are, needs that room. x2 (+100 %) and /2 (-50 %) still fail.
+POWER_HALVES_TOL = 0.10  # the ratio BLOCK_POWER_TOL judges (OpenSTA over ngspice, same toggles) agrees between the
+#   window's halves within 10 % of the whole window's: converged at PERIODS (measured 6.7 % at 20 periods, 1.4 %
+#   at 40; the absolute power of the halves moves by 15-42 % with the vectors, the ratio of the same toggles not)
+BLOCK_PATH_TOL = 0.20    # the doc's critical-path SPICE number (demo/pathsim.py: the path's cells as a chain, each
+#   side input at its Liberty-slowest state) vs the slowest end-to-end delay ngspice finds on the whole routed
+#   block for real input vectors (block_path.py). No vector sensitizes every stage at its slowest state at once
+#   (the best follow 10 of the 13 path pins with OpenSTA's edges), so the chain reads above the vectors
+#   (measured +14.9 % at typ: 3.788 vs 3.296 ns); 20 % holds that and catches x2 and /2.
 COUT_EXCURSION = 0.1     # compressors: CO moves at most 0.1 VDD when CI toggles
 SETTLE_TOL = 0.02        # characterization: output within 0.02 VDD of its rail at the end of a window
 LEAK_SETTLED = 0.01      # characterization: leakage windows agree within 1 % (or LEAK_SETTLED_ABS pW)

@@ -174,6 +174,23 @@ GATES = [
        f"{DEMO}::test_spice_within_tolerance"),
     _g("routed block multiplies", "65536 of 65536 products", "demo/run_demo.py exhaustive (Icarus)",
        "a compressor's S and C swapped fails; a routed via removed fails LVS", f"{DEMO}::test_mutations_caught"),
+    # docs/multiplier.md re-derived by independent simulations of the routed blocks (issue 12)
+    _g("demo block power: Liberty power model", f"OpenSTA with the ngspice run's own toggles within {S.BLOCK_POWER_TOL:.0%} "
+       "of ngspice (routed multiplier, typ)", "verification/libcheck/block_power.py power_verdict",
+       "1.05 x tol above and below fails, 0.95 x passes; internal power x2, x1.5 (the old double count), /2 fail",
+       "tests/test_block_figures.py::test_power_judge_at_its_limit", "tests/test_block_figures.py::test_liberty_power_damaged_fails",
+       "tests/test_block_figures.py::test_liberty_power_model_vs_spice"),
+    _g("demo doc: power typ (mW)", f"within {S.DOC_POWER_TOL:.0%} of ngspice of the routed multiplier at the doc's activity",
+       "verification/libcheck/block_power.py power_verdict", "1.05 x tol above and below fails, 0.95 x passes; "
+       "the doc's figure x2 and /2 fail", "tests/test_block_figures.py::test_power_judge_at_its_limit", "tests/test_block_figures.py::test_doc_power_damaged_fails",
+       "tests/test_block_figures.py::test_doc_power_rederived"),
+    _g("demo block power converged", f"OpenSTA/ngspice of the window's halves within {S.POWER_HALVES_TOL:.0%}",
+       "verification/libcheck/block_power.py halves_verdict", "1.05 x tol apart either way fails, 0.95 x passes",
+       "tests/test_block_figures.py::test_halves_judge_at_its_limit", "tests/test_block_figures.py::test_comparison_converged"),
+    _g("demo doc: critical path SPICE (typ)", f"within {S.BLOCK_PATH_TOL:.0%} of the slowest real vector in ngspice "
+       "of the whole routed block", "verification/libcheck/block_path.py path_verdict",
+       "1.05 x tol above and below fails, 0.95 x passes; the doc's number x2 fails", "tests/test_block_figures.py::test_path_judge_at_its_limit",
+       "tests/test_block_figures.py::test_doc_path_spice_damaged_fails", "tests/test_block_figures.py::test_doc_path_spice_rederived"),
     # --- PCells
     _g("PCell device widths", f"{T.W_MIN} .. {T.WN_MAX} (n) / {T.WP_MAX} (p) um on the {T.GRID} um grid",
        "pcells/primitives.py", f"{STEP} below the minimum and above the maximum of every width parameter; the ends pass",

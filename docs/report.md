@@ -82,6 +82,10 @@ Every gate of the library, its limit (from tech/signoff.py or tech/template.py),
 | corner-RC pairs | every corner timed with rcx_patterns.rules (the kit's one OpenRCX set, nominal) | demo/timing.py, run_demo.py corner_rc | a second RC model or no log fails; the routed run's pairs equal the spec | `tests/test_demo_units.py::test_rcx_used_reads_the_orfs_log`<br>`tests/test_demo.py::test_corner_rc_pairs` |
 | critical path SPICE vs STA | 10% of the STA arrival | demo/timing.py path_spice_verdict | 10.5 % above and below fails, 9.5 % and 10.0 % pass | `tests/test_demo_units.py::test_path_spice_tolerance_both_sides`<br>`tests/test_demo.py::test_spice_within_tolerance` |
 | routed block multiplies | 65536 of 65536 products | demo/run_demo.py exhaustive (Icarus) | a compressor's S and C swapped fails; a routed via removed fails LVS | `tests/test_demo.py::test_mutations_caught` |
+| demo block power: Liberty power model | OpenSTA with the ngspice run's own toggles within 20% of ngspice (routed multiplier, typ) | verification/libcheck/block_power.py power_verdict | 1.05 x tol above and below fails, 0.95 x passes; internal power x2, x1.5 (the old double count), /2 fail | `tests/test_block_figures.py::test_power_judge_at_its_limit`<br>`tests/test_block_figures.py::test_liberty_power_damaged_fails`<br>`tests/test_block_figures.py::test_liberty_power_model_vs_spice` |
+| demo doc: power typ (mW) | within 35% of ngspice of the routed multiplier at the doc's activity | verification/libcheck/block_power.py power_verdict | 1.05 x tol above and below fails, 0.95 x passes; the doc's figure x2 and /2 fail | `tests/test_block_figures.py::test_power_judge_at_its_limit`<br>`tests/test_block_figures.py::test_doc_power_damaged_fails`<br>`tests/test_block_figures.py::test_doc_power_rederived` |
+| demo block power converged | OpenSTA/ngspice of the window's halves within 10% | verification/libcheck/block_power.py halves_verdict | 1.05 x tol apart either way fails, 0.95 x passes | `tests/test_block_figures.py::test_halves_judge_at_its_limit`<br>`tests/test_block_figures.py::test_comparison_converged` |
+| demo doc: critical path SPICE (typ) | within 20% of the slowest real vector in ngspice of the whole routed block | verification/libcheck/block_path.py path_verdict | 1.05 x tol above and below fails, 0.95 x passes; the doc's number x2 fails | `tests/test_block_figures.py::test_path_judge_at_its_limit`<br>`tests/test_block_figures.py::test_doc_path_spice_damaged_fails`<br>`tests/test_block_figures.py::test_doc_path_spice_rederived` |
 | PCell device widths | 0.3 .. 0.96 (n) / 1.34 (p) um on the 0.005 um grid | pcells/primitives.py | one grid step (0.005 um) below the minimum and above the maximum of every width parameter; the ends pass | `tests/test_pcells.py::test_width_one_grid_step_past_each_end_raises`<br>`tests/test_pcells.py::test_width_at_each_end_passes` |
 | PCell fingers | 1 .. 8 | pcells/primitives.py inverter | 0 and 9 fail, 1 and 8 pass | `tests/test_pcells.py::test_inverter_fingers_ends` |
 | LEF pins equal the layout pins | exact, to one database unit (0.001 um) | views/checks.py lef_vs_gds | every signal pin rectangle moved one dbu in +x, -x, +y, -y | `tests/test_views.py::test_mutation_lef_pin_moved_one_dbu_is_caught` |
