@@ -25,6 +25,8 @@ verification/pex/run_pex.py writes them), the kit corners of verification/sim/ru
           inputs at once are not in the set: STA times one input pin to one output pin with the others
           steady (as the Liberty arcs are characterized), so the worst single change over every state of the
           other inputs bounds every arc STA can use; coincident arrivals are the placed design's, not the cell's.
+          Not varied: the history before a step (charge left on inner stack nodes moves a step's delay by a
+          few %; the doc gives the measured spread of nt_c42cfa_1's worst step).
           A step whose toggling output does not cross 50 %, or ends on the wrong side, is a problem (listed);
           an output crossing 50 % without toggling (a glitch) counts in its step's latest crossing and is counted.
   power   typ corner, 1 MHz: 32 vectors from a 5-bit maximal LFSR (x^5 + x^3 + 1, seed 0b00001, every
@@ -772,7 +774,11 @@ def write_doc(cells, path):
           "output pin with the other inputs steady (the Liberty's arcs are characterized so, one input switching, "
           "the others held), and its delay depends on the state of those other inputs. The set takes every input in "
           "every state of the others, both directions, so the worst over it is the worst of every such arc at this "
-          "drive and load, not the arc of one chosen vector. Changes of several inputs at once are not in the set: "
+          "drive and load, not the arc of one chosen vector, for the history the walk gives each step: a step's delay "
+          "also moves with the vectors before it (charge left on the inner nodes of series stacks), by a few %: "
+          "nt_c42cfa_1's worst step took 559.6 to 575.0 ps typ over the 32 vectors held before its 'before' vector "
+          "(measured once with verification/libcheck/compressor_figures.py's deck), and the set does not vary that. "
+          "Changes of several inputs at once are not in the set: "
           "STA never times them (it takes the latest-arriving input's arc, one input at a time), their delay has no "
           "single input to start from, and what they add is coincidence of arrival times, which the placed design "
           "decides, not the cell.", "",

@@ -58,7 +58,7 @@ Every node, slow corner (worst high = lowest level read as 1, worst low = highes
 
 Inputs driven through extracted nt_buf_2, outputs loaded by extracted nt_buf_4 inputs. Transition set: every single-input change, i.e. each of the 5 inputs toggled up and down in each of the 16 states of the other four: 160 steps, walked in one transient per cell and corner as a closed circuit over the 32 vectors in which every step changes one input and no step repeats (bench.toggle_walk), 3 ns each. Delay of a step: the input's 50 % crossing at the cell pin to the LATEST 50 % crossing of any output in that step. Worst over the 160 steps; its path is named by the output that actually crossed last and that output's edge (`input->output edge`), then the step (X1 X2 X3 X4 CI before -> after). An output that crosses 50 % in a step without changing its value (a glitch, counted in the last column) counts in that step's latest crossing as any other; where one decides the worst, the path says so.
 
-Why the set holds the worst: a path through the compressor, as STA times it, is one input pin to one output pin with the other inputs steady (the Liberty's arcs are characterized so, one input switching, the others held), and its delay depends on the state of those other inputs. The set takes every input in every state of the others, both directions, so the worst over it is the worst of every such arc at this drive and load, not the arc of one chosen vector. Changes of several inputs at once are not in the set: STA never times them (it takes the latest-arriving input's arc, one input at a time), their delay has no single input to start from, and what they add is coincidence of arrival times, which the placed design decides, not the cell.
+Why the set holds the worst: a path through the compressor, as STA times it, is one input pin to one output pin with the other inputs steady (the Liberty's arcs are characterized so, one input switching, the others held), and its delay depends on the state of those other inputs. The set takes every input in every state of the others, both directions, so the worst over it is the worst of every such arc at this drive and load, not the arc of one chosen vector, for the history the walk gives each step: a step's delay also moves with the vectors before it (charge left on the inner nodes of series stacks), by a few %: nt_c42cfa_1's worst step took 559.6 to 575.0 ps typ over the 32 vectors held before its 'before' vector (measured once with verification/libcheck/compressor_figures.py's deck), and the set does not vary that. Changes of several inputs at once are not in the set: STA never times them (it takes the latest-arriving input's arc, one input at a time), their delay has no single input to start from, and what they add is coincidence of arrival times, which the placed design decides, not the cell.
 
 | cell | steps | worst typ, ps (path; step) | worst slow, ps (path; step) | output crossing 50 % without toggling, steps typ / slow |
 |---|---|---|---|---|
