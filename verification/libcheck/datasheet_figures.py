@@ -306,8 +306,10 @@ def main(argv):
         cpu = sum(measured[c][k]["cpu"] for c in cells for k in corners)
         print(f"datasheet_figures-cost: ngspice {cpu:.1f} CPU-s, {time.time() - t0:.1f} s wall on {C.jobs()} jobs")
     bad = [n for n, ok, _ in res if not ok]
-    print(f"datasheet_figures: {len(res) - len(bad)} of {len(res)} figures of {', '.join(cells)} ({', '.join(corners)}) "
-          + ("re-derived within tolerance" if not bad else f"agree; {len(bad)} of {len(res)} DISAGREE: {'; '.join(bad)}"))
+    npt = sum(n.endswith(" stated point") for n, _, _ in res)
+    print(f"datasheet_figures: {len(res) - len(bad)} of {len(res)} checks of {', '.join(cells)} ({', '.join(corners)}; "
+          f"{len(res) - npt} figures and {npt} stated points) "
+          + ("re-derived within tolerance" if not bad else f"agree; {len(bad)} DISAGREE: {'; '.join(bad)}"))
     return 1 if bad else 0
 
 
