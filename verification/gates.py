@@ -20,6 +20,7 @@ DRC = "tests/test_drc_runner.py"
 DEMO_U = "tests/test_demo_units.py"
 DEMO = "tests/test_demo.py"
 CFIG = "tests/test_compressor_figures.py"
+DSF = "tests/test_datasheet_figures.py"
 
 
 def _g(gate, limit, check, side, *tests):
@@ -69,6 +70,16 @@ GATES = [
        "one state above and below: 1.05 x tol fails, 0.95 x passes; one state x2 fails",
        f"{LIBC}::test_leakage_tolerance_just_past", f"{LIBC}::test_damaged_capacitance_and_leakage",
        f"{LIBC}::test_judge_limits_are_inclusive"),
+    # docs/datasheets re-derived by libcheck's own decks (issue 12): nt_xor2_1, nt_mux2_1, nt_nand2_1, typ and slow
+    _g("datasheet figures vs independent simulation", f"{S.DATASHEET_FIGURE_TOL:.0%} of the re-simulation beyond the "
+       "printing's half step (delays/transitions = worst sensitizing state, energy = mean of states and edges, leakage, "
+       "pin capacitance; at the page's stated point)", "verification/libcheck/datasheet_figures.py agrees",
+       "delay, transition, energy, leakage, capacitance above and below: 1.05 x tol fails, 0.95 x passes; the half "
+       "step likewise; a delay x2, rise <-> fall swapped, the best state for the worst, energy/leakage/capacitance x2, "
+       "the stated point changed, a row missing fail",
+       f"{DSF}::test_just_past_the_tolerance", f"{DSF}::test_agrees_just_past_the_tolerance",
+       f"{DSF}::test_printing_allowance_just_past", f"{DSF}::test_damaged_page_is_caught",
+       f"{DSF}::test_damaged_page_fails_the_cli", f"{DSF}::test_committed_pages_are_rederived"),
     _g("Liberty regenerated equals committed", "REGEN_TOL 2e-3 (views/lib/make_liberty.py), floor 1e-6",
        "views/lib/make_liberty.py same_number", "+-1.05 x tol fails, +-0.95 x passes, both signs; the floor likewise",
        f"{NUM}::test_regen_judge", f"{NUM}::test_regen_judge_at_the_limit_and_the_floor", f"{NUM}::test_regen_end_to_end"),

@@ -52,6 +52,7 @@ Every gate of the library, its limit (from tech/signoff.py or tech/template.py),
 | Liberty internal power vs independent simulation | 10% of the simulation (floor 0.25 x C_in VDD^2), summed over the toggling outputs | verification/libcheck/lcjudge.py judge_power | rise and fall power above and below: 1.05 x tol fails, 0.95 x passes; each output's table x the number of toggling outputs (the cell's energy counted per output) fails | `tests/test_libcheck.py::test_power_tolerance_just_past`<br>`tests/test_libcheck.py::test_damaged_power_not_split`<br>`tests/test_libcheck.py::test_judge_limits_are_inclusive` |
 | Liberty pin capacitance vs independent simulation | 5% of the simulated mean; ranges = simulated min/max | verification/libcheck/lcjudge.py judge_capacitance | rise and fall above and below: 1.05 x tol fails, 0.95 x passes; x2 fails (also through the CLI: exit 1) | `tests/test_libcheck.py::test_capacitance_tolerance_just_past`<br>`tests/test_libcheck.py::test_damaged_capacitance_and_leakage`<br>`tests/test_libcheck.py::test_cli_exits_1_on_a_damaged_file`<br>`tests/test_libcheck.py::test_judge_limits_are_inclusive` |
 | Liberty leakage vs independent simulation | 2% of the simulated state (floor 1 pW) | verification/libcheck/lcjudge.py judge_leakage | one state above and below: 1.05 x tol fails, 0.95 x passes; one state x2 fails | `tests/test_libcheck.py::test_leakage_tolerance_just_past`<br>`tests/test_libcheck.py::test_damaged_capacitance_and_leakage`<br>`tests/test_libcheck.py::test_judge_limits_are_inclusive` |
+| datasheet figures vs independent simulation | 3% of the re-simulation beyond the printing's half step (delays/transitions = worst sensitizing state, energy = mean of states and edges, leakage, pin capacitance; at the page's stated point) | verification/libcheck/datasheet_figures.py agrees | delay, transition, energy, leakage, capacitance above and below: 1.05 x tol fails, 0.95 x passes; the half step likewise; a delay x2, rise <-> fall swapped, the best state for the worst, energy/leakage/capacitance x2, the stated point changed, a row missing fail | `tests/test_datasheet_figures.py::test_just_past_the_tolerance`<br>`tests/test_datasheet_figures.py::test_agrees_just_past_the_tolerance`<br>`tests/test_datasheet_figures.py::test_printing_allowance_just_past`<br>`tests/test_datasheet_figures.py::test_damaged_page_is_caught`<br>`tests/test_datasheet_figures.py::test_damaged_page_fails_the_cli`<br>`tests/test_datasheet_figures.py::test_committed_pages_are_rederived` |
 | Liberty regenerated equals committed | REGEN_TOL 2e-3 (views/lib/make_liberty.py), floor 1e-6 | views/lib/make_liberty.py same_number | +-1.05 x tol fails, +-0.95 x passes, both signs; the floor likewise | `tests/test_gates_numeric.py::test_regen_judge`<br>`tests/test_gates_numeric.py::test_regen_judge_at_the_limit_and_the_floor`<br>`tests/test_gates_numeric.py::test_regen_end_to_end` |
 | netlist fingerprint | FINGERPRINT_TOL 1e-3 (characterization/spice.py) on the R and C sums; structure exact | views/lib/libchecks.py fingerprint_mismatch | R and C sums +-1.05 x tol fail, +-0.95 x pass; changed structure fails | `tests/test_gates_numeric.py::test_fingerprint_judge`<br>`tests/test_gates_numeric.py::test_fingerprint_judge_structure`<br>`tests/test_gates_numeric.py::test_fingerprint_end_to_end` |
 | delay and transition grow with the load | strictly increasing along every table row | views/lib/libchecks.py non_increasing_steps | an equal step fails, the smallest printed step passes | `tests/test_gates_numeric.py::test_monotone_judge`<br>`tests/test_gates_numeric.py::test_monotone_end_to_end` |
