@@ -35,7 +35,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make lib-check` | full re-characterization; the committed Liberty must equal it (the test suite checks a seeded sample) |
 | `make char-bench` | characterization from scratch, time per corner, one random arc per cell re-simulated (worst error, seed) |
 | `make libcheck` | independent Liberty check (`verification/libcheck/`, no code shared with `characterization/`): the Liberty read as a user reads it, its own ngspice decks on the extracted netlists; per core cell one seeded pair at an off-grid point, every `when` state: timing, default = worst, sense, `when` coverage, internal power summed over the toggling outputs, pin capacitance, leakage; one line per check, typ/slow/fast |
-| `make datasheets` | `docs/datasheets/<cell>.md`: layout, delay plot, ours vs the nearest kit cell at typ and slow; compressors also state their output swing from `docs/compressors.md` |
+| `make datasheets` | `docs/datasheets/<cell>.md`: layout, delay plot, ours vs the nearest kit cell at typ and slow; compressors also state their output swing from `docs/compressors.md`; `verification/libcheck/datasheet_figures.py` re-derives every simulated figure of the nt_xor2_1, nt_mux2_1 and nt_nand2_1 pages (typ, slow) with libcheck's own decks, within `DATASHEET_FIGURE_TOL` plus the printing (tests/test_datasheet_figures.py, ~11 ngspice CPU-s) |
 | `make report` | `docs/report.md` from the verdicts, with the table of every gate and the tests that fail it just past its limit (`verification/gates.py`) |
 | `make unmet` | prints [docs/unmet.md](docs/unmet.md), the one list of figures not yet met (also printed at the end of `make test`) |
 | `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row** |
