@@ -4,7 +4,6 @@ the committed document agrees with a fresh re-simulation of nt_c42cfa_1; damaged
 the LFSR sequence changed), and each tolerance fails just past it (1.05 x) and passes just inside (0.95 x),
 above and below. One re-simulation per test run (the module fixture, on the shared library build's extracted
 netlists); every damaged copy is compared with it, written to tmp_path."""
-import fcntl
 import json
 import os
 import re
@@ -28,20 +27,14 @@ SCRIPT = os.path.join("verification", "libcheck", "compressor_figures.py")
 @pytest.fixture(scope="session")
 def rederived(library_build, tmp_path_factory):
     """The CLI on the committed document: its output, exit code and the saved re-simulation. Run once per
-    test session: under xdist the first worker to get here simulates (in the session's shared temporary
-    folder, under a lock) and the others read what it saved."""
+    test session (testbuild.once_per_session: under xdist one worker simulates, the others read its folder)."""
     pb = testbuild.pex_build(library_build)
-    root = tmp_path_factory.getbasetemp()
-    if os.environ.get("PYTEST_XDIST_WORKER"):
-        root = root.parent                       # this session's folder, shared by its workers
-    d = root / "compressor_figures"
-    with open(root / "compressor_figures.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (d / "result.json").exists():
-            d.mkdir(exist_ok=True)
-            r = subprocess.run([sys.executable, SCRIPT, "--work", str(d / "work"), "--save", str(d / "measured.json")],
-                               cwd=ROOT, env=pb["env"], capture_output=True, text=True)
-            (d / "result.json").write_text(json.dumps(dict(rc=r.returncode, out=r.stdout, err=r.stderr)))
+
+    def make(d):
+        r = subprocess.run([sys.executable, SCRIPT, "--work", str(d / "work"), "--save", str(d / "measured.json")],
+                           cwd=ROOT, env=pb["env"], capture_output=True, text=True)
+        (d / "result.json").write_text(json.dumps(dict(rc=r.returncode, out=r.stdout, err=r.stderr)))
+    d = testbuild.once_per_session(tmp_path_factory, "compressor_figures", make)
     res = json.loads((d / "result.json").read_text())
     print(res["out"], res["err"])
     assert os.path.exists(d / "measured.json"), res["out"] + res["err"]
