@@ -6,6 +6,7 @@ above and below. One re-simulation per test run (the module fixture, on the shar
 netlists); every damaged copy is compared with it, written to tmp_path."""
 import json
 import os
+import pathlib
 import re
 import subprocess
 import sys
@@ -27,16 +28,12 @@ SCRIPT = os.path.join("verification", "libcheck", "compressor_figures.py")
 @pytest.fixture(scope="session")
 def rederived(library_build, tmp_path_factory):
     """The CLI on the committed document: its output, exit code and the saved re-simulation. Run once per
-    test session (testbuild.once_per_session: under xdist one worker simulates, the others read its folder)."""
+    test session (testbuild.run_once: under xdist one worker simulates, the others read its folder)."""
     pb = testbuild.pex_build(library_build)
-
-    def make(d):
-        r = subprocess.run([sys.executable, SCRIPT, "--work", str(d / "work"), "--save", str(d / "measured.json")],
-                           cwd=ROOT, env=pb["env"], capture_output=True, text=True)
-        (d / "result.json").write_text(json.dumps(dict(rc=r.returncode, out=r.stdout, err=r.stderr)))
-    d = testbuild.once_per_session(tmp_path_factory, "compressor_figures", make)
-    res = json.loads((d / "result.json").read_text())
+    res = testbuild.run_once(tmp_path_factory, "compressor_figures",
+                             [SCRIPT, "--work", "{dir}/work", "--save", "{dir}/measured.json"], pb["env"])
     print(res["out"], res["err"])
+    d = pathlib.Path(res["dir"])
     assert os.path.exists(d / "measured.json"), res["out"] + res["err"]
     return dict(res, measured=json.load(open(d / "measured.json")), path=str(d / "measured.json"))
 

@@ -37,25 +37,6 @@ def pex_build(library_build):
     return dict(build=library_build["build"], env=library_build["env"], gds=library_build["gds"])
 
 
-def once_per_session(tmp_path_factory, name, make):
-    """Fixture helper: make(folder) runs once per test session and its folder is shared. Under xdist the
-    first worker to get here runs it (in the session's temporary folder, shared by its workers, under a
-    lock; make writes its results into the folder) and the others wait for the lock and read the folder.
-    Returns the folder (pathlib.Path)."""
-    import fcntl
-    root = tmp_path_factory.getbasetemp()
-    if os.environ.get("PYTEST_XDIST_WORKER"):
-        root = root.parent                       # this session's folder, shared by its workers
-    d = root / name
-    with open(root / (name + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (d / ".done").exists():
-            d.mkdir(exist_ok=True)
-            make(d)
-            (d / ".done").write_text("")
-    return d
-
-
 def run_once(tmp_path_factory, name, argv, env):
     """dict(rc, out, err, dir) of `argv` (a python script and its arguments, run in ROOT) run ONCE per test
     session: under xdist the first worker to get here runs it in the session's shared temporary folder
