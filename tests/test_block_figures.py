@@ -3,21 +3,26 @@
 The routes: this module routes, in its own folder, the multiplier alone (`mulonly`, whose power the doc's
 "power typ (mW)" row reports) and the every-cell block (`orfs` + `sta`, whose critical path the doc's SPICE
 table reports), with the default compressor (cfa) and the committed Liberty, as `make demo` does
-(demo/run_demo.py, fixed ORFS seed). It does not share test_demo.py's route of nibble_demo: xdist runs the
-two modules on different workers, so sharing would need a cross-worker lock; routing again costs ~4 min of
-NT_DEMO_THREADS threads (ORFS: nibble_demo ~150 s, mulonly ~80 s at 3 threads) beside the other tests.
+(demo/run_demo.py, fixed ORFS seed: the same route, to the digit, as the doc's). Trade-off: the doc's power is
+checked on the very block it describes (no second power row in the doc) for ORFS ~90 s; the every-cell block
+is routed a second time beside test_demo.py's route (ORFS ~175 s at 2 threads): xdist puts the two modules on
+different workers, so sharing that route would need a cross-worker lock and one fixture for both.
+Measured (2 threads, shared machine at load ~20): the module 608 s wall; ORFS 175 + 87 s, block power 217 s
+wall / 276 s CPU of ngspice + 10 s Icarus/OpenSTA, path 28 s Icarus + 4 x ~30 s CPU of ngspice.
 
 Then, all on extracted cells and the SPEF, sharing no code with characterization/ or demo/pathsim.py:
   * verification/libcheck/block_power.py: ngspice of the whole routed multiplier, PERIODS periods of a
-    fixed-seed random input sequence at the doc's activity, against OpenSTA report_power with the VCD of the
-    same vectors (Icarus, model delays): signoff.BLOCK_POWER_TOL. The same SPICE power against the doc's
-    figure (OpenSTA, activity propagated): signoff.DOC_POWER_TOL. The measured window's halves:
-    signoff.POWER_HALVES_TOL.
+    fixed-seed random input sequence at the doc's activity, against OpenSTA report_power fed the very toggles
+    of that run (a VCD of every net driver's VDD/2 crossings): signoff.BLOCK_POWER_TOL (the Liberty's power
+    model). The same ngspice power against the doc's figure (OpenSTA, activity propagated):
+    signoff.DOC_POWER_TOL. The comparison's halves: signoff.POWER_HALVES_TOL.
   * verification/libcheck/block_path.py: the critical path's end-to-end delay by vectors on the whole routed
     every-cell block in ngspice at typ, against the doc's typ SPICE number (demo/pathsim.py's chain):
     signoff.BLOCK_PATH_TOL.
+A figure not met must stand in docs/unmet.md (and one met must not): the test re-measures and compares.
 Each judge is also driven just past its limit on both sides (1.05 x the tolerance fails, 0.95 x passes),
-and the doc's figures damaged (power x2 and /2, path SPICE x2) must fail on the real measurements.
+and the doc's figures damaged (power x2 and /2, path SPICE x2) must fail on the real measurements, as must
+the Liberty's internal power x2, x1.5 (the double count) and /2.
 By hand: python3 -m pytest -q -s tests/test_block_figures.py
 """
 import json
@@ -32,6 +37,7 @@ sys.path[:0] = [os.path.join(ROOT, "verification", "libcheck"), os.path.join(ROO
 import block_path as BP  # noqa: E402
 import block_power as BW  # noqa: E402
 import gen_multiplier as G  # noqa: E402
+import libviews  # noqa: E402
 import signoff as S  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import unmet  # noqa: E402
@@ -60,7 +66,7 @@ def routed(tmp_path_factory, library_build):
     return dict(rc=r.returncode, result=result, out=out,
                 mulonly=str(d / "mulonly" / "run" / "results" / "ihp-sg13g2" / f"mul8_{TOPO}" / "base"),
                 block=str(d / "run" / "results" / "ihp-sg13g2" / f"nibble_demo_{TOPO}" / "base"),
-                lib=str(d / "platform" / "lib" / "nibbletree_typ_1p20V_25C.lib"),
+                lib=str(d / "platform" / "lib" / libviews.lib_name("typ")),
                 models=str(out / f"views_{TOPO}" / "verilog" / "nibbletree.v"),
                 pex=os.path.join(library_build["build"], "pex"))
 
