@@ -52,13 +52,14 @@ BLOCK_POWER_TOL = 0.20   # OpenSTA report_power fed the very toggles of the ngsp
 #   driver's VDD/2 crossings, glitches included) vs the ngspice power of the routed multiplier: what is left is the
 #   Liberty's power model (internal tables, pin capacitances) with the SPEF's switching, and partial swings that
 #   no toggle counts. Catches a factor 2 either way and the double count of multi-output cells' internal power
-#   (issue 12), which reads +30 % (20 periods) / +33 % (40) on this block: internal x1.53 of what ngspice leaves.
+#   (issue 12), which reads +30 % (20 periods) / +34 % (40) on this block: internal x1.50 / x1.55 of what ngspice
+#   leaves after OpenSTA's switching. ngspice's own step error: -2 % (block_power.TMAX).
 DOC_POWER_TOL = 0.35     # docs/multiplier.md "power typ (mW)" vs the ngspice power at the doc's activity. ngspice's
 #   average over block_power.PERIODS (20) random periods moves with the vectors: two samples (20 and 40 periods)
-#   read 0.213 and 0.262 mW, 2-4-period chunks 0.10-0.42 mW; a figure from other vectors, or an activity estimate
+#   read 0.215 and 0.263 mW, 2- and 4-period chunks 0.10-0.43 mW; a figure from other vectors, or an activity estimate
 #   as good as they are, needs that room. x2 (+100 %) and /2 (-50 %) still fail.
 POWER_HALVES_TOL = 0.10  # the ratio BLOCK_POWER_TOL judges (OpenSTA over ngspice, same toggles) agrees between the
-#   window's halves within 10 % of the whole window's: converged at PERIODS (measured 6.7 % at 20 periods, 1.4 %
+#   window's halves within 10 % of the whole window's: converged at PERIODS (measured 6.6 % at 20 periods, 0.7 %
 #   at 40; the absolute power of the halves moves by 15-42 % with the vectors, the ratio of the same toggles not)
 BLOCK_PATH_TOL = 0.20    # the doc's critical-path SPICE number (demo/pathsim.py: the path's cells as a chain, each
 #   side input at its Liberty-slowest state) vs the slowest end-to-end delay ngspice finds on the whole routed

@@ -8,7 +8,8 @@ checked on the very block it describes (no second power row in the doc) for ORFS
 is routed a second time beside test_demo.py's route (ORFS ~175 s at 2 threads): xdist puts the two modules on
 different workers, so sharing that route would need a cross-worker lock and one fixture for both.
 Measured (2 threads, shared machine at load ~20): the module 608 s wall; ORFS 175 + 87 s, block power 217 s
-wall / 276 s CPU of ngspice + 10 s Icarus/OpenSTA, path 28 s Icarus + 4 x ~30 s CPU of ngspice.
+wall / 276 s CPU of ngspice (TMAX 0.1 ns; 261 / 319 s at the TMAX 0.05 ns committed) + 10 s Icarus/OpenSTA,
+path 26-28 s Icarus + 4 x 36-46 s CPU of ngspice.
 
 Then, all on extracted cells and the SPEF, sharing no code with characterization/ or demo/pathsim.py:
   * verification/libcheck/block_power.py: ngspice of the whole routed multiplier, PERIODS periods of a

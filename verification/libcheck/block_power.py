@@ -29,12 +29,13 @@ OpenSTA on the same block, typ Liberty, 6_final.sdc, SPEF:
 SPICE vs (c) judges the Liberty's power model alone (same toggles, glitches included: signoff.BLOCK_POWER_TOL);
 (c) vs (b) is how well the models' delays reproduce the glitches; (b) vs (a) is OpenSTA's activity estimate
 (probabilistic propagation through the XOR-rich compressors), which the doc's figure uses.
-Cost: ~11-13 s CPU per 10 ns period on the 152-cell multiplier (ngspice-45, KLU, one thread); PERIODS = 20 with
-WARMUP = 3 is ~4.5 min CPU. Measured on the multiplier with the double-counting Liberty (before issue 12's fix),
-40 periods: ngspice 0.2615 mW (halves 0.2415 / 0.2815: the vectors' own spread); OpenSTA (c) 1.326 x (halves
-1.316 / 1.334: the comparison converges long before the absolute power), internal 0.244 mW against the 0.159 mW
-ngspice leaves after the switching (x1.53: the double count); (b) 1.139 x with the models' delays, 0.922 x with
-zero delay; (a) 5.41 x: the doc's 1.416 mW.
+Cost: ~14 s CPU per 10 ns period on the 152-cell multiplier (ngspice-45, KLU, TMAX 0.05 ns, OMP_NUM_THREADS=1);
+PERIODS = 20 with WARMUP = 3: 319 s CPU, 261 s wall on the shared machine (load ~20). Measured on the multiplier
+with the double-counting Liberty (before issue 12's fix), 40 periods: ngspice 0.2628 mW (halves 0.2424 / 0.2832:
+the vectors' own spread); OpenSTA (c) 1.335 x (halves 1.330 / 1.340: the comparison converges long before the
+absolute power), its internal 0.247 mW against the 0.159 mW ngspice leaves after OpenSTA's switching (x1.55: the
+double count); (b) 1.133 x with the models' delays, 0.917 x with zero delay; (a) 5.39 x: the doc's 1.416 mW.
+20 periods (what CI runs): 0.2151 mW; (c) 1.301 x (halves 1.336 / 1.250), (b) 1.102 / 0.894 x, (a) 6.58 x.
 """
 import argparse
 import json
@@ -62,7 +63,8 @@ OFFSET = 1.0        # ns into each period at which the inputs toggle
 RAMP = 1.0          # ns, supply ramp from 0
 T0 = 2.0            # ns, start of the first (warm-up) period
 CHUNKS = 10         # the window in this many equal chunks for the convergence readout
-TMAX = 0.1          # ns, largest time step of the transient
+TMAX = 0.05         # ns, largest time step: on 5 periods the power reads -3.0 % at 0.1, -2.0 % at 0.05, -0.1 % at
+#                     0.025 of 0.0125 (glitches resolved), OpenSTA over ngspice -3.3, -1.5, -0.2 %; cost x1, x1.2, x1.6
 
 
 # ----------------------------------------------------------------------------------------- Verilog
