@@ -92,17 +92,24 @@ def run_key(deck_text, netlist):
 
 
 def run_ngspice(deck_text, workdir, netlist=None):
-    """ngspice -b in workdir; with `netlist`, a finished run of the same deck on the same netlist
-    (workdir/run.key) is reused instead of simulated again (`make lib` after a change re-runs only
-    what changed)."""
+    """ngspice -b in workdir; with `netlist`, a finished run of the same deck on the same netlist is
+    reused instead of simulated again (`make lib` after a change re-runs only what changed). Every
+    finished run is kept under its key (workdir/runs/<key>.log): the runs of one arc share the folder
+    (a retry with longer windows, a derived state's full grid) and each stays reusable. run.key +
+    ngspice.log name the last run (older builds kept only that one; it is filed under its key first)."""
     os.makedirs(workdir, exist_ok=True)
     keyf, logf = os.path.join(workdir, "run.key"), os.path.join(workdir, "ngspice.log")
-    key = run_key(deck_text, netlist) if netlist else None
-    if key and os.path.exists(keyf) and os.path.exists(logf):
+    kept = os.path.join(workdir, "runs")
+    if os.path.exists(keyf) and os.path.exists(logf):
         with open(keyf) as f:
-            if f.read().strip() == key:
-                with open(logf) as g:
-                    return 0, g.read()
+            last = f.read().strip()
+        if last and not os.path.exists(os.path.join(kept, last + ".log")):
+            os.makedirs(kept, exist_ok=True)
+            shutil.copyfile(logf, os.path.join(kept, last + ".log"))
+    key = run_key(deck_text, netlist) if netlist else None
+    if key and os.path.exists(os.path.join(kept, key + ".log")):
+        with open(os.path.join(kept, key + ".log")) as g:
+            return 0, g.read()
     if os.path.exists(keyf):
         os.remove(keyf)
     shutil.copyfile(C.NGSPICE_INIT, os.path.join(workdir, ".spiceinit"))
@@ -117,6 +124,8 @@ def run_ngspice(deck_text, workdir, netlist=None):
     if key and p.returncode == 0:
         with open(keyf, "w") as f:
             f.write(key + "\n")
+        os.makedirs(kept, exist_ok=True)
+        shutil.copyfile(logf, os.path.join(kept, key + ".log"))
     return p.returncode, out
 
 
