@@ -31,8 +31,56 @@ def metrics_table(rows, ref):
     for c in S.STA_CORNERS:
         v = S.CORNERS[c]
         line(f"critical path {c}, {v['vdd']:.2f} V {v['temp']} C (ns)", lambda m, c=c: _ns((m.get(c) or {}).get("arrival")))
-    line("power typ (mW)", lambda m: _mw(m["typ"]["power_w"]))
+    line(POWER_ROW, lambda m: _mw((m.get("power_vectors") or {}).get("total")))
+    line(PROPAGATED_ROW, lambda m: _mw(m["typ"]["power_w"]))
     return out
+
+
+POWER_ROW = "power typ (mW)"   # vector-based (timing.vector_power); block_power.DOC_POWER_ROW reads it
+PROPAGATED_ROW = "power typ, OpenSTA propagated activity estimate (mW)"    # set_power_activity -input, propagated
+
+
+def specify_delays(paths):
+    """Every delay value of the specify blocks of Verilog model files: [(file, value)] (a model whose values are
+    all 0 gives Icarus no glitch)."""
+    import re
+    out = []
+    for p in paths:
+        with open(p) as f:
+            for blk in re.findall(r"\bspecify\b(.*?)\bendspecify\b", f.read(), re.S):
+                for tup in re.findall(r"=\s*\(([^)]*)\)", blk):
+                    out += [(p, float(v)) for v in re.findall(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?", tup)]
+    return out
+
+
+def power_text(rows, ref, kit_models=None):
+    """The paragraph under the comparison table on its two power rows, every number from the results."""
+    cols = [(f"ours, {t}", r["mulonly_metrics"]) for t, r in rows.items()] + [("kit", ref)]
+    pv = [(n, m["power_vectors"], m["typ"]["power_w"]) for n, m in cols if m.get("power_vectors")]
+    if not pv:
+        return []
+    v0 = pv[0][1]
+    ratio = [p / v["total"] for _, v, p in pv]
+    halves = [abs(v["halves_diff"]) for _, v, _ in pv]
+    zero = "; ".join(f"{n} {v['zero_delay_w'] * 1e3:.3f}" for n, v, _ in pv)
+    kit_zero = kit_models and all(v == 0 for _, v in specify_delays(kit_models))
+    return [f"Power rows. `{POWER_ROW}` is vector-based, the same method for every column: a fixed-seed input "
+            f"sequence (seed {v0['seed']}, tech/signoff.py POWER_SEED) of {v0['periods']} periods of {S.SDC['period']:g} ns "
+            f"after {v0['warmup']} unmeasured ones, in which every input toggles in exactly {v0['toggles_per_input']} "
+            f"of the {v0['periods']} periods (activity {v0['activity']}, chosen at random; "
+            "verification/libcheck/block_power.stimulus, the stimulus of its ngspice check), simulated by Icarus on the "
+            "routed 6_final.v with the cells' Verilog models and their specify delays (`-gspecify`), the VCD of the "
+            "measured periods read by OpenSTA (`read_vcd`, `report_power`, typ Liberty, SPEF) (demo/timing.py "
+            f"vector_power). Converged: the two halves of the window agree within {100 * max(halves):.1f} % of the whole "
+            f"in every column. With zero delay (functional toggles only, no glitches) the same vectors read (mW): {zero}"
+            + (" — the kit's Verilog models carry no delay (every specify value is 0), so its column counts no glitch, "
+               "where ours count those of the models' delays." if kit_zero else ".") +
+            f" `{PROPAGATED_ROW}` is OpenSTA's `set_power_activity -input -activity {S.POWER_ACTIVITY}` propagated "
+            f"probabilistically through the logic: {min(ratio):.1f}-{max(ratio):.1f} x the vector figure here. The "
+            "propagation treats the inputs of each gate as independent, so through the XOR-rich compressors and adders "
+            "(whose reconvergent inputs are correlated) it adds transition densities the real signals of the same "
+            "activity do not make; it is kept as the estimate it is, not as the block's power "
+            "(verification/libcheck/block_power.py measures both against ngspice of the routed block)."]
 
 
 def render(rows, ref, demo, png, cond):
@@ -72,9 +120,11 @@ def render(rows, ref, demo, png, cond):
           f"{S.DERATES['late']} (the SDC of tech/signoff.py). Critical path = OpenSTA with the SPEF OpenROAD wrote "
           f"(one OpenRCX rule set, {S.RCX_RULES}, for every corner), each block with its own Liberty. Power: OpenSTA "
           f"`report_power` at the typ corner, {1e3 / s['period']:.0f} MHz, input activity {S.POWER_ACTIVITY} toggles "
-          "per input per cycle (propagated), same conditions for every column. Area and cell counts from ORFS "
-          "(6_report.json).", ""]
+          f"per input per cycle, from {S.POWER_PERIODS} periods of simulated vectors (seed {S.POWER_SEED}; the "
+          "propagated estimate in a second row, see below), same conditions for every column. Area and cell counts "
+          "from ORFS (6_report.json).", ""]
     L += metrics_table(rows, ref)
+    L += [""] + power_text(rows, ref, cond.get("kit_models"))
     facts = [r["cell_facts"] for r in rows.values() if r.get("cell_facts")]
     size = (f" ({min(f['area'] for f in facts):.0f}-{max(f['area'] for f in facts):.0f} um^2 each, inputs of "
             f"{min(f['cin_min'] for f in facts):.0f}-{max(f['cin_max'] for f in facts):.0f} fF at typ)") if facts else ""

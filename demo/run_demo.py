@@ -429,9 +429,13 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
                                  os.path.join(res, "6_final.sdc"), [lib], os.path.join(d, "sta", corner))
             bad += [f"{corner}: {w}" for w in timing.sdc_mismatches(m[corner]["sdc"], m[corner]["ports"]) +
                     m[corner]["checks"]["why"]]
+        m["power_vectors"] = pv = timing.vector_power(res, os.path.join(self.platform, "lib", libviews.lib_name("typ")),
+                                                      os.path.join(self.views, "verilog", "nibbletree.v"),
+                                                      os.path.join(d, "power_vectors"))
         self.result["mulonly_metrics"] = m
         return not bad, f"{m['cells']} cells, {m['logic_area']:.0f} um^2, " + ", ".join(
-            f"{c} {m[c]['arrival']:.3f} ns" for c in S.STA_CORNERS) + ("; " + "; ".join(bad) if bad else "")
+            f"{c} {m[c]['arrival']:.3f} ns" for c in S.STA_CORNERS) + "; " + vector_power_line(pv, m["typ"]["power_w"]) \
+            + ("; " + "; ".join(bad) if bad else "")
 
     def others_stage(self):
         """The comparison's other columns: the multiplier alone (views, platform, mulonly) with every other
@@ -462,6 +466,12 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
             m[corner] = self.sta(corner, os.path.join(res, "6_final.v"), os.path.join(res, "6_final.spef"),
                                  os.path.join(res, "6_final.sdc"), [lib],
                                  os.path.join(self.base, "reference", "sta", corner))
+        lib = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib", libviews.lib_name("typ", "sg13g2_stdcell"))
+        m["power_vectors"] = timing.vector_power(res, lib, C.KIT_VERILOG,
+                                                 os.path.join(self.base, "reference", "power_vectors"))
+        self.result["reference_metrics"] = m
+        self.save()
+        print(f"demo reference metrics: {vector_power_line(m['power_vectors'], m['typ']['power_w'])}", flush=True)
         return m
 
     def doc_stage(self):
@@ -481,7 +491,8 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         png = os.path.join(ROOT, "docs", "img", f"multiplier_{self.topo}.png")
         shrink_png(os.path.join(self.work, "reports", "ihp-sg13g2", self.nick, "base", "final_routing.webp.png"), png)
         text = multiplier_doc.render(rows, ref, self.result, os.path.relpath(png, os.path.join(ROOT, "docs")),
-                                     dict(stages=STAGES, threads=self.threads, build=os.path.dirname(self.base)))
+                                     dict(stages=STAGES, threads=self.threads, build=os.path.dirname(self.base),
+                                          kit_models=C.KIT_VERILOG))
         with open(os.path.join(ROOT, "docs", "multiplier.md"), "w") as f:
             f.write(text)
         return True, f"docs/multiplier.md ({len(rows)} topologies + reference)"
@@ -502,6 +513,15 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
             if self.tmp:
                 shutil.rmtree(self.tmp, ignore_errors=True)
         return ok_all
+
+
+def vector_power_line(pv, propagated_w):
+    """One line of the vector-based power (timing.vector_power) and the propagated estimate."""
+    h = pv["halves_w"]
+    return (f"power typ {pv['total'] * 1e3:.4f} mW from vectors ({pv['periods']} periods, seed {pv['seed']}, "
+            f"activity {pv['activity']}; halves {h[0] * 1e3:.4f} / {h[1] * 1e3:.4f} mW, {100 * pv['halves_diff']:+.1f} %; "
+            f"zero delay {pv['zero_delay_w'] * 1e3:.4f} mW; {pv['seconds']:.0f} s), propagated estimate "
+            f"{propagated_w * 1e3:.4f} mW")
 
 
 def cell_usage(def_path, gds, library):

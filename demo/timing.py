@@ -273,3 +273,40 @@ def path_spice_verdict(spice_ns, sta_ns, tol=S.PATH_SPICE_TOL):
     ok when |error| <= tol on either side (rounded to 1e-9 so that a difference exactly at tol passes)."""
     err = (spice_ns - sta_ns) / sta_ns
     return round(abs(err), 9) <= tol, err
+
+
+# --------------------------------------------------------------------------------- vector-based power
+def vector_power(res, lib, models, d, top=None, periods=None, warmup=None, seed=None, activity=None):
+    """The demo's power figure of a routed block (docs/multiplier.md "power typ (mW)", every column): the fixed-seed
+    input sequence of verification/libcheck/block_power.stimulus (every input toggles in exactly round(activity x
+    periods) of the periods; tech/signoff.py POWER_PERIODS, POWER_WARMUP, POWER_SEED, POWER_ACTIVITY), Icarus on
+    RES/6_final.v with MODELS (the cells' Verilog models, a file or a list) and their specify delays -> VCD of the
+    measured periods -> OpenSTA read_vcd -> report_power with LIB (typ), 6_final.sdc and the SPEF. The same for each
+    half of the window (convergence), and the whole window once more with zero delay (functional toggles only: what
+    the models' delays add as glitches). -> dict(total, internal, switching, leakage (W), annotated, halves_w,
+    halves_diff ((second - first) / whole), zero_delay_w, periods, warmup, seed, activity, seconds)."""
+    import time
+    sys.path.insert(0, os.path.join(ROOT, "verification", "libcheck"))
+    import block_power as BW
+    periods = S.POWER_PERIODS if periods is None else periods
+    warmup = S.POWER_WARMUP if warmup is None else warmup
+    seed = S.POWER_SEED if seed is None else seed
+    activity = S.POWER_ACTIVITY if activity is None else activity
+    t0 = time.monotonic()
+    d = os.path.abspath(d)
+    net = BW.read_verilog(os.path.join(res, "6_final.v"), top)
+    stim = BW.stimulus(net["inputs"], periods, warmup, activity, seed)
+    t_a, t_b = BW.window(periods, warmup)
+    wins = dict(all=(t_a, t_b), h1=(t_a, (t_a + t_b) / 2), h2=((t_a + t_b) / 2, t_b))
+    out = {}
+    for tag, delays, w in (("all", True, "all"), ("h1", True, "h1"), ("h2", True, "h2"), ("zero", False, "all")):
+        sub = os.path.join(d, tag)
+        vcd = BW.icarus_vcd(res, models, stim, periods, warmup, sub, delays, net["top"], wins[w])
+        out[tag] = BW.sta_power(res, lib, sub, vcd=vcd, top=net["top"])
+        os.remove(vcd)                      # ~MB per block; the report stays
+    r = dict(out["all"], halves_w=[out["h1"]["total"], out["h2"]["total"]], zero_delay_w=out["zero"]["total"],
+             periods=periods, warmup=warmup, seed=seed, activity=activity, inputs=len(net["inputs"]),
+             toggles_per_input=round(activity * periods))
+    r["halves_diff"] = (r["halves_w"][1] - r["halves_w"][0]) / r["total"]
+    r["seconds"] = round(time.monotonic() - t0, 1)
+    return r

@@ -21,6 +21,7 @@ KIT_GDS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 KIT_CDL = os.path.join(KIT, "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
 KIT_SPICE = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 KIT_LIB_DIR = os.path.join(KIT, "libs.ref/sg13g2_stdcell/lib")
+KIT_VERILOG = [os.path.join(KIT, "libs.ref/sg13g2_stdcell/verilog", f) for f in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
 MAGICRC = os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.magicrc")
 NGSPICE_INIT = os.path.join(KIT, "libs.tech/ngspice/.spiceinit")
 KIT_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")   # has klayout, docopt, pandas for run_*.py

@@ -25,7 +25,15 @@ SDC = dict(
     input_transition=0.08,  # ns, every input port (also the ramp of the path SPICE)
     output_load=0.005,      # pF on every output port (about two x1 input pins and a short wire)
 )
-POWER_ACTIVITY = 0.2     # demo report_power: toggles per input per period of the virtual clock (propagated)
+POWER_ACTIVITY = 0.2     # the demo's power: toggles per input per period of the virtual clock
+# the demo's power figure (docs/multiplier.md "power typ (mW)", every column): a fixed-seed input sequence in which
+# every input toggles in exactly round(POWER_ACTIVITY x n) of n periods (verification/libcheck/block_power.stimulus,
+# also the stimulus of its ngspice check), Icarus on the routed 6_final.v with the cells' Verilog models and their
+# specify delays -> VCD of the measured periods -> OpenSTA read_vcd -> report_power at typ (demo/timing.py
+# vector_power). The propagated estimate (set_power_activity -input -activity POWER_ACTIVITY) stays a second row.
+POWER_PERIODS = 1000     # measured periods of the demo's vector power (count; Icarus + OpenSTA, seconds per block)
+POWER_WARMUP = 3         # unmeasured periods first (also block_power's ngspice warm-up)
+POWER_SEED = 12          # seed of the stimulus (also block_power's ngspice run)
 
 # --- derates: stated even where they change nothing (1.0 is a value)
 DERATES = dict(early=1.0, late=1.0)      # set_timing_derate -early / -late, cells and nets alike

@@ -1,10 +1,10 @@
 """Issue 12, deliverable 3: the multiplier's figures in docs/multiplier.md re-derived by independent simulations.
 
 The routes: this module routes, in its own folder, the multiplier alone (`mulonly`, whose power the doc's
-"power typ (mW)" row reports) and the every-cell block (`orfs` + `sta`, whose critical path the doc's SPICE
+"power typ (mW)" row reports: vector-based, demo/timing.py vector_power) and the every-cell block (`orfs` + `sta`, whose critical path the doc's SPICE
 table reports), with the default compressor (cfa) and the committed Liberty, as `make demo` does
 (demo/run_demo.py, fixed ORFS seed: the same route, to the digit, as the doc's). Trade-off: the doc's power is
-checked on the very block it describes (no second power row in the doc) for ORFS ~90 s; the every-cell block
+checked on the very block it describes (the route's own vector-based figure too) for ORFS ~90 s; the every-cell block
 is routed a second time beside test_demo.py's route (ORFS ~175 s at 2 threads): xdist puts the two modules on
 different workers, so sharing that route would need a cross-worker lock and one fixture for both.
 Measured (2 threads, shared machine at load ~20): the module 608 s wall; ORFS 175 + 87 s, block power 217 s
@@ -15,8 +15,10 @@ Then, all on extracted cells and the SPEF, sharing no code with characterization
   * verification/libcheck/block_power.py: ngspice of the whole routed multiplier, PERIODS periods of a
     fixed-seed random input sequence at the doc's activity, against OpenSTA report_power fed the very toggles
     of that run (a VCD of every net driver's VDD/2 crossings): signoff.BLOCK_POWER_TOL (the Liberty's power
-    model). The same ngspice power against the doc's figure (OpenSTA, activity propagated):
-    signoff.DOC_POWER_TOL. The comparison's halves: signoff.POWER_HALVES_TOL.
+    model). The same ngspice power against the doc's figure (OpenSTA read_vcd of Icarus's VCD of
+    signoff.POWER_PERIODS periods of the same seed and activity, the models' specify delays; the route's own
+    figure and the committed page's): signoff.DOC_POWER_TOL. The comparison's halves, and the vector figure's:
+    signoff.POWER_HALVES_TOL.
   * verification/libcheck/block_path.py: the critical path's end-to-end delay by vectors on the whole routed
     every-cell block in ngspice at typ, against the doc's typ SPICE number (demo/pathsim.py's chain):
     signoff.BLOCK_PATH_TOL.
@@ -138,9 +140,33 @@ def test_opensta_propagation_recomputed_equals_route_stage(power, routed):
                                                              rel=1e-6)
 
 
+def test_route_vector_power_method(routed):
+    """The mulonly stage's vector-based power (the doc's "power typ (mW)") ran the stimulus of tech/signoff.py
+    (POWER_PERIODS, POWER_WARMUP, POWER_SEED, POWER_ACTIVITY) with every pin of the block read from the VCD."""
+    pv = routed["result"]["mulonly_metrics"]["power_vectors"]
+    assert (pv["periods"], pv["warmup"], pv["seed"], pv["activity"]) == \
+        (S.POWER_PERIODS, S.POWER_WARMUP, S.POWER_SEED, S.POWER_ACTIVITY), pv
+    assert pv["toggles_per_input"] == round(S.POWER_ACTIVITY * S.POWER_PERIODS) and pv["annotated"] > 0, pv
+
+
+def test_route_vector_power_converged(routed):
+    """The vector-based power of the two halves of its window agree within POWER_HALVES_TOL of the whole."""
+    pv = routed["result"]["mulonly_metrics"]["power_vectors"]
+    ok, err = BW.halves_verdict(pv["halves_w"], pv["total"])
+    assert ok, (pv["halves_w"], pv["total"], err)
+
+
+def test_route_vector_power_vs_spice(power, routed):
+    """The route's own vector-based power (what `make demo` prints as the doc's "power typ (mW)" on this very
+    route) within DOC_POWER_TOL of ngspice: the doc's method holds, whatever page is committed."""
+    pv = routed["result"]["mulonly_metrics"]["power_vectors"]
+    ok, err = BW.power_verdict(pv["total"], power["spice"]["power_w"], S.DOC_POWER_TOL)
+    assert ok, (pv["total"], power["spice"]["power_w"], err)
+
+
 def test_doc_power_rederived(power):
-    """docs/multiplier.md's "power typ (mW)" of the default compressor within DOC_POWER_TOL of ngspice. Not met ->
-    a row in docs/unmet.md."""
+    """docs/multiplier.md's "power typ (mW)" (vector-based) of the default compressor within DOC_POWER_TOL of
+    ngspice. Not met -> a row in docs/unmet.md."""
     with open(DOC) as f:
         doc = BW.doc_power_mw(f.read(), TOPO)
     ok, err = BW.power_verdict(doc * 1e-3, power["spice"]["power_w"], S.DOC_POWER_TOL)
@@ -231,7 +257,11 @@ def test_path_judge_at_its_limit(side, k, ok):
 
 
 def test_doc_readers_read_the_committed_page():
-    """The readers find the figures in the committed docs/multiplier.md (a table change breaks them here)."""
+    """The readers find the figures in the committed docs/multiplier.md (a table change breaks them here): the
+    vector-based power row and, apart from it, the propagated estimate."""
+    import multiplier_doc
     with open(DOC) as f:
         text = f.read()
     assert BW.doc_power_mw(text, TOPO) > 0 and BP.doc_path_spice_ns(text, "typ") > 0
+    assert BW.DOC_POWER_ROW == multiplier_doc.POWER_ROW != multiplier_doc.PROPAGATED_ROW
+    assert BW.doc_power_mw(text, TOPO, multiplier_doc.PROPAGATED_ROW) > 0

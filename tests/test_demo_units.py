@@ -375,3 +375,48 @@ RCX_LOG = """[INFO RCX-0431] Defined process_corner X with ext_model_index 0
 [INFO RCX-0435] Reading extraction model file {rules} ...
 [INFO RCX-0436] RC segment generation nibble_demo (max_merge_res 50.0) ...
 """
+
+
+# ---- docs/multiplier.md's power rows (demo/multiplier_doc.py) ------------------------------------------------
+def _metrics(vec_w, prop_w, halves=(1.0, 1.0), zero_w=None):
+    pv = dict(total=vec_w, halves_w=[h * vec_w for h in halves], halves_diff=halves[1] - halves[0],
+              zero_delay_w=zero_w or 0.8 * vec_w, periods=S.POWER_PERIODS, warmup=S.POWER_WARMUP, seed=S.POWER_SEED,
+              activity=S.POWER_ACTIVITY, toggles_per_input=round(S.POWER_ACTIVITY * S.POWER_PERIODS))
+    m = dict(cells=152, buffers=0, logic_area=7000.0, taps=10, tap_area=50.0, core_area=20000.0, power_vectors=pv)
+    for c in S.STA_CORNERS:
+        m[c] = dict(arrival=3.9, power_w=prop_w)
+    return m
+
+
+def test_doc_power_row_is_the_vector_figure_and_the_estimate_a_second_row():
+    """The comparison table's "power typ (mW)" prints the vector-based figure of each column (ours and the kit's),
+    the propagated estimate stands in its own labelled row, and the checker's reader (block_power.doc_power_mw)
+    reads the vector row; the text under the table states the method from tech/signoff.py and the ratio."""
+    import multiplier_doc as MD
+    sys.path.insert(0, os.path.join(ROOT, "verification", "libcheck"))
+    import block_power as BW
+    rows = {"cfa": dict(cell="nt_c42cfa_1", mulonly_metrics=_metrics(0.2e-3, 1.4e-3, (1.01, 0.99)))}
+    ref = _metrics(0.05e-3, 0.2e-3)
+    table = "\n".join(MD.metrics_table(rows, ref))
+    assert BW.doc_power_mw(table, "cfa") == 0.2
+    assert BW.doc_power_mw(table, "cfa", MD.PROPAGATED_ROW) == 1.4
+    vec = next(ln for ln in table.splitlines() if ln.startswith(f"| {MD.POWER_ROW} |"))
+    assert vec.rstrip(" |").endswith("0.050")                         # the kit's column: its vector figure
+    text = " ".join(MD.power_text(rows, ref))
+    for want in (f"seed {S.POWER_SEED}", f"{S.POWER_PERIODS} periods", f"activity {S.POWER_ACTIVITY}",
+                 "within 2.0 %", "4.0-7.0 x the vector figure", "propagated"):
+        assert want in text, (want, text)
+    assert BW.damage_doc_power(table, "cfa", 2.0) != table and BW.doc_power_mw(
+        BW.damage_doc_power(table, "cfa", 2.0), "cfa", MD.PROPAGATED_ROW) == 1.4     # damage hits the vector row only
+
+
+def test_doc_power_text_names_a_kit_model_without_delays(tmp_path):
+    """The text says the kit's column counts no glitch exactly when its models' specify values are all 0."""
+    import multiplier_doc as MD
+    zero, some = tmp_path / "zero.v", tmp_path / "some.v"
+    zero.write_text("module k (X, A); specify (A => X) = (0.0,0.0); endspecify endmodule\n")
+    some.write_text("module k (X, A); specify (A => X) = (0.0,0.03); endspecify endmodule\n")
+    rows = {"cfa": dict(cell="nt_c42cfa_1", mulonly_metrics=_metrics(0.2e-3, 1.4e-3))}
+    ref = _metrics(0.05e-3, 0.2e-3)
+    assert "counts no glitch" in " ".join(MD.power_text(rows, ref, [str(zero)]))
+    assert "counts no glitch" not in " ".join(MD.power_text(rows, ref, [str(some)]))

@@ -20,7 +20,8 @@ writers, written from the files ORFS leaves (6_final.v, 6_final.spef, 6_final.sd
   * power = VDD x the charge VDD delivers over the measured periods / their duration (leakage included),
     also for each half and each tenth of the window (convergence).
 OpenSTA on the same block, typ Liberty, 6_final.sdc, SPEF:
-  (a) `set_power_activity -input -activity A` propagated (the doc's method, docs/multiplier.md);
+  (a) `set_power_activity -input -activity A` propagated (docs/multiplier.md's second power row, "OpenSTA
+      propagated activity estimate");
   (b) the same vectors: Icarus on 6_final.v with the cells' Verilog models -> VCD of the measured window ->
       read_vcd -> report_power, once with zero delays (functional toggles only) and once with the models'
       specify delays (-gspecify: glitches as the timing model makes them);
@@ -28,7 +29,9 @@ OpenSTA on the same block, typ Liberty, 6_final.sdc, SPEF:
       written as a VCD of every pin -> read_vcd -> report_power (also for each half of the window).
 SPICE vs (c) judges the Liberty's power model alone (same toggles, glitches included: signoff.BLOCK_POWER_TOL);
 (c) vs (b) is how well the models' delays reproduce the glitches; (b) vs (a) is OpenSTA's activity estimate
-(probabilistic propagation through the XOR-rich compressors), which the doc's figure uses.
+(probabilistic propagation through the XOR-rich compressors). The doc's "power typ (mW)" is (b) with the models'
+delays over signoff.POWER_PERIODS periods of the same seed (demo/timing.py vector_power, this module's stimulus,
+testbench and OpenSTA reader): the check compares it with this module's ngspice run.
 Cost: ~14 s CPU per 10 ns period on the 152-cell multiplier (ngspice-45, KLU, TMAX 0.05 ns, OMP_NUM_THREADS=1);
 PERIODS = 20 with WARMUP = 3: 319 s CPU, 261 s wall on the shared machine (load ~20). Measured on the multiplier
 with the double-counting Liberty (before issue 12's fix), 40 periods: ngspice 0.2628 mW (halves 0.2424 / 0.2832:
@@ -57,8 +60,8 @@ sys.path.insert(0, os.path.join(ROOT, "verification", "pex"))
 from run_pex import subckt_ports  # noqa: E402   (name and port order of an extracted netlist's .subckt)
 
 PERIODS = 20        # measured periods (count): ~11-13 s CPU each on the multiplier (block_power.json: wall_s, cpu_s)
-WARMUP = 3          # unmeasured periods first (the supply ramp and the power-up state settle)
-SEED = 12           # fixed seed of the stimulus
+WARMUP = S.POWER_WARMUP   # unmeasured periods first (the supply ramp and the power-up state settle)
+SEED = S.POWER_SEED       # fixed seed of the stimulus (the demo's vector power uses the same, over more periods)
 OFFSET = 1.0        # ns into each period at which the inputs toggle
 RAMP = 1.0          # ns, supply ramp from 0
 T0 = 2.0            # ns, start of the first (warm-up) period
@@ -582,8 +585,8 @@ def _port_groups(netlist):
 
 
 def icarus_vcd(res, models, stim, periods, warmup, d, delays, top=None, win=None):
-    """Icarus on 6_final.v + MODELS with the bench of STIM -> VCD path (window WIN, ns); delays: -gspecify (the
-    models' path delays), else zero delay."""
+    """Icarus on 6_final.v + MODELS (a file or a list of files) with the bench of STIM -> VCD path (window WIN, ns);
+    delays: -gspecify (the models' path delays), else zero delay."""
     C.need_tool("iverilog")
     net = read_verilog(os.path.join(res, "6_final.v"), top)
     os.makedirs(d, exist_ok=True)
@@ -592,8 +595,9 @@ def icarus_vcd(res, models, stim, periods, warmup, d, delays, top=None, win=None
     with open(tb, "w") as f:
         f.write(testbench(net, stim, periods, warmup, vcd, win))
     exe = os.path.join(d, "tb.vvp")
-    cmd = ["iverilog", "-g2012"] + (["-gspecify"] if delays else []) + ["-o", exe, tb, os.path.join(res, "6_final.v"),
-                                                                        models]
+    models = [models] if isinstance(models, str) else list(models)
+    cmd = ["iverilog", "-g2012"] + (["-gspecify"] if delays else []) + ["-o", exe, tb, os.path.join(res, "6_final.v")] \
+        + models
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode:
         raise RuntimeError(f"iverilog failed: {r.stderr[-2000:]}")
@@ -712,9 +716,13 @@ def halves_verdict(halves_w, power_w, tol=None):
     return round(abs(err), 9) <= tol, err
 
 
-def _doc_power_cell(text, topo):
-    """(line index, cell index, cells) of the "power typ (mW)" row's cell in the column of TOPO ("ours, <topo> (...)")
-    of docs/multiplier.md's comparison table."""
+DOC_POWER_ROW = "power typ (mW)"     # the doc's power: vector-based (demo/multiplier_doc.py POWER_ROW)
+
+
+def _doc_power_cell(text, topo, row=DOC_POWER_ROW):
+    """(line index, cell index, cells) of the ROW's cell (default the vector-based "power typ (mW)"; the propagated
+    estimate is multiplier_doc.PROPAGATED_ROW) in the column of TOPO ("ours, <topo> (...)") of docs/multiplier.md's
+    comparison table."""
     lines = text.splitlines()
     head = next((i for i, ln in enumerate(lines) if ln.startswith("| metric |")), None)
     if head is None:
@@ -727,20 +735,20 @@ def _doc_power_cell(text, topo):
         if not lines[i].startswith("|"):
             break
         cells = [c.strip() for c in lines[i].strip().strip("|").split("|")]
-        if cells[0] == "power typ (mW)":
+        if cells[0] == row:
             return i, col, cells
-    raise ValueError("docs/multiplier.md: no row 'power typ (mW)'")
+    raise ValueError(f"docs/multiplier.md: no row {row!r}")
 
 
-def doc_power_mw(text, topo):
-    """The doc's "power typ (mW)" of the multiplier with compressor TOPO."""
-    _, col, cells = _doc_power_cell(text, topo)
+def doc_power_mw(text, topo, row=DOC_POWER_ROW):
+    """The doc's "power typ (mW)" (vector-based; or another ROW) of the multiplier with compressor TOPO."""
+    _, col, cells = _doc_power_cell(text, topo, row)
     return float(cells[col])
 
 
-def damage_doc_power(text, topo, factor):
+def damage_doc_power(text, topo, factor, row=DOC_POWER_ROW):
     """A copy of the doc text with that figure multiplied by FACTOR (the damaged-figure tests)."""
-    i, col, cells = _doc_power_cell(text, topo)
+    i, col, cells = _doc_power_cell(text, topo, row)
     cells[col] = f"{float(cells[col]) * factor:.6g}"
     lines = text.splitlines()
     lines[i] = "| " + " | ".join(cells) + " |"

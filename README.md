@@ -40,7 +40,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make unmet` | prints [docs/unmet.md](docs/unmet.md), the one list of figures not yet met (also printed at the end of `make test`) |
 | `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row** |
 | `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists, and a datasheet page for each compressor outside the library table (p48, p28, p28r: flagged when not full swing); delay over every single-input change (160 steps per cell and corner); 33 min with NT_JOBS=2 on a shared machine (53 CPU-min), not part of `make test`; `verification/libcheck/compressor_figures.py` re-derives nt_c42cfa_1's figures of it independently (tests/test_compressor_figures.py) |
-| `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC (with antenna)/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow/fast with the SDC, derates, limits and RC of `tech/signoff.py` (read back and compared), critical-path SPICE at each corner, mutations, `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
+| `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC (with antenna)/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow/fast with the SDC, derates, limits and RC of `tech/signoff.py` (read back and compared), critical-path SPICE at each corner, mutations, each multiplier's typ power from fixed-seed vectors (Icarus with the models' delays -> VCD -> OpenSTA `read_vcd`, `tech/signoff.py` POWER_PERIODS/SEED), `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
 
 ## Folders (the flow, left to right)
 - `tech/template.py` — the row template, the single source of truth for every number (explained in `docs/template.md`).
