@@ -432,6 +432,8 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         m["power_vectors"] = pv = timing.vector_power(res, os.path.join(self.platform, "lib", libviews.lib_name("typ")),
                                                       os.path.join(self.views, "verilog", "nibbletree.v"),
                                                       os.path.join(d, "power_vectors"))
+        if pv["annotated"] != pv["pins"]:
+            bad.append(f"vector power: OpenSTA read {pv['annotated']} of the {pv['pins']} pins from the VCD")
         self.result["mulonly_metrics"] = m
         return not bad, f"{m['cells']} cells, {m['logic_area']:.0f} um^2, " + ", ".join(
             f"{c} {m[c]['arrival']:.3f} ns" for c in S.STA_CORNERS) + "; " + vector_power_line(pv, m["typ"]["power_w"]) \
@@ -469,6 +471,9 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         lib = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib", libviews.lib_name("typ", "sg13g2_stdcell"))
         m["power_vectors"] = timing.vector_power(res, lib, C.KIT_VERILOG,
                                                  os.path.join(self.base, "reference", "power_vectors"))
+        if m["power_vectors"]["annotated"] != m["power_vectors"]["pins"]:
+            raise RuntimeError(f"reference vector power: OpenSTA read {m['power_vectors']['annotated']} of the "
+                               f"{m['power_vectors']['pins']} pins from the VCD")
         self.result["reference_metrics"] = m
         self.save()
         print(f"demo reference metrics: {vector_power_line(m['power_vectors'], m['typ']['power_w'])}", flush=True)

@@ -283,7 +283,8 @@ def vector_power(res, lib, models, d, top=None, periods=None, warmup=None, seed=
     RES/6_final.v with MODELS (the cells' Verilog models, a file or a list) and their specify delays -> VCD of the
     measured periods -> OpenSTA read_vcd -> report_power with LIB (typ), 6_final.sdc and the SPEF. The same for each
     half of the window (convergence), and the whole window once more with zero delay (functional toggles only: what
-    the models' delays add as glitches). -> dict(total, internal, switching, leakage (W), annotated, halves_w,
+    the models' delays add as glitches). -> dict(total, internal, switching, leakage (W), annotated (pins OpenSTA
+    read from the VCD), pins (connected instance pins + ports of the netlist: every one should be annotated), halves_w,
     halves_diff ((second - first) / whole), zero_delay_w, periods, warmup, seed, activity, seconds)."""
     import time
     sys.path.insert(0, os.path.join(ROOT, "verification", "libcheck"))
@@ -306,6 +307,7 @@ def vector_power(res, lib, models, d, top=None, periods=None, warmup=None, seed=
         os.remove(vcd)                      # ~MB per block; the report stays
     r = dict(out["all"], halves_w=[out["h1"]["total"], out["h2"]["total"]], zero_delay_w=out["zero"]["total"],
              periods=periods, warmup=warmup, seed=seed, activity=activity, inputs=len(net["inputs"]),
+             pins=sum(len(p) for _, _, p in net["insts"]) + len(net["inputs"]) + len(net["outputs"]),
              toggles_per_input=round(activity * periods))
     r["halves_diff"] = (r["halves_w"][1] - r["halves_w"][0]) / r["total"]
     r["seconds"] = round(time.monotonic() - t0, 1)

@@ -142,11 +142,12 @@ def test_opensta_propagation_recomputed_equals_route_stage(power, routed):
 
 def test_route_vector_power_method(routed):
     """The mulonly stage's vector-based power (the doc's "power typ (mW)") ran the stimulus of tech/signoff.py
-    (POWER_PERIODS, POWER_WARMUP, POWER_SEED, POWER_ACTIVITY) with every pin of the block read from the VCD."""
+    (POWER_PERIODS, POWER_WARMUP, POWER_SEED, POWER_ACTIVITY) with every pin of the block (instance pins and
+    ports) read from the VCD."""
     pv = routed["result"]["mulonly_metrics"]["power_vectors"]
     assert (pv["periods"], pv["warmup"], pv["seed"], pv["activity"]) == \
         (S.POWER_PERIODS, S.POWER_WARMUP, S.POWER_SEED, S.POWER_ACTIVITY), pv
-    assert pv["toggles_per_input"] == round(S.POWER_ACTIVITY * S.POWER_PERIODS) and pv["annotated"] > 0, pv
+    assert pv["toggles_per_input"] == round(S.POWER_ACTIVITY * S.POWER_PERIODS) and pv["annotated"] == pv["pins"] > 0, pv
 
 
 def test_route_vector_power_converged(routed):
