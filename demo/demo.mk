@@ -4,7 +4,9 @@
 # Cost with the default cfa (Liberty committed), DEMO_THREADS=3 on the shared 8-core machine (load ~16):
 # fit..mutations (route + sign-off, what CI runs) 386 s (ORFS 153 s, kit DRC with --antenna 67 s, OpenSTA at
 # typ/slow/fast 2 s, path SPICE at the three corners 64 s, mutations incl. a second kit DRC 75 s); all stages
-# 841 s = 14 min (mulonly 79 s, others 232 s, reference 143 s). The default
+# 841 s = 14 min (mulonly 79 s, others 232 s, reference 143 s); the vector-based power (1000 periods of
+# Icarus + OpenSTA per multiplier, demo/timing.py vector_power) adds 5 s to mulonly and to each column of others, 4 s
+# to doc (the kit reference's column, timed there; measured at load ~5, 2 threads). The default
 # compressor (cfa) is in the library with its committed Liberty; a pending one (C42=p28r, p28) is characterized
 # first: 30-90 min per corner here. CI runs tests/test_demo.py (fit..mutations) and tests/test_demo_units.py.
 .PHONY: demo demo-doc

@@ -77,9 +77,11 @@ def power_text(rows, ref, kit_models=None):
                "where ours count those of the models' delays." if kit_zero else ".") +
             f" `{PROPAGATED_ROW}` is OpenSTA's `set_power_activity -input -activity {S.POWER_ACTIVITY}` propagated "
             f"probabilistically through the logic: {min(ratio):.1f}-{max(ratio):.1f} x the vector figure here. The "
-            "propagation treats the inputs of each gate as independent, so through the XOR-rich compressors and adders "
-            "(whose reconvergent inputs are correlated) it adds transition densities the real signals of the same "
-            "activity do not make; it is kept as the estimate it is, not as the block's power "
+            "propagation adds the transition densities of a gate's inputs as if they were independent and never "
+            "switched together; through an XOR every input transition becomes an output transition, so the densities "
+            "grow at each XOR level of the compressors and adders, where the real signals, correlated by the "
+            "reconvergent partial products and switching in the same cycle, cancel much of it. It is kept as the "
+            "estimate it is, not as the block's power "
             "(verification/libcheck/block_power.py measures both against ngspice of the routed block)."]
 
 

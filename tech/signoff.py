@@ -31,7 +31,10 @@ POWER_ACTIVITY = 0.2     # the demo's power: toggles per input per period of the
 # also the stimulus of its ngspice check), Icarus on the routed 6_final.v with the cells' Verilog models and their
 # specify delays -> VCD of the measured periods -> OpenSTA read_vcd -> report_power at typ (demo/timing.py
 # vector_power). The propagated estimate (set_power_activity -input -activity POWER_ACTIVITY) stays a second row.
-POWER_PERIODS = 1000     # measured periods of the demo's vector power (count; Icarus + OpenSTA, seconds per block)
+POWER_PERIODS = 1000     # measured periods of the demo's vector power (count; Icarus + OpenSTA, 4-7 s per block).
+#   Measured on the routed cfa multiplier (typ Liberty re-characterized for issue 12): 1000 periods, seeds 12/13/14
+#   0.1974/0.1987/0.2018 mW (halves -0.03/+3.0/-2.8 % of the whole); seed 12 over 250/500/2000 periods 0.2077/0.2003/
+#   0.2061 mW; over the 20 periods of block_power's ngspice (same seed, same sequence) 0.1771 mW, halves -39 %.
 POWER_WARMUP = 3         # unmeasured periods first (also block_power's ngspice warm-up)
 POWER_SEED = 12          # seed of the stimulus (also block_power's ngspice run)
 
