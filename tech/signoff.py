@@ -110,8 +110,9 @@ DOC_LEVEL_TOL = 0.01
 # docs/datasheets re-derived in CI (verification/libcheck/datasheet_figures.py: nt_xor2_1, nt_mux2_1, nt_nand2_1, typ
 # and slow, 96 figures at the page's stated point 0.08 ns / 5 fF, libcheck's own decks). A printed value stands for
 # +- half a unit of its last digit (allowed on top: 0.05 ps, 0.05 fJ, 0.005 fF, 0.0005 nW). Beyond that the committed
-# pages agree within 0.24 % (delays, capacitances, internal energies) and 0.00 % (leakage); transitions read 0.3-1.0 %
-# below the re-simulation, libcheck's own step error (its 50 ps maximum step reads nand2 slow A->Y transition fall
+# pages agree within 0.24 % (delays, capacitances, internal energies; energies 0.49 % on pages written to a scratch
+# folder from the re-characterized Liberty of 17 Dec 03:59) and 0.00 % (leakage); transitions read 0.3-1.0 % below the
+# re-simulation, libcheck's own step error (its 50 ps maximum step reads nand2 slow A->Y transition fall
 # 64.69 ps, the same deck at reltol 1e-6 / 0.5 ps 63.79 ps, the page 64.0). 3 % is 3 x the worst and still fails a
 # figure x2 or /2, rise <-> fall swapped wherever they differ by more than 3 % + the printing (xor2 A->X: delays
 # 8-12 %, transitions 13 %) and the best state taken for the worst (xor2: 11-39 % below). Relative to the simulation.
