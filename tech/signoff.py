@@ -108,7 +108,7 @@ DOC_FIGURE_TOL = 0.05
 # level gate, so any level moved towards the gate is caught.
 DOC_LEVEL_TOL = 0.01
 # docs/datasheets re-derived in CI (verification/libcheck/datasheet_figures.py: nt_xor2_1, nt_mux2_1, nt_nand2_1, typ
-# and slow, 96 figures at the page's stated point 0.08 ns / 5 fF, libcheck's own decks). A printed value stands for
+# and slow, 90 figures at the page's stated point 0.08 ns / 5 fF, libcheck's own decks). A printed value stands for
 # +- half a unit of its last digit (allowed on top: 0.05 ps, 0.05 fJ, 0.005 fF, 0.0005 nW). Beyond that the committed
 # pages agree within 0.24 % (delays, capacitances, internal energies; energies 0.49 % on pages written to a scratch
 # folder from the re-characterized Liberty of 17 Dec 03:59) and 0.00 % (leakage); transitions read 0.3-1.0 % below the
