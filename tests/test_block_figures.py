@@ -9,7 +9,8 @@ is routed a second time beside test_demo.py's route (ORFS ~175 s at 2 threads): 
 different workers, so sharing that route would need a cross-worker lock and one fixture for both.
 Measured (2 threads, shared machine at load ~20): the module 608 s wall; ORFS 175 + 87 s, block power 217 s
 wall / 276 s CPU of ngspice (TMAX 0.1 ns; 261 / 319 s at the TMAX 0.05 ns committed) + 10 s Icarus/OpenSTA,
-path 26-28 s Icarus + 4 x 36-46 s CPU of ngspice.
+path 26-28 s Icarus + 4 x 36-46 s CPU of ngspice; the mulonly stage's vector-based power (1000 periods of Icarus
++ OpenSTA, demo/timing.py vector_power) 5-7 s.
 
 Then, all on extracted cells and the SPEF, sharing no code with characterization/ or demo/pathsim.py:
   * verification/libcheck/block_power.py: ngspice of the whole routed multiplier, PERIODS periods of a
