@@ -44,7 +44,9 @@ def paths(lib, row):
             f = libparse.Table(t.one("cell_fall"), tmpl)(SLEW, LOAD)
             path = f"({i} => {o}) = ({round(r * 1000)}, {round(f * 1000)});"   # integer ps
             if "when" in t.attrs:
-                out.append(f"    if ({vcond(boolexpr.parse_when(libparse.unquote(t.attrs['when'])))}) {path}")
+                # one state-dependent path per state of the group (a `when` may be an OR of states): Verilog
+                # readers (Yosys) take no parenthesised OR in a specify condition
+                out += [f"    if ({vcond([st])}) {path}" for st in boolexpr.parse_when(libparse.unquote(t.attrs['when']))]
             else:
                 out.append(f"    {path}")
     return out
