@@ -240,7 +240,16 @@ def page(row, ours, kit, areas, trans, outdir):
     L += [f"Timing and energy of the default (unconditional, worst-state) arc of each pin pair at input slew "
           f"{SLEW} ns and output load {LOAD * 1e3:g} fF, from `views/lib/nibbletree_*.lib` and the kit's "
           f"`sg13g2_stdcell_*.lib` (bilinear table interpolation). Delays and transitions in ps, energy in fJ "
-          f"per output transition (mean of rise and fall), capacitance in fF, leakage in nW.", ""]
+          f"per output transition (mean of rise and fall), capacitance in fF, leakage in nW.", "",
+          "Corners: " + "; ".join(f"{c} = kit models cornerMOSlv.lib {spice.CORNERS[c]['lib']}, "
+                                  f"{spice.CORNERS[c]['vdd']:.2f} V, {spice.CORNERS[c]['temp']} C" for c in CORNERS) +
+          ". Ours: a linear input ramp whose 20-80 % time is the slew; delays input 50 % to output 50 %, "
+          "transitions 20-80 %; delay and transition of a pair = the worst over its sensitizing states (the "
+          "default arc); internal energy = the mean over its states and both edges of the default internal_power "
+          "group: the cell's VDD energy per input edge, leakage and the load charge of a rising output taken off, "
+          "its part shared equally among the outputs that toggle with the edge (each output's own load increment "
+          "to itself); leakage = the mean over every input state; C(pin) = the mean of rise and fall, each the "
+          "mean over the states and grid slews at the smallest load (see Conventions).", ""]
     head = "| quantity | ours typ | kit typ | ours slow | kit slow |"
     L += [head, "|---|---|---|---|---|"]
     oc = {c: ours[c].cell(name) for c in CORNERS}

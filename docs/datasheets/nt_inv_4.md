@@ -10,14 +10,20 @@ Nearest kit cell: **sg13g2_inv_4** (sg13g2_stdcell).
 
 Timing and energy of the default (unconditional, worst-state) arc of each pin pair at input slew 0.08 ns and output load 5 fF, from `views/lib/nibbletree_*.lib` and the kit's `sg13g2_stdcell_*.lib` (bilinear table interpolation). Delays and transitions in ps, energy in fJ per output transition (mean of rise and fall), capacitance in fF, leakage in nW.
 
+Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit models cornerMOSlv.lib mos_ss, 1.08 V, 125 C. Ours: a linear input ramp whose 20-80 % time is the slew; delays input 50 % to output 50 %, transitions 20-80 %; delay and transition of a pair = the worst over its sensitizing states (the default arc); internal energy = the mean over its states and both edges of the default internal_power group: the cell's VDD energy per input edge, leakage and the load charge of a rising output taken off, its part shared equally among the outputs that toggle with the edge (each output's own load increment to itself); leakage = the mean over every input state; C(pin) = the mean of rise and fall, each the mean over the states and grid slews at the smallest load (see Conventions).
+
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
 | area (um^2) | 19.35 | 10.89 | 19.35 | 10.89 |
 | transistors | 6 | 2 | 6 | 2 |
 | leakage (nW) | 0.173 | 0.252 | 1.123 | 1.226 |
+| leakage, kit-like (nW) | 0.226 | 0.252 | 1.133 | 1.226 |
 | C(A) (fF) | 16.49 | 11.22 | 15.78 | 10.55 |
+| C(A), kit-like (fF) | 13.51 | 11.22 | 12.37 | 10.55 |
 | A->Y delay rise (ps) | 43.9 | 31.9 | 59.0 | 45.0 |
 | A->Y delay fall (ps) | 40.2 | 32.1 | 53.7 | 44.4 |
 | A->Y transition rise (ps) | 29.4 | 24.2 | 33.8 | 30.1 |
 | A->Y transition fall (ps) | 23.5 | 20.5 | 27.5 | 26.6 |
 | A->Y internal energy (fJ) | 7.5 | 5.1 | 6.2 | 3.9 |
+
+**Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_inv_4 (typ / slow) our method reads 1.13 / 1.13 x its C(A), 0.75 / 0.98 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.
