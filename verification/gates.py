@@ -86,6 +86,14 @@ GATES = [
     _g("netlist fingerprint", "FINGERPRINT_TOL 1e-3 (characterization/spice.py) on the R and C sums; structure exact",
        "views/lib/libchecks.py fingerprint_mismatch", "R and C sums +-1.05 x tol fail, +-0.95 x pass; changed structure fails",
        f"{NUM}::test_fingerprint_judge", f"{NUM}::test_fingerprint_judge_structure", f"{NUM}::test_fingerprint_end_to_end"),
+    _g("Liberty `when` states share a group", "every table number within MERGE_TOL = char.VAL_TOL "
+       "(views/lib/make_liberty.py, 5 %) of the other states' (complete linkage, same sense)",
+       "views/lib/make_liberty.py merge_states", "every timing and power table 1.05 x tol apart stays two groups, "
+       "0.95 x merges; other senses never merge; a chain a~b~c with a, c apart keeps c out",
+       "tests/test_liberty_writer.py::test_timing_merge_at_the_tolerance",
+       "tests/test_liberty_writer.py::test_power_merge_at_the_tolerance",
+       "tests/test_liberty_writer.py::test_other_senses_never_share_a_timing_group",
+       "tests/test_liberty_writer.py::test_merge_is_complete_linkage"),
     _g("delay and transition grow with the load", "strictly increasing along every table row",
        "views/lib/libchecks.py non_increasing_steps", "an equal step fails, the smallest printed step passes",
        f"{NUM}::test_monotone_judge", f"{NUM}::test_monotone_end_to_end"),

@@ -55,6 +55,7 @@ Every gate of the library, its limit (from tech/signoff.py or tech/template.py),
 | datasheet figures vs independent simulation | 3% of the re-simulation beyond the printing's half step (delays/transitions = worst sensitizing state, energy = mean of states and edges, leakage, pin capacitance; at the page's stated point) | verification/libcheck/datasheet_figures.py agrees | delay, transition, energy, leakage, capacitance above and below: 1.05 x tol fails, 0.95 x passes; the half step likewise; a delay x2, rise <-> fall swapped, the best state for the worst, energy/leakage/capacitance x2, the stated point changed, a row missing fail | `tests/test_datasheet_figures.py::test_just_past_the_tolerance`<br>`tests/test_datasheet_figures.py::test_agrees_just_past_the_tolerance`<br>`tests/test_datasheet_figures.py::test_printing_allowance_just_past`<br>`tests/test_datasheet_figures.py::test_damaged_page_is_caught`<br>`tests/test_datasheet_figures.py::test_damaged_page_fails_the_cli`<br>`tests/test_datasheet_figures.py::test_committed_pages_are_rederived` |
 | Liberty regenerated equals committed | REGEN_TOL 2e-3 (views/lib/make_liberty.py), floor 1e-6 | views/lib/make_liberty.py same_number | +-1.05 x tol fails, +-0.95 x passes, both signs; the floor likewise | `tests/test_gates_numeric.py::test_regen_judge`<br>`tests/test_gates_numeric.py::test_regen_judge_at_the_limit_and_the_floor`<br>`tests/test_gates_numeric.py::test_regen_end_to_end` |
 | netlist fingerprint | FINGERPRINT_TOL 1e-3 (characterization/spice.py) on the R and C sums; structure exact | views/lib/libchecks.py fingerprint_mismatch | R and C sums +-1.05 x tol fail, +-0.95 x pass; changed structure fails | `tests/test_gates_numeric.py::test_fingerprint_judge`<br>`tests/test_gates_numeric.py::test_fingerprint_judge_structure`<br>`tests/test_gates_numeric.py::test_fingerprint_end_to_end` |
+| Liberty `when` states share a group | every table number within MERGE_TOL = char.VAL_TOL (views/lib/make_liberty.py, 5 %) of the other states' (complete linkage, same sense) | views/lib/make_liberty.py merge_states | every timing and power table 1.05 x tol apart stays two groups, 0.95 x merges; other senses never merge; a chain a~b~c with a, c apart keeps c out | `tests/test_liberty_writer.py::test_timing_merge_at_the_tolerance`<br>`tests/test_liberty_writer.py::test_power_merge_at_the_tolerance`<br>`tests/test_liberty_writer.py::test_other_senses_never_share_a_timing_group`<br>`tests/test_liberty_writer.py::test_merge_is_complete_linkage` |
 | delay and transition grow with the load | strictly increasing along every table row | views/lib/libchecks.py non_increasing_steps | an equal step fails, the smallest printed step passes | `tests/test_gates_numeric.py::test_monotone_judge`<br>`tests/test_gates_numeric.py::test_monotone_end_to_end` |
 | characterization output settled | within 0.02 VDD of the rail at a window's end | characterization/spice.py settled | both rails, above and below, typ/slow/fast: 0.021 VDD fails, 0.019 passes | `tests/test_gates_numeric.py::test_settle_judge`<br>`tests/test_gates_numeric.py::test_settle_end_to_end` |
 | leakage settled | two windows within 1% (floor 0.01 pW) | characterization/spice.py leak_settled | +-1.05 x fails, +-0.95 x passes, relative and floor | `tests/test_gates_numeric.py::test_leak_settled_judge`<br>`tests/test_gates_numeric.py::test_leak_settled_end_to_end` |
