@@ -29,7 +29,8 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make kitxor` | Activ/GatPoly/Metal1 XOR against every kit cell of the same size: no cell equals a kit cell |
 | `make pex` | Magic R+C extraction of each cell between taps |
 | `make sim` | ngspice on the extracted netlists, every input vector reached from every other, typ (1.2 V 25 C) and slow (1.08 V 125 C) |
-| `make lib` | `characterization/char.py`: ngspice on the extracted netlists, every arc, 7x7 slew x load, typ/slow/fast, in parallel (`NT_JOBS`, default every core; one line per cell) -> `views/lib/nibbletree_*.lib` |
+| `make lib` | `characterization/char.py`: ngspice on the extracted netlists, every arc, 7x7 slew x load, typ/slow/fast, in parallel (`NT_JOBS`, default every core; one line per cell) -> `views/lib/nibbletree_*.lib`; the writer splits an input edge's internal energy among the outputs that toggle (OpenSTA adds every toggling output: counted once) and merges `when` states whose tables agree within 5 % (header states both rules and the capacitance/leakage conventions); from scratch 88-92 min per corner with 2 workers each, the three corners at once on the shared 8-core machine |
+| `make conventions` | `docs/conventions.md`: our pin-capacitance and leakage methods applied to the kit's own cells beside its Liberty, and the variant that reproduces the kit's numbers (what a fair comparison divides by); the datasheets quote it |
 | `make lef` | `views/lef/make_lef.py`: LEF from the GDS (site, pins, OBS, antenna areas; one line per cell) + tracks |
 | `make verilog` | `views/verilog/nibbletree.v` from the cell table and the typ Liberty |
 | `make lib-check` | full re-characterization; the committed Liberty must equal it (the test suite checks a seeded sample) |
