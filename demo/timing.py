@@ -294,7 +294,8 @@ def vector_power(res, lib, models, d, top=None, periods=None, warmup=None, seed=
     seed = S.POWER_SEED if seed is None else seed
     activity = S.POWER_ACTIVITY if activity is None else activity
     t0 = time.monotonic()
-    d = os.path.abspath(d)
+    d, res, lib = (os.path.abspath(p) for p in (d, res, lib))     # OpenSTA runs in D
+    models = [os.path.abspath(m) for m in ([models] if isinstance(models, str) else models)]
     net = BW.read_verilog(os.path.join(res, "6_final.v"), top)
     stim = BW.stimulus(net["inputs"], periods, warmup, activity, seed)
     t_a, t_b = BW.window(periods, warmup)
