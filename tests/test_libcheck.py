@@ -412,11 +412,16 @@ def test_reader_reads_tables_from_templates_and_or_whens(tmp_path):
     term's states; Liberty operators (! ' & * space | + ^) and their precedence (^ before &, & before |)."""
     text = open(LIBS["typ"]).read()
     lib = lcread.read(LIBS["typ"])
-    stripped = re.sub(r"\n\s*index_1 \([^)]*\);\n\s*index_2 \([^)]*\);(?=\n\s*values)", "", text)
     n = text.count("_template (")
-    assert stripped.count("index_1 (") == n < text.count("index_1 (")      # only the templates keep theirs
-    bare = write(tmp_path, "bare.lib", stripped)
-    c0, c1 = lib.cells["nt_mux2_1"], bare.cells["nt_mux2_1"]
+    assert text.count("index_1 (") == n          # the committed tables carry no indices: only the templates
+    # the same file with every table's indices written out (each from its template) reads the same
+    idx = dict(re.findall(r"_template \((\w+)\) \{\n[^}]*?(\s*index_1 \([^)]*\);\n\s*index_2 \([^)]*\);)", text))
+    expanded = re.sub(r"(\n(\s*)\w+ \((\w+)\) \{)(?=\n\s*values)",
+                      lambda m: m.group(1) + "\n" + "\n".join(m.group(2) + "  " + x.strip()
+                                                             for x in idx[m.group(3)].strip().split("\n")), text)
+    assert expanded.count("index_1 (") > n
+    full = write(tmp_path, "full.lib", expanded)
+    c0, c1 = lib.cells["nt_mux2_1"], full.cells["nt_mux2_1"]
     for (_, g0), (_, g1) in zip(c0.timing("S", "X"), c1.timing("S", "X")):
         assert c0.table(g0, "cell_rise")(0.123, 0.0123) == c1.table(g1, "cell_rise")(0.123, 0.0123)
     assert [s for s in c0.when_states("(!A0&A1)|(A0&!A1)", "S")] == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]

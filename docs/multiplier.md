@@ -25,7 +25,7 @@ Default compressor: cfa, the fastest of the compressors that pass every library 
 
 ## Comparison
 
-Combinational 8x8 unsigned product, virtual clock 10 ns (input/output delay 0/0 ns), input transition 0.08 ns on every input, 5 fF on every output, derates early 1.0 / late 1.0 (the SDC of tech/signoff.py). Critical path = OpenSTA with the SPEF OpenROAD wrote (one OpenRCX rule set, rcx_patterns.rules, for every corner), each block with its own Liberty. Power: OpenSTA `report_power` at the typ corner, 100 MHz, input activity 0.2 toggles per input per cycle (propagated), same conditions for every column. Area and cell counts from ORFS (6_report.json).
+Combinational 8x8 unsigned product, virtual clock 10 ns (input/output delay 0/0 ns), input transition 0.08 ns on every input, 5 fF on every output, derates early 1.0 / late 1.0 (the SDC of tech/signoff.py). Critical path = OpenSTA with the SPEF OpenROAD wrote (one OpenRCX rule set, rcx_patterns.rules, for every corner), each block with its own Liberty. Power: OpenSTA `report_power` at the typ corner, 100 MHz, input activity 0.2 toggles per input per cycle, from 1000 periods of simulated vectors (seed 12; the propagated estimate in a second row, see below), same conditions for every column. Area and cell counts from ORFS (6_report.json).
 
 | metric | ours, cfa (nt_c42cfa_1) | ours, x2 (nt_c42x2_1) | ours, xm3 (nt_c42xm3_1) | kit sg13g2 cells, Yosys `a*b` (stock ORFS) |
 |---|---|---|---|---|
@@ -34,10 +34,13 @@ Combinational 8x8 unsigned product, virtual clock 10 ns (input/output delay 0/0 
 | logic cell area (um^2) | 7238 | 11854 | 8685 | 5178 |
 | tap cells (count / um^2) | 147 / 711 | 171 / 827 | 162 / 784 | 0 / 0 |
 | core area (um^2) | 18942 | 23297 | 22380 | 14230 |
-| critical path typ, 1.20 V 25 C (ns) | 3.901 | 5.109 | 4.412 | 2.904 |
-| critical path slow, 1.08 V 125 C (ns) | 6.164 | 8.518 | 6.958 | 4.549 |
-| critical path fast, 1.32 V -40 C (ns) | 2.591 | 3.150 | 2.888 | 1.902 |
-| power typ (mW) | 1.416 | 1.884 | 1.629 | 0.422 |
+| critical path typ, 1.20 V 25 C (ns) | 3.904 | 5.109 | 4.415 | 2.904 |
+| critical path slow, 1.08 V 125 C (ns) | 6.168 | 8.518 | 6.962 | 4.549 |
+| critical path fast, 1.32 V -40 C (ns) | 2.593 | 3.150 | 2.887 | 1.902 |
+| power typ (mW) | 0.197 | 0.353 | 0.225 | 0.161 |
+| power typ, OpenSTA propagated activity estimate (mW) | 1.029 | 1.452 | 1.181 | 0.422 |
+
+Power rows. `power typ (mW)` is vector-based, the same method for every column: a fixed-seed input sequence (seed 12, tech/signoff.py POWER_SEED) of 1000 periods of 10 ns after 3 unmeasured ones, in which every input toggles in exactly 200 of the 1000 periods (activity 0.2, chosen at random; verification/libcheck/block_power.stimulus, the stimulus of its ngspice check), simulated by Icarus on the routed 6_final.v with the cells' Verilog models and their specify delays (`-gspecify`), the VCD of the measured periods read by OpenSTA (`read_vcd`, `report_power`, typ Liberty, SPEF) (demo/timing.py vector_power). Converged: the two halves of the window agree within 0.5 % of the whole in every column. With zero delay (functional toggles only, no glitches) the same vectors read (mW): ours, cfa 0.160; ours, x2 0.304; ours, xm3 0.190; kit 0.161 — the kit's Verilog models carry no delay (every specify value is 0), so its column counts no glitch, where ours count those of the models' delays. `power typ, OpenSTA propagated activity estimate (mW)` is OpenSTA's `set_power_activity -input -activity 0.2` propagated probabilistically through the logic: 2.6-5.2 x the vector figure here. The propagation adds the transition densities of a gate's inputs as if they were independent and never switched together; through an XOR every input transition becomes an output transition, so the densities grow at each XOR level of the compressors and adders, where the real signals, correlated by the reconvergent partial products and switching in the same cycle, cancel much of it. It is kept as the estimate it is, not as the block's power (verification/libcheck/block_power.py measures both against ngspice of the routed block).
 
 Reading: the kit mapping is a Yosys/ABC netlist of 525 small cells; ours keeps the generated structure (AND2 + 4-2 compressors + ripple adder, SYNTH_ARGS=-noabc) and the compressors are big single cells (155-223 um^2 each, inputs of 10-35 fF at typ), so it is larger, slower and draws more power than the kit mapping; among ours the ranking follows the cells' own delays (docs/compressors.md). OpenROAD reads the Liberty of every sign-off corner (ORFS CORNERS), so its repair meets the max capacitance and slew limits at each: a compressor whose outputs drive two large inputs gets buffers (the timing-repair row).
 
@@ -45,29 +48,29 @@ Reading: the kit mapping is a Yosys/ABC netlist of 525 small cells; ours keeps t
 
 | check | verdict | detail | time (s) |
 |---|---|---|---|
-| orfs | pass | routed, merged GDS build/demo/cfa/run/results/ihp-sg13g2/nibble_demo_cfa/base/6_final.gds; every one of the 30 library cells placed | 153 |
-| drc | pass | 0 errors (kit run_drc.py --no_density --antenna, log build/demo/cfa/drc/drc.log) | 67 |
+| orfs | pass | routed, merged GDS build/demo/cfa/run/results/ihp-sg13g2/nibble_demo_cfa/base/6_final.gds; every one of the 30 library cells placed | 164 |
+| drc | pass | 0 errors (kit run_drc.py --no_density --antenna, log build/demo/cfa/drc/drc.log) | 60 |
 | lvs | pass | match (kit run_lvs.py deep, netlist with fillers and taps, log build/demo/cfa/lvs/run/lvs.log) | 6 |
 | sim | pass | 65536 passed, 0 failed of 65536 products | 1 |
-| sta | pass | critical path typ 3.893 ns (b[3] -> p[15], 13 cells), slow 6.150 ns (b[3] -> p[15], 13 cells), fast 2.585 ns (b[3] -> p[15], 13 cells); SDC, derates, max slew/cap (no violator), RC (rcx_patterns.rules) as tech/signoff.py | 2 |
-| spice | pass | typ: SPICE 3.788 ns vs OpenSTA 3.893 ns (-2.7 %), slow: SPICE 6.088 ns vs OpenSTA 6.150 ns (-1.0 %), fast: SPICE 2.502 ns vs OpenSTA 2.585 ns (-3.2 %) (tolerance 10 %) | 64 |
-| mutations | pass | S/C swapped in \mul.u66: caught (27648 passed, 37888 failed of 65536 products; MISMATCH a=1 b=8 p=16 want 8; MISMATCH a=1 b=9 p=17 want 9; MISMATCH a=1 b=10 p=18 want 10); X4/CI swapped: 65536 passed, 0 failed of 65536 products (weight-1 inputs); via at (92.64, 92.82) removed: LVS caught: mismatch nibble_demo:NoMatch; Metal2 gap 0.205 (Mn.b 0.21): kit DRC 1 errors {'M2.b': 1}, gap 0.21: clean; SDC period 10.5: caught: clocks {'vclk': 10.5} != {'vclk': 10.0} | 75 |
+| sta | pass | critical path typ 3.894 ns (b[3] -> p[15], 13 cells), slow 6.150 ns (b[3] -> p[15], 13 cells), fast 2.586 ns (b[3] -> p[15], 13 cells); SDC, derates, max slew/cap (no violator), RC (rcx_patterns.rules) as tech/signoff.py | 1 |
+| spice | pass | typ: SPICE 3.790 ns vs OpenSTA 3.894 ns (-2.7 %), slow: SPICE 6.089 ns vs OpenSTA 6.150 ns (-1.0 %), fast: SPICE 2.504 ns vs OpenSTA 2.586 ns (-3.2 %) (tolerance 10 %) | 66 |
+| mutations | pass | S/C swapped in \mul.u66: caught (27648 passed, 37888 failed of 65536 products; MISMATCH a=1 b=8 p=16 want 8; MISMATCH a=1 b=9 p=17 want 9; MISMATCH a=1 b=10 p=18 want 10); X4/CI swapped: 65536 passed, 0 failed of 65536 products (weight-1 inputs); via at (92.64, 92.82) removed: LVS caught: mismatch nibble_demo:NoMatch; Metal2 gap 0.205 (Mn.b 0.21): kit DRC 1 errors {'M2.b': 1}, gap 0.21: clean; SDC period 10.5: caught: clocks {'vclk': 10.5} != {'vclk': 10.0} | 54 |
 
 OpenSTA at every sign-off corner (tech/signoff.py STA_CORNERS), on the SPEF and 6_final.sdc of ORFS; the SDC read back by OpenSTA, the derates it applied and the corner-RC pairs are compared with tech/signoff.py (stage `sta`); `report_check_types -max_slew -max_capacitance` with the Liberty's limits, worst pin of each:
 
 | corner | critical path (ns) | max slew: worst / limit (ns) | max capacitance: worst / limit (pF) | violators | RC (rule file) |
 |---|---|---|---|---|---|
-| typ | 3.893 | 0.120101 / 1.5 (mul.u91/X2) | 0.029529 / 0.08 (mul.u77/C) | 0 | nominal (rcx_patterns.rules) |
-| slow | 6.150 | 0.182951 / 1.5 (mul.u91/X2) | 0.028728 / 0.08 (mul.u77/C) | 0 | nominal (rcx_patterns.rules) |
-| fast | 2.585 | 0.106208 / 1.5 (x20/X2) | 0.03049 / 0.08 (mul.u71/C) | 0 | nominal (rcx_patterns.rules) |
+| typ | 3.894 | 0.12604 / 1.5 (x10/Y) | 0.028451 / 0.08 (mul.u77/C) | 0 | nominal (rcx_patterns.rules) |
+| slow | 6.150 | 0.194391 / 1.5 (x10/Y) | 0.02765 / 0.08 (mul.u77/C) | 0 | nominal (rcx_patterns.rules) |
+| fast | 2.586 | 0.106208 / 1.5 (x20/X2) | 0.029463 / 0.08 (mul.u71/C) | 0 | nominal (rcx_patterns.rules) |
 
 Critical path, extracted SPICE vs OpenSTA (tolerance 10 % of OpenSTA, either side):
 
 | corner | OpenSTA (ns) | ngspice (ns) | difference |
 |---|---|---|---|
-| typ | 3.893 | 3.788 | -2.7 % |
-| slow | 6.150 | 6.088 | -1.0 % |
-| fast | 2.585 | 2.502 | -3.2 % |
+| typ | 3.894 | 3.790 | -2.7 % |
+| slow | 6.150 | 6.089 | -1.0 % |
+| fast | 2.586 | 2.504 | -3.2 % |
 
 ## Run time
 
@@ -75,7 +78,7 @@ Wall time per stage of the last `make demo` (ORFS with 3 threads, shared 8-core 
 
 | stage | fit | views | platform | orfs | drc | lvs | sim | sta | spice | mutations | mulonly | others | reference | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| s | 12 | 5 | 0 | 153 | 67 | 6 | 1 | 2 | 64 | 75 | 78 | 232 | 143 | 839 |
+| s | 14 | 4 | 0 | 164 | 60 | 6 | 1 | 1 | 66 | 54 | 77 | 212 | 165 | 825 |
 
 `others` routes the multiplier alone with each other compressor of the library (the comparison's other columns, two processes at once). `views` rebuilds the GDS, LEF and Verilog from source and takes the committed Liberty of the library's compressors; only a pending one (C42=p28 or p28r) is characterized first (1773 s for typ alone on 3 workers, measured).
 

@@ -12,4 +12,3 @@ the rows it can (the Liberty sizes) so that a stale number is caught.
 | nt_c42p48_1 (the 28 T form made full swing, 48 T): Liberty | a Liberty view whose delay and transition grow with the load (tests/test_liberty_table.py) | X3->CO fall transition at 1.5 ns input slew 1.492 -> 1.461 ns from 0.5 to 80 fF; 54 non-increasing steps over the CO arcs, up to 2-4 % | characterization/monotone.py on its extracted netlist (typ, slow) | C and CO are TG muxes straight from the inputs, as the no-inverter form asks; green in DRC, LVS, template, pex and sim, but no Liberty, so not offered to the placer |
 | nt_c42x2_1 (the review's 2-XOR-level form): its non-full-swing gates | the published 4 T XOR/XNOR and 2 T muxes, passing every library check at slow | fail the slow corner even as a schematic (session 4 study; no committed report) | not measured in a committed report | the library cell restores those gates (pass pairs with feedback, static second level, restored muxes): 62 T instead of the published form |
 | Liberty file size | each corner file <= 1 MB (the project's size check for committed views) | typ 1.68 MB, slow 1.66 MB, fast 1.70 MB (3.21 / 3.20 / 3.21 MB before issue 12) | views/lib/*.lib (tests/test_unmet.py re-measures) | the numbers are 83 % of a file, and the 4-2 compressors 60 %: each has 144 sensitizing states per corner, and merging the states whose tables agree within the derivation's 5 % (views/lib/make_liberty.py merge_states) leaves 61-65 timing and 57-77 power groups per compressor, because the states really differ (nt_c42cfa_1 X1->S: the median pair of its 16 states differs by 12 % in cell_rise, 19-27 % in power); tables take their indices from the templates. What would remain (4-digit numbers, no row indentation: about -20 %) does not reach 1 MB; a coarser grid for the `when` arcs misses the 7x7 tables by 5-28 % at the dropped points (measured), so it is not done |
-| docs/multiplier.md power typ (mW) | within 35 % of ngspice of the routed multiplier at the doc's activity (tech/signoff.py DOC_POWER_TOL) | committed page: 1.416 mW = 6.58 x ngspice's 0.2151 mW (20 periods, seed 12; 5.39 x the 0.2628 mW of 40 periods) | verification/libcheck/block_power.py (tests/test_block_figures.py) | the committed page predates the vector-based figure: it prints OpenSTA's propagated activity, whose probabilistic propagation adds transition densities through the XOR-rich compressors. `make demo` now prints, in that row, OpenSTA read_vcd of Icarus's VCD of 1000 fixed-seed periods (demo/timing.py vector_power; signoff POWER_PERIODS, POWER_SEED), and the propagated estimate in a second row; on a route of the same block (cfa, ORFS seed 1, the re-characterized typ Liberty) it reads 0.1974 mW = 0.921 x ngspice's 0.2144 mW of that route (propagated 1.028 mW = 4.79 x). The row leaves with the regenerated page, when the test passes on it |
