@@ -10,7 +10,7 @@ Magic and simulated in ngspice at typical and slow corners.
 make            # installs what the project needs (scripts/setup.sh, idempotent), builds the library, runs every check, writes docs/report.md
 make test       # the test suite (what CI runs via .ci/run): the library checks once, then pytest, the demo's
                 # route + sign-off (tests/test_demo.py) among the tests, then prints docs/unmet.md;
-                # 789 tests: 13 min on 8 cores, 30 min pinned to 2 cores (clean clone, empty HOME, measured)
+                # 1086 tests: 16.5 min on 8 cores, 44 min pinned to 2 cores (clean clone, empty HOME, measured)
 ```
 
 Figures the library does not meet yet stand in ONE list, [docs/unmet.md](docs/unmet.md), printed at the end of
