@@ -25,6 +25,8 @@ import threading
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "flow"))
 import common as C  # noqa: E402
+sys.path.insert(0, os.path.join(HERE, "..", "pex"))
+from run_pex import subckt_ports  # noqa: E402   (the extractor's reader of the .subckt line: name, port order)
 
 SETTLED = 0.002        # an output within 0.2 % VDD of its rail has settled (its leftover charge is < 0.2 % C*VDD)
 CAP_SETTLED = 0.02     # capacitance runs: outputs within 2 % VDD (the Miller charge of the last 2 % is negligible)
@@ -59,16 +61,6 @@ class _Cpu:
 
 
 CPU = _Cpu()
-
-
-def subckt_ports(netlist):
-    """(subckt name, [ports]) from the .subckt line of the extracted netlist."""
-    with open(netlist) as f:
-        for line in f:
-            w = line.split()
-            if w and w[0].lower() == ".subckt":
-                return w[1], w[2:]
-    raise ValueError(f"{netlist}: no .subckt line")
 
 
 def _g(x):

@@ -22,9 +22,9 @@ LOAD = 0.005    # pF
 TYP_LIB = os.path.join(ROOT, "views", "lib", "nibbletree_typ_1p20V_25C.lib")
 
 
-def vcond(sides):
-    terms = [" && ".join(f"{p} == 1'b{v}" for p, v in side.items()) for side in sides]
-    return terms[0] if len(terms) == 1 else " || ".join(f"({t})" for t in terms)
+def vcond(side):
+    """Verilog condition of one state {pin: 0/1} (a specify path's `if`)."""
+    return " && ".join(f"{p} == 1'b{v}" for p, v in side.items())
 
 
 def paths(lib, row):
@@ -46,7 +46,7 @@ def paths(lib, row):
             if "when" in t.attrs:
                 # one state-dependent path per state of the group (a `when` may be an OR of states): Verilog
                 # readers (Yosys) take no parenthesised OR in a specify condition
-                out += [f"    if ({vcond([st])}) {path}" for st in boolexpr.parse_when(libparse.unquote(t.attrs['when']))]
+                out += [f"    if ({vcond(st)}) {path}" for st in boolexpr.parse_when(libparse.unquote(t.attrs['when']))]
             else:
                 out.append(f"    {path}")
     return out
