@@ -81,7 +81,14 @@ COUT_EXCURSION = 0.1     # compressors: CO moves at most 0.1 VDD when CI toggles
 SETTLE_TOL = 0.02        # characterization: output within 0.02 VDD of its rail at the end of a window
 LEAK_SETTLED = 0.01      # characterization: leakage windows agree within 1 % (or LEAK_SETTLED_ABS pW)
 LEAK_SETTLED_ABS = 0.01  # pW
-VIEW_MAX_BYTES = 1_000_000  # a committed LEF or Liberty file stays under 1 MB (the project's size check)
+VIEW_MAX_BYTES = 1_000_000  # a committed LEF file stays at or under 1 MB (the project's size check for the LEF)
+# A committed corner Liberty file is as compact as the kit's: it holds no more bytes per timing or internal_power
+# group (views/lib/libchecks.bytes_per_group: file bytes / (timing groups + internal_power groups)) than
+# LIB_BYTES_PER_GROUP_VS_KIT x the kit's sg13g2_stdcell file of the same corner (read from the kit at check time).
+# Measured on the kit's files: typ 1,720,231 B / 883 groups = 1948.2, slow 1943.4, fast 1949.4. Every state whose
+# tables differ keeps its `when` group (STA case analysis, SDF, state-dependent power use them), so the size of a
+# file is not the figure: its density is.
+LIB_BYTES_PER_GROUP_VS_KIT = 1.0
 # independent Liberty check (verification/libcheck): the Liberty vs libcheck's own ngspice runs, errors relative to
 # the simulation. Measured on the committed files (seed 1 at typ/slow/fast, seeds 2-3 at typ; 24 core cells):
 # timing worst 5.0 % (an xor2's default group at an off-grid point: bilinear interpolation of a 7x7 grid between

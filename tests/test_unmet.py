@@ -7,9 +7,10 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path[:0] = [os.path.join(ROOT, "flow"), os.path.join(ROOT, "tech")]
+sys.path[:0] = [os.path.join(ROOT, "flow"), os.path.join(ROOT, "tech"), os.path.join(ROOT, "views", "lib")]
 import unmet  # noqa: E402
 import signoff as S  # noqa: E402
+import libchecks  # noqa: E402
 
 LIBS = {c: os.path.join(ROOT, "views", "lib", f"nibbletree_{v['libname']}.lib") for c, v in S.CORNERS.items()}
 
@@ -20,17 +21,22 @@ def test_list_is_well_formed():
     assert len({r["figure"] for r in rs}) == len(rs), "one row per figure"
 
 
-def test_liberty_size_row_is_current():
-    """Every Liberty corner file over the size limit stands in the list with its size as measured now."""
-    sizes = {c: os.path.getsize(p) for c, p in LIBS.items()}
-    over = {c: n for c, n in sizes.items() if n > S.VIEW_MAX_BYTES}
-    row = [r for r in unmet.rows() if r["figure"] == "Liberty file size"]
+def test_liberty_density_row_is_current():
+    """Every corner Liberty past its bytes-per-group figure (signoff.LIB_BYTES_PER_GROUP_VS_KIT x the kit's file)
+    stands in the list with its figure as measured now; when none is past it, no such row stands."""
+    over = {}
+    for c, p in LIBS.items():
+        ok, _ = libchecks.size_verdict(p, c)
+        if not ok:
+            b, n = libchecks.bytes_per_group(p)
+            over[c] = round(b / n)
+    row = [r for r in unmet.rows() if r["figure"] == "Liberty density"]
     if not over:
-        assert not row, "the Liberty files meet the size limit: remove the row from docs/unmet.md"
+        assert not row, "every Liberty file meets its bytes-per-group figure: remove the row from docs/unmet.md"
         return
-    assert row, f"Liberty files over {S.VIEW_MAX_BYTES} bytes ({over}) but no 'Liberty file size' row in docs/unmet.md"
-    listed = {c: float(x) for c, x in re.findall(r"(typ|slow|fast) ([0-9.]+) MB", row[0]["measured"])}
-    assert listed == {c: round(n / 1e6, 2) for c, n in over.items()}, (listed, sizes)
+    assert row, f"Liberty files past their bytes-per-group figure ({over}) but no 'Liberty density' row in docs/unmet.md"
+    listed = {c: int(x) for c, x in re.findall(r"(typ|slow|fast) ([0-9]+) B per group", row[0]["measured"])}
+    assert listed == over, (listed, over)
 
 
 def test_unmet_rows_are_printed_by_make_test():

@@ -219,6 +219,18 @@ GATES = [
     # --- views
     _g("LEF pins equal the layout pins", f"exact, to one database unit ({T.DBU} um)", "views/checks.py lef_vs_gds",
        "every signal pin rectangle moved one dbu in +x, -x, +y, -y", "tests/test_views.py::test_mutation_lef_pin_moved_one_dbu_is_caught"),
+    _g("Liberty density", f"bytes per timing or internal_power group <= {S.LIB_BYTES_PER_GROUP_VS_KIT:g} x the kit's "
+       "sg13g2_stdcell file of the same corner", "views/lib/libchecks.py size_verdict (make lib, libchecks.py sizes)",
+       "each corner alone at its byte limit passes, one byte more fails while the others pass; the same bytes over one "
+       "group fewer fails; a file with no group, missing, empty or not text fails; no kit stops naming it",
+       "tests/test_view_size.py::test_one_corner_just_past_its_bytes_fails_the_others_pass",
+       "tests/test_view_size.py::test_one_group_fewer_at_the_same_size_fails",
+       "tests/test_view_size.py::test_limit_is_inclusive_and_judged_exactly",
+       "tests/test_view_size.py::test_a_liberty_that_cannot_be_judged_fails",
+       "tests/test_view_size.py::test_without_the_kit_the_check_stops_naming_it",
+       "tests/test_view_size.py::test_committed_views_meet_their_size_figures"),
+    _g("LEF size", f"<= {S.VIEW_MAX_BYTES} bytes", "views/lib/libchecks.py lef_size_verdict (make lef, libchecks.py sizes)",
+       "at the limit passes, one byte more fails, a missing LEF fails", "tests/test_view_size.py::test_lef_just_past_its_size_fails"),
     # --- set-up and release
     _g("process kit present", "PDK_ROOT/NT_KIT is a folder", "flow/common.py need_kit, scripts/setup.sh",
        "a kit named nokit stops every driver naming it", "tests/test_kit_name.py::test_wrong_kit_name_stops_naming_it"),

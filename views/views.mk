@@ -6,10 +6,12 @@ NT_JOBS ?= $(shell nproc)
 export NT_JOBS
 char: pex                   ## ngspice characterization of every cell on its R+C netlist (typ, slow, fast) -> build/char; NT_JOBS=n workers
 	$(PY) characterization/char.py
-lib: char                   ## Liberty per corner -> views/lib/nibbletree_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib
+lib: char                   ## Liberty per corner -> views/lib/nibbletree_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib, then its size figure (bytes per group vs the kit's)
 	$(PY) views/lib/make_liberty.py
-lef: $(GDS)                 ## LEF from the layout -> views/lef/nibbletree.lef, make_tracks.tcl, tracks.info
+	$(PY) views/lib/libchecks.py sizes
+lef: $(GDS)                 ## LEF from the layout -> views/lef/nibbletree.lef, make_tracks.tcl, tracks.info, then its size figure
 	$(PY) views/lef/make_lef.py $(GDS) views/lef/nibbletree.lef
+	$(PY) views/lib/libchecks.py sizes
 verilog:                    ## Verilog models (delays from the committed typ Liberty) -> views/verilog/nibbletree.v
 	$(PY) views/verilog/make_verilog.py
 views: lef lib              ## every view, then the Verilog from the new typ Liberty

@@ -5,7 +5,10 @@ usage: python3 views/lib/make_liberty.py [--char DIR] [--out DIR] [corner ...]
 
 Units, thresholds and table variables as the kit's sg13g2_stdcell Liberty (1ns, 1pf, 1uA, 1pW,
 1V; delay at 50 %, slew 20-80 %, slew_derate 1), so both libraries load side by side. Output is
-deterministic: cells in cell-table order, numbers with 5 significant digits, no dates.
+deterministic: cells in cell-table order, numbers with 5 significant digits, no dates. Compact as a
+committed view must be (tech/signoff.py LIB_BYTES_PER_GROUP: no more bytes per timing or internal_power group
+than the kit's file of the same corner): number lists joined by "," alone and table rows at column 0; Liberty
+reads no whitespace between tokens, and the kit's row indentation and ", " are 17 % of our file.
 """
 import argparse
 import json
@@ -33,7 +36,7 @@ def num(x):
 
 
 def nums(v):
-    return ", ".join(num(x) for x in v)
+    return ",".join(num(x) for x in v)
 
 
 def lib_path(outdir, corner):
@@ -61,12 +64,16 @@ class W:
         self.ind -= 1
         self("}")
 
+    def row(self, s):
+        """A table row: at column 0, whatever the group's depth."""
+        self.lines.append(s)
+
     def table(self, kind, template, rows):
         """A 2-D table on its template's grid: index_1/index_2 are the template's (not repeated per table)."""
         self.open(f"{kind} ({template})")
         self("values ( \\")
         for k, r in enumerate(rows):
-            self(f'  "{nums(r)}"' + (", \\" if k < len(rows) - 1 else " \\"))
+            self.row(f'"{nums(r)}"' + (", \\" if k < len(rows) - 1 else " \\"))
         self(");")
         self.close()
 

@@ -91,5 +91,7 @@ Every gate of the library, its limit (from tech/signoff.py or tech/template.py),
 | PCell device widths | 0.3 .. 0.96 (n) / 1.34 (p) um on the 0.005 um grid | pcells/primitives.py | one grid step (0.005 um) below the minimum and above the maximum of every width parameter; the ends pass | `tests/test_pcells.py::test_width_one_grid_step_past_each_end_raises`<br>`tests/test_pcells.py::test_width_at_each_end_passes` |
 | PCell fingers | 1 .. 8 | pcells/primitives.py inverter | 0 and 9 fail, 1 and 8 pass | `tests/test_pcells.py::test_inverter_fingers_ends` |
 | LEF pins equal the layout pins | exact, to one database unit (0.001 um) | views/checks.py lef_vs_gds | every signal pin rectangle moved one dbu in +x, -x, +y, -y | `tests/test_views.py::test_mutation_lef_pin_moved_one_dbu_is_caught` |
+| Liberty density | bytes per timing or internal_power group <= 1 x the kit's sg13g2_stdcell file of the same corner | views/lib/libchecks.py size_verdict (make lib, libchecks.py sizes) | each corner alone at its byte limit passes, one byte more fails while the others pass; the same bytes over one group fewer fails; a file with no group, missing, empty or not text fails; no kit stops naming it | `tests/test_view_size.py::test_one_corner_just_past_its_bytes_fails_the_others_pass`<br>`tests/test_view_size.py::test_one_group_fewer_at_the_same_size_fails`<br>`tests/test_view_size.py::test_limit_is_inclusive_and_judged_exactly`<br>`tests/test_view_size.py::test_a_liberty_that_cannot_be_judged_fails`<br>`tests/test_view_size.py::test_without_the_kit_the_check_stops_naming_it`<br>`tests/test_view_size.py::test_committed_views_meet_their_size_figures` |
+| LEF size | <= 1000000 bytes | views/lib/libchecks.py lef_size_verdict (make lef, libchecks.py sizes) | at the limit passes, one byte more fails, a missing LEF fails | `tests/test_view_size.py::test_lef_just_past_its_size_fails` |
 | process kit present | PDK_ROOT/NT_KIT is a folder | flow/common.py need_kit, scripts/setup.sh | a kit named nokit stops every driver naming it | `tests/test_kit_name.py::test_wrong_kit_name_stops_naming_it` |
 | no release while a figure is unmet | docs/unmet.md holds no row | flow/release.py | a row refuses, an empty list packs | `tests/test_unmet.py::test_release_refused_while_the_list_holds_a_row`<br>`tests/test_unmet.py::test_release_packs_the_library_when_nothing_is_unmet` |

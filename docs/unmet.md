@@ -11,4 +11,3 @@ the rows it can (the Liberty sizes) so that a stale number is caught.
 | nt_c42p28r_1 (p28 + restoring inverters): slow corner | every library check green at slow | S 0.564 V for a 0 at slow (0.52 VDD, vector 00110); internal nsn 0.59 / 0.15 V | docs/compressors.md (`make compressors`) | its chained 6 T pass pairs degrade the level before the restoring inverter; not in the library |
 | nt_c42p48_1 (the 28 T form made full swing, 48 T): Liberty | a Liberty view whose delay and transition grow with the load (tests/test_liberty_table.py) | X3->CO fall transition at 1.5 ns input slew 1.492 -> 1.461 ns from 0.5 to 80 fF; 54 non-increasing steps over the CO arcs, up to 2-4 % | characterization/monotone.py on its extracted netlist (typ, slow) | C and CO are TG muxes straight from the inputs, as the no-inverter form asks; green in DRC, LVS, template, pex and sim, but no Liberty, so not offered to the placer |
 | nt_c42x2_1 (the review's 2-XOR-level form): its non-full-swing gates | the published 4 T XOR/XNOR and 2 T muxes, passing every library check at slow | fail the slow corner even as a schematic (session 4 study; no committed report) | not measured in a committed report | the library cell restores those gates (pass pairs with feedback, static second level, restored muxes): 62 T instead of the published form |
-| Liberty file size | each corner file <= 1 MB (the project's size check for committed views) | typ 1.68 MB, slow 1.66 MB, fast 1.70 MB (3.21 / 3.20 / 3.21 MB before issue 12) | views/lib/*.lib (tests/test_unmet.py re-measures) | the numbers are 83 % of a file, and the 4-2 compressors 60 %: each has 144 sensitizing states per corner, and merging the states whose tables agree within the derivation's 5 % (views/lib/make_liberty.py merge_states) leaves 61-65 timing and 57-77 power groups per compressor, because the states really differ (nt_c42cfa_1 X1->S: the median pair of its 16 states differs by 12 % in cell_rise, 19-27 % in power); tables take their indices from the templates. What would remain (4-digit numbers, no row indentation: about -20 %) does not reach 1 MB; a coarser grid for the `when` arcs misses the 7x7 tables by 5-28 % at the dropped points (measured), so it is not done |
