@@ -1,8 +1,10 @@
 """Re-simulate one timing arc per cell at a random off-grid point and compare with the Liberty.
 
 usage: python3 characterization/resim.py [--seed N] [--corner typ] [--lib FILE] [cell ...]
-For each cell with timing arcs: pick (with the printed seed: --seed, else NT_RESIM_SEED, else
-DEFAULT_SEED) one conditional arc of the Liberty (its `when` gives the side inputs; an arc without
+For every core cell of the cell table (cells/celltable.py, kind "core"; or the cells named): a cell
+missing from the Liberty, present without timing groups, or without an arc whose side inputs are
+definite is a FAIL (structure(), decided without ngspice); otherwise pick (with the printed seed:
+--seed, else NT_RESIM_SEED, else DEFAULT_SEED) one conditional arc of the Liberty (its `when` gives the side inputs; an arc without
 `when` uses its only sensitizing state), one input slew and one output load strictly between grid
 points, simulate the extracted netlist there (characterization/spice.py, the same deck as the
 characterization) and compare cell_rise, cell_fall, rise_transition and fall_transition with the
@@ -80,6 +82,22 @@ def off_grid(rng, idx):
     return round(idx[k] + f * (idx[k + 1] - idx[k]), 6)
 
 
+def structure(lib, cell):
+    """None when `cell` has an arc to re-simulate in `lib`, else why not (a FAIL, decided without ngspice):
+    no cell group of that name, more than one, no timing group on any pin, or no timing group whose side
+    inputs are definite (candidate_arcs)."""
+    import celltable
+    groups = lib.sub("cell", cell)
+    if len(groups) != 1:
+        return ("not in the Liberty (a core cell of the cell table)" if not groups
+                else f"{len(groups)} cell groups of this name in the Liberty")
+    if not any(p.sub("timing") for p in groups[0].sub("pin")):
+        return "in the Liberty without timing groups (a core cell of the cell table): nothing to re-simulate"
+    if not candidate_arcs(groups[0], celltable.get(cell)):
+        return "no timing group with definite side inputs (every one a default arc): nothing to re-simulate"
+    return None
+
+
 def pick(lib, cell, seed):
     """Deterministic choice for (seed, cell): ((input, output, side, sense, group), slew, load) or
     None; side is one state of the arc's `when` (any member of a grouped arc)."""
@@ -125,10 +143,10 @@ def compare(lib, cell, seed, sim):
 def check_cell(lib, cell, corner, seed, netlist=None, workdir=None, build=None):
     """Pick, re-simulate and compare one arc of `cell`. build: the folder with pex/ (default
     common.BUILD); workdir: where ngspice runs (default a new folder under <common.BUILD>/resim)."""
-    p = pick(lib, cell, seed)
-    if p is None:
-        return dict(cell=cell, ok=True, skipped=True, summary="no timing arcs")
-    arc, slew, load = p
+    why = structure(lib, cell)
+    if why:
+        return dict(cell=cell, ok=False, summary=why)
+    arc, slew, load = pick(lib, cell, seed)
     netlist = netlist or os.path.join(build or C.BUILD, "pex", cell, cell + "_pex.spice")
     workdir = workdir or tempfile.mkdtemp(prefix=f"resim_{cell}_", dir=_tmpdir())
     return compare(lib, cell, seed, simulate(cell, corner, arc, slew, load, netlist, workdir))
@@ -141,12 +159,11 @@ def _tmpdir():
 
 
 def run(lib_path, corner, seed, cells=None, jobs=None, build=None, workroot=None):
-    """check_cell for every core cell of the Liberty (or `cells`) in a pool of jobs (default
-    common.jobs()); workroot: a folder for the ngspice runs (one subfolder per cell)."""
+    """check_cell for every core cell of the cell table (or `cells`), whether the Liberty holds it or not, in
+    a pool of jobs (default common.jobs()); workroot: a folder for the ngspice runs (one subfolder per cell)."""
     import celltable
     lib = libparse.read(lib_path)
-    names = {g.args[0] for g in lib.sub("cell")}
-    cells = cells or [r["name"] for r in celltable.CELLS if r["name"] in names and r["kind"] in ("core",)]
+    cells = cells or [r["name"] for r in celltable.CELLS if r["kind"] == "core"]
     wd = (lambda c: os.path.join(workroot, c)) if workroot else (lambda c: None)  # noqa: E731
     with ThreadPoolExecutor(max_workers=jobs or C.jobs()) as ex:
         futs = [ex.submit(check_cell, lib, c, corner, seed, workdir=wd(c), build=build) for c in cells]

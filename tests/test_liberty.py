@@ -186,6 +186,104 @@ def test_mutation_halved_delay_is_caught(pex_build, tmp_path):
     assert worse["err"]["cell_rise"] > 0.45 and worse["err"]["cell_fall"] > 0.45
 
 
+def drop_groups(text, cell, kind="cell", having=None):
+    """A damaged copy of a Liberty text: the group of `cell` removed (kind 'cell'), or every group `kind`
+    (e.g. 'timing') inside it (only those whose text holds `having`, when given)."""
+    lines = text.split("\n")
+    k = lines.index(f"  cell ({cell}) {{")
+    end = lines.index("  }", k)
+    if kind == "cell":
+        return "\n".join(lines[:k] + lines[end + 1:])
+    out, j = lines[:k], k
+    while j <= end:
+        if lines[j].strip() == f"{kind} () {{":
+            indent = lines[j][:len(lines[j]) - len(lines[j].lstrip())]
+            e = lines.index(indent + "}", j)
+            if having is None or any(having in x for x in lines[j:e]):
+                j = e + 1
+                continue
+        out.append(lines[j])
+        j += 1
+    return "\n".join(out + lines[end + 1:])
+
+
+def _table_values(lib):
+    """A stand-in for resim.simulate that returns the Liberty's own interpolation (no ngspice): with it every
+    cell that has an arc passes, so only the structural verdicts are left to see."""
+    tmpl = libparse.templates(lib)
+    return lambda cell, corner, arc, slew, load, netlist, workdir: {
+        q: libparse.Table(arc[4].one(q), tmpl)(slew, load) for q in resim.QUANTITIES}
+
+
+CORE = [r["name"] for r in celltable.CELLS if r["kind"] == "core"]
+
+
+@pytest.mark.parametrize("corner", list(spice.CORNERS))
+def test_resim_structure_of_the_committed_liberty(corner):
+    """Every core cell of the table is in the committed Liberty with an arc to re-simulate."""
+    lib = libparse.read(LIBS[corner])
+    assert {c: resim.structure(lib, c) for c in CORE} == {c: None for c in CORE}
+
+
+def test_resim_fails_a_core_cell_without_timing_groups(tmp_path, monkeypatch):
+    """A copy of the typ Liberty with one core cell's timing groups removed: that cell FAILS naming why, decided
+    without ngspice (simulate must not be called for it); the intact copy of the same cell passes."""
+    cell = "nt_nand2_1"
+    p = tmp_path / "notiming.lib"
+    p.write_text(drop_groups(open(LIBS["typ"]).read(), cell, "timing"))
+    bad = libparse.read(str(p))
+    assert bad.sub("cell", cell) and not any(q.sub("timing") for q in bad.one("cell", cell).sub("pin"))
+
+    def no_ngspice(*a, **k):
+        raise AssertionError("a structural failure must be decided without ngspice")
+    monkeypatch.setattr(resim, "simulate", no_ngspice)
+    r = resim.check_cell(bad, cell, "typ", SEED, build=str(tmp_path / "nobuild"), workdir=str(tmp_path / "run"))
+    print(r["summary"])
+    assert not r["ok"] and "without timing groups" in r["summary"], r
+    monkeypatch.setattr(resim, "simulate", _table_values(bad))
+    res = {x["cell"]: x for x in resim.run(str(p), "typ", SEED, jobs=2, build=str(tmp_path), workroot=str(tmp_path))}
+    assert sorted(res) == sorted(CORE)
+    assert [c for c, x in res.items() if not x["ok"]] == [cell], {c: x["summary"] for c, x in res.items()}
+    good = libparse.read(LIBS["typ"])
+    monkeypatch.setattr(resim, "simulate", _table_values(good))
+    assert resim.check_cell(good, cell, "typ", SEED, build=str(tmp_path), workdir=str(tmp_path / "run"))["ok"]
+
+
+def test_resim_fails_a_cell_left_with_default_arcs_only():
+    """nt_xor2_1 with its `when` timing groups removed keeps only default (worst-of) arcs, whose side inputs are
+    not definite: nothing to re-simulate is a FAIL, not a skip."""
+    cell = "nt_xor2_1"
+    text = open(LIBS["typ"]).read()
+    bad = libparse.parse(drop_groups(text, cell, "timing", having="when :"))
+    assert any(q.sub("timing") for q in bad.one("cell", cell).sub("pin"))
+    assert resim.structure(libparse.parse(text), cell) is None
+    assert "no timing group with definite side inputs" in resim.structure(bad, cell)
+
+
+def test_resim_fails_a_core_cell_missing_from_the_liberty(tmp_path, monkeypatch, capsys):
+    """A copy of the typ Liberty with one core cell removed: run() still checks it (the list comes from the cell
+    table) and it FAILS, every other cell passes; the CLI prints the FAIL line and exits 1. No ngspice: the
+    other cells get the Liberty's own interpolation as their simulation."""
+    cell = "nt_fa_1"
+    p = tmp_path / "nocell.lib"
+    p.write_text(drop_groups(open(LIBS["typ"]).read(), cell))
+    bad = libparse.read(str(p))
+    assert not bad.sub("cell", cell)
+    monkeypatch.setattr(resim, "simulate", _table_values(bad))
+    res = {x["cell"]: x for x in resim.run(str(p), "typ", SEED, jobs=2, build=str(tmp_path), workroot=str(tmp_path))}
+    assert sorted(res) == sorted(CORE)
+    assert [c for c, x in res.items() if not x["ok"]] == [cell], {c: x["summary"] for c, x in res.items()}
+    assert "not in the Liberty" in res[cell]["summary"]
+    monkeypatch.setattr(resim.C, "BUILD", str(tmp_path))
+    assert resim.main(["resim.py", "--lib", str(p), "--corner", "typ"]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert re.search(rf"^resim {cell} +FAIL  not in the Liberty", out, re.M), out
+    assert f"resim: {len(CORE) - 1}/{len(CORE)} cells within" in out
+    monkeypatch.setattr(resim, "simulate", _table_values(libparse.read(LIBS["typ"])))
+    assert resim.main(["resim.py", "--lib", LIBS["typ"], "--corner", "typ"]) == 0
+
+
 # --- regeneration ---------------------------------------------------------------------------------
 @pytest.mark.parametrize("corner", list(spice.CORNERS))
 def test_liberty_characterized_from_the_current_layout_and_method(pex_build, corner):
