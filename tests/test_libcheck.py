@@ -25,6 +25,7 @@ import signoff as S  # noqa: E402
 import lcread  # noqa: E402
 import lcjudge  # noqa: E402
 import lcsim  # noqa: E402
+import lctable  # noqa: E402
 import libcheck  # noqa: E402
 import testbuild  # noqa: E402
 
@@ -32,7 +33,7 @@ CORNERS = list(S.CORNERS)
 LIBS = {c: libcheck.lib_path(c) for c in CORNERS}
 SEED = libcheck.seed_from()       # NT_LIBCHECK_SEED, else 1: the same on every run and worker
 PAST, INSIDE = 1.05, 0.95
-CORE = {c: lcread.read(LIBS[c]).core_cells() for c in CORNERS}
+CORE = {c: [r["name"] for r in lctable.core_rows()] for c in CORNERS}    # from the cell table, not the Liberty
 
 
 @pytest.fixture(scope="module")
@@ -450,3 +451,165 @@ def test_start_from_zero_when_no_operating_point(pex, inv_sim, tmp_path, monkeyp
         for q in ("delay", "transition", "energy"):
             x, y = a["edges"][e][q], b["edges"][e][q]
             assert abs(x - y) <= 0.01 * abs(y), (e, q, x, y)
+
+
+# ==== the structure the cell table asks for (no simulation) ================================================
+def _drop(text, span):
+    """The text without the whole group whose body is `span` (its header line through its closing brace)."""
+    a = text.rfind("\n", 0, text.rfind("{", 0, span[0])) + 1
+    return text[:a] + text[span[1] + 1:].split("\n", 1)[1]
+
+
+def _drop_attr(text, span, attr):
+    """The text without the simple attribute `attr` at the group's own level."""
+    inner = [(s, e) for _, s, e in _blocks(text, *span)]
+    for m in re.finditer(rf"\n[ \t]*{attr}\s*:[^;]*;", text[span[0]:span[1]]):
+        if not any(s <= span[0] + m.start() + 1 < e for s, e in inner):
+            return text[:span[0] + m.start()] + text[span[0] + m.end():]
+    raise KeyError(attr)
+
+
+def _drop_kind(text, cell, pin, kind, related=None):
+    """Every group `kind` of the cell's pin (related to `related`, or all) removed."""
+    while True:
+        sp = next(((s, e) for h, s, e in _blocks(text, *_span(text, cell, pin)) if h == f"{kind}()"
+                   and related in (None, _own(text, s, e, "related_pin"))), None)
+        if sp is None:
+            return text
+        text = _drop(text, sp)
+
+
+def _drop_cell_timing(text, cell):
+    for o in next(r for r in lctable.core_rows() if r["name"] == cell)["outputs"]:
+        text = _drop_kind(text, cell, o, "timing")
+    return text
+
+
+# kind -> (cell, damage of the typ text, words the FAIL line must hold)
+GARBLED = {
+    "cell_timing_removed": ("nt_mux2_1", lambda t: _drop_cell_timing(t, "nt_mux2_1"), "no timing groups"),
+    "cell_removed": ("nt_fa_1", lambda t: _drop(t, _span(t, "nt_fa_1")), "not in the Liberty"),
+    "capacitance_removed": ("nt_nand2_1", lambda t: _drop_attr(t, _span(t, "nt_nand2_1", "B"), "capacitance"),
+                            "input B: capacitance missing"),
+    "rise_capacitance_removed": ("nt_inv_1", lambda t: _drop_attr(t, _span(t, "nt_inv_1", "A"), "rise_capacitance"),
+                                 "input A: rise_capacitance missing"),
+    "fall_capacitance_removed": ("nt_xor2_1", lambda t: _drop_attr(t, _span(t, "nt_xor2_1", "A"), "fall_capacitance"),
+                                 "input A: fall_capacitance missing"),
+    "output_pin_removed": ("nt_ha_1", lambda t: _drop(t, _span(t, "nt_ha_1", "CO")), "pin CO missing"),
+    "input_pin_removed": ("nt_nor2_1", lambda t: _drop(t, _span(t, "nt_nor2_1", "A")), "pin A missing"),
+    "function_removed": ("nt_buf_2", lambda t: _drop_attr(t, _span(t, "nt_buf_2", "X"), "function"),
+                         "output X: function missing"),
+    "function_inverted": ("nt_inv_1", lambda t: set_attr(t, _span(t, "nt_inv_1", "Y"), "function", '"A"'),
+                          "differs from the table's"),
+    "function_reads_another_pin": ("nt_and2_1", lambda t: set_attr(t, _span(t, "nt_and2_1", "X"), "function",
+                                                                   '"A&C"'), "not inputs"),
+    "one_arc_timing_removed": ("nt_nand2_1", lambda t: _drop_kind(t, "nt_nand2_1", "Y", "timing", "B"),
+                               "B->Y: no timing group"),
+    "one_arc_power_removed": ("nt_fa_1", lambda t: _drop_kind(t, "nt_fa_1", "S", "internal_power", "CI"),
+                              "CI->S: no internal_power group"),
+    "direction_garbled": ("nt_inv_2", lambda t: set_attr(t, _span(t, "nt_inv_2", "A"), "direction", '"inout"'),
+                          "pin A: direction inout, want input"),
+    "capacitance_zero": ("nt_inv_1", lambda t: set_attr(t, _span(t, "nt_inv_1", "A"), "capacitance", "0"),
+                         "input A: capacitance '0' is not a number > 0"),
+    "capacitance_negative": ("nt_inv_1", lambda t: set_attr(t, _span(t, "nt_inv_1", "A"), "capacitance", "-1e-07"),
+                             "is not a number > 0"),
+    "capacitance_garbled": ("nt_inv_1", lambda t: set_attr(t, _span(t, "nt_inv_1", "A"), "fall_capacitance", "0.0o5"),
+                            "fall_capacitance '0.0o5' is not a number > 0"),
+}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_structure_passes(corner):
+    """Every core cell of the cell table is in the committed Liberty as the table asks (no simulation)."""
+    st = libcheck.structure(lcread.read(LIBS[corner]))
+    assert list(st) == CORE[corner] and len(st) == sum(r["kind"] == "core" for r in lctable.celltable.CELLS)
+    assert {c: r["text"] for c, r in st.items() if not r["ok"]} == {}
+
+
+@pytest.mark.parametrize("kind", list(GARBLED))
+def test_garbled_structure_fails(tmp_path, kind):
+    """A garbled copy of the typ Liberty: the damaged cell's structure line FAILS naming what is wrong (without
+    simulation), every other cell still passes."""
+    cell, damage, words = GARBLED[kind]
+    text = open(LIBS["typ"]).read()
+    bad = damage(text)
+    assert bad != text
+    st = libcheck.structure(write(tmp_path, f"{kind}.lib", bad))
+    print(st[cell]["text"])
+    assert list(st) == CORE["typ"]
+    assert [c for c, r in st.items() if not r["ok"]] == [cell], {c: r["text"] for c, r in st.items() if not r["ok"]}
+    assert words in st[cell]["text"] and "not simulated" in st[cell]["text"]
+
+
+def test_capacitance_just_above_zero_passes(tmp_path):
+    """The structure's limit is a number > 0: the smallest printed positive value passes (0 fails above)."""
+    text = open(LIBS["typ"]).read()
+    t = set_attr(text, _span(text, "nt_inv_1", "A"), "capacitance", "1e-07")
+    assert libcheck.structure(write(tmp_path, "tiny.lib", t), ["nt_inv_1"])["nt_inv_1"]["ok"]
+
+
+def test_unknown_cell_name_is_an_error():
+    with pytest.raises(ValueError, match="nt_nokit_1: not core cells of the cell table"):
+        libcheck.structure(lcread.read(LIBS["typ"]), ["nt_inv_1", "nt_nokit_1"])
+    with pytest.raises(ValueError, match="nt_tiehi"):
+        lctable.core_rows(["nt_tiehi"])
+
+
+def test_garbled_cells_fail_make_libcheck_without_simulation(tmp_path, monkeypatch, capsys):
+    """libcheck's CLI on a copy with nt_mux2_1's timing groups and nt_fa_1 removed: both are FAIL lines and the
+    exit code is 1; the other 22 core cells go to the simulation (stood in for here: the structural verdicts
+    need none), the damaged ones do not."""
+    text = open(LIBS["typ"]).read()
+    bad = tmp_path / "bad.lib"
+    bad.write_text(GARBLED["cell_removed"][1](GARBLED["cell_timing_removed"][1](text)))
+    asked = []
+
+    def no_ngspice(lib, cells=None, *a, **k):
+        asked.extend(cells)
+        return {c: dict(cell=c, **{x: dict(cpu=0.0) for x in ("timing", "cap", "leak")}) for c in cells}
+    monkeypatch.setattr(libcheck, "run", no_ngspice)
+    monkeypatch.setattr(lcjudge, "judge", lambda lib, sim: [])
+    rc = libcheck.main(["libcheck.py", "--lib", str(bad)])
+    out = capsys.readouterr().out
+    print(out)
+    assert rc == 1
+    assert sorted(asked) == sorted(set(CORE["typ"]) - {"nt_mux2_1", "nt_fa_1"})
+    assert re.search(r"^libcheck typ nt_mux2_1 structure FAIL .*no timing groups", out, re.M)
+    assert re.search(r"^libcheck typ nt_fa_1 structure FAIL not in the Liberty", out, re.M)
+    assert re.search(rf"^libcheck typ: {len(CORE['typ'])} checks, {len(CORE['typ']) - 2} pass, 2 FAIL ", out, re.M)
+    asked.clear()
+    assert libcheck.main(["libcheck.py", "--lib", LIBS["typ"]]) == 0
+    assert sorted(asked) == sorted(CORE["typ"])
+
+
+def test_garbled_cells_fail_the_cli_exit_code(tmp_path):
+    """The real CLI (a subprocess, no stand-ins) on the damaged cells alone: nothing to simulate, exit 1."""
+    text = open(LIBS["typ"]).read()
+    bad = tmp_path / "bad.lib"
+    bad.write_text(GARBLED["capacitance_removed"][1](GARBLED["output_pin_removed"][1](text)))
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "verification", "libcheck", "libcheck.py"), "--lib", str(bad),
+                        "--build", str(tmp_path / "nobuild"), "--workroot", str(tmp_path / "runs"), "nt_ha_1",
+                        "nt_nand2_1"], capture_output=True, text=True, env=dict(os.environ, NT_JOBS="1"))
+    print(p.stdout, p.stderr)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert re.search(r"^libcheck typ nt_ha_1 structure FAIL .*pin CO missing", p.stdout, re.M)
+    assert re.search(r"^libcheck typ nt_nand2_1 structure FAIL .*input B: capacitance missing", p.stdout, re.M)
+    assert re.search(r"^libcheck typ: 2 checks, 0 pass, 2 FAIL ", p.stdout, re.M)
+
+
+def test_damaged_capacitance_missing(inv_sim, tmp_path):
+    """The simulation's capacitance check also fails a missing `capacitance` (it was skipped)."""
+    lib, sim, text = _base(inv_sim, "capacitance")
+    v = verdicts(write(tmp_path, "nocap.lib", _drop_attr(text, _span(text, "nt_inv_1", "A"), "capacitance")), sim)
+    print(v["capacitance"]["text"])
+    assert not v["capacitance"]["ok"] and "capacitance missing" in v["capacitance"]["text"]
+
+
+def test_libcheck_reads_no_characterization_code():
+    """libcheck, its reader, judge, simulator and table reader import nothing from characterization/."""
+    code = ("import sys; sys.path.insert(0, 'verification/libcheck'); import libcheck, lcread, lcjudge, lcsim, lctable; "
+            "import os; print([m.__file__ for m in list(sys.modules.values()) if 'characterization' in "
+            "os.path.abspath(getattr(m, '__file__', None) or '')])")
+    p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0 and p.stdout.strip() == "[]", p.stdout + p.stderr
+

@@ -6,11 +6,14 @@ Errors are relative to the simulation (the independent side): |lib - sim| / max(
 to 9 digits (an error exactly at the limit passes, float rounding does not decide). Limits:
 tech/signoff.py LIBCHECK_*.
 """
+import itertools
+import math
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tech"))
 import signoff as S  # noqa: E402
+import lctable  # noqa: E402
 
 QUANT = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -261,7 +264,9 @@ def judge_capacitance(lib, sim, tol=None):
                 items.append((err(rhi, v), f"{kind} value {_fmt(v, lib.cap)} ({_sname(s)}, slew {sl / lib.time:.4g}) "
                                            f"above the range max {_fmt(rhi, lib.cap)}"))
     c = pin.get("capacitance")
-    if c is not None and len(means) == 2:
+    if c is None:
+        items.append((None, "capacitance missing"))
+    else:
         m = (means["rise"] + means["fall"]) / 2
         items.append((err(float(c) * lib.cap, m), f"capacitance lib {c} sim {_fmt(m, lib.cap)}"))
     n = sum(len(st["points"]) for st in cp["states"])
@@ -298,6 +303,78 @@ def judge_leakage(lib, sim, tol=None, floor=None):
         items.append((err(total, mean, floor), f"cell_leakage_power lib {_fmt(total, lib.leak_unit)} "
                                                f"sim mean {_fmt(mean, lib.leak_unit)}"))
     return _worst("leakage", items, tol, f"{len(groups)} groups, {len(lk['states'])} states")
+
+
+CAPS = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def _positive(text):
+    try:
+        v = float(text)
+    except ValueError:
+        return False
+    return math.isfinite(v) and v > 0
+
+
+def judge_structure(lib, row):
+    """What the cell table says the Liberty must hold for one core cell (`row` of cells/celltable.py),
+    judged without simulation: one cell group of its name with timing groups; the table's pins and no
+    other, each once and with its direction; every input with capacitance, rise_capacitance and
+    fall_capacitance, each a number > 0; every output with a function equal to the table's on every input
+    vector, and a timing group and an internal_power group related to every input its function depends on
+    (and to no other pin). dict(check='structure', ok, worst=None, text)."""
+    name, ins, outs = row["name"], row["inputs"], row["outputs"]
+    nodes = [c for c in lib.root.kids("cell") if c.name == name]
+    if len(nodes) != 1:
+        why = "not in the Liberty" if not nodes else f"{len(nodes)} cell groups of this name in the Liberty"
+        return dict(check="structure", ok=False, worst=None, text=f"{why} (a core cell of the cell table); not simulated")
+    cell, bad = lib.cells[name], []
+    if not cell.timing():
+        bad.append("no timing groups")
+    names = [p.name for p in cell.node.kids("pin")]
+    bad += [f"pin {p} missing" for p in ins + outs if p not in names]
+    bad += [f"pin {p} not in the cell table" for p in dict.fromkeys(names) if p not in ins + outs]
+    bad += [f"pin {p}: {names.count(p)} groups" for p in dict.fromkeys(names) if names.count(p) > 1]
+    for p in [p for p in ins + outs if p in names]:
+        want = "input" if p in ins else "output"
+        if cell.pin[p].get("direction") != want:
+            bad.append(f"pin {p}: direction {cell.pin[p].get('direction')}, want {want}")
+    for p in [p for p in ins if p in names]:
+        for a in CAPS:
+            v = cell.pin[p].get(a)
+            if v is None or not _positive(v):
+                bad.append(f"input {p}: {a} " + ("missing" if v is None else f"{v!r} is not a number > 0"))
+    vectors = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    n_arcs = 0
+    for o in [o for o in outs if o in cell.func]:
+        f, want = cell.func[o], row["function"][o]
+        if set(f.names) - set(ins):
+            bad.append(f"output {o}: function {f.text!r} reads {sorted(set(f.names) - set(ins))}, not inputs")
+        elif any(f(v) != lctable.verilog_value(want, v) for v in vectors):
+            v = next(v for v in vectors if f(v) != lctable.verilog_value(want, v))
+            bad.append(f"output {o}: function {f.text!r} differs from the table's {want!r} at {_sname(v)}")
+    for o in [o for o in outs if o in names]:
+        if o not in cell.func:
+            bad.append(f"output {o}: function missing")
+        related = {t.get("related_pin") for _, t in cell.timing(None, o)}
+        if not related:
+            bad.append(f"output {o}: no timing groups")
+        bad += [f"output {o}: timing related to {r}, not an input" for r in sorted(related - set(ins), key=str)]
+        for i in ins:
+            if all(lctable.verilog_value(row["function"][o], dict(v, **{i: 0})) ==
+                   lctable.verilog_value(row["function"][o], dict(v, **{i: 1})) for v in vectors):
+                continue                       # the table's function of o does not depend on i
+            n_arcs += 1
+            if i not in related:
+                bad.append(f"{i}->{o}: no timing group")
+            if not cell.power(i, o):
+                bad.append(f"{i}->{o}: no internal_power group")
+    if bad:
+        return dict(check="structure", ok=False, worst=None,
+                    text=f"against the cell table: {'; '.join(bad)}; not simulated")
+    return dict(check="structure", ok=True, worst=None,
+                text=f"as the cell table: {len(ins)} inputs with capacitance, rise/fall_capacitance; {len(outs)} "
+                     f"outputs with the table's function; {n_arcs} arcs with timing and internal_power")
 
 
 def judge(lib, sim):

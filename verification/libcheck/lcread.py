@@ -299,11 +299,7 @@ class Lib:
         self.th = pct
         self.slew_derate = float(r.get("slew_derate_from_library", "1"))
         self.templates = {g.name: g for g in r.children if g.kind in ("lu_table_template", "power_lut_template")}
-        self.cells = {c.name: Cell(c, self) for c in r.kids("cell")}
-
-    def core_cells(self):
-        """Cells with timing groups, in file order."""
-        return [n for n, c in self.cells.items() if c.pairs()]
+        self.cells = {c.name: Cell(c, self) for c in r.kids("cell")}   # which cells it must hold: lctable
 
 
 class Cell:

@@ -6,9 +6,15 @@ usage: python3 verification/libcheck/libcheck.py [--lib FILE | --corner typ|slow
 
 Method. Everything the decks need comes from the Liberty header (thresholds, slew derate, units, nominal
 voltage and temperature, the kit model section named in the header comment) and from the extracted
-netlist's .subckt line (lcread.py reads the Liberty, lcsim.py simulates). For every core cell (a cell
-with timing groups) a fixed seed (printed; --seed, else NT_LIBCHECK_SEED, else 1) picks one
-(input, output) pair and one (slew, load) point strictly between grid points; then
+netlist's .subckt line (lcread.py reads the Liberty, lcsim.py simulates). The cells and their pins come
+from the cell table (lctable.py: every row of kind "core" in cells/celltable.py, or the cells named):
+  structure every core cell of the table is in the Liberty with timing groups, its pins are the table's,
+            every input has capacitance, rise_capacitance and fall_capacitance (numbers > 0), every output
+            its function (equal to the table's on every input vector) and a timing and an internal_power
+            group for every input its function depends on (lcjudge.judge_structure, no simulation); a cell
+            that fails it is a FAIL line and is not simulated. Every other cell: a fixed seed (printed;
+            --seed, else NT_LIBCHECK_SEED, else 1) picks one (input, output) pair and one (slew, load)
+            point strictly between grid points; then
   timing    every side state of the pair (its sensitizing states from `function`, and every state of
             every `when`) is simulated with the input rising and falling, the same load on every output:
             cell_rise/fall and rise/fall_transition of each `when` group vs its states, bilinear table
@@ -46,6 +52,7 @@ import signoff as S  # noqa: E402   (tech/, on sys.path through common)
 import lcread  # noqa: E402
 import lcsim  # noqa: E402
 import lcjudge  # noqa: E402
+import lctable  # noqa: E402
 
 DEFAULT_SEED = 1
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
@@ -169,12 +176,19 @@ class _Folders:
         return self.local.dir
 
 
+def structure(lib, cells=None):
+    """{cell: structure result} of every core cell of the cell table (or of `cells`, core cells of the
+    table), in table order: lcjudge.judge_structure, no simulation."""
+    return {r["name"]: lcjudge.judge_structure(lib, r) for r in lctable.core_rows(cells)}
+
+
 def run(lib, cells=None, seed=None, build=None, workroot=None, jobs=None):
-    """Simulate the plans of `cells` (default every core cell) in a pool of jobs (default
-    common.jobs()): {cell: sim dict}. Each run kind of each cell is one task (longest first)."""
+    """Simulate the plans of `cells` (default every core cell of the cell table whose structure passes) in
+    a pool of jobs (default common.jobs()): {cell: sim dict}. Each run kind of each cell is one task
+    (longest first)."""
     seed = seed_from(seed)
     build = build or C.BUILD
-    cells = cells or lib.core_cells()
+    cells = cells or [c for c, r in structure(lib).items() if r["ok"]]
     root = workroot or os.path.join(build, "libcheck", corner_of(lib))
     C.need_tool("ngspice")
     C.need_file(C.NGSPICE_INIT, "kit ngspice .spiceinit")
@@ -201,12 +215,20 @@ def _task(fn, pl, folders):
     return r
 
 
-def report(lib, sims, seed, corner=None):
-    """(lines, n_fail): one line per check and the summary line."""
+def report(lib, sims, seed, corner=None, struct=None):
+    """(lines, n_fail): one line per check and the summary line. struct: {cell: structure result}
+    (structure()); each cell's structure line comes first, then the checks of its simulation; a cell
+    whose structure passed but that has no simulation is a FAIL."""
     corner = corner or corner_of(lib)
     lines, n, bad = [], 0, 0
-    for cell, sim in sims.items():
-        for r in lcjudge.judge(lib, sim):
+    struct = struct if struct is not None else {}
+    for cell in list(struct) + [c for c in sims if c not in struct]:
+        res = [struct[cell]] if cell in struct else []
+        if cell in sims:
+            res += lcjudge.judge(lib, sims[cell])
+        elif struct[cell]["ok"]:
+            res.append(dict(check="simulation", ok=False, text="structure passed but the cell was not simulated"))
+        for r in res:
             n += 1
             bad += not r["ok"]
             lines.append(f"libcheck {corner} {cell} {r['check']} {'pass' if r['ok'] else 'FAIL'} {r['text']}")
@@ -228,18 +250,21 @@ def main(argv):
     seed = seed_from(a.seed)
     path = a.lib or lib_path(a.corner or "typ")
     lib = lcread.read(path)
-    unknown = [c for c in a.cells if c not in lib.core_cells()]
-    if unknown:
-        sys.exit(f"libcheck: {', '.join(unknown)} not core cells of {path}")
+    try:
+        struct = structure(lib, a.cells or None)
+    except ValueError as e:
+        sys.exit(f"libcheck: {e}")
     corner = corner_of(lib)
+    good = [c for c, r in struct.items() if r["ok"]]
     print(f"libcheck-run {corner} lib {path} seed {seed} (--seed / NT_LIBCHECK_SEED repeats or changes it), "
-          f"{C.jobs()} jobs", flush=True)
+          f"{C.jobs()} jobs; {len(good)} of {len(struct)} core cells of the cell table complete in the Liberty",
+          flush=True)
     t0, c0 = time.time(), _child_cpu()
-    sims = run(lib, a.cells or None, seed, a.build, a.workroot)
+    sims = run(lib, good, seed, a.build, a.workroot) if good else {}
     if a.json:
         with open(a.json, "w") as f:
             json.dump(dict(lib=path, seed=seed, sims=sims), f)
-    lines, bad = report(lib, sims, seed, corner)
+    lines, bad = report(lib, sims, seed, corner, struct)
     for x in lines[:-1]:
         print(x)
     for c, sm in sims.items():
