@@ -1,4 +1,5 @@
-"""make release: a versioned folder of the library under build/release/, refused while docs/unmet.md holds a row.
+"""make release: a versioned folder of the library under build/release/, refused while docs/unmet.md holds a row
+or cannot be read as the list (missing, empty, no table, a garbled header, separator or row: flow/unmet.py).
 
 usage: python3 flow/release.py [--unmet docs/unmet.md] [--out build/release]
 The folder nibbletree-<version>/ holds the GDS rebuilt from source (cells/build.py), the committed views
@@ -67,11 +68,17 @@ def main(argv):
     ap.add_argument("--unmet", default=unmet.UNMET)
     ap.add_argument("--out", default=os.path.join(C.BUILD, "release"))
     a = ap.parse_args(argv)
-    rs = unmet.rows(a.unmet)
+    try:
+        rs = unmet.rows(a.unmet)
+    except unmet.UnmetError as e:
+        print(f"release refused: the list of figures not yet met cannot be read: {e}", file=sys.stderr)
+        print("release: nothing was packed", file=sys.stderr)
+        return 1
     if rs:
         print(f"release refused: {os.path.relpath(a.unmet, C.ROOT)} holds {len(rs)} figure(s) not yet met; "
               "no release is cut while the list holds a row.", file=sys.stderr)
         print(unmet.render(rs), file=sys.stderr)
+        print("release: nothing was packed", file=sys.stderr)
         return 1
     d = pack(a.out)
     print(f"release: {d}")

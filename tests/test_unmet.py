@@ -61,3 +61,96 @@ def test_release_packs_the_library_when_nothing_is_unmet(tmp_path):
     assert (d / "lef" / "nibbletree.lef").exists() and (d / "verilog" / "nibbletree.v").exists()
     manifest = (d / "MANIFEST.txt").read_text()
     assert "gds/nibbletree.gds" in manifest and "docs/unmet.md" in manifest
+
+
+# ---- a list that cannot be read refuses the release: never read as "nothing unmet" ----------------------
+import pytest  # noqa: E402   (here, with the tests that use it)
+
+HEADER = "| " + " | ".join(unmet.COLUMNS) + " |"
+SEP = "|---|---|---|---|---|"
+
+
+def _committed():
+    return open(unmet.UNMET).read()
+
+
+def _first_row(text):
+    return next(ln for ln in text.splitlines() if ln.startswith("| ") and ln != HEADER)
+
+
+# kind -> (the list's text, or None for no file; words the refusal must name)
+GARBLED_LISTS = {
+    "missing": (None, "missing"),
+    "empty": ("", "empty"),
+    "blank_lines": ("\n  \n\n", "empty"),
+    "no_table": ("# Figures not yet met\n\nNothing is listed here.\n", "no table"),
+    "prose_without_its_table": (lambda t: t[:t.index(HEADER)], "no table"),
+    "header_column_renamed": (lambda t: t.replace(HEADER, HEADER.replace("| why |", "| reason |")), "table columns"),
+    "header_column_missing": (lambda t: t.replace(HEADER, HEADER.replace(" where measured |", "")), "table columns"),
+    "header_columns_swapped": (lambda t: t.replace(HEADER, HEADER.replace("goal | measured", "measured | goal")),
+                               "table columns"),
+    "separator_missing": (lambda t: t.replace(SEP + "\n", ""), "separator"),
+    "separator_short": (lambda t: t.replace(SEP, "|---|---|---|---|"), "separator"),
+    "separator_garbled": (lambda t: t.replace(SEP, "|---|---|-x-|---|---|"), "separator"),
+    "separator_one_dash": (lambda t: t.replace(SEP, "|---|---|-|---|---|"), "separator"),
+    "row_cell_missing": (lambda t: t.replace(_first_row(t), _first_row(t).rsplit(" | ", 1)[0] + " |"), "non-empty cells"),
+    "row_cell_empty": (lambda t: t.replace(_first_row(t), "| | " + _first_row(t).split(" | ", 1)[1]), "non-empty cells"),
+    "row_lost_its_leading_pipe": (lambda t: t.replace(_first_row(t), _first_row(t)[2:]), "outside the table"),
+    "row_lost_its_trailing_pipe": (lambda t: t.replace(_first_row(t), _first_row(t)[:-2]), "between pipes"),
+    "row_after_a_blank_line": (lambda t: t.replace("\n" + _first_row(t), "\n\n" + _first_row(t)), "outside the table"),
+    "only_row_lost_its_leading_pipe": (HEADER + "\n" + SEP + "\nx | 1 | 2 | 3 | 4 |\n", "outside the table"),
+}
+
+
+def _garbled(tmp_path, kind):
+    text, words = GARBLED_LISTS[kind]
+    p = tmp_path / "unmet.md"
+    if text is not None:
+        p.write_text(text(_committed()) if callable(text) else text)
+        if callable(text):
+            assert p.read_text() != _committed(), kind
+    return p, words
+
+
+@pytest.mark.parametrize("kind", list(GARBLED_LISTS))
+def test_garbled_list_is_an_error_never_nothing_unmet(tmp_path, kind):
+    p, words = _garbled(tmp_path, kind)
+    with pytest.raises(unmet.UnmetError) as e:
+        unmet.rows(str(p))
+    print(e.value)
+    assert str(p) in str(e.value) and words in str(e.value)
+
+
+@pytest.mark.parametrize("kind", list(GARBLED_LISTS))
+def test_garbled_list_refuses_the_release(tmp_path, kind):
+    """flow/release.py (what `make release` runs) on each garbled list: non-zero exit, the file and what is
+    wrong named, 'nothing was packed', and nothing written."""
+    p, words = _garbled(tmp_path, kind)
+    out = tmp_path / "rel"
+    r = subprocess.run([sys.executable, "flow/release.py", "--unmet", str(p), "--out", str(out)],
+                       cwd=ROOT, capture_output=True, text=True)
+    print(r.stderr)
+    assert r.returncode != 0, r.stdout + r.stderr
+    assert "release refused" in r.stderr and str(p) in r.stderr and words in r.stderr
+    assert "nothing was packed" in r.stderr and "Traceback" not in r.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("kind", ["missing", "separator_garbled", "row_lost_its_leading_pipe"])
+def test_garbled_list_fails_make_unmet(tmp_path, kind):
+    p, words = _garbled(tmp_path, kind)
+    r = subprocess.run([sys.executable, "flow/unmet.py", "--file", str(p)], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 1 and words in r.stderr and "unmet: none" not in r.stdout, r.stdout + r.stderr
+
+
+def test_only_the_well_formed_empty_table_reads_as_nothing_unmet(tmp_path):
+    """The committed prose with its header and separator and no row reads as []; aligned separators
+    (:---, ---:) are separators too; the committed list reads its rows."""
+    text = _committed()
+    empty = "\n".join(ln for ln in text.splitlines() if not (ln.startswith("| ") and ln != HEADER)) + "\n"
+    p = tmp_path / "unmet.md"
+    p.write_text(empty)
+    assert unmet.rows(str(p)) == []
+    p.write_text(empty.replace(SEP, "|:---|---:|:---:|---|----|"))
+    assert unmet.rows(str(p)) == []
+    assert len(unmet.rows()) == sum(ln.startswith("| ") for ln in text.splitlines()) - 1
