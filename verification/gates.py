@@ -225,6 +225,36 @@ GATES = [
     _g("no release while a figure is unmet", "docs/unmet.md holds no row", "flow/release.py",
        "a row refuses, an empty list packs", "tests/test_unmet.py::test_release_refused_while_the_list_holds_a_row",
        "tests/test_unmet.py::test_release_packs_the_library_when_nothing_is_unmet"),
+    # --- checks that fail what they cannot check: the cell table's cells in resim and libcheck, the unmet list's form
+    _g("resim checks every core cell of the table", "every kind \"core\" row of cells/celltable.py in the Liberty, "
+       "once, with a timing group whose side inputs are definite", "characterization/resim.py structure (run, check_cell)",
+       "a core cell removed, its timing groups removed, or left with default arcs only fails (no ngspice); every "
+       "other cell still checked; the CLI exits 1",
+       "tests/test_liberty.py::test_resim_fails_a_core_cell_missing_from_the_liberty",
+       "tests/test_liberty.py::test_resim_fails_a_core_cell_without_timing_groups",
+       "tests/test_liberty.py::test_resim_fails_a_cell_left_with_default_arcs_only",
+       "tests/test_liberty.py::test_resim_structure_of_the_committed_liberty"),
+    _g("libcheck checks every core cell of the table", "every kind \"core\" row of cells/celltable.py in the Liberty, "
+       "once, with timing groups, its pins and no other, each with its direction", f"{LIBJ} judge_structure",
+       "a cell removed, its timing groups removed, an input or output pin removed, a direction garbled fail "
+       "(structure line FAIL, not simulated, exit 1); the other cells still go to the simulation",
+       f"{LIBC}::test_garbled_structure_fails", f"{LIBC}::test_garbled_cells_fail_make_libcheck_without_simulation",
+       f"{LIBC}::test_garbled_cells_fail_the_cli_exit_code", f"{LIBC}::test_committed_liberty_structure_passes"),
+    _g("libcheck structural entries", "every input: capacitance, rise_capacitance, fall_capacitance, each a number "
+       "> 0; every output: the table's function (every input vector), a timing and an internal_power group per input "
+       "it depends on", f"{LIBJ} judge_structure, judge_capacitance",
+       "each capacitance removed, 0, negative or garbled fails, 1e-07 passes; a function removed, inverted or "
+       "reading another pin fails; one arc's timing or internal_power removed fails; a missing capacitance fails "
+       "the simulated check too", f"{LIBC}::test_garbled_structure_fails",
+       f"{LIBC}::test_capacitance_just_above_zero_passes", f"{LIBC}::test_damaged_capacitance_missing"),
+    _g("the unmet list can be read", "docs/unmet.md exists with one table: header of exactly the columns "
+       "(figure, goal, measured, where measured, why), its separator, rows of 5 non-empty cells between pipes, "
+       "no line with a pipe outside it", "flow/unmet.py rows, flow/release.py",
+       "missing, empty, no table, each header, separator and row garbling refuses the release (exit 1, the file "
+       "and what is wrong named, nothing packed) and fails make unmet; header + separator with no row reads empty",
+       "tests/test_unmet.py::test_garbled_list_is_an_error_never_nothing_unmet",
+       "tests/test_unmet.py::test_garbled_list_refuses_the_release", "tests/test_unmet.py::test_garbled_list_fails_make_unmet",
+       "tests/test_unmet.py::test_only_the_well_formed_empty_table_reads_as_nothing_unmet"),
 ]
 
 
