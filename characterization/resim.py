@@ -162,8 +162,13 @@ def run(lib_path, corner, seed, cells=None, jobs=None, build=None, workroot=None
     """check_cell for every core cell of the cell table (or `cells`), whether the Liberty holds it or not, in
     a pool of jobs (default common.jobs()); workroot: a folder for the ngspice runs (one subfolder per cell)."""
     import celltable
+    core = [r["name"] for r in celltable.CELLS if r["kind"] == "core"]
+    unknown = [c for c in cells or [] if c not in core]
+    if unknown:
+        raise ValueError(f"cells {', '.join(unknown)}: not core cells of the cell table (cells/celltable.py); "
+                         f"core cells: {', '.join(core)}")
     lib = libparse.read(lib_path)
-    cells = cells or [r["name"] for r in celltable.CELLS if r["kind"] == "core"]
+    cells = cells or core
     wd = (lambda c: os.path.join(workroot, c)) if workroot else (lambda c: None)  # noqa: E731
     with ThreadPoolExecutor(max_workers=jobs or C.jobs()) as ex:
         futs = [ex.submit(check_cell, lib, c, corner, seed, workdir=wd(c), build=build) for c in cells]
@@ -180,7 +185,10 @@ def main(argv):
     seed_ = seed_from(a.seed)
     lib = a.lib or default_lib(a.corner)
     print(f"resim seed {seed_} corner {a.corner} lib {lib} (--seed / NT_RESIM_SEED repeats or changes it)", flush=True)
-    res = run(lib, a.corner, seed_, a.cells or None)
+    try:
+        res = run(lib, a.corner, seed_, a.cells or None)
+    except ValueError as e:
+        sys.exit(f"resim: {e}")
     bad = 0
     for r in res:
         print(f"resim {r['cell']:14s} {'pass' if r['ok'] else 'FAIL'}  {r['summary']}")

@@ -249,6 +249,12 @@ def test_resim_fails_a_core_cell_without_timing_groups(tmp_path, monkeypatch):
     assert resim.check_cell(good, cell, "typ", SEED, build=str(tmp_path), workdir=str(tmp_path / "run"))["ok"]
 
 
+def test_resim_takes_only_core_cells_of_the_table():
+    for name in ("nt_tiehi", "nt_nokit_1"):
+        with pytest.raises(ValueError, match=f"cells {name}: not core cells of the cell table"):
+            resim.run(LIBS["typ"], "typ", SEED, cells=[name])
+
+
 def test_resim_fails_a_cell_left_with_default_arcs_only():
     """nt_xor2_1 with its `when` timing groups removed keeps only default (worst-of) arcs, whose side inputs are
     not definite: nothing to re-simulate is a FAIL, not a skip."""
