@@ -225,6 +225,29 @@ GATES = [
     _g("no release while a figure is unmet", "docs/unmet.md holds no row", "flow/release.py",
        "a row refuses, an empty list packs", "tests/test_unmet.py::test_release_refused_while_the_list_holds_a_row",
        "tests/test_unmet.py::test_release_packs_the_library_when_nothing_is_unmet"),
+    # --- the spec's items against the unmet list (tech/spec.py, verification/spec_items.py)
+    _g("unmet list holds every unbuilt spec item", "every item of tech/spec.py its detector does not find built has its "
+       "row in docs/unmet.md; no row names a built item or nothing of the spec", "verification/spec_items.py compare",
+       "one item built and one not: the built one's row fails as stale, the other's missing row fails; a list without "
+       "its rows, one row dropped, a row of nothing, a row twice, a group row naming a built part, a fixed row over "
+       "built and unbuilt items, rows out of section order, a stale number, 'not built' missing fail; a detector that "
+       "raises on a damaged input or answers no Finding fails the whole check",
+       "tests/test_spec.py::test_one_item_built_and_one_not", "tests/test_spec.py::test_an_unmet_list_without_its_rows_fails",
+       "tests/test_spec.py::test_a_row_dropped_or_added_fails", "tests/test_spec.py::test_a_row_twice_fails",
+       "tests/test_spec.py::test_a_group_row_names_exactly_the_parts_not_built",
+       "tests/test_spec.py::test_a_fixed_row_over_built_and_unbuilt_items_fails",
+       "tests/test_spec.py::test_rows_out_of_section_order_fail",
+       "tests/test_spec.py::test_a_stale_number_and_a_missing_not_built_fail",
+       "tests/test_spec.py::test_a_detector_that_raises_fails_the_check",
+       "tests/test_spec.py::test_an_unknown_detector_or_a_wrong_answer_fails_the_check",
+       "tests/test_spec.py::test_garbled_lef_fails_the_check", "tests/test_spec.py::test_missing_report_fails_the_check",
+       "tests/test_spec.py::test_the_command_line_agrees_and_fails_on_a_list_without_rows",
+       "tests/test_spec.py::test_every_unbuilt_item_has_its_row_and_no_row_is_stale"),
+    _g("spec width targets", "issue 13/14 targets in sites (tech/spec.py), read from the LEF and docs/compressors.md",
+       "verification/spec_items.py lef_sites, compressor_sites", "a limit one site under the measured width fails, at it "
+       "passes (nt_nand2_1, nt_fa_1, nt_c42cfa_1); a bench ratio against an unextracted kit row is not judged",
+       "tests/test_spec.py::test_width_target_just_past_its_limit",
+       "tests/test_spec.py::test_compressor_width_and_ratio_at_their_limits"),
 ]
 
 
