@@ -4,6 +4,7 @@
 Beside the real comparison: the comparison's own failure paths (a detector that raises, an unmet list without its
 rows, a stale row, a row of a built item, a row out of its section, a stale number) and the detectors on damaged
 copies of their inputs, each just past its edge."""
+import contextlib
 import importlib.util
 import os
 import re
@@ -227,49 +228,47 @@ def test_a_row_twice_fails(stubs):
 
 # ---------------------------------------------------------------------------------------------
 # detectors on damaged copies and at their edges
-def test_garbled_lef_fails_the_check(copy):
-    lef = copy / "views" / "lef" / "nibbletree.lef"
-    keep = lef.read_text()
+@contextlib.contextmanager
+def damaged(copy, rel, text):
+    """The copy's file `rel` replaced by `text` (None: removed) while the block runs, then restored."""
+    p = copy / rel
+    keep = p.read_text()
     try:
-        lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
-        with pytest.raises(SI.SpecError, match=r"widths\.nt_nand2_1: .*no MACRO read"):
-            SI.findings([spec.BY_ID["widths.nt_nand2_1"]], tree=SI.Tree(str(copy)))
+        if text is None:
+            p.unlink()
+        else:
+            p.write_text(text)
+        yield SI.Tree(str(copy))
     finally:
-        lef.write_text(keep)
+        p.write_text(keep)
+
+
+def test_garbled_lef_fails_the_check(copy):
+    with damaged(copy, "views/lef/nibbletree.lef", "VERSION 5.8 ;\nEND LIBRARY\n") as t:
+        with pytest.raises(SI.SpecError, match=r"widths\.nt_nand2_1: .*no MACRO read"):
+            SI.findings([spec.BY_ID["widths.nt_nand2_1"]], tree=t)
 
 
 def test_missing_report_fails_the_check(copy):
-    rep = copy / "docs" / "report.md"
-    keep = rep.read_text()
-    try:
-        rep.unlink()
+    with damaged(copy, "docs/report.md", None) as t:
         with pytest.raises(SI.SpecError, match=r"cell\.inv_1: .*report\.md"):
-            SI.findings([spec.BY_ID["cell.inv_1"]], tree=SI.Tree(str(copy)))
-    finally:
-        rep.write_text(keep)
+            SI.findings([spec.BY_ID["cell.inv_1"]], tree=t)
 
 
 def test_a_cell_red_in_the_report_is_not_built(copy):
-    rep = copy / "docs" / "report.md"
-    keep = rep.read_text()
-    try:
-        rep.write_text(re.sub(r"(?m)^(\| nt_nand2_1 \|.*)\| pass \(17/17 vectors\) \|$", r"\1| FAIL (16/17 vectors) |", keep))
-        f = SI.findings([spec.BY_ID["cell.nand2_1"], spec.BY_ID["cell.nor2_1"]], tree=SI.Tree(str(copy)))
+    text = re.sub(r"(?m)^(\| nt_nand2_1 \|.*)\| pass \(17/17 vectors\) \|$", r"\1| FAIL (16/17 vectors) |",
+                  (copy / "docs/report.md").read_text())
+    with damaged(copy, "docs/report.md", text) as t:
+        f = SI.findings([spec.BY_ID["cell.nand2_1"], spec.BY_ID["cell.nor2_1"]], tree=t)
         assert not f["cell.nand2_1"].built and "sim slow FAIL" in f["cell.nand2_1"].seen
         assert f["cell.nor2_1"].built
-    finally:
-        rep.write_text(keep)
 
 
 def test_a_view_removed_is_not_built(copy):
-    v = copy / "views" / "verilog" / "nibbletree.v"
-    keep = v.read_text()
-    try:
-        v.write_text(re.sub(r"(?ms)^module nt_ha_1\b.*?^endmodule\n", "", keep))
-        f = SI.findings([spec.BY_ID["view.ha_1.verilog"], spec.BY_ID["view.fa_1.verilog"]], tree=SI.Tree(str(copy)))
+    text = re.sub(r"(?ms)^module nt_ha_1\b.*?^endmodule\n", "", (copy / "views/verilog/nibbletree.v").read_text())
+    with damaged(copy, "views/verilog/nibbletree.v", text) as t:
+        f = SI.findings([spec.BY_ID["view.ha_1.verilog"], spec.BY_ID["view.fa_1.verilog"]], tree=t)
         assert not f["view.ha_1.verilog"].built and f["view.fa_1.verilog"].built
-    finally:
-        v.write_text(keep)
 
 
 @pytest.mark.parametrize("cell,sites", [("nt_nand2_1", 6), ("nt_fa_1", 32)])
@@ -295,15 +294,13 @@ def test_liberty_bytes_per_group_just_past(tmp_path):
 def test_unmet_reader_detector(copy):
     """The reader as committed reads an empty list as nothing unmet (not built); a reader that refuses it is built."""
     assert not SI.d_unmet_reader_refuses(SI.Tree(str(copy))).built
-    p = copy / "flow" / "unmet.py"
-    keep = p.read_text()
-    try:
-        p.write_text(keep.replace('    if not lines:\n        return []\n',
-                                  '    if len(lines) < 2 or set(lines[1].replace("|", "").strip()) - set("-: "):\n'
-                                  '        raise ValueError(f"{path}: no table header and separator")\n'))
-        assert SI.d_unmet_reader_refuses(SI.Tree(str(copy))).built
-    finally:
-        p.write_text(keep)
+    keep = (copy / "flow/unmet.py").read_text()
+    refusing = keep.replace('    if not lines:\n        return []\n',
+                            '    if len(lines) < 2 or set(lines[1].replace("|", "").strip()) - set("-: "):\n'
+                            '        raise ValueError(f"{path}: no table header and separator")\n')
+    assert refusing != keep
+    with damaged(copy, "flow/unmet.py", refusing) as t:
+        assert SI.d_unmet_reader_refuses(t).built
 
 
 def test_functions_found_by_truth_table_whatever_the_pin_names():

@@ -569,6 +569,23 @@ def d_compressor_form(tree, recipe=None, transistors=None, non_full_swing_inside
 
 
 @detector
+def d_compressor_bench(tree):
+    """docs/compressors.md's summary has the spec's columns and a kit reference row, the doc a chain-of-8 section,
+    and `make compressors` exists (what the last run committed; the bench is not re-run)."""
+    rows = _md_table(tree.text("docs/compressors.md"), "cell")
+    cols = " | ".join(rows[0]) if rows else ""
+    miss = [c for c in ("topology", "T (CDL)", "area um^2", "delay typ ps", "delay slow ps", "power 1 MHz uW",
+                        "worst internal high", "full swing") if c not in cols]
+    if not _kit_rows(rows):
+        miss.append("kit reference row")
+    if not re.search(r"(?m)^## Chain of 8", tree.text("docs/compressors.md")):
+        miss.append("chain of 8")
+    if "compressors" not in tree.make_targets():
+        miss.append("make compressors")
+    return found(not miss, ", ".join(miss))
+
+
+@detector
 def d_table_why(tree):
     """Every row of the cell table states its sizing reasoning (`why`)."""
     bad = [r["name"] for r in tree.library() if not r.get("why", "").strip()]
@@ -578,7 +595,7 @@ def d_table_why(tree):
 @detector
 def d_report_text(tree, pattern):
     """docs/report.md (as `make report` committed it) holds the pattern."""
-    return found(re.search(pattern, tree.text("docs/report.md")), pattern)
+    return found(re.search(pattern, tree.text("docs/report.md")), "")
 
 
 @detector

@@ -48,7 +48,7 @@ read with `python3 verification/spec_items.py` on the tree of 88deec0 (2026-12-1
 | Booth encoder: cell, hand CDL, Liberty typ, Liberty slow, Liberty fast, LEF, Verilog, datasheet | a radix-4 Booth encoder (from three multiplier bits: the digit's sign and its x1 and x2 selects) as library cells with every check green and their views (the library's stated scope: later work) | not built: no row of the cell table computes it | cells/celltable.py, cdl/, views/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector finds the cell by its function, whatever its name) | later work of the library's stated scope; no issue schedules it yet |
 | approximate compressors: cell, hand CDL, Liberty typ, Liberty slow, Liberty fast, LEF, Verilog, datasheet | approximate compressors (at least two forms whose sum identity fails on some vectors by design) as library cells with every check green and their views (the library's stated scope: later work) | not built: no row of the cell table computes it | cells/celltable.py, cdl/, views/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector finds the cell by its function, whatever its name) | later work of the library's stated scope; no issue schedules it yet |
 | checks that pass what they could not check: unreadable unmet list, resim cells from the cell table, libcheck cells and pins from the cell table, ports swapped in a .subckt line, one thread per ngspice run | an unreadable (empty or garbled) docs/unmet.md refuses the release; resim and libcheck take their cells (and pins) from the cell table, a missing entry fails; LVS takes the port order from the cell table and alone catches two ports swapped in a .subckt line; every ngspice deck or .spiceinit we write sets num_threads=1 and a test reads a run's thread count; each with its removed/garbled-input test (issue 21) | not built: flow/unmet.py reads an empty file and a table without its separator line as a list; no gate row for resim or libcheck against the cell table; no port-swap test; no num_threads setting | flow/unmet.py run on two written files, verification/gates.py, tests/, the code (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 21 is open; these are in progress beside this list |
-| words and provenance: damages say they are deliberate test bugs, generated pages name their run, no numbered work periods, no process node of the papers, README's "every arc, 7x7", *.log in .gitignore | every damage in verification/mutations says in its first lines that it is a deliberate test bug; every generated page (report, compressors, multiplier, conventions, cells_vs_kit, datasheets) names the command, commit and date of its run; no mention of numbered work periods and no process node of the papers in the project; the claims that do not hold corrected; `*.log` in .gitignore (issue 21) | not built: verification/mutations/mutate.py does not say so; 38 of 38 generated pages name no commit and date; 8 tracked files name a work period or the papers' node (compressors/bench.py, recipes.py, rows.py, docs/compressors.md, docs/datasheets/nt_c42p28r_1.md, docs/report.md, verification/gates.py); README still says "every arc, 7x7"; no `*.log` in .gitignore | verification/mutations/, docs/, git ls-files, README.md, .gitignore (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 21 is open; the words are being corrected beside this list |
+| words and provenance: damages say they are deliberate test bugs, generated pages name their run, no numbered work periods, no process node of the papers, README's "every arc, 7x7", *.log in .gitignore | every damage in verification/mutations says in its first lines that it is a deliberate test bug; every generated page (report, compressors, multiplier, conventions, cells_vs_kit, datasheets) names the command, commit and date of its run; no mention of numbered work periods and no process node of the papers in the project; the claims that do not hold corrected; `*.log` in .gitignore (issue 21) | not built: verification/mutations/mutate.py does not say so; 38 of 38 generated pages name no commit and date; the acceptance grep hits 7 tracked files (a numbered work period or the papers' node in compressors/bench.py, recipes.py, rows.py, docs/compressors.md, docs/datasheets/nt_c42p28r_1.md; the kit rule M1.b 0.18 um in verification/gates.py and docs/report.md); README still says "every arc, 7x7"; no `*.log` in .gitignore | verification/mutations/, docs/, git ls-files, README.md, .gitignore (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 21 is open; the words are being corrected beside this list |
 | one item fails while the rest pass, caught: sim: one corner, sim: one vector, Liberty: one corner, power: one output, STA and path SPICE: one corner, Cout: one CI toggle, one product wrong, kitxor: one shape per layer, SDC and derates: one step | each multi-item check damaged in one item while the rest pass, caught: extracted simulation typ only and slow only, one vector of the exhaustive set; one Liberty corner for resim, regeneration and libcheck; internal power of one toggling output; STA and path SPICE one corner at a time; Cout at one CI toggle; one product of 65536; one shape per kitxor layer; SDC and derates at one step of the comparison's resolution (issue 22) | not built: no gate row in verification/gates.py names any of these cases (the SDC row damages the period by 0.5 ns) | verification/gates.py (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector reads the rows' words) | issue 22 is open |
 | worst, least, greatest tested both ways round: default arc and merged groups, capacitance ranges, default_max_transition, sim worst high and low, bench worst levels, step, latest crossing, slowest vector, validation error | each worst, least or greatest value we judge or write tested on unequal inputs in both orders, so that min and max changing places fails (issue 22) | not built: no gate row names a both-orders case | verification/gates.py (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector reads the rows' words) | issue 22 is open |
 | removed or garbled input fails: sim levels, Liberty regeneration, monotonicity, settle checks, bench Cout, compressor-doc readers, LVS report, kitxor, LEF pin check, path SPICE, block power VCD, 65536-product log, antenna and spacing reports | for every gate still without one, a test that removes or garbles its input and must fail (issue 22) | not built: no gate row names these removed/garbled-input cases | verification/gates.py (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector reads the rows' words) | issue 22 is open |
