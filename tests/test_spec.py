@@ -346,3 +346,13 @@ def test_compressor_identity_detector_catches_a_cout_on_cin(tree, monkeypatch):
     cfa["function"] = dict(cfa["function"], CO=f"({cfa['function']['CO']}) ^ (CI & X1 & X2 & X3 & X4)")
     f = SI.d_compressor_identity(t)
     assert not f.built and "nt_c42cfa_1" in f.seen
+
+
+def test_liberty_threshold_one_percent_off_the_kits_is_not_built(copy):
+    rel = "views/lib/nibbletree_slow_1p08V_125C.lib"
+    text = (copy / rel).read_text()
+    assert "slew_lower_threshold_pct_rise : 20;" in text
+    assert SI.d_lib_kit_units(SI.Tree(str(copy))).built
+    with damaged(copy, rel, text.replace("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 21;")) as t:
+        f = SI.d_lib_kit_units(t)
+        assert not f.built and f.seen == "slow slew_lower_threshold_pct_rise 21.0 (kit 20.0)"

@@ -243,11 +243,14 @@ GATES = [
        "tests/test_spec.py::test_garbled_lef_fails_the_check", "tests/test_spec.py::test_missing_report_fails_the_check",
        "tests/test_spec.py::test_the_command_line_agrees_and_fails_on_a_list_without_rows",
        "tests/test_spec.py::test_every_unbuilt_item_has_its_row_and_no_row_is_stale"),
-    _g("spec width targets", "issue 13/14 targets in sites (tech/spec.py), read from the LEF and docs/compressors.md",
-       "verification/spec_items.py lef_sites, compressor_sites", "a limit one site under the measured width fails, at it "
-       "passes (nt_nand2_1, nt_fa_1, nt_c42cfa_1); a bench ratio against an unextracted kit row is not judged",
+    _g("spec targets read from the tree", "issue 13/14 width targets in sites (tech/spec.py), read from the LEF and "
+       "docs/compressors.md; the kit's Liberty units and thresholds (issue 5), equal",
+       "verification/spec_items.py lef_sites, compressor_sites, lib_kit_units",
+       "a limit one site under the measured width fails, at it passes (nt_nand2_1, nt_fa_1, nt_c42cfa_1); a bench ratio "
+       "against an unextracted kit row is not judged; one threshold 1 % off the kit's fails, the committed file passes",
        "tests/test_spec.py::test_width_target_just_past_its_limit",
-       "tests/test_spec.py::test_compressor_width_and_ratio_at_their_limits"),
+       "tests/test_spec.py::test_compressor_width_and_ratio_at_their_limits",
+       "tests/test_spec.py::test_liberty_threshold_one_percent_off_the_kits_is_not_built"),
 ]
 
 
