@@ -7,7 +7,7 @@ GDS      = $(BUILD)/gds/nibbletree.gds
 ARRAYS   = $(BUILD)/arrays.gds
 export NT_BUILD = $(abspath $(BUILD))
 
-.PHONY: all setup gds drc lvs template pex sim kitxor checks report compare conventions compressors test mutations release unmet clean
+.PHONY: all setup gds drc lvs template pex sim kitxor checks report compare conventions compressors x2published test mutations release unmet clean
 all: setup checks report
 
 setup:                      ## install everything the project needs (idempotent)
@@ -47,6 +47,9 @@ conventions:                ## docs/conventions.md: our pin-capacitance and leak
 
 compressors:                ## docs/compressors.md: the 4-2 compressor bench on extracted netlists (levels, delay, power, chain, kit reference; minutes, not in make test)
 	$(PY) compressors/bench.py
+
+x2published:                ## docs/x2_published.md: the review's 2-XOR-level compressor with its published non-full-swing gates, a schematic in ngspice, every vector after every other at typ and slow (NT_JOBS runs at once; minutes, not in make test)
+	$(PY) compressors/x2_published.py
 
 # Cores are shared, never multiplied: `make checks` runs CHECK_PAR stages at once (3, fewer on a smaller
 # machine) with CORES/CHECK_PAR workers each; pytest runs XDIST workers (each with NT_JOBS=1, see
