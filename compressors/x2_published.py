@@ -148,10 +148,13 @@ def first54():
 
 
 FORMS = {
-    "published": dict(build=published, title="the review's gates: 4 T XORs without feedback, 2 T pass muxes, "
-                      "no restoring stage", study=True),
-    "first54": dict(build=first54, title="the library cell's first version: 4 T XOR/XNOR at both levels, TG muxes "
-                    "restored by output inverters", study=False),
+    "published": dict(build=published, title="The review's gates: three 4 T XORs without feedback (12 T), the CI "
+                      "inverter (2 T), the four AND/OR terms as NAND2/NOR2 + inverter (24 T), three 2 T pass muxes "
+                      "(6 T), no restoring stage: 44 T (the review states 66 T for its own circuit, whose figure is "
+                      "missing)"),
+    "first54": dict(build=first54, title="The library cell's first version (cdl/nt_c42x2_1.cdl as of commit "
+                    "cf4b136): three 4 T XORs and a 4 T XNOR, the CI inverter, NAND2/NOR2 terms and the X3+X4 "
+                    "inverter, three TG muxes on inverted data restored by output inverters: 54 T"),
 }
 
 
@@ -215,11 +218,11 @@ def switch_level(devs, values):
     raise RuntimeError("switch-level evaluation did not settle")
 
 
-def prove(form):
-    """[] when the form's netlist, at switch level, gives every logic node its function and S, C, CO those of
-    logic.two_xor_level on all 32 vectors (which logic.prove holds to the compressor equation, CO independent of
-    CI); else the problems."""
-    devs, _ = FORMS[form]["build"]()
+def prove(form, devs=None):
+    """[] when the form's netlist (or devs, another device list judged against the form's node functions), at
+    switch level, gives every logic node its function and S, C, CO those of logic.two_xor_level on all 32 vectors
+    (which logic.prove holds to the compressor equation, CO independent of CI); else the problems."""
+    devs = devs or FORMS[form]["build"]()[0]
     funcs = node_functions(form)
     problems = []
     errors, dep = logic.prove(logic.two_xor_level)
@@ -438,9 +441,9 @@ def verdict_line(r):
                                 f"(from {w['prev']})")
     bad = (f", runs not complete: {'; '.join(r['crashed'])}" if r["crashed"] else "") + \
           (f", {len(r['missing'])} samples not measured" if r["missing"] else "")
-    return (f"x2published {r['form']} {r['corner']}: {'pass' if r['ok'] else 'FAIL'} "
-            f"{r['vectors'] - r['failing']}/{r['vectors']} vectors (wrong {len(r['wrong'])}, level missed "
-            f"{len(r['weak'])}){bad}{why}")
+    return (f"x2published {r['form']} {r['corner']}: {'pass' if r['ok'] else 'FAIL'}: {r['failing']} of "
+            f"{r['vectors']} vectors fail ({len(r['wrong'])} with an output on the wrong side of VDD/2, "
+            f"{len(r['weak'])} more with an output past the 0.8/0.2 VDD levels){bad}{why}")
 
 
 def node_role(form, name):
@@ -472,11 +475,11 @@ def write_report(path, results, made_by, seconds):
          "* Models: the kit's cornerMOSlv.lib, " + ", ".join(f"{k} = {v['lib']} {v['vdd']} V {v['temp']} C"
                                                           for k, v in RS.CORNERS.items())
          + f" (tech/signoff.py); ngspice with the kit's .spiceinit plus `{THREADS_LINE}` (one thread).",
-         f"* Drive and load: each input a PWL source ({RS._fmt(RS.EDGE)}s edges) through our {DRIVER} (its hand CDL) "
-         f"to the pin; each output loads {RS.CLOAD}F.",
+         f"* Drive and load: each input a PWL source ({RS.EDGE * 1e12:.0f} ps edges) through our {DRIVER} (its hand "
+         f"CDL) to the pin; each output loads {RS.CLOAD.rstrip('f')} fF.",
          f"* Vectors: verification/sim/run_sim.py's walk, {len(vecs)} vectors in which every vector follows every "
-         f"vector (all_transitions: a fixed Euler circuit from 00000; bits X1 X2 X3 X4 CI), {RS._fmt(RS.HOLD)}s each, "
-         f"sampled {RS._fmt(RS.SAMPLE)}s before the end of each vector, in {len(segs)} runs each replaying "
+         f"vector (all_transitions: a fixed Euler circuit from 00000; bits X1 X2 X3 X4 CI), {RS.HOLD * 1e9:g} ns each, "
+         f"sampled {RS.SAMPLE * 1e12:.0f} ps before the end of each vector, in {len(segs)} runs each replaying "
          f"{RS.WARMUP} vectors first (run_sim.segments). Levels: run_sim.level_ok, a 1 at >= {S.LEVEL_HIGH} VDD, "
          f"a 0 at <= {S.LEVEL_LOW} VDD (tech/signoff.py).",
          "* Verdict of a form and corner: pass when every output of every vector is at its level (as `make sim` "
@@ -526,6 +529,11 @@ def write_report(path, results, made_by, seconds):
             m = r["meas"].get(k, {})
             L.append(f"| {r['corner']} | {k} | {VEC(vecs[k])} | " + " | ".join(mv(m.get(o.lower())) for o in OUTPUTS) + " |")
     L += ["", "## Verdict", ""]
+    for f in FORMS:
+        rs = [r for r in results if r["form"] == f]
+        L.append(f"* {f} ({len(FORMS[f]['build']()[0])} T): " + "; ".join(
+            f"{r['corner']} {'pass' if r['ok'] else 'FAIL'} ({r['failing']} of {r['vectors']} vectors fail)" for r in rs))
+    L += ["", "Verdict lines of the run:", ""]
     for r in results:
         L.append(f"* {verdict_line(r)}")
     L += ["", f"Made by: {made_by}; {seconds:.0f} s wall.", ""]
@@ -632,6 +640,9 @@ def check_report(path, reruns):
                 p.append(f"{f} {k}: VDD {r['vdd']} is not tech/signoff.py's {RS.CORNERS[k]['vdd']}")
             if (r["worst"] == "-") != (r["failing"] == 0):
                 p.append(f"{f} {k}: worst case {r['worst']!r} with {r['failing']} failing vectors")
+            said = f"{k} {r['verdict']} ({r['failing']} of {r['vectors']} vectors fail)"
+            if not re.search(rf"^\* {f} \(\d+ T\): .*{re.escape(said)}", rep["text"], re.M):
+                p.append(f"{f} {k}: the verdict section does not say {said!r}")
     vecs = RS.all_transitions(len(INPUTS))
     order = list(RS.CORNERS)
     for k, rr in reruns.items():
@@ -651,6 +662,10 @@ def check_report(path, reruns):
                 got = rr["meas"][j][o.lower()]
                 if abs(got - row[o]) > tol:
                     p.append(f"re-run {k} walk vector {j} {o}: report {row[o]:.3f} V, re-run {got:.3f} V")
+        r = rep["rows"].get(("published", k))
+        if r is not None and r["failing"] < rr["failing"]:
+            p.append(f"re-run {k}: {rr['failing']} of its {RERUN_VECTORS} vectors fail, the report counts "
+                     f"{r['failing']} over the whole walk")
         ci = order.index(k)
         for name, d in rr["nodes"].items():
             vals = rep["nodes"].get(("published", name))
