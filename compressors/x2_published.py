@@ -533,6 +533,16 @@ def write_report(path, results, made_by, seconds):
         rs = [r for r in results if r["form"] == f]
         L.append(f"* {f} ({len(FORMS[f]['build']()[0])} T): " + "; ".join(
             f"{r['corner']} {'pass' if r['ok'] else 'FAIL'} ({r['failing']} of {r['vectors']} vectors fail)" for r in rs))
+    pub = {r["corner"]: r for r in results if r["form"] == "published"}
+    if set(pub) == set(RS.CORNERS) and not all(r["ok"] for r in pub.values()):
+        def lv(node, key):
+            return " / ".join(f"{mv(pub[k]['nodes'].get(node, {}).get(key))} V {k}" for k in RS.CORNERS)
+        limits = " / ".join(f"{S.LEVEL_LOW * RS.CORNERS[k]['vdd']:.3f} V {k}" for k in RS.CORNERS)
+        highs = " / ".join(f"{S.LEVEL_HIGH * RS.CORNERS[k]['vdd']:.3f} V {k}" for k in RS.CORNERS)
+        L += ["", f"Where the published gates miss (levels above): a low of the 4 T XORs is passed by a pMOS, so h, k "
+              f"and the muxes' select x read lows of {lv('h', 'low')}, {lv('k', 'low')} and {lv('x', 'low')} "
+              f"(a 0 is at most {limits}); the 2 T muxes pass a high through an nMOS and a low through a pMOS: CO "
+              f"worst high {lv('co', 'high')} (a 1 is at least {highs}), worst low {lv('co', 'low')}."]
     L += ["", "Verdict lines of the run:", ""]
     for r in results:
         L.append(f"* {verdict_line(r)}")
@@ -615,6 +625,9 @@ def check_report(path, reruns):
     rep = read_report(path)
     p = list(rep["problems"])
     n = len(RS.all_transitions(len(INPUTS)))
+    wn, wp, ll = widths()
+    if f"sg13_lv_nmos w={wn}, sg13_lv_pmos w={wp} " not in rep["text"] or f"l={ll};" not in rep["text"]:
+        p.append(f"the devices line does not state the cell table's widths nmos {wn}, pmos {wp}, l {ll}")
     for f in FORMS:
         devs, _ = FORMS[f]["build"]()
         if f not in rep["nets"]:

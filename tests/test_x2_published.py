@@ -50,11 +50,20 @@ def test_report_states_the_study():
     ("## Levels of every node", "## Levels"),                                # section gone
     ("Made by: `make x2published`", "Made by: hand"),                        # no run named
     ("| FAIL |", "| pass |"),                                                # verdict against its counts
-    ("w=0.96u", "w=0.48u"),                                                  # listing is not the module's netlist
+    ("MN1a h X2 h_s VSS sg13_lv_nmos w=0.96u", "MN1a h X2 h_s VSS sg13_lv_nmos w=0.48u"),   # listing not the netlist
+    ("sg13_lv_nmos w=0.96u, sg13_lv_pmos", "sg13_lv_nmos w=0.48u, sg13_lv_pmos"),            # widths not the table's
     ("| published | slow | 1.08 | 1025 |", "| published | slow | 1.2 | 1025 |"),   # VDD not the corner's
 ])
 def test_garbled_report_fails(tmp_path, reruns, old, new):
     assert X.check_report(garbled(tmp_path, old, new), reruns) != []
+
+
+def test_verdict_section_against_the_table_fails(tmp_path, reruns):
+    """The verdict section's count of failing vectors one off the results table is caught."""
+    m = re.search(r"^\* published \(\d+ T\): typ \w+ \((\d+) of", open(REPORT).read(), re.M)
+    assert m, "no verdict line of the published form"
+    bad = m.group(0).replace(f"({m.group(1)} of", f"({int(m.group(1)) + 1} of")
+    assert X.check_report(garbled(tmp_path, m.group(0), bad), reruns) != []
 
 
 def test_moved_level_fails(tmp_path, reruns):
