@@ -565,51 +565,51 @@ SECTIONS = ["## What was run", "## Schematic: published", "## Schematic: first54
             "## Levels of every node", "## Re-run check", "## Verdict"]
 
 
+def table_rows(text):
+    """The data rows of the Markdown tables in text (each table's header line and rule left out)."""
+    lines = text.splitlines()
+    return [ln for i, ln in enumerate(lines)
+            if ln.startswith("| ") and not (i + 1 < len(lines) and lines[i + 1].startswith("|---"))]
+
+
+def matched_rows(text, pattern, what, problems):
+    """re matches of pattern on every table row of text; a row it does not match is a problem."""
+    out = []
+    for ln in table_rows(text):
+        m = re.match(pattern, ln)
+        if m:
+            out.append(m)
+        else:
+            problems.append(f"unparsed {what} row: {ln}")
+    return out
+
+
 def read_report(path):
-    """(sections present, {(form, corner): results row}, {(corner, k): {output: V}}, netlists {form: (T, lines)},
-    made-by line or None, problems). Every unparsed table row is a problem."""
+    """dict(rows={(form, corner): results row}, rerun={(corner, k): {vec, S, C, CO}}, nets={form: (T stated,
+    device lines, listing)}, nodes={(form, node): [worst high, worst low per corner]}, made=the 'Made by' match or
+    None, problems, text). Every unparsed table row is a problem."""
     text = open(path).read()
     problems = [f"missing section {s!r}" for s in SECTIONS if s not in text]
-    rows, rerun_rows, nets = {}, {}, {}
+    rows, rerun_rows, nets, nodes = {}, {}, {}, {}
     for m in re.finditer(r"^## Schematic: (\w+) \((\d+) T\)\n\n.*?\n\n```\n(.*?)\n```", text, re.M | re.S):
         devs = [ln for ln in m.group(3).splitlines() if ln[:1] == "M"]
         nets[m.group(1)] = (int(m.group(2)), devs, m.group(3))
     sec = lambda name: text.split(name, 1)[1].split("\n## ", 1)[0] if name in text else ""  # noqa: E731
-    res_re = re.compile(r"^\| (\w+) \| (typ|slow) \| ([0-9.]+) \| (\d+) \| (\d+) \| (\d+) \| (\d+) \| (.*?) \| (\d+) "
-                        r"\((all complete|NOT COMPLETE)\) \| (pass|FAIL) \|$")
-    for ln in sec("## Results").splitlines():
-        if not ln.startswith("| ") or ln.startswith("| form") or ln.startswith("|---"):
-            continue
-        m = res_re.match(ln)
-        if not m:
-            problems.append(f"unparsed results row: {ln}")
-            continue
+    for m in matched_rows(sec("## Results"), r"^\| (\w+) \| (typ|slow) \| ([0-9.]+) \| (\d+) \| (\d+) \| (\d+) \| "
+                          r"(\d+) \| (.*?) \| (\d+) \((all complete|NOT COMPLETE)\) \| (pass|FAIL) \|$", "results",
+                          problems):
         rows[(m.group(1), m.group(2))] = dict(vdd=float(m.group(3)), vectors=int(m.group(4)), failing=int(m.group(5)),
                                               wrong=int(m.group(6)), weak=int(m.group(7)), worst=m.group(8),
                                               runs=int(m.group(9)), crashed=m.group(10) != "all complete",
                                               verdict=m.group(11))
-    rr_re = re.compile(r"^\| (typ|slow) \| (\d+) \| ([01]{5}) \| ([-0-9.]+) \| ([-0-9.]+) \| ([-0-9.]+) \|$")
-    for ln in sec("## Re-run check").splitlines():
-        if not ln.startswith("| ") or ln.startswith("| corner") or ln.startswith("|---"):
-            continue
-        m = rr_re.match(ln)
-        if not m:
-            problems.append(f"unparsed re-run row: {ln}")
-            continue
+    for m in matched_rows(sec("## Re-run check"), r"^\| (typ|slow) \| (\d+) \| ([01]{5}) \| ([-0-9.]+) \| "
+                          r"([-0-9.]+) \| ([-0-9.]+) \|$", "re-run", problems):
         rerun_rows[(m.group(1), int(m.group(2)))] = dict(vec=m.group(3), **{o: float(m.group(4 + i))
                                                                              for i, o in enumerate(OUTPUTS)})
-    nodes = {}
-    lev = sec("## Levels of every node")
-    for part in lev.split("\n### ")[1:]:
+    for part in sec("## Levels of every node").split("\n### ")[1:]:
         f = part.split("\n", 1)[0].strip()
-        for ln in part.splitlines():
-            if not ln.startswith("| ") or ln.startswith("| node") or ln.startswith("|---"):
-                continue
-            cells = [c.strip() for c in ln.strip("|").split("|")]
-            try:
-                nodes[(f, cells[0])] = [None if c == "-" else float(c) for c in cells[2:-1]]
-            except ValueError:
-                problems.append(f"unparsed level row: {ln}")
+        for m in matched_rows(part, r"^\| (\w+) \| [^|]+ \|((?: [-0-9.]+ \|)+) [^|]+ \|$", "level", problems):
+            nodes[(f, m.group(1))] = [None if c.strip() == "-" else float(c) for c in m.group(2).strip(" |").split("|")]
     made = re.search(r"^Made by: `make x2published` \(NT_JOBS=\d+\) at commit ([0-9a-f]{7,40})[^,]*, "
                      r"(\d{4}-\d\d-\d\d \d\d:\d\d UTC); (\d+) s wall\.$", text, re.M)
     if not made:

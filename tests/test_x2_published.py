@@ -48,6 +48,7 @@ def test_report_states_the_study():
 @pytest.mark.parametrize("old,new", [
     ("| typ | 3 | 11110 |", "| typ | 3 | 11110 | 9.999"),                 # unparsed re-run row
     ("## Levels of every node", "## Levels"),                                # section gone
+    ("| x | internal |", "| x | internal | n/a |"),                          # unparsed level row
     ("Made by: `make x2published`", "Made by: hand"),                        # no run named
     ("| FAIL |", "| pass |"),                                                # verdict against its counts
     ("MN1a h X2 h_s VSS sg13_lv_nmos w=0.96u", "MN1a h X2 h_s VSS sg13_lv_nmos w=0.48u"),   # listing not the netlist
