@@ -59,6 +59,13 @@ def test_garbled_report_fails(tmp_path, reruns, old, new):
     assert X.check_report(garbled(tmp_path, old, new), reruns) != []
 
 
+def test_missing_report_or_rerun_fails(tmp_path, reruns):
+    with pytest.raises(OSError):
+        X.check_report(str(tmp_path / "x2_published.md"), reruns)
+    broken = dict(reruns, slow=dict(reruns["slow"], why="ngspice exit 1"))
+    assert X.check_report(REPORT, broken) != []
+
+
 def test_verdict_section_against_the_table_fails(tmp_path, reruns):
     """The verdict section's count of failing vectors one off the results table is caught."""
     m = re.search(r"^\* published \(\d+ T\): typ \w+ \((\d+) of", open(REPORT).read(), re.M)
