@@ -74,13 +74,18 @@ def test_verdict_section_against_the_table_fails(tmp_path, reruns):
     assert X.check_report(garbled(tmp_path, m.group(0), bad), reruns) != []
 
 
-def test_moved_level_fails(tmp_path, reruns):
-    """A re-run level moved by 2 x DOC_LEVEL_TOL is caught."""
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor,fails", [(1.05, True), (0.95, False)])
+def test_just_past_the_tolerance(tmp_path, reruns, corner, sign, factor, fails):
+    """A re-run level of the report moved to the re-run's value +- 1.05 x DOC_LEVEL_TOL x VDD fails, +- 0.95 x passes
+    (printed with the report's 1 mV steps)."""
     rep = X.read_report(REPORT)
-    row = rep["rerun"][("slow", 3)]
-    line = f"| slow | 3 | {row['vec']} | {row['S']:.3f} |"
-    moved = f"| slow | 3 | {row['vec']} | {row['S'] + 2 * X.S.DOC_LEVEL_TOL * 1.08:.3f} |"
-    assert X.check_report(garbled(tmp_path, line, moved), reruns) != []
+    row = rep["rerun"][(corner, 3)]
+    got = reruns[corner]["meas"][3]["s"]
+    line = f"| {corner} | 3 | {row['vec']} | {row['S']:.3f} |"
+    moved = f"| {corner} | 3 | {row['vec']} | {got + sign * factor * X.S.DOC_LEVEL_TOL * X.RS.CORNERS[corner]['vdd']:.3f} |"
+    assert (X.check_report(garbled(tmp_path, line, moved), reruns) != []) == fails
 
 
 def test_better_node_level_than_the_rerun_fails(tmp_path, reruns):
