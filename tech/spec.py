@@ -474,7 +474,7 @@ _add("checks.resim_table", "characterization/resim.py takes its cell list from t
                                                                                      r"groups)")),
      group="checks.21", part="resim cells from the cell table")
 _add("checks.libcheck_table", "verification/libcheck takes its cells and pins from the cell table; a missing entry "
-     "fails", "issue 21", "checks", ("gate_row", dict(pattern=r"(?is)libcheck.*cell table")), group="checks.21",
+     "fails", "issue 21", "checks", ("gate_row", dict(pattern=r"(?is)libcheck.*(cell table|celltable)")), group="checks.21",
      part="libcheck cells and pins from the cell table")
 _add("checks.lvs_port_swap", "LVS sees two ports swapped in a .subckt line: the port order from the cell table; a test "
      "swaps two ports of an asymmetric cell's .subckt line and LVS alone fails it", "issue 21", "checks",
