@@ -39,10 +39,11 @@ def draw_ties(layout, cell, x0, x1, psd=None):
             x = snap(x + T.CNT + T.CNT_S)
 
 
-def draw_tap(layout, cell):
+def draw_tap(layout, cell, rail_w=None):
+    """The tap cell; rail_w: the rail width of the Tap PCells (pcells/library.py; default the template's)."""
     W = T.TAP_SITES * T.SITE_W
     draw_ties(layout, cell, T.NW_ENC_TIE, W - T.NW_ENC_TIE, psd=(0, W))   # NW.e holds even at the end of a row
-    GM.draw_frame(layout, cell, W, nwell=True, psd=True)
+    GM.draw_frame(layout, cell, W, nwell=True, psd=True, rail_w=rail_w)
     return {"width": W, "devices": []}
 
 
@@ -63,7 +64,7 @@ def draw_fill(layout, cell, sites):
     return {"width": W, "devices": []}
 
 
-def build_cell(layout, row, rail_w=None):
+def build_cell(layout, row):
     cell = layout.create_cell(row["name"])
     if row["kind"] == "tap":
         info = draw_tap(layout, cell)
@@ -72,7 +73,7 @@ def build_cell(layout, row, rail_w=None):
     else:
         fn, kw = row["recipe"]
         cols = P.PRIMITIVES[fn](**kw)
-        info = GM.build(layout, cell, cols, pins=row["inputs"] + row["outputs"], rail_w=rail_w)
+        info = GM.build(layout, cell, cols, pins=row["inputs"] + row["outputs"])
         info["ties"] = inner_tie_x(info["width"])
         h = T.TAP_SITES * T.SITE_W / 2 - T.NW_ENC_TIE
         for x in info["ties"]:      # wider than a tap stretch: ties of the tap primitive inside (LU.a/LU.b)

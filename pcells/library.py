@@ -4,6 +4,8 @@ Every parameter is a string, as typed in the KLayout PCell dialog:
   lengths  '0.74u', '0.74um' or '0.74' (micrometres, on the 0.005 um grid)
   nets     names ('A', 'Y', 'VSS'); MosStack gates: 'A,B' (comma or space separated)
   choices  dev 'n'/'p', mode 'series'/'parallel', xnor 'false'/'true'
+Every PCell also takes rail_w, the VDD/VSS Metal1 rail width: default the template's RAIL_W (the only width
+the template deck accepts), allowed RAIL_W_MIN .. RAIL_W_MAX in steps of 0.01 um (tech/template.py).
 
 PCells:  MosStack, TGate, StaticXor2, Inverter, Tap (both ties, = nt_tap), WellTap (NWell tie
 under VDD only), SubTap (substrate tie under VSS only).
@@ -74,6 +76,17 @@ def parse_w(name, value, dev):
     return P.parse_len(name, value, round(T.W_MIN, 3), hi)
 
 
+def parse_rail(name, value):
+    """Rail width: template.RAIL_W_MIN .. RAIL_W_MAX, in steps of two grid steps (a rail centred on the cell edge
+    keeps both its edges on the grid)."""
+    v = P.parse_len(name, value, T.RAIL_W_MIN, T.RAIL_W_MAX)
+    step = round(2 * T.GRID, 3)
+    if abs(round(v / step) * step - v) > 1e-9:
+        raise ParamError(f"parameter {name}={v} um: allowed {T.RAIL_W_MIN} .. {T.RAIL_W_MAX} um in steps of {step} um "
+                         f"(a rail centred on the cell edge keeps both edges on the {T.GRID} um grid)")
+    return v
+
+
 def _pins(cols):
     """External nets of a column list: every named non-power net (not '~' internal nodes)."""
     out = []
@@ -131,6 +144,8 @@ def _inverter(p):
 
 
 W_HELP = f"{round(T.W_MIN, 3)} .. {{}} um, grid {T.GRID}"
+RAIL = ("rail_w", f"VDD/VSS Metal1 rail width ({T.RAIL_W_MIN} .. {T.RAIL_W_MAX} um in steps of {round(2 * T.GRID, 3)}; "
+        f"the template's {T.RAIL_W})", f"{T.RAIL_W}u")
 SPECS = {
     # name: (recipe, [(param, description, default)], description)
     "MosStack": (_mos_stack, [
@@ -160,6 +175,8 @@ SPECS = {
         ("fingers", "fingers 1 .. 8", "1"),
     ], "inverter"),
 }
+for _spec in SPECS.values():      # every PCell takes the rail width
+    _spec[1].append(RAIL)
 TAPS = {   # name: (keep the tie under VSS (substrate), keep the tie under VDD (NWell), description)
     "Tap": (True, True, "NWell + substrate tie (as nt_tap)"),
     "WellTap": (False, True, "NWell tie under VDD"),
@@ -187,6 +204,7 @@ def check(pcell, params, dry_run=True):
     """Validate string params for a PCell without drawing; returns (cols, pins) (None for taps).
     Raises ParamError/GeometryError with the message KLayout shows. dry_run: also draw into a
     scratch layout so routing/geometry errors of gatematrix.build surface here."""
+    rail_w = rail_width(params)
     if pcell in TAPS:
         return None
     if pcell not in SPECS:
@@ -198,14 +216,19 @@ def check(pcell, params, dry_run=True):
     if dry_run:                 # every GeometryError of the engine, before the real cell is drawn
         scratch = db.Layout()
         scratch.dbu = T.DBU
-        GM.build(scratch, scratch.create_cell(pcell), cols, pins=pins)
+        GM.build(scratch, scratch.create_cell(pcell), cols, pins=pins, rail_w=rail_w)
     return cols, pins
 
 
-def draw_tap(layout, cell, keep_sub=True, keep_well=True):
-    """cells/build.draw_tap, then drop the tie that is not wanted (Activ/Cont at that rail,
-    and the substrate tie's pSD patch)."""
-    info = _load_cellbuild().draw_tap(layout, cell)
+def rail_width(params):
+    """The rail_w parameter of a PCell's params (default the template's RAIL_W), checked."""
+    return parse_rail(RAIL[0], params.get(RAIL[0], RAIL[2]))
+
+
+def draw_tap(layout, cell, keep_sub=True, keep_well=True, rail_w=None):
+    """cells/build.draw_tap (rails rail_w wide, default the template's), then drop the tie that is not wanted
+    (Activ/Cont at that rail, and the substrate tie's pSD patch)."""
+    info = _load_cellbuild().draw_tap(layout, cell, rail_w=rail_w)
     drop = []
     if not keep_sub:
         drop.append(0.0)
@@ -242,19 +265,30 @@ class _Primitive(db.PCellDeclarationHelper):
         check(self.pcell, self._params())      # raises: shown in the GUI PCell dialog
 
     def produce_impl(self):
-        cols, pins = check(self.pcell, self._params(), dry_run=False)
-        GM.build(self.layout, self.cell, cols, pins=pins)
+        p = self._params()
+        cols, pins = check(self.pcell, p, dry_run=False)
+        GM.build(self.layout, self.cell, cols, pins=pins, rail_w=rail_width(p))
 
 
 class _TapCell(db.PCellDeclarationHelper):
     pcell = None
 
+    def __init__(self):
+        super().__init__()
+        self.param(RAIL[0], self.TypeString, RAIL[1], default=RAIL[2])
+
+    def _params(self):
+        return {RAIL[0]: getattr(self, RAIL[0])}
+
     def display_text_impl(self):
         return self.pcell
 
+    def coerce_parameters_impl(self):
+        check(self.pcell, self._params())      # raises: shown in the GUI PCell dialog
+
     def produce_impl(self):
         keep_sub, keep_well, _ = TAPS[self.pcell]
-        draw_tap(self.layout, self.cell, keep_sub, keep_well)
+        draw_tap(self.layout, self.cell, keep_sub, keep_well, rail_w=rail_width(self._params()))
 
 
 def _declaration(name, base):

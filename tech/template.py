@@ -76,6 +76,13 @@ PAD_W, PAD_H = 0.30, 0.32      # Metal1 landing on a channel track (via/contact 
 WELL_EDGE = 2.31               # NWell and pSD lower edge (NW.c/NW.d, pSD.i/pSD.j all met, see docs)
 NWELL_TOP = 5.43               # covers the NWell tie under VDD (tie top 5.19 + NW.e)
 PSD_TOP = 4.86                 # >= P_ACT_TOP + pSD.i (4.80); = NWell tie Activ (4.89) - pSD.d1 (0.03)
+# The PCell parameter rail_w (pcells/library.py) may draw the rails at another width, in steps of 2 x GRID (both
+# edges of a rail centred on the cell edge stay on the grid); the template deck (R1) accepts RAIL_W only.
+RAIL_W_MIN = round(CNT + 2 * M1_ENDCAP, 3)   # 0.26: covers the tie contacts under the rail with M1.c1 across (> M1.a)
+SIGNAL_M1_BOT = round(N_ACT_BOT + CNT_ACT_ENC - M1_ENDCAP, 3)   # 0.52: lowest signal S/D strap (first Cont - M1.c1)
+SIGNAL_M1_TOP = round(P_ACT_TOP - CNT_ACT_ENC + M1_ENDCAP, 3)   # 4.48: highest signal S/D strap
+# 0.60: the rail's inner edge keeps RAIL_SPACE from those straps
+RAIL_W_MAX = round(2 * (min(SIGNAL_M1_BOT, ROW_HEIGHT - SIGNAL_M1_TOP) - RAIL_SPACE), 3)
 
 # --- ties (tap cell) -----------------------------------------------------------------------------
 TIE_H = 0.30                   # tie Activ height, centred on its rail

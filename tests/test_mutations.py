@@ -68,7 +68,17 @@ def lvs_with_cdl(tmp_path, arrays, cell, cdl):
 
 
 def test_rail_parameter_under_template_caught_by_template_deck(tmp_path):
+    """nt_inv_1 redrawn by the Inverter PCell with its rail_w parameter 0.01 um under the template's RAIL_W (the
+    spec's rail fault): the damaged copy holds rails of that width, and the template deck fails R1 on it."""
     gds, arrays = damaged(tmp_path, "rail", "nt_inv_1")
+    import klayout.db as db
+    bad = round(T.RAIL_W - 0.01, 3)
+    ly = db.Layout()
+    ly.read(str(gds))
+    m1 = db.Region(ly.cell("nt_inv_1").shapes(ly.layer(*T.LAYERS["Metal1"]))).merged()
+    assert [round(-p.bbox().bottom * ly.dbu * 2, 3) for p in m1.each() if p.bbox().bottom < 0] == [bad]
+    assert [round((p.bbox().top * ly.dbu - T.ROW_HEIGHT) * 2, 3) for p in m1.each()
+            if p.bbox().top * ly.dbu > T.ROW_HEIGHT] == [bad]
     r = run(["verification/template/run_template.py", str(gds), str(arrays)], tmp_path)
     v = verdict(tmp_path, "template", "nt_inv_1")
     print("caught by: template deck", v["summary"])

@@ -258,3 +258,98 @@ def test_autorun_macro(tmp_path):
     """KLAYOUT_PATH=pcells/klayout: the autorun macro registers the library (-zz runs autorun)."""
     out = _run_klayout(["-zz"], PROBE, {"KLAYOUT_PATH": os.path.join(ROOT, "pcells", "klayout")}, tmp_path)
     assert "PROBE ['Inverter'" in out, out
+
+
+# --- the rail width parameter of every PCell (rail_w): template default, range ends ----------------
+# The range is tech/template.py RAIL_W_MIN .. RAIL_W_MAX in steps of RAIL_STEP (two grid steps: a rail centred on
+# the cell edge keeps both edges on the grid), so the first width past an end is the end -/+ RAIL_STEP.
+RAIL_STEP = round(2 * T.GRID, 3)
+ALL_PCELLS = list(L.SPECS) + list(L.TAPS)
+
+
+def rail_heights(layout, cell):
+    """Heights of the two rails (Metal1 boxes spanning the cell, centred on y = 0 and on the row height)."""
+    m1 = db.Region(cell.begin_shapes_rec(layout.layer(*T.LAYERS["Metal1"]))).merged()
+    w = cell.dbbox_per_layer(layout.layer(*T.LAYERS["prBoundary"])).width()
+    out = []
+    for yc in (0.0, T.ROW_HEIGHT):
+        band = db.Region(db.DBox(0, yc - 0.01, w, yc + 0.01).to_itype(layout.dbu))
+        rail = [p.bbox() for p in (m1 & db.Region(db.DBox(0, yc - 1, w, yc + 1).to_itype(layout.dbu)))
+                .interacting(band).each()]
+        assert len(rail) == 1, rail
+        b = rail[0]
+        # the outer edge (away from the cell) lies w/2 from the centre line; straps joined to the rail reach inward
+        half = (yc - b.bottom * layout.dbu) if yc == 0.0 else (b.top * layout.dbu - yc)
+        out.append(round(2 * half, 3))
+    return out
+
+
+@pytest.mark.parametrize("name", ALL_PCELLS)
+@pytest.mark.parametrize("end", ["min", "max"])
+def test_rail_width_one_step_past_each_end_raises(layout, name, end):
+    value = round(T.RAIL_W_MIN - RAIL_STEP if end == "min" else T.RAIL_W_MAX + RAIL_STEP, 3)
+    params = {"rail_w": f"{value}u"}
+    with pytest.raises(P.ParamError) as ei:
+        L.check(name, params)
+    msg = str(ei.value)
+    assert f"rail_w={value} um" in msg, f"message does not name rail_w={value}: {msg!r}"
+    assert f"{T.RAIL_W_MIN} .. {T.RAIL_W_MAX} um" in msg, f"message does not give the range: {msg!r}"
+    cell = layout.create_cell(name, L.LIB_NAME, params)
+    shown = L.pcell_error(layout, cell)
+    assert shown is not None and "ParamError" in shown and f"rail_w={value} um" in shown, shown
+    assert count(layout, cell, "Metal1") == 0
+
+
+@pytest.mark.parametrize("name", ALL_PCELLS)
+@pytest.mark.parametrize("value", [T.RAIL_W_MIN, T.RAIL_W_MAX])
+def test_rail_width_at_each_end_passes(layout, name, value):
+    params = {"rail_w": f"{value}u"}
+    L.check(name, params)
+    cell = layout.create_cell(name, L.LIB_NAME, params)
+    assert L.pcell_error(layout, cell) is None
+    assert rail_heights(layout, cell) == [value, value]
+
+
+def test_rail_width_between_steps_raises():
+    value = round(T.RAIL_W + T.GRID, 3)            # on the grid, but the rail's edges would fall between grid points
+    with pytest.raises(P.ParamError) as ei:
+        L.check("Inverter", {"rail_w": f"{value}u"})
+    assert f"rail_w={value} um" in str(ei.value) and f"steps of {RAIL_STEP} um" in str(ei.value), str(ei.value)
+
+
+def test_rail_default_is_the_template(lib, layout):
+    """Every PCell's rail_w defaults to tech/template.py RAIL_W and draws rails of that width; at the default the
+    Inverter PCell draws nt_inv_1 exactly as cells/build.py does."""
+    for name in ALL_PCELLS:
+        decl = lib.layout().pcell_declaration(name)
+        default = {p.name: p.default for p in decl.get_parameters()}["rail_w"]
+        assert L.parse_rail("rail_w", default) == T.RAIL_W, (name, default)
+        assert rail_heights(layout, layout.create_cell(name, L.LIB_NAME, {})) == [T.RAIL_W, T.RAIL_W], name
+    build = L._load_cellbuild()
+    ref = build.build_cell(layout, build.celltable.get("nt_inv_1"))["cell"]
+    cell = layout.create_cell("Inverter", L.LIB_NAME, {"a": "A", "y": "Y", "wn": "0.74u", "wp": "1.12u"})
+    for key in T.LAYERS:
+        li = layout.layer(*T.LAYERS[key])
+        assert (db.Region(ref.begin_shapes_rec(li)) ^ db.Region(cell.begin_shapes_rec(li))).is_empty(), key
+
+
+def test_rail_width_maximum_keeps_rail_space_in_every_cell():
+    """RAIL_W_MAX leaves RAIL_SPACE between the rail and the nearest Metal1 not joined to a rail, derived from the
+    template's strap ends (SIGNAL_M1_BOT/TOP): those ends hold in every cell of the table as drawn."""
+    build = L._load_cellbuild()
+    ly, infos = build.build_all()
+    um = ly.dbu
+    H, r = T.ROW_HEIGHT, T.RAIL_W / 2
+    lo, hi = [], []
+    for name in infos:
+        c = ly.cell(name)
+        m1 = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["Metal1"]))).merged()
+        w = c.dbbox().width()
+        rails = db.Region(db.DBox(-1, -r, w + 1, r).to_itype(um))
+        rails += db.Region(db.DBox(-1, H - r, w + 1, H + r).to_itype(um))
+        for p in m1.not_interacting(rails).each():
+            lo.append(p.bbox().bottom * um)
+            hi.append(p.bbox().top * um)
+    assert round(min(lo), 3) >= T.SIGNAL_M1_BOT and round(max(hi), 3) <= T.SIGNAL_M1_TOP, (min(lo), max(hi))
+    assert T.RAIL_W_MAX / 2 + T.RAIL_SPACE <= min(T.SIGNAL_M1_BOT, H - T.SIGNAL_M1_TOP) + 1e-9
+    assert T.RAIL_W_MIN <= T.RAIL_W <= T.RAIL_W_MAX

@@ -150,7 +150,7 @@ GATES = [
        "verification/drc/run_drc.py kit_drc", f"a gap {STEP} below the rule fails naming exactly that rule; at the rule passes",
        f"{MUT}::test_spacing_cut_caught_by_kit_drc", f"{MUT}::test_spacing_at_rule_passes_kit_drc",
        f"{MUT}::test_spacing_rules_are_the_kits"),
-    _g("kit DRC on the abutment array", "M1.b 0.18 um", "verification/drc/run_drc.py (ARRAY_k parts)",
+    _g("kit DRC on the abutment array", f"M1.b {T.M1_S} (as in a cell: kit JSON = tech/template.py)", "verification/drc/run_drc.py (ARRAY_k parts)",
        f"one placement's gap {STEP} below fails the array verdict naming M1.b; at the rule passes",
        f"{MUT}::test_array_instance_spacing_cut_caught_by_array_drc"),
     _g("kit DRC on the routed block", "Mn.b 0.21 um (Metal2)", "demo/run_demo.py drc stage (kit_drc)",
@@ -225,6 +225,19 @@ GATES = [
     _g("no release while a figure is unmet", "docs/unmet.md holds no row", "flow/release.py",
        "a row refuses, an empty list packs", "tests/test_unmet.py::test_release_refused_while_the_list_holds_a_row",
        "tests/test_unmet.py::test_release_packs_the_library_when_nothing_is_unmet"),
+    # --- the rail width as a PCell parameter (rail_w) and the rail fault drawn through it
+    _g("PCell rail width", f"{T.RAIL_W_MIN} .. {T.RAIL_W_MAX} um in steps of {round(2 * T.GRID, 3)} um, default "
+       f"{T.RAIL_W} (template RAIL_W_MIN, RAIL_W_MAX, RAIL_W)", "pcells/library.py parse_rail",
+       f"{round(2 * T.GRID, 3)} um below the minimum and above the maximum on every PCell fail naming rail_w and the "
+       "range; the ends pass; a width between steps fails; the default is the template's",
+       "tests/test_pcells.py::test_rail_width_one_step_past_each_end_raises",
+       "tests/test_pcells.py::test_rail_width_at_each_end_passes", "tests/test_pcells.py::test_rail_width_between_steps_raises",
+       "tests/test_pcells.py::test_rail_default_is_the_template",
+       "tests/test_pcells.py::test_rail_width_maximum_keeps_rail_space_in_every_cell"),
+    _g("R1 rail width, drawn through the PCell parameter", f"{T.RAIL_W} um (template RAIL_W)",
+       "verification/template/template.drc R1",
+       "nt_inv_1 redrawn by its Inverter PCell with rail_w 0.01 um under RAIL_W (verification/mutations/mutate.py rail) "
+       "fails R1", f"{MUT}::test_rail_parameter_under_template_caught_by_template_deck"),
 ]
 
 

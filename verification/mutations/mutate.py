@@ -1,13 +1,16 @@
-"""Damaged copies of the library, one per mutation, each meant to be caught by a named check.
+"""DELIBERATE TEST BUGS: damaged copies of the library, one per mutation, each meant to be caught by a named
+check (tests/test_mutations.py applies them). Each writes a new GDS; the product's own sources and build stay sound.
 
 usage: python3 verification/mutations/mutate.py KIND OUT.gds [args]
-  rail     CELL          the cell rebuilt with the PCell rail parameter 0.01 um under the template
+  rail     CELL          the cell redrawn by its NibbleTree PCell (nt_inv_*, nt_xor2_1, nt_xnor2_1, nt_tap) with
+                         the rail_w parameter 0.01 um under the template's RAIL_W
   spacing  CELL [LAYER [DELTA]]  one Metal1 (or GatPoly, Activ) gap cut to its spacing rule minus DELTA um
                          (default one grid step, 0.005; DELTA 0 leaves the gap exactly AT the rule)
-  devwidth CELL DELTA    the Activ island of the cell's lowest nMOS gate grown (DELTA > 0) or shrunk (< 0) by DELTA um
-                         at its edge toward the row middle: that device's drawn width changes by DELTA
-  contact  CELL          a gate contact removed: the only contact of that poly node
-  cutnode  CELL NET      the Metal1 channel wire of internal NET cut between its first two columns
+  devwidth CELL DELTA    the Activ island under the cell's lowest gate grown (DELTA > 0) or shrunk (< 0) by DELTA um
+                         at its edge toward the row middle: every device on that island changes its drawn width by DELTA
+  contact  CELL          one gate contact removed, the first (in shape order) that is the only contact of its
+                         GatPoly node (checked): that poly node is left floating
+  cutnode  CELL NET      NET's widest Metal1 channel wire cut (0.2 um) half a column pitch after its first column
   swapmux  CELL          MUX2 data inputs swapped in the layout (pin labels A0/A1 exchanged)
   swappins CELL P1 P2    any two pins swapped in the layout (labels exchanged)
   c42mux   CELL          a 4-2 compressor rebuilt with the data inputs of its CO multiplexer exchanged
@@ -49,25 +52,91 @@ def replace_cell(layout, name, builder):
     builder(layout, cell)
 
 
+# PCells of pcells/library.py that draw a cell of the table: recipe -> (PCell, its string parameters from the recipe)
+RAIL_PCELLS = {
+    "inverter": ("Inverter", lambda kw: {"a": kw["a"], "y": kw["y"], "wn": kw["wn_"], "wp": kw["wp_"],
+                                         "fingers": str(kw.get("fingers", 1))}),
+    "static_xor2": ("StaticXor2", lambda kw: {"a": kw["a"], "b": kw["b"], "y": kw["y"], "wn": kw["wn_"],
+                                              "wp": kw["wp_"], "xnor": "true" if kw.get("xnor") else "false"}),
+}
+
+
+def _pcell_of(row, rail_w):
+    """CELL drawn by its NibbleTree PCell with the rail_w parameter, in a layout of its own: (layout, cell, what)."""
+    import library as PL
+    if row["kind"] == "tap":
+        name, params = "Tap", {}
+    elif row["kind"] == "core" and row["recipe"][0] in RAIL_PCELLS:
+        name, fn = RAIL_PCELLS[row["recipe"][0]]
+        params = fn(row["recipe"][1])
+    else:
+        drawn = [r["name"] for r in celltable.CELLS
+                 if r["kind"] == "tap" or (r["kind"] == "core" and r["recipe"][0] in RAIL_PCELLS)]
+        raise SystemExit(f"rail: no NibbleTree PCell draws {row['name']}; cells a PCell draws: {', '.join(drawn)}")
+    PL.register()
+    params = dict(params, rail_w=f"{rail_w}u")
+    ly = db.Layout(); ly.dbu = T.DBU
+    pc = ly.create_cell(name, PL.LIB_NAME, params)
+    err = PL.pcell_error(ly, pc)
+    if pc is None or err:
+        raise SystemExit(f"rail: PCell {name} {params} failed: {err}")
+    return ly, pc, f"{name}({', '.join(f'{k}={v}' for k, v in params.items())})"
+
+
+def _differences(a_ly, a, b_ly, b):
+    """Layers (and 'labels') on which two cells differ: {key: Region of a ^ b} (labels: a set of texts)."""
+    out = {}
+    for key in T.LAYERS:
+        ra = db.Region(a.begin_shapes_rec(a_ly.layer(*T.LAYERS[key])))
+        rb = db.Region(b.begin_shapes_rec(b_ly.layer(*T.LAYERS[key])))
+        x = ra ^ rb
+        if not x.is_empty():
+            out[key] = x
+    texts = lambda ly, c: {(s.text.string, s.text.x, s.text.y) for key in ("Metal1.text", "Metal2.text")  # noqa: E731
+                           for s in c.shapes(ly.layer(*T.LAYERS[key])).each() if s.is_text()}
+    if texts(a_ly, a) != texts(b_ly, b):
+        out["labels"] = texts(a_ly, a) ^ texts(b_ly, b)
+    return out
+
+
 def mut_rail(layout, infos, cell):
+    """DELIBERATE TEST BUG (the template deck must catch it): CELL redrawn by its NibbleTree PCell with the rail_w
+    parameter 0.01 um under the template's RAIL_W, in the copy of the library that mutate.py writes. Checked here:
+    at the template's rail_w the PCell draws CELL exactly as cells/build.py does (every layer and label), and at
+    RAIL_W - 0.01 it differs from it only in Metal1 and Metal1.pin within the two rail bands."""
     row = celltable.get(cell)
-    tmp = db.Layout(); tmp.dbu = layout.dbu
-    B.build_cell(tmp, row, rail_w=round(T.RAIL_W - 0.01, 3))
-    c = layout.cell(cell); c.clear()
-    c.copy_tree(tmp.cell(cell))
-    return f"{cell}: rail width {T.RAIL_W - 0.01:.2f} instead of {T.RAIL_W}"
+    bad_w = round(T.RAIL_W - 0.01, 3)
+    sound = layout.cell(cell)
+    ly0, c0, _ = _pcell_of(row, T.RAIL_W)
+    diff = _differences(ly0, c0, layout, sound)
+    if diff:
+        raise SystemExit(f"rail: the PCell at the template's rail_w does not draw {cell} as cells/build.py does "
+                         f"(differs on {', '.join(diff)})")
+    ly, pc, what = _pcell_of(row, bad_w)
+    diff = _differences(ly, pc, layout, sound)
+    H, r = T.ROW_HEIGHT, T.RAIL_W / 2
+    bands = db.Region()
+    for y in (0.0, H):
+        bands.insert(db.DBox(-1.0, y - r, sound.dbbox().width() + 1.0, y + r).to_itype(layout.dbu))
+    if set(diff) != {"Metal1", "Metal1.pin"} or any(not (x - bands).is_empty() for x in diff.values()):
+        raise SystemExit(f"rail: {what} differs from {cell} outside the rail bands ({', '.join(diff)})")
+    sound.clear()
+    sound.copy_tree(pc)
+    return f"{cell}: redrawn by PCell {what}: rail width {bad_w} instead of the template's {T.RAIL_W}"
 
 
 def mut_spacing(layout, infos, cell, layer="Metal1", delta=None):
-    """The narrowest legal LAYER gap of CELL away from the rails, closed to exactly RULE - DELTA (on the grid)."""
+    """DELIBERATE TEST BUG (the kit DRC must catch it): the narrowest LAYER gap of CELL wider than its spacing RULE,
+    between parallel facing edges at least 0.3 um from the row's bottom and top, closed to exactly RULE - DELTA (on the
+    grid) by a box grown from one edge toward the other."""
     delta = T.GRID if delta is None else float(delta)
     c = layout.cell(cell)
     li = L(layout, layer)
     reg = db.Region(c.begin_shapes_rec(li)).merged()
     rule = RULE_SPACE[layer]
     dbu = layout.dbu
-    # the narrowest legal gap of the cell that is not against a rail
-    # (1.0 um: gate-matrix cells keep GatPoly and Activ gaps at >= 0.66 um, one column pitch)
+    # gaps under 1.0 um of the cell, narrowest first (none wider than the rule and under 1.0 um: it stops, naming
+    # the layer)
     pairs = sorted(reg.space_check(int(round(1.0 / dbu))).each(), key=lambda ep: ep.distance())
     H = int(round(T.ROW_HEIGHT / dbu))
     for ep in pairs:
@@ -75,8 +144,8 @@ def mut_spacing(layout, infos, cell, layer="Metal1", delta=None):
         ys = [e1.p1.y, e1.p2.y, e2.p1.y, e2.p2.y]
         if min(ys) < int(0.3 / dbu) or max(ys) > H - int(0.3 / dbu):
             continue
-        # parallel facing edges only, overlapping in projection: the gap left is exactly
-        # rule - delta and on the grid, so the kit DRC sees one spacing error (none at delta 0) and nothing else
+        # parallel facing edges only, overlapping in projection: the gap left is exactly rule - delta and on the grid
+        # (tests/test_mutations.py: the kit DRC then flags that rule alone, and nothing at delta 0)
         bb1, bb2 = e1.bbox(), e2.bbox()
         gap = int(round((rule - delta) / dbu))
         if gap % int(round(T.GRID / dbu)):
@@ -107,8 +176,9 @@ def mut_spacing(layout, infos, cell, layer="Metal1", delta=None):
 
 
 def mut_devwidth(layout, infos, cell, delta):
-    """Width of one device changed in the layout: the rectangular Activ island under the lowest gate moves its
-    top edge (away from the VSS rail) by DELTA, source, gate and drain alike, so the extracted W is w + DELTA."""
+    """DELIBERATE TEST BUG (LVS must catch it: W differs from the hand CDL): the rectangular Activ island under the
+    lowest gate moves its top edge (away from the VSS rail) by DELTA, source, gate and drain alike, so every device
+    on that island is drawn DELTA wider (or narrower)."""
     c = layout.cell(cell)
     act, poly = L(layout, "Activ"), L(layout, "GatPoly")
     d = int(round(float(delta) / layout.dbu))
@@ -131,18 +201,24 @@ def mut_devwidth(layout, infos, cell, delta):
 
 
 def mut_contact(layout, infos, cell):
+    """DELIBERATE TEST BUG (LVS must catch it): the first gate contact (in shape order) that is the only Cont on its
+    merged GatPoly node removed, so that gate's poly connects to nothing."""
     c = layout.cell(cell)
     cont, poly = L(layout, "Cont"), L(layout, "GatPoly")
-    polys = db.Region(c.shapes(poly))
+    polys = db.Region(c.shapes(poly)).merged()
+    conts = db.Region(c.shapes(cont))
     for s in list(c.shapes(cont).each()):
-        if polys.interacting(db.Region(s.box)).count():
+        node = polys.interacting(db.Region(s.box))
+        if node.count() and conts.interacting(node).count() == 1:
             where = str(s.box)
             c.shapes(cont).erase(s)
-            return f"{cell}: gate contact {where} removed"
-    raise SystemExit(f"no gate contact in {cell}")
+            return f"{cell}: gate contact {where} removed (the only contact of its poly node)"
+    raise SystemExit(f"no gate contact in {cell} that is the only contact of its poly node")
 
 
 def mut_cutnode(layout, infos, cell, net):
+    """DELIBERATE TEST BUG (LVS and the extracted simulation must catch it): NET's widest Metal1 channel wire cut by
+    a 0.2 um hole half a column pitch after the wire's first column."""
     c = layout.cell(cell)
     wires = [b for k, b in infos[cell]["shapes"].get(net, []) if k == "Metal1" and b.width() > 0.6]
     if not wires:
@@ -158,7 +234,8 @@ def mut_cutnode(layout, infos, cell, net):
 
 
 def mut_swappins(layout, infos, cell, a, b):
-    """Exchange the pin labels a and b: the two inputs are wired to each other's devices."""
+    """DELIBERATE TEST BUG (LVS must catch it): the Metal1 labels of pins a and b exchanged, so each name sits on the
+    other pin's net (the pin shapes stay)."""
     row = celltable.get(cell)
     for p in (a, b):
         if p not in row["inputs"] + row["outputs"]:
@@ -179,10 +256,13 @@ def mut_swappins(layout, infos, cell, a, b):
 
 
 def mut_swapmux(layout, infos, cell):
+    """DELIBERATE TEST BUG: mut_swappins on a MUX2's data inputs A0 and A1."""
     return mut_swappins(layout, infos, cell, "A0", "A1")
 
 
 def mut_c42mux(layout, infos, cell):
+    """DELIBERATE TEST BUG (LVS against the hand CDL must catch it): nt_c42xm3_1 rebuilt with the data inputs of its
+    CO multiplexer exchanged, routed by the engine."""
     sys.path.insert(0, os.path.join(C.ROOT, "compressors"))
     import recipes as R
     import gatematrix as GM
@@ -204,7 +284,8 @@ def mut_c42mux(layout, infos, cell):
 
 
 def mut_arrayspacing(arrays_gds, out, cell, layer="Metal1", delta=None):
-    """One placement of CELL inside an ARRAY_k part damaged by mut_spacing (on a copy of the cell)."""
+    """DELIBERATE TEST BUG (the kit DRC of the array must catch it): one placement of CELL inside an ARRAY_k part
+    re-pointed to a copy of CELL damaged by mut_spacing; every other placement keeps the sound cell."""
     ly = db.Layout()
     ly.read(arrays_gds)
     if not ly.has_cell(cell):
@@ -228,7 +309,8 @@ def mut_arrayspacing(arrays_gds, out, cell, layer="Metal1", delta=None):
 
 
 def mut_antenna(arrays_gds, out, cell, pin, ratio, steps=0):
-    """A metal antenna of ratio RATIO on PIN of the lone placement ALONE_CELL (see the usage above). The pin's net
+    """DELIBERATE TEST BUG (the kit antenna deck must catch it at RATIO >= Ant.b): a metal antenna of ratio RATIO on
+    PIN of the lone placement ALONE_CELL (see the usage above). The pin's net
     is its Metal1 polygon (one pad over a poly contact: PIN must drive gates only), its gate area the GatPoly
     under that pad's contacts intersected with Activ: the quantities of the kit's antenna deck."""
     ly = db.Layout()

@@ -73,7 +73,7 @@ Every gate of the library, its limit (from tech/signoff.py or tech/template.py),
 | R4 width | a multiple of the site 0.48 um | template.drc R4 | one grid step (0.005 um) wider and narrower, half a site wider | `tests/test_template_deck.py::test_width_not_site_multiple_caught_by_R4` |
 | R5 tap distance | every transistor Activ within 20.0 um of a tie (LU.a/LU.b) | template.drc R5 | an inverter one site past fails (n and p), the last site inside passes; distances measured | `tests/test_template_deck.py::test_R5_one_site_either_side_of_LU_MAX`<br>`tests/test_template_deck.py::test_R5_at_the_tap_pitch_limit`<br>`tests/test_template_deck.py::test_array_without_taps_caught_by_R5`<br>`tests/test_template_deck.py::test_wide_cell_without_its_inner_tie_caught_by_R5` |
 | kit DRC spacing in a cell | M1.b 0.18, Gat.b 0.18, Act.b 0.21 um (kit JSON = tech/template.py) | verification/drc/run_drc.py kit_drc | a gap one grid step (0.005 um) below the rule fails naming exactly that rule; at the rule passes | `tests/test_mutations.py::test_spacing_cut_caught_by_kit_drc`<br>`tests/test_mutations.py::test_spacing_at_rule_passes_kit_drc`<br>`tests/test_mutations.py::test_spacing_rules_are_the_kits` |
-| kit DRC on the abutment array | M1.b 0.18 um | verification/drc/run_drc.py (ARRAY_k parts) | one placement's gap one grid step (0.005 um) below fails the array verdict naming M1.b; at the rule passes | `tests/test_mutations.py::test_array_instance_spacing_cut_caught_by_array_drc` |
+| kit DRC on the abutment array | M1.b 0.18 (as in a cell: kit JSON = tech/template.py) | verification/drc/run_drc.py (ARRAY_k parts) | one placement's gap one grid step (0.005 um) below fails the array verdict naming M1.b; at the rule passes | `tests/test_mutations.py::test_array_instance_spacing_cut_caught_by_array_drc` |
 | kit DRC on the routed block | Mn.b 0.21 um (Metal2) | demo/run_demo.py drc stage (kit_drc) | a Metal2 gap of 0.205 fails naming M2.b, a 0.21 gap in the same run is clean | `tests/test_demo.py::test_kit_drc_fails_one_grid_step_inside_metal2_space`<br>`tests/test_demo_units.py::test_metal2_gaps_one_grid_step_inside_the_rule` |
 | kit antenna rule | Ant.b ratio 200 (kit JSON) | kit_drc --antenna | a Metal2 plate on a gate input at ratio 200.09 fails, one grid step smaller (199.88) passes | `tests/test_mutations.py::test_antenna_ratio_one_grid_step_either_side_of_ant_b` |
 | kit DRC run complete | every deck (main, antenna, maximal) started, finished, raised nothing | verification/drc/run_drc.py deck_problems | a crash in each deck fails every cell and the array naming it; the unbroken copy passes; --mp above 1 exits 0 on a crash and is still caught | `tests/test_drc_runner.py::test_crashed_deck_fails_every_cell_and_the_array`<br>`tests/test_drc_runner.py::test_copied_kit_unbroken_passes`<br>`tests/test_drc_runner.py::test_kit_drc_names_a_crashed_deck`<br>`tests/test_drc_runner.py::test_kit_runner_with_mp_exits_0_on_a_crashed_deck_but_deck_problems_names_it` |
@@ -93,3 +93,5 @@ Every gate of the library, its limit (from tech/signoff.py or tech/template.py),
 | LEF pins equal the layout pins | exact, to one database unit (0.001 um) | views/checks.py lef_vs_gds | every signal pin rectangle moved one dbu in +x, -x, +y, -y | `tests/test_views.py::test_mutation_lef_pin_moved_one_dbu_is_caught` |
 | process kit present | PDK_ROOT/NT_KIT is a folder | flow/common.py need_kit, scripts/setup.sh | a kit named nokit stops every driver naming it | `tests/test_kit_name.py::test_wrong_kit_name_stops_naming_it` |
 | no release while a figure is unmet | docs/unmet.md holds no row | flow/release.py | a row refuses, an empty list packs | `tests/test_unmet.py::test_release_refused_while_the_list_holds_a_row`<br>`tests/test_unmet.py::test_release_packs_the_library_when_nothing_is_unmet` |
+| PCell rail width | 0.26 .. 0.6 um in steps of 0.01 um, default 0.48 (template RAIL_W_MIN, RAIL_W_MAX, RAIL_W) | pcells/library.py parse_rail | 0.01 um below the minimum and above the maximum on every PCell fail naming rail_w and the range; the ends pass; a width between steps fails; the default is the template's | `tests/test_pcells.py::test_rail_width_one_step_past_each_end_raises`<br>`tests/test_pcells.py::test_rail_width_at_each_end_passes`<br>`tests/test_pcells.py::test_rail_width_between_steps_raises`<br>`tests/test_pcells.py::test_rail_default_is_the_template`<br>`tests/test_pcells.py::test_rail_width_maximum_keeps_rail_space_in_every_cell` |
+| R1 rail width, drawn through the PCell parameter | 0.48 um (template RAIL_W) | verification/template/template.drc R1 | nt_inv_1 redrawn by its Inverter PCell with rail_w 0.01 um under RAIL_W (verification/mutations/mutate.py rail) fails R1 | `tests/test_mutations.py::test_rail_parameter_under_template_caught_by_template_deck` |

@@ -76,6 +76,14 @@ Why 0.48:
   0.52, i.e. 0.28 from the VSS rail (>= 0.22); a pMOS strap ends at 4.50 - 0.07 + 0.05 = 4.48, 0.32
   from the VDD rail edge 4.80.
 
+The PCells' `rail_w` parameter (`pcells/library.py`) may draw other widths, which the template deck refuses (R1):
+
+| name | value | source |
+|---|---|---|
+| `SIGNAL_M1_BOT`, `SIGNAL_M1_TOP` | 0.52, 4.48 | the strap ends above |
+| `RAIL_W_MIN` | 0.26 | Cont 0.16 + 2 x M1.c1 0.05: the rail still covers the tie contacts under it |
+| `RAIL_W_MAX` | 0.60 | 2 x (min(0.52, 5.04 - 4.48) - `RAIL_SPACE`): the rail keeps M1.e from the nearest strap |
+
 ## 4. Kit rule values (copied, one per line)
 
 | name | value | rule | text |

@@ -14,6 +14,11 @@
 | `WellTap` | – | `draw_tap`, NWell tie under VDD only |
 | `SubTap` | – | `draw_tap`, substrate tie under VSS only |
 
+Every PCell also takes `rail_w`, the VDD/VSS Metal1 rail width: default the template's `RAIL_W` (0.48 um, the only
+width the template deck accepts), allowed 0.26 .. 0.6 um (`RAIL_W_MIN` .. `RAIL_W_MAX`) in steps of 0.01 um, so
+both edges of a rail centred on the cell edge stay on the grid. The rail fault of the mutation tests
+(`verification/mutations/mutate.py rail`) is this parameter set 0.01 um under the template.
+
 Lengths: `'0.74u'`, `'0.74um'` or `'0.74'` (um), on the 0.005 um grid. nMOS widths 0.3 .. 0.96 um
 (`W_MIN` .. `WN_MAX`), pMOS 0.3 .. 1.34 um (`WP_MAX`); see `docs/template.md`. Nets are names
 starting with a letter; `VDD`/`VSS` are the rails. A net on more than one column becomes a pin
@@ -27,6 +32,7 @@ engine cannot draw) with a message naming the parameter and the allowed range, e
     parameter w=0.2 um out of range: allowed 0.3 .. 0.96 um
     parameter w=0.7432 um is off the 0.005 um manufacturing grid
     parameter dev='x': allowed values are n, p
+    parameter rail_w=0.61 um out of range: allowed 0.26 .. 0.6 um
 
 The check runs in `coerce_parameters_impl` (the GUI shows it in the PCell parameter page as soon
 as a value is entered) and again in `produce_impl`. KLayout catches the exception and puts the
