@@ -1,8 +1,9 @@
 * nt_c42x2_1 -- 4-2 compressor, X1+X2+X3+X4+CI = S + 2(C + CO), CO independent of CI, drive 1.
 * Hand-written reference netlist (not extracted).
-* Topology: the review's 2-XOR-level form, equations (2)-(4) as compressors/logic.two_xor_level reads them:
+* Topology: the 2-XOR-level form of "Analysis and Design of High Speed 4-2 Compressor in CMOS Technology for High
+* Speed Multipliers" (section 3, equations (2)-(4)) as compressors/logic.two_xor_level reads them:
 * level 1 two 6 T pass XOR/XNOR pairs h = X1^X2, k = X3^X4 (pass levels, restored by their feedback pair;
-* the paper's 4 T XORs without feedback fail at the slow corner), level 2 a static XOR2 x = h^k and xn = !x;
+* that paper's 4 T XORs without feedback (section 3, Fig. 10) fail at the slow corner), level 2 a static XOR2 x = h^k and xn = !x;
 * S = !(x ? CI : !CI), C = !(x ? !CI : !(X3.X4)), CO = !((X3+X4) ? !(X1+X2) : !(X1.X2)) by TG muxes (pass
 * outputs) restored by the output inverters; NAND2/NOR2 for the Cout terms, inverters for !CI and X3+X4;
 * 62 transistors.
@@ -21,7 +22,8 @@ MN21 X4 X3 kn VSS sg13_lv_nmos w=0.96u l=0.13u
 MN22 kn X4 X3 VSS sg13_lv_nmos w=0.96u l=0.13u
 MN23 k kn VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP23 kn k VDD VDD sg13_lv_pmos w=1.34u l=0.13u
-* level 2 (the H3 node of the review: x): NOR2 x_n = !(h + k), AOI21 x = !(h.k + x_n)
+* level 2 (x = X1^X2^X3^X4, the node H3 of "Low Power CMOS Pass Logic 4-2 Compressor for High-Speed
+* Multiplication", section IV): NOR2 x_n = !(h + k), AOI21 x = !(h.k + x_n)
 MN31 x_n h VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MN32 x_n k VSS VSS sg13_lv_nmos w=0.96u l=0.13u
 MP31 x_s1 h VDD VDD sg13_lv_pmos w=1.34u l=0.13u

@@ -114,7 +114,7 @@ ORDERS = {
     "c42p28r": "-Bo Ao -P1/_h1n J:_h1n M1/X3 J:X3 -R1 -P2/_h2 J:_h2 R2 P3/_h3 J:_h3 M2/CI J:CI R3 -Ac/_mcb J:_mcb Bc P4 R4",
     "c42x2": "PH R12 -N12 -RH J3 TO1 -I34/_o34 Oo TO2 J4 -RK XX/_x -PK N34 -R34/_o34n -J1 -TC1/_mc J:_mc -Oc Ix/_xn -J2 "
              "TC2/_mc TS1 TS2 -Os Ici",
-    # hand-built (session 5): every pair as pass piece + series piece with its y/yn S/D on aliases
+    # hand-built: every pair as pass piece + series piece with its y/yn S/D on aliases
     # (two non-gate levels), joined to the keeper by jumps; the muxes' second TG split into rows
     "c42p48": "P1/_h1,_h1n S1/_h1,_h1n J:_h1 J:_h1n K1 T1 -T2p -T2n P2/_h2,_h2n S2/_h2,_h2n J:_h2 J:_h2n K2 "
               "P3/_h3,_h3n S3/_h3,_h3n J:_h3 J:_h3n K3 T3 T4p P4/S,_sn S4/S,_sn J:S J:_sn T4n K4",
@@ -198,8 +198,9 @@ def c42x2(**kw):
     """2-XOR-level form (logic.two_xor_level): level 1 two 6 T pass XOR/XNOR pairs H = X1^X2,
     K = X3^X4 (pass levels restored by the pairs' feedback), level 2 a static XOR2 X = H^K and
     XN = !X; TG muxes selected by X/XN and by X3+X4 (pass outputs), each restored by an output
-    inverter; 62 T. (The paper's 4 T pass XORs without feedback, our first version, fail at the slow
-    corner even as a schematic: level 2 gets weak lows of 0.2-0.5 V and its TG selects half-open.)"""
+    inverter; 62 T. (The 4 T pass XORs without feedback that the review uses (logic.REVIEW, section 3, Fig. 10), our
+    first version, fail at the slow corner even as a schematic: level 2 gets weak lows of 0.2-0.5 V and its TG
+    selects half-open.)"""
     return assemble_x(x2_pieces(**kw), _order("c42x2", ""))
 
 

@@ -42,13 +42,15 @@ ROWS += [
          recipe=("c42x2", dict(W)),
          why="Two XOR levels: 6 T pass XOR/XNOR pairs H = X1^X2, K = X3^X4 (pass levels restored by their feedback), "
              "a static XOR2 X = H^K and its inverter XN; TG muxes for S, C and CO with the data inverted and every output "
-             "restored by an inverter (62 T); all devices at the row maximum 0.96/1.34. The reference's 4 T XORs without "
-             "feedback (non-full-swing at both levels, our first version, 54 T) fail at the slow corner even as a "
+             "restored by an inverter (62 T); all devices at the row maximum 0.96/1.34. The 4 T XORs of the review "
+             "(Analysis and Design of High Speed 4-2 Compressor in CMOS Technology for High Speed Multipliers, section 3, "
+             "Fig. 10) without feedback (non-full-swing at both levels, our first version, 54 T) fail at the slow corner even as a "
              "schematic, so level 1 keeps pass levels with feedback and level 2 is full swing. 44 um: a tie inside."),
     dict(name="nt_c42p28_1", kind="core", drive=1, kit=None, **PINS,
          function={"S": f"{H3} ^ CI", "C": f"{H3} ? CI : X4", "CO": "(X1 ^ X2) ? X3 : X1"},
          recipe=("c42p28", dict(wn_="0.96u", wp_="1.34u")),
-         why="The 28 T pass-logic reference as published: four 6 T XOR/XNOR pairs and two 2 T pass muxes without "
+         why="The 28 T compressor of Low Power CMOS Pass Logic 4-2 Compressor for High-Speed Multiplication (section "
+             "IV, Fig. 6) as published: four 6 T XOR/XNOR pairs and two 2 T pass muxes without "
              "inverters. FLAGGED, not for the library: CO and C come through a single nMOS (weak high) or pMOS (weak low) "
              "and miss the library's 0.8/0.2 VDD levels at 1.2 V already (C 0.77 V for a 1 at typ); at slow the chained "
              "pairs (pair 3 fed by pairs 1, 2, pair 4 by pair 3) regenerate too slowly and S reads wrong (docs/compressors.md). "
@@ -61,7 +63,7 @@ ROWS += [
              "pairs (h3 from h1/h2, S from h3) regenerate in more than a hold of 2 ns once extracted (S 0.56 V for a 0, "
              "h3n stuck near 0.5 V), the same failure that made nt_c42xm3_1 and nt_c42x2_1 drop pass pairs at their later "
              "levels; giving this cell static later levels would make it one of those. Studied at schematic level with 3 fF on "
-             "every internal node at slow (session 4): the 6 T pairs fail (S 0.04 V for a 1: the pair's latch holds the "
+             "every internal node at slow: the 6 T pairs fail (S 0.04 V for a 1: the pair's latch holds the "
              "old state, nothing drives h1 low at X1 = X2 = 1 but its keeper); TG muxes on h/hn fix C and CO; 10 T "
              "pairs (the 6 T pair plus a series nMOS pull-down of the XOR and a series pMOS pull-up of the XNOR: every "
              "state driven, no inverter) pass all 1025 vectors at slow even with 6 fF (worst high 0.88 V), 48 T in all, "
@@ -89,10 +91,10 @@ ROWS += [
 
 # Rows enter the library (cells/celltable.CELLS) only once the cell is green in every check of
 # `make checks` (drc, lvs, template, kitxor, pex, sim typ and slow) and has its views (Liberty typ/slow/fast,
-# LEF, Verilog, datasheet). Green and in the library: cfa, xm3, x2 (characterized in session 4, ~94 min on 7
+# LEF, Verilog, datasheet). Green and in the library: cfa, xm3, x2 (characterized together, ~94 min on 7
 # workers for the three). nt_c42p48_1 is green in every check but not in the table: its CO and C are TG muxes
 # straight from the inputs (no inverter, as the form asks), and their output transition at slow input slews falls as
-# the load grows. Measured with characterization/monotone.py on its extracted netlist (session 5, typ, loads
+# the load grows. Measured with characterization/monotone.py on its extracted netlist (typ, loads
 # 0.5..80 fF): X3->CO fall_transition at 1.5 ns input slew 1.492 1.491 1.488 1.484 1.476 1.464 1.461 ns, X1->CO
 # fall 0.344 0.341 0.336 0.331 then up, 54 non-increasing steps over the CO arcs: steady and up to 2-4 %, so
 # physical (the input ramp passes through the TG, whose resistance changes over the swing), not simulator noise

@@ -36,6 +36,7 @@ from run_lvs import verdict_from_lvsdb  # noqa: E402
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 KIT_RCX = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", S.RCX_RULES)   # the kit's one OpenRCX rule set
 ORFS_SEED = 1           # OR_SEED of detailed_route (the only seed the flow reads), fixed
+COMMAND = None     # this run's command line (main), for the provenance line of docs/multiplier.md
 STAGES = ["fit", "views", "platform", "orfs", "drc", "lvs", "sim", "sta", "spice", "mutations", "mulonly", "others",
           "reference", "doc"]
 TOP = "nibble_demo"
@@ -497,7 +498,7 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
         shrink_png(os.path.join(self.work, "reports", "ihp-sg13g2", self.nick, "base", "final_routing.webp.png"), png)
         text = multiplier_doc.render(rows, ref, self.result, os.path.relpath(png, os.path.join(ROOT, "docs")),
                                      dict(stages=STAGES, threads=self.threads, build=os.path.dirname(self.base),
-                                          kit_models=C.KIT_VERILOG))
+                                          kit_models=C.KIT_VERILOG, command=COMMAND))
         with open(os.path.join(ROOT, "docs", "multiplier.md"), "w") as f:
             f.write(text)
         return True, f"docs/multiplier.md ({len(rows)} topologies + reference)"
@@ -862,6 +863,8 @@ def main(argv):
                          "from the cores, else 3)")
     ap.add_argument("--out")
     a = ap.parse_args(argv)
+    global COMMAND
+    COMMAND = C.command(__file__, argv)
     stages = a.stages.split(",")
     bad = [s for s in stages if s not in STAGES]
     if bad:

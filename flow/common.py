@@ -1,6 +1,8 @@
 """Shared paths and helpers for the flow scripts (build, checks, views)."""
+import datetime
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -116,3 +118,68 @@ def cdl_transistors(path):
             if line[:1].upper() == "M":
                 n += 1
     return n
+
+
+# --- provenance of a generated page -----------------------------------------------------------------
+# Every generated page of docs/ carries one line near its top (within PROVENANCE_LINES lines of its start):
+#   Made by `COMMAND` at commit HASH[ + uncommitted changes], YYYY-MM-DD HH:MM UTC[; NOTE].
+PROVENANCE_RE = re.compile(r"^Made by `(?P<command>[^`]+)` at commit (?P<commit>[0-9a-f]{7,40}(?: \+ uncommitted "
+                           r"changes)?|\(no git checkout\)), (?P<date>\d{4}-\d{2}-\d{2} \d{2}:\d{2} UTC)"
+                           r"(?:; (?P<note>[^\n]+))?\.$")
+PROVENANCE_LINES = 5
+GENERATED_PAGES = {     # page (relative to ROOT) -> its generator; plus every docs/datasheets/*.md (generated_pages())
+    "docs/report.md": "flow/report.py",
+    "docs/compressors.md": "compressors/bench.py",
+    "docs/multiplier.md": "demo/multiplier_doc.py",
+    "docs/conventions.md": "flow/conventions.py",
+    "docs/cells_vs_kit.md": "flow/compare_kit.py",
+}
+
+
+def generated_pages():
+    """Every generated page of docs/, relative to ROOT: GENERATED_PAGES and the datasheets (flow/datasheets.py; the
+    study compressors' pages and the index by compressors/bench.py and flow/datasheets.py)."""
+    d = os.path.join(ROOT, "docs", "datasheets")
+    return sorted(GENERATED_PAGES) + sorted(os.path.join("docs", "datasheets", f) for f in os.listdir(d)
+                                            if f.endswith(".md"))
+
+
+def _git(*args):
+    r = subprocess.run(["git", "-C", ROOT] + list(args), capture_output=True, text=True)
+    return r.stdout.strip() if r.returncode == 0 else None
+
+
+def command(script, args=()):
+    """The command line of a generator as run: 'python3 <script relative to ROOT> <args>'."""
+    import shlex
+    rel = os.path.relpath(os.path.abspath(script), ROOT)
+    return " ".join(["python3", rel] + [shlex.quote(str(a)) for a in args])
+
+
+def provenance(command, outputs=(), commit=None, date=None, note=None):
+    """The provenance line of a generated page. This run's by default: COMMAND as run, git HEAD of the checkout
+    ('+ uncommitted changes' when a tracked file other than OUTPUTS, the pages this run writes, differs from HEAD)
+    and the current UTC time. A run recorded after the fact passes its commit and date and says so in NOTE."""
+    if commit is None:
+        head = _git("rev-parse", "--short=10", "HEAD")
+        if head is None:
+            commit = "(no git checkout)"
+        else:
+            skip = {os.path.relpath(os.path.abspath(o), ROOT) for o in outputs}
+            changed = [ln[3:] for ln in (_git("status", "--porcelain", "--untracked-files=no") or "").splitlines()]
+            commit = head + (" + uncommitted changes" if [f for f in changed if f not in skip] else "")
+    if date is None:
+        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    line = f"Made by `{command}` at commit {commit}, {date}" + (f"; {note}" if note else "") + "."
+    if not PROVENANCE_RE.match(line):
+        raise ValueError(f"provenance line of the wrong form: {line!r}")
+    return line
+
+
+def page_provenance(text):
+    """The provenance match of a page's text (its first PROVENANCE_LINES lines), or None."""
+    for line in text.splitlines()[:PROVENANCE_LINES]:
+        m = PROVENANCE_RE.match(line)
+        if m:
+            return m
+    return None

@@ -1,6 +1,7 @@
 # Tap cells for the template's maximum tap pitch (tech/template.py TAP_PITCH_MAX = 29.76 um, from
 # LU.a/LU.b). tapcell places a checkerboard: taps of one row stand 2 x distance apart, so distance is
-# half the pitch. The routed block is checked by the template deck's tap-distance rule (R5).
+# half the pitch. The template deck's tap-distance rule (R5) checks the result on the placed multiplier alone
+# (each topology, stage fit of demo/run_demo.py), not on the routed block.
 #
 # Wide cells. A cell wider than the free gap between two taps of a row (2 x distance - nt_tap width
 # = 28.80 um; e.g. the 4-2 compressors cfa/xm3/x2, which carry their own substrate/well ties) can

@@ -14,8 +14,9 @@ make test       # the test suite (what CI runs via .ci/run): the library checks 
 ```
 
 Figures the library does not meet yet stand in ONE list, [docs/unmet.md](docs/unmet.md), printed at the end of
-`make test`; `make release` refuses while it holds a row. Every gate and the tests that prove it fails just past
-its limit: the table at the end of [docs/report.md](docs/report.md). Sign-off numbers: `tech/signoff.py`.
+`make test`; `make release` refuses while it holds a row. The gates registered so far (`verification/gates.py`, not
+yet every gate of the library) and the tests that prove each fails just past its limit: the table at the end of
+[docs/report.md](docs/report.md). Sign-off numbers: `tech/signoff.py`.
 
 Stages (each prints one verdict line per cell; everything generated goes to `build/`, never committed):
 
@@ -29,7 +30,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make kitxor` | Activ/GatPoly/Metal1 XOR against every kit cell of the same size: no cell equals a kit cell |
 | `make pex` | Magic R+C extraction of each cell between taps |
 | `make sim` | ngspice on the extracted netlists, every input vector reached from every other, typ (1.2 V 25 C) and slow (1.08 V 125 C) |
-| `make lib` | `characterization/char.py`: ngspice on the extracted netlists, every arc, 7x7 slew x load, typ/slow/fast, in parallel (`NT_JOBS`, default every core; one line per cell) -> `views/lib/nibbletree_*.lib`; the writer splits an input edge's internal energy among the outputs that toggle (OpenSTA adds every toggling output: counted once) and merges `when` states whose tables agree within 5 % (header states both rules and the capacitance/leakage conventions); from scratch 88-92 min per corner with 2 workers each, the three corners at once on the shared 8-core machine |
+| `make lib` | `characterization/char.py`: ngspice on the extracted netlists, every arc, typ/slow/fast: 7x7 slew x load for every state of a pin pair with at most two sensitizing states and for the first state per sense of the others, whose other states are derived from a 3x2 sub-grid plus two validation points (a state that misses one by more than 5 % gets its own 7x7 grid), in parallel (`NT_JOBS`, default every core; one line per cell) -> `views/lib/nibbletree_*.lib`; the writer splits an input edge's internal energy among the outputs that toggle (OpenSTA adds every toggling output: counted once) and merges `when` states whose tables agree within 5 % (header states both rules and the capacitance/leakage conventions); from scratch 88-92 min per corner with 2 workers each, the three corners at once on the shared 8-core machine |
 | `make conventions` | `docs/conventions.md`: our pin-capacitance and leakage methods applied to the kit's own cells beside its Liberty, and the variant that reproduces the kit's numbers (what a fair comparison divides by); the datasheets quote it |
 | `make lef` | `views/lef/make_lef.py`: LEF from the GDS (site, pins, OBS, antenna areas; one line per cell) + tracks |
 | `make verilog` | `views/verilog/nibbletree.v` from the cell table and the typ Liberty |
@@ -52,7 +53,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 - `verification/` — `drc/`, `lvs/`, `template/`, `kitxor/`, `pex/`, `sim/`, `mutations/` (damaged copies each check must catch); `gates.py`, the registry of every gate and the tests that prove it fails just past its limit.
 - `flow/` — shared paths and helpers, report generator.
 - `demo/` — the demonstrator: multiplier generator, ORFS platform sources (`platform/`), runner (`run_demo.py`), critical-path SPICE (`pathsim.py`).
-- `tests/` — pytest suite; inputs we write in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+- `tests/` — pytest suite; the files its tests read (hand-written cases, an excerpt of a committed Liberty) are in `tests/cases/`.
 
 - `compressors/` — the 4-2 compressors: logic readings (`logic.py`, proven on all 32 vectors), recipes, rows, the bench (`bench.py`).
 
@@ -62,9 +63,9 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 |---|---|---|---|---|
 | `nt_c42cfa_1` | two cascaded mirror full adders | 56 | yes (demo default, fastest) | |
 | `nt_c42xm3_1` | XOR/XNOR + MUX, 3 XOR levels | 60 | yes | static XOR2 levels (6 T pass pairs regenerated too slowly at slow) |
-| `nt_c42x2_1` | review's equations (2)-(4), 2 XOR levels | 62 | yes | level 1 pass XOR/XNOR pairs with feedback, level 2 static, muxes restored: the paper's non-full-swing gates fail the slow corner even as a schematic |
+| `nt_c42x2_1` | *Analysis and Design of High Speed 4-2 Compressor in CMOS Technology for High Speed Multipliers*, section 3, equations (2)-(4), 2 XOR levels | 62 | yes | level 1 pass XOR/XNOR pairs with feedback, level 2 static, muxes restored: that paper's non-full-swing gates (section 3, Fig. 10) fail the slow corner even as a schematic |
 | `nt_c42p48_1` | the 28 T pass-logic form without inverters, made full swing | 48 | green in every check, no Liberty | its C/CO are TG muxes straight from the inputs: at slow input slews their output transition falls as the load grows (X3->CO at 1.5 ns: 1.492 -> 1.461 ns from 0.5 to 80 fF, physical), which the Liberty check (grows with load) rejects, so it is not offered to the placer |
-| `nt_c42p28_1` | the 28 T pass-logic form as published | 28 | no: **flagged** | 2 T pass muxes pass weak levels (C 0.77 V for a 1 at typ); kept as the measured reference |
+| `nt_c42p28_1` | the 28 T pass-logic form as published in *Low Power CMOS Pass Logic 4-2 Compressor for High-Speed Multiplication*, section IV, Fig. 6 | 28 | no: **flagged** | 2 T pass muxes pass weak levels (C 0.77 V for a 1 at typ); kept as the measured reference |
 | `nt_c42p28r_1` | p28 + restoring inverters | 36 | no | red at slow (chained 6 T pairs) |
 
 Every row meets X1+X2+X3+X4+Cin = Sum + 2(Carry+Cout) with Cout independent of Cin on its Verilog model (all 32

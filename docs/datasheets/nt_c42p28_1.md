@@ -4,7 +4,7 @@
 
 Function: S = (X1 ^ X2 ^ X3 ^ X4) ^ CI, C = (X1 ^ X2 ^ X3 ^ X4) ? CI : X4, CO = (X1 ^ X2) ? X3 : X1. Topology: 28 T pass logic, no inverters.
 
-Why: The 28 T pass-logic reference as published: four 6 T XOR/XNOR pairs and two 2 T pass muxes without inverters. FLAGGED, not for the library: CO and C come through a single nMOS (weak high) or pMOS (weak low) and miss the library's 0.8/0.2 VDD levels at 1.2 V already (C 0.77 V for a 1 at typ); at slow the chained pairs (pair 3 fed by pairs 1, 2, pair 4 by pair 3) regenerate too slowly and S reads wrong (docs/compressors.md). nt_c42p28r_1 is the restored variant.
+Why: The 28 T compressor of Low Power CMOS Pass Logic 4-2 Compressor for High-Speed Multiplication (section IV, Fig. 6) as published: four 6 T XOR/XNOR pairs and two 2 T pass muxes without inverters. FLAGGED, not for the library: CO and C come through a single nMOS (weak high) or pMOS (weak low) and miss the library's 0.8/0.2 VDD levels at 1.2 V already (C 0.77 V for a 1 at typ); at slow the chained pairs (pair 3 fed by pairs 1, 2, pair 4 by pair 3) regenerate too slowly and S reads wrong (docs/compressors.md). nt_c42p28r_1 is the restored variant.
 
 ![layout of nt_c42p28_1](../img/cells/nt_c42p28_1.png)
 

@@ -4,7 +4,7 @@
 
 Function: S = (X1 ^ X2 ^ X3 ^ X4) ^ CI, C = (X1 ^ X2 ^ X3 ^ X4) ? CI : X4, CO = (X1 ^ X2) ? X3 : X1. Topology: 28 T pass logic + restoring output inverters.
 
-Why: nt_c42p28_1 with restoring output stages: each 2 T pass-mux node drives two inverters (restore, drive), 36 T; S already comes restored from the last XOR pair's feedback. Green at typ; RED at slow: the chained 6 T pairs (h3 from h1/h2, S from h3) regenerate in more than a hold of 2 ns once extracted (S 0.56 V for a 0, h3n stuck near 0.5 V), the same failure that made nt_c42xm3_1 and nt_c42x2_1 drop pass pairs at their later levels; giving this cell static later levels would make it one of those. Studied at schematic level with 3 fF on every internal node at slow (session 4): the 6 T pairs fail (S 0.04 V for a 1: the pair's latch holds the old state, nothing drives h1 low at X1 = X2 = 1 but its keeper); TG muxes on h/hn fix C and CO; 10 T pairs (the 6 T pair plus a series nMOS pull-down of the XOR and a series pMOS pull-up of the XNOR: every state driven, no inverter) pass all 1025 vectors at slow even with 6 fF (worst high 0.88 V), 48 T in all, but no piece order of those pieces routes in the six Metal1 channel tracks of one row (compressors/search.py, 6 x 400 s); other piece forms do: nt_c42p48_1.
+Why: nt_c42p28_1 with restoring output stages: each 2 T pass-mux node drives two inverters (restore, drive), 36 T; S already comes restored from the last XOR pair's feedback. Green at typ; RED at slow: the chained 6 T pairs (h3 from h1/h2, S from h3) regenerate in more than a hold of 2 ns once extracted (S 0.56 V for a 0, h3n stuck near 0.5 V), the same failure that made nt_c42xm3_1 and nt_c42x2_1 drop pass pairs at their later levels; giving this cell static later levels would make it one of those. Studied at schematic level with 3 fF on every internal node at slow: the 6 T pairs fail (S 0.04 V for a 1: the pair's latch holds the old state, nothing drives h1 low at X1 = X2 = 1 but its keeper); TG muxes on h/hn fix C and CO; 10 T pairs (the 6 T pair plus a series nMOS pull-down of the XOR and a series pMOS pull-up of the XNOR: every state driven, no inverter) pass all 1025 vectors at slow even with 6 fF (worst high 0.88 V), 48 T in all, but no piece order of those pieces routes in the six Metal1 channel tracks of one row (compressors/search.py, 6 x 400 s); other piece forms do: nt_c42p48_1.
 
 ![layout of nt_c42p28r_1](../img/cells/nt_c42p28r_1.png)
 
