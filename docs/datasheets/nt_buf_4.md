@@ -1,5 +1,7 @@
 # nt_buf_4
 
+Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+
 Function: X = A. Kind: core, drive 4.
 
 Nearest kit cell: **sg13g2_buf_4** (sg13g2_stdcell).

@@ -1,5 +1,7 @@
 # nt_c42xm3_1
 
+Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+
 Function: S = (X1 ^ X2 ^ X3 ^ X4) ^ CI, C = (X1 ^ X2 ^ X3 ^ X4) ? CI : X4, CO = (X1 ^ X2) ? X3 : X1. Kind: core, drive 1.
 
 The kit has no single cell for this function; a netlist would use sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 + sg13g2_mux2_1 (area and transistors summed below; no timing comparison).

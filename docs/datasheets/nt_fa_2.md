@@ -1,5 +1,7 @@
 # nt_fa_2
 
+Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+
 Function: S = A ^ B ^ CI, CO = A & B | CI & (A | B). Kind: core, drive 2.
 
 The kit has no single cell for this function; a netlist would use sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_2 (area and transistors summed below; no timing comparison).

@@ -1,5 +1,7 @@
 # nt_inv_2
 
+Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+
 Function: Y = ~A. Kind: core, drive 2.
 
 Nearest kit cell: **sg13g2_inv_2** (sg13g2_stdcell).

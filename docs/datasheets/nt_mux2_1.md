@@ -1,5 +1,7 @@
 # nt_mux2_1
 
+Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+
 Function: X = S ? A1 : A0. Kind: core, drive 1.
 
 Nearest kit cell: **sg13g2_mux2_1** (sg13g2_stdcell).

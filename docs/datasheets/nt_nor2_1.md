@@ -1,5 +1,7 @@
 # nt_nor2_1
 
+Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+
 Function: Y = ~(A | B). Kind: core, drive 1.
 
 Nearest kit cell: **sg13g2_nor2_1** (sg13g2_stdcell).

@@ -1,5 +1,7 @@
 # nt_tap
 
+Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+
 Function: -. Kind: tap, drive -.
 
 No kit counterpart.

@@ -1,5 +1,7 @@
 # nt_tielo
 
+Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+
 Function: L_LO = 0. Kind: tie, drive -.
 
 Nearest kit cell: **sg13g2_tielo** (sg13g2_stdcell).
