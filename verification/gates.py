@@ -238,6 +238,12 @@ GATES = [
        "verification/template/template.drc R1",
        "nt_inv_1 redrawn by its Inverter PCell with rail_w 0.01 um under RAIL_W (verification/mutations/mutate.py rail) "
        "fails R1", f"{MUT}::test_rail_parameter_under_template_caught_by_template_deck"),
+    # --- provenance of the generated pages
+    _g("provenance line on every generated page", "`Made by `COMMAND` at commit HASH, YYYY-MM-DD HH:MM UTC[; note].` "
+       "within the first 5 lines (flow/common.py PROVENANCE_RE, PROVENANCE_LINES)", "flow/common.py page_provenance",
+       "each page with its line removed or pushed below line 5 fails; a garbled line (no hash, a short hash, no date "
+       "or time, command unquoted) fails", "tests/test_provenance.py::test_every_generated_page_carries_the_line",
+       "tests/test_provenance.py::test_page_without_the_line_fails", "tests/test_provenance.py::test_garbled_line_fails"),
 ]
 
 

@@ -1,5 +1,7 @@
 # nt_c42p28r_1 (study cell: not green (see its row), not in the library)
 
+Made by `make compressors` at commit 7faab81, 2026-12-17 02:44 UTC; recorded afterwards from git log: the commit that committed this page and its date (the run wrote no line) (NT_JOBS=2); since then its Why line was edited by hand to the words compressors/rows.py now holds.
+
 **FLAGGED: outputs not full swing at 1.2 V** (library thresholds 0.8/0.2 VDD; first failing sample slow: S=0.564 V want 0 at vector 00110). Not for use as a library cell.
 
 Function: S = (X1 ^ X2 ^ X3 ^ X4) ^ CI, C = (X1 ^ X2 ^ X3 ^ X4) ? CI : X4, CO = (X1 ^ X2) ? X3 : X1. Topology: 28 T pass logic + restoring output inverters.

@@ -1,5 +1,7 @@
 # nt_c42p48_1 (study cell: green in every library check, not in the library table (no Liberty: see its row))
 
+Made by `make compressors` at commit 7faab81, 2026-12-17 02:44 UTC; recorded afterwards from git log: the commit that committed this page and its date (the run wrote no line) (NT_JOBS=2).
+
 Outputs full swing at typ and slow (every node below).
 
 Function: S = (X1 ^ X2 ^ X3 ^ X4) ^ CI, C = (X1 ^ X2 ^ X3 ^ X4) ? CI : X4, CO = (X1 ^ X2) ? X3 : X1. Topology: pass logic, no inverters, full swing (10 T pairs, TG muxes).
