@@ -167,19 +167,23 @@ def _width_cases(side):
     return out
 
 
-@pytest.mark.parametrize("name,par,fixed,hi,value", _width_cases("out"))
-def test_width_one_grid_step_past_each_end_raises(layout, name, par, fixed, hi, value):
-    params = dict(fixed, **{par: f"{value}u"})
+def assert_refused(layout, name, params, par, value, lo, hi, drawn="Activ"):
+    """check() raises a ParamError naming par=value and the range lo .. hi; through the Library API the same
+    error text sits on the cell and nothing of layer `drawn` is drawn."""
     with pytest.raises(P.ParamError) as ei:
         L.check(name, params)
     msg = str(ei.value)
     assert f"{par}={value} um" in msg, f"message does not name {par}={value}: {msg!r}"
-    assert f"{W_LO} .. {hi} um" in msg, f"message does not give the range {W_LO} .. {hi}: {msg!r}"
-    # the same through the Library API: the error text on the cell, no devices drawn
+    assert f"{lo} .. {hi} um" in msg, f"message does not give the range {lo} .. {hi}: {msg!r}"
     cell = layout.create_cell(name, L.LIB_NAME, params)
     shown = L.pcell_error(layout, cell)
     assert shown is not None and "ParamError" in shown and f"{par}={value} um" in shown, shown
-    assert count(layout, cell, "Activ") == 0
+    assert count(layout, cell, drawn) == 0
+
+
+@pytest.mark.parametrize("name,par,fixed,hi,value", _width_cases("out"))
+def test_width_one_grid_step_past_each_end_raises(layout, name, par, fixed, hi, value):
+    assert_refused(layout, name, dict(fixed, **{par: f"{value}u"}), par, value, W_LO, hi)
 
 
 @pytest.mark.parametrize("name,par,fixed,hi,value", _width_cases("in"))
@@ -288,16 +292,7 @@ def rail_heights(layout, cell):
 @pytest.mark.parametrize("end", ["min", "max"])
 def test_rail_width_one_step_past_each_end_raises(layout, name, end):
     value = round(T.RAIL_W_MIN - RAIL_STEP if end == "min" else T.RAIL_W_MAX + RAIL_STEP, 3)
-    params = {"rail_w": f"{value}u"}
-    with pytest.raises(P.ParamError) as ei:
-        L.check(name, params)
-    msg = str(ei.value)
-    assert f"rail_w={value} um" in msg, f"message does not name rail_w={value}: {msg!r}"
-    assert f"{T.RAIL_W_MIN} .. {T.RAIL_W_MAX} um" in msg, f"message does not give the range: {msg!r}"
-    cell = layout.create_cell(name, L.LIB_NAME, params)
-    shown = L.pcell_error(layout, cell)
-    assert shown is not None and "ParamError" in shown and f"rail_w={value} um" in shown, shown
-    assert count(layout, cell, "Metal1") == 0
+    assert_refused(layout, name, {"rail_w": f"{value}u"}, "rail_w", value, T.RAIL_W_MIN, T.RAIL_W_MAX, "Metal1")
 
 
 @pytest.mark.parametrize("name", ALL_PCELLS)
