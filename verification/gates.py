@@ -1,4 +1,5 @@
-"""Every gate of the library and the tests that prove it fails just past its limit (and passes just inside).
+"""The gates registered so far (not yet every gate of the library) and the tests that prove each fails just past its
+limit (and passes just inside).
 
 One row per gate side: the gate, its limit (read from tech/signoff.py or tech/template.py, never typed
 twice), the check that applies it, the side or kind proven, and the test(s) by file::function.

@@ -50,7 +50,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 - `pcells/` — `gatematrix.py` (layout engine), `primitives.py` (primitive recipes), `library.py` (KLayout PCell library "NibbleTree", see `pcells/README.md`).
 - `cells/celltable.py` — the cell table (name, function, pins, drive, recipe, nearest kit cell); `cells/build.py` assembles it.
 - `cdl/` — hand-written reference netlists, one per cell.
-- `verification/` — `drc/`, `lvs/`, `template/`, `kitxor/`, `pex/`, `sim/`, `mutations/` (damaged copies each check must catch); `gates.py`, the registry of every gate and the tests that prove it fails just past its limit.
+- `verification/` — `drc/`, `lvs/`, `template/`, `kitxor/`, `pex/`, `sim/`, `mutations/` (damaged copies each check must catch); `gates.py`, the registry of the gates registered so far and the tests that prove each fails just past its limit.
 - `flow/` — shared paths and helpers, report generator.
 - `demo/` — the demonstrator: multiplier generator, ORFS platform sources (`platform/`), runner (`run_demo.py`), critical-path SPICE (`pathsim.py`).
 - `tests/` — pytest suite; the files its tests read (hand-written cases, an excerpt of a committed Liberty) are in `tests/cases/`.
