@@ -104,6 +104,6 @@ def test_a_generator_writes_the_line_of_its_run(tmp_path):
 
 
 @pytest.mark.parametrize("script", GENERATORS)
-def test_every_generator_calls_the_helper(script):
+def test_every_generator_calls_common_provenance(script):
     with open(os.path.join(ROOT, script)) as f:
         assert "C.provenance(" in f.read(), f"{script} does not write the provenance line (common.provenance)"
