@@ -154,3 +154,10 @@ def get(name):
     if name not in BY_NAME:
         raise KeyError(f"unknown cell name {name!r}; known cells: {', '.join(sorted(BY_NAME))}")
     return BY_NAME[name]
+
+
+def ports(name):
+    """The cell's port order: outputs, inputs, VDD, VSS (CDL .subckt line, LEF, Verilog, every netlist that
+    instantiates the cell by position)."""
+    r = get(name)
+    return list(r["outputs"]) + list(r["inputs"]) + ["VDD", "VSS"]

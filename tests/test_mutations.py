@@ -9,8 +9,11 @@ import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 PY = sys.executable
-sys.path[:0] = [os.path.join(ROOT, "verification", "drc"), os.path.join(ROOT, "tech")]
+sys.path[:0] = [os.path.join(ROOT, "verification", "drc"), os.path.join(ROOT, "verification", "lvs"),
+                os.path.join(ROOT, "tech"), os.path.join(ROOT, "cells")]
+import celltable  # noqa: E402
 import run_drc  # noqa: E402
+import run_lvs  # noqa: E402
 import template as T  # noqa: E402
 
 
@@ -213,6 +216,43 @@ def test_hand_cdl_width_one_grid_step_off_caught_by_lvs(tmp_path, library_build,
         assert f"W={float(w[:-1]):.4g}" in v["summary"] and "W=0.74 " in v["summary"], v["summary"]
     else:
         assert r.returncode == 0 and v["verdict"] == "pass", v["summary"]
+
+
+# Two ports of a .subckt line exchanged in a copy of cdl/ (the devices untouched): the cells are not symmetric
+# in these pins, so the kit LVS of ALONE_<cell> (ports and X0 in the cell table's order) must not match. None:
+# the unchanged copy matches.
+PORT_SWAPS = [("nt_mux2_1", "A0", "A1"), ("nt_fa_1", "A", "CI"), ("nt_fa_1", "S", "CO"), ("nt_mux2_1", None, None)]
+
+
+@pytest.mark.parametrize("cell,a,b", PORT_SWAPS)
+def test_hand_cdl_ports_swapped_caught_by_lvs(tmp_path, library_build, cell, a, b):
+    line = ".SUBCKT " + " ".join([cell] + celltable.ports(cell))
+    if a:
+        swapped = [b if p == a else a if p == b else p for p in celltable.ports(cell)]
+        cdl = cdl_with(tmp_path, cell, line + "\n", ".SUBCKT " + " ".join([cell] + swapped) + "\n")
+    else:
+        cdl = cdl_with(tmp_path, cell, line + "\n", line + "\n")
+    r = lvs_with_cdl(tmp_path, library_build["arrays"], cell, cdl)
+    v = verdict(tmp_path, "lvs", cell)
+    print(f"{cell} ports {a}/{b} exchanged in the hand CDL:", v["summary"])
+    if a:
+        assert r.returncode != 0 and v["verdict"] == "FAIL"
+        assert f"Port mismatch '{a}' vs. '{b}'" in v["summary"], v["summary"]
+    else:
+        assert r.returncode == 0 and v["verdict"] == "pass", v["summary"]
+
+
+def test_lvs_wrapper_takes_the_table_port_order(tmp_path):
+    """ALONE_<cell>'s ports and its X0 instance follow the cell table, whatever the hand CDL's .subckt line says."""
+    cdl = cdl_with(tmp_path, "nt_mux2_1", ".SUBCKT nt_mux2_1 X A0 A1 S ", ".SUBCKT nt_mux2_1 X A1 A0 S ")
+    out = tmp_path / "ALONE.cdl"
+    run_lvs.wrapper_cdl("nt_mux2_1", str(cdl), str(out))
+    lines = out.read_text().splitlines()
+    want = " ".join(celltable.ports("nt_mux2_1"))
+    assert want == "X A0 A1 S VDD VSS"
+    assert f".SUBCKT ALONE_nt_mux2_1 {want}" in lines and f"X0 {want} nt_mux2_1" in lines
+    run_lvs.wrapper_cdl("nt_fill_1", str(cdl), str(out))
+    assert "X0 VDD VSS nt_fill_1" in out.read_text().splitlines()
 
 
 @pytest.mark.parametrize("delta", [GRID, -GRID])

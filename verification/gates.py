@@ -225,6 +225,11 @@ GATES = [
     _g("no release while a figure is unmet", "docs/unmet.md holds no row", "flow/release.py",
        "a row refuses, an empty list packs", "tests/test_unmet.py::test_release_refused_while_the_list_holds_a_row",
        "tests/test_unmet.py::test_release_packs_the_library_when_nothing_is_unmet"),
+    # --- LVS port order (the wrapper's ports and X0 follow the cell table, not the hand CDL's .subckt line)
+    _g("kit LVS port order", "the hand CDL's .subckt ports in the cell table's order (outputs, inputs, VDD, VSS)",
+       "verification/lvs/run_lvs.py wrapper_cdl, verdict_from_lvsdb (the lvsdb's comparison log)",
+       "two ports exchanged in a copy of cdl/ (nt_mux2_1 A0/A1, nt_fa_1 A/CI and S/CO) fail; the unchanged copy passes",
+       f"{MUT}::test_hand_cdl_ports_swapped_caught_by_lvs", f"{MUT}::test_lvs_wrapper_takes_the_table_port_order"),
 ]
 
 

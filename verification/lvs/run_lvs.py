@@ -1,11 +1,12 @@
 """Kit LVS (run_lvs.py) of each cell placed between two tap cells against its hand-written CDL
-(cdl/<cell>.cdl) wrapped in a top subckt. The verdict is read from the .lvsdb cross-reference,
+(cdl/<cell>.cdl) wrapped in a top subckt with the cell table's port order. The verdict is read from the .lvsdb cross-reference,
 never from the exit code (the kit runner exits 0 on a mismatch).
 
 usage: python3 verification/lvs/run_lvs.py ARRAYS.gds [cell ...]   -> build/verdicts/lvs/*.json
 env NT_CDL_DIR overrides the CDL folder (used by the mutation tests).
 """
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -14,9 +15,14 @@ import common as C  # noqa: E402
 
 
 def wrapper_cdl(cell, cdl_dir, out):
+    """ALONE_<cell>: the hand CDL of the cell (and of nt_tap, nt_inv_1) and a top subckt placing it between two
+    taps. Ports and the X0 instance take the cell table's order (outputs, inputs, VDD, VSS: the order of the
+    LEF, the Verilog and every netlist that instantiates the cell by position), never the hand CDL's own
+    .subckt line: a .subckt line whose order differs from the table joins the wrapper's pins to other nets of
+    the cell, and the kit LVS no longer matches the layout."""
     import celltable
     src = os.path.join(cdl_dir, cell + ".cdl")
-    ports = C.cdl_ports(src, cell)
+    ports = celltable.ports(cell)
     texts = [open(src).read()]
     for extra in ("nt_tap", "nt_inv_1"):
         if extra != cell:
@@ -30,6 +36,22 @@ def wrapper_cdl(cell, cdl_dir, out):
         else:
             f.write(f".SUBCKT ALONE_{cell} {' '.join(ports)}\nXT0 VDD VSS nt_tap\nX0 {' '.join(ports)} {cell}\n"
                     f"XT1 VDD VSS nt_tap\n.ENDS\n")
+
+
+_XREF = re.compile(r"^(?:Z|xref)\($", re.M)      # the cross-reference part of an lvsdb (short or long keys)
+_ERROR = re.compile(r"\b(?:M|entry)\(\s*(?:E|error)\b[^'()]*\(\s*'((?:[^'\\]|\\.)*)'")
+
+
+def lvsdb_errors(path):
+    """Error entries of the comparison log kept in an lvsdb's cross-reference part (the kit deck's strict
+    top-port check writes 'Port mismatch ..' there while every circuit pair still matches; the klayout
+    module reads no such entry back, so they are taken from the file: `M(E B('..'))`, long keys
+    `entry(error description('..'))`)."""
+    text = open(path, errors="replace").read()
+    m = _XREF.search(text)
+    if not m:
+        return []
+    return [re.sub(r"\\(.)", r"\1", e) for e in _ERROR.findall(text, m.end())]
 
 
 def verdict_from_lvsdb(path):
@@ -51,8 +73,12 @@ def verdict_from_lvsdb(path):
                         if d.status() != db.NetlistCrossReference.Match]
     if pairs == 0:
         return False, "no circuit pairs"
+    errors = lvsdb_errors(path)
+    if errors and not bad:
+        return False, "circuits match but the comparison logs errors: " + "; ".join(errors[:6])
     return not bad, ("match" if not bad else "mismatch " + ", ".join(bad) +
-                     (f"; devices: {'; '.join(devices[:6])}" if devices else ""))
+                     (f"; devices: {'; '.join(devices[:6])}" if devices else "") +
+                     (f"; log: {'; '.join(errors[:6])}" if errors else ""))
 
 
 def device_pair(d):
