@@ -6,7 +6,8 @@ build/compressors/bench/*.json, so the document can be rewritten from what has r
 
 Every simulation uses the Magic R+C netlists of build/pex (the cells between two taps, as
 verification/pex/run_pex.py writes them), the kit corners of verification/sim/run_sim.py
-(typ: mos_tt 1.2 V 25 C, slow: mos_ss 1.08 V 125 C) and ngspice with the kit's .spiceinit.
+(typ: mos_tt 1.2 V 25 C, slow: mos_ss 1.08 V 125 C) and ngspice with the kit's .spiceinit (C.NGSPICE_INIT:
+also one thread per run).
 
   levels  every one of the 32 vectors in Gray order (CI is the low bit, so each X1..X4 vector is seen
           with CI = 0 and CI = 1 one after the other), HOLD each, on a netlist extracted with every

@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 for sub in ("tech", "pcells", "cells", "flow"):
@@ -23,7 +24,12 @@ KIT_SPICE = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spic
 KIT_LIB_DIR = os.path.join(KIT, "libs.ref/sg13g2_stdcell/lib")
 KIT_VERILOG = [os.path.join(KIT, "libs.ref/sg13g2_stdcell/verilog", f) for f in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
 MAGICRC = os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.magicrc")
-NGSPICE_INIT = os.path.join(KIT, "libs.tech/ngspice/.spiceinit")
+KIT_NGSPICE_INIT = os.path.join(KIT, "libs.tech/ngspice/.spiceinit")
+# C.NGSPICE_INIT (module __getattr__ below): the project's ngspice init file, BUILD/ngspice/spiceinit = the kit's
+# .spiceinit + NGSPICE_INIT_EXTRA. Every runner copies it as .spiceinit into its run folder.
+NGSPICE_INIT_EXTRA = ["* nibbletree: one thread per ngspice run. ngspice built with OpenMP sets its own thread",
+                      "* count from this variable (2 when it is unset, whatever OMP_NUM_THREADS says).",
+                      "set num_threads=1"]
 KIT_PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")   # has klayout, docopt, pandas for run_*.py
 CDL_DIR = os.path.join(ROOT, "cdl")
 
@@ -35,8 +41,41 @@ def jobs():
 
 def spice_env():
     """Environment of an ngspice run: the kit's .spiceinit needs PDK; OpenMP threads of ngspice
-    spin (10-40x slower next to other jobs) unless passive and single."""
+    spin (10-40x slower next to other jobs) unless passive and single. The thread count itself is set
+    by the init file (NGSPICE_INIT: `set num_threads=1`): ngspice overrides OMP_NUM_THREADS with it."""
     return dict(os.environ, PDK=KIT_NAME, PDK_ROOT=PDK_ROOT, OMP_WAIT_POLICY="passive", OMP_NUM_THREADS="1")
+
+
+def ngspice_init():
+    """Path of the project's ngspice init file (BUILD/ngspice/spiceinit): the kit's .spiceinit followed by
+    NGSPICE_INIT_EXTRA, written atomically (a temporary file renamed over it) when missing or different. A
+    missing kit or kit .spiceinit stops the run naming it."""
+    with open(need_file(KIT_NGSPICE_INIT, "kit ngspice .spiceinit")) as f:
+        kit = f.read()
+    text = kit + ("" if kit.endswith("\n") else "\n") + "\n".join(NGSPICE_INIT_EXTRA) + "\n"
+    d = os.path.join(BUILD, "ngspice")
+    path = os.path.join(d, "spiceinit")
+    try:
+        with open(path) as f:
+            if f.read() == text:
+                return path
+    except FileNotFoundError:
+        pass
+    os.makedirs(d, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=d, prefix=".spiceinit.")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.chmod(tmp, 0o644)
+    os.replace(tmp, path)
+    return path
+
+
+def __getattr__(name):
+    """C.NGSPICE_INIT is ngspice_init(): written (or checked) on each use, so that no runner copies a stale or
+    missing file, and a run without the kit stops naming it."""
+    if name == "NGSPICE_INIT":
+        return ngspice_init()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 class ToolMissing(SystemExit):

@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "views"))
 # (NT_JOBS: per-cell stages, ngspice runs) gets one worker, so workers x pools never exceed the cores.
 if os.environ.get("PYTEST_XDIST_WORKER"):
     os.environ["NT_JOBS"] = "1"
-os.environ["OMP_NUM_THREADS"] = "1"          # one thread per ngspice run, everywhere
+os.environ["OMP_NUM_THREADS"] = "1"          # ngspice takes its thread count from C.NGSPICE_INIT (num_threads=1)
 os.environ["OMP_WAIT_POLICY"] = "passive"
 
 

@@ -230,6 +230,15 @@ GATES = [
        "verification/lvs/run_lvs.py wrapper_cdl, verdict_from_lvsdb (the lvsdb's comparison log)",
        "two ports exchanged in a copy of cdl/ (nt_mux2_1 A0/A1, nt_fa_1 A/CI and S/CO) fail; the unchanged copy passes",
        f"{MUT}::test_hand_cdl_ports_swapped_caught_by_lvs", f"{MUT}::test_lvs_wrapper_takes_the_table_port_order"),
+    # --- one thread per ngspice run (flow/common.py NGSPICE_INIT: the kit's .spiceinit + set num_threads=1)
+    _g("ngspice threads per run", "1 (ngspice's Threads count in /proc, reported by the deck itself)",
+       "flow/common.py ngspice_init; every runner copies C.NGSPICE_INIT as .spiceinit",
+       "the kit's .spiceinit alone (setting removed) reads 2 threads; the project's reads 1 through "
+       "characterization/spice.py, lcsim.py and block_power.py; a launcher without the file fails the scan",
+       "tests/test_ngspice_threads.py::test_probe_sees_the_setting",
+       "tests/test_ngspice_threads.py::test_ngspice_run_reads_one_thread",
+       "tests/test_ngspice_threads.py::test_every_ngspice_launch_copies_the_project_init_file",
+       "tests/test_ngspice_threads.py::test_init_file_is_the_kits_plus_one_thread"),
 ]
 
 

@@ -54,7 +54,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path[:0] = [os.path.join(ROOT, "flow"), os.path.join(ROOT, "tech")]
-import common as C  # noqa: E402   (paths, spice_env: one OpenMP thread per ngspice run)
+import common as C  # noqa: E402   (paths, NGSPICE_INIT and spice_env: one thread per ngspice run)
 import signoff as S  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "verification", "pex"))
 from run_pex import subckt_ports  # noqa: E402   (name and port order of an extracted netlist's .subckt)
@@ -401,7 +401,7 @@ def driver_pins(netlist, spef, delim):
 
 
 def run_ngspice(text, d, raw=False):
-    """ngspice -b in D (the kit's .spiceinit, one OpenMP thread), with RAW the saved vectors in D/block.raw:
+    """ngspice -b in D (C.NGSPICE_INIT: the kit's .spiceinit and one thread), with RAW the saved vectors in D/block.raw:
     (rc, log text, wall s, cpu s)."""
     os.makedirs(d, exist_ok=True)
     C.need_file(C.NGSPICE_INIT, "the kit's ngspice init file")

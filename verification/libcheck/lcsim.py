@@ -85,7 +85,8 @@ def read_raw(path):
 
 
 def ngspice(deck, workdir):
-    """ngspice -b deck in workdir (the kit's .spiceinit beside it, one thread); -> (rc, log text, CPU s)."""
+    """ngspice -b deck in workdir (the project's init file C.NGSPICE_INIT as .spiceinit beside it: the kit's
+    .spiceinit and one thread); -> (rc, log text, CPU s)."""
     C.need_tool("ngspice")
     os.makedirs(workdir, exist_ok=True)
     shutil.copyfile(C.need_file(C.NGSPICE_INIT, "kit ngspice .spiceinit"), os.path.join(workdir, ".spiceinit"))
