@@ -30,8 +30,8 @@ TOL = S.DATASHEET_FIGURE_TOL
 @pytest.fixture(scope="session")
 def rederived(library_build, tmp_path_factory):
     """The CLI on the committed pages: its output, exit code and the saved re-simulation. Run once per test
-    session: under xdist the first worker to get here simulates (in the session's shared temporary folder,
-    under a lock) and the others read what it saved."""
+    session: under xdist the first worker to get here simulates (in its own folder; a lock in the session's
+    shared temporary folder) and the others read the result it published and what it saved."""
     pb = testbuild.pex_build(library_build)
     res = testbuild.run_once(tmp_path_factory, "datasheet_figures", [SCRIPT, "--build", pb["build"], "--work",
                              "{dir}/work", "--save", "{dir}/measured.json"], pb["env"])

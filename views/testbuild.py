@@ -39,20 +39,24 @@ def pex_build(library_build):
 
 def run_once(tmp_path_factory, name, argv, env):
     """dict(rc, out, err, dir) of `argv` (a python script and its arguments, run in ROOT) run ONCE per test
-    session: under xdist the first worker to get here runs it in the session's shared temporary folder
-    <base>/<name> (under a lock) and the others read what it printed; the script may write into `dir`, which
-    argv names as the placeholder {dir}."""
+    session, in a run folder of the worker that runs it. Under xdist the first worker to get here (a lock in
+    the session's shared temporary folder) runs it in <its own basetemp>/<name> (argv names that folder as the
+    placeholder {dir}; the script may write there) and then publishes rc, out, err and that folder in the result
+    file <session>/<name>.json (written whole, then renamed); every other worker only reads that result and the
+    finished folder, never runs anything or writes there. One run folder per worker, one run per session."""
     import fcntl
     import json
-    root = tmp_path_factory.getbasetemp()
-    if os.environ.get("PYTEST_XDIST_WORKER"):
-        root = root.parent                       # this session's folder, shared by its workers
-    d = root / name
-    with open(root / f"{name}.lock", "w") as lock:
+    own = tmp_path_factory.getbasetemp()        # this worker's own folder (under xdist <session>/popen-gwN)
+    shared = own.parent if os.environ.get("PYTEST_XDIST_WORKER") else own
+    result = shared / f"{name}.json"
+    with open(shared / f"{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (d / "result.json").exists():
-            d.mkdir(exist_ok=True)
+        if not result.exists():
+            d = own / name
+            d.mkdir()
             r = subprocess.run([PY] + [a.replace("{dir}", str(d)) for a in argv], cwd=ROOT, env=env,
                                capture_output=True, text=True)
-            (d / "result.json").write_text(json.dumps(dict(rc=r.returncode, out=r.stdout, err=r.stderr)))
-    return dict(json.loads((d / "result.json").read_text()), dir=str(d))
+            tmp = shared / f"{name}.json.{os.getpid()}"
+            tmp.write_text(json.dumps(dict(rc=r.returncode, out=r.stdout, err=r.stderr, dir=str(d))))
+            os.replace(tmp, result)
+    return json.loads(result.read_text())
