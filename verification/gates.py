@@ -313,6 +313,20 @@ GATES = [
        "each page with its line removed or pushed below line 5 fails; a garbled line (no hash, a short hash, no date "
        "or time, command unquoted) fails", "tests/test_provenance.py::test_every_generated_page_carries_the_line",
        "tests/test_provenance.py::test_page_without_the_line_fails", "tests/test_provenance.py::test_garbled_line_fails"),
+    # --- LVS port order (the wrapper's ports and X0 follow the cell table, not the hand CDL's .subckt line)
+    _g("kit LVS port order", "the hand CDL's .subckt ports in the cell table's order (outputs, inputs, VDD, VSS)",
+       "verification/lvs/run_lvs.py wrapper_cdl, verdict_from_lvsdb (the lvsdb's comparison log)",
+       "two ports exchanged in a copy of cdl/ (nt_mux2_1 A0/A1, nt_fa_1 A/CI and S/CO) fail; the unchanged copy passes",
+       f"{MUT}::test_hand_cdl_ports_swapped_caught_by_lvs", f"{MUT}::test_lvs_wrapper_takes_the_table_port_order"),
+    # --- one thread per ngspice run (flow/common.py NGSPICE_INIT: the kit's .spiceinit + set num_threads=1)
+    _g("ngspice threads per run", "1 (ngspice's Threads count in /proc, reported by the deck itself)",
+       "flow/common.py ngspice_init; every runner copies C.NGSPICE_INIT as .spiceinit",
+       "the kit's .spiceinit alone (setting removed) reads 2 threads; the project's reads 1 through "
+       "characterization/spice.py, lcsim.py and block_power.py; a launcher without the file fails the scan",
+       "tests/test_ngspice_threads.py::test_probe_sees_the_setting",
+       "tests/test_ngspice_threads.py::test_ngspice_run_reads_one_thread",
+       "tests/test_ngspice_threads.py::test_every_ngspice_launch_copies_the_project_init_file",
+       "tests/test_ngspice_threads.py::test_init_file_is_the_kits_plus_one_thread"),
 ]
 
 
