@@ -44,8 +44,8 @@ ROWS += [
              "a static XOR2 X = H^K and its inverter XN; TG muxes for S, C and CO with the data inverted and every output "
              "restored by an inverter (62 T); all devices at the row maximum 0.96/1.34. The 4 T XORs of the review "
              "(Analysis and Design of High Speed 4-2 Compressor in CMOS Technology for High Speed Multipliers, section 3, "
-             "Fig. 10) without feedback (non-full-swing at both levels, our first version, 54 T) fail at the slow corner even as a "
-             "schematic, so level 1 keeps pass levels with feedback and level 2 is full swing. 44 um: a tie inside."),
+             "Fig. 10) without feedback (non-full-swing at both levels, our first version, 54 T) fail at typ and at slow even as "
+             "a schematic (docs/x2_published.md: 19 and 73 of 1025 vectors; the published 44 T gates 921 and 946), so level 1 keeps pass levels with feedback and level 2 is full swing. 44 um: a tie inside."),
     dict(name="nt_c42p28_1", kind="core", drive=1, kit=None, **PINS,
          function={"S": f"{H3} ^ CI", "C": f"{H3} ? CI : X4", "CO": "(X1 ^ X2) ? X3 : X1"},
          recipe=("c42p28", dict(wn_="0.96u", wp_="1.34u")),

@@ -292,15 +292,16 @@ def test_liberty_bytes_per_group_just_past(tmp_path):
 
 
 def test_unmet_reader_detector(copy):
-    """The reader as committed reads an empty list as nothing unmet (not built); a reader that refuses it is built."""
-    assert not SI.d_unmet_reader_refuses(SI.Tree(str(copy))).built
+    """The reader as committed refuses an empty list (built); a copy whose reader reads an empty file as nothing
+    unmet, as the first reader did, is not built."""
+    assert SI.d_unmet_reader_refuses(SI.Tree(str(copy))).built
     keep = (copy / "flow/unmet.py").read_text()
-    refusing = keep.replace('    if not lines:\n        return []\n',
-                            '    if len(lines) < 2 or set(lines[1].replace("|", "").strip()) - set("-: "):\n'
-                            '        raise ValueError(f"{path}: no table header and separator")\n')
-    assert refusing != keep
-    with damaged(copy, "flow/unmet.py", refusing) as t:
-        assert SI.d_unmet_reader_refuses(t).built
+    lenient = keep.replace('    if not text.strip():\n',
+                           '    # DELIBERATE TEST BUG (tests/test_spec.py): an empty list read as nothing unmet\n'
+                           '    if not text.strip():\n        return []\n    if False:\n', 1)
+    assert lenient != keep
+    with damaged(copy, "flow/unmet.py", lenient) as t:
+        assert not SI.d_unmet_reader_refuses(t).built
 
 
 def test_functions_found_by_truth_table_whatever_the_pin_names():

@@ -14,7 +14,11 @@ make test       # the test suite (what CI runs via .ci/run): the library checks 
 ```
 
 Figures the library does not meet yet stand in ONE list, [docs/unmet.md](docs/unmet.md), printed at the end of
-`make test`; `make release` refuses while it holds a row. The gates registered so far (`verification/gates.py`, not
+`make test`; `make release` refuses while it holds a row, or when it cannot be read as the list (missing, empty,
+no table, a garbled header, separator or row). The list is checked against the spec: `tech/spec.py` names every item
+the issues ask for (cells, drives, primitive PCells, views, figures, targets, faults), `verification/spec_items.py`
+decides from the tree whether each is built, and `tests/test_spec.py` fails when an unbuilt item has no row or a row
+names a built item (`python3 verification/spec_items.py --items` prints every item with its verdict). The gates registered so far (`verification/gates.py`, not
 yet every gate of the library) and the tests that prove each fails just past its limit: the table at the end of
 [docs/report.md](docs/report.md). Sign-off numbers: `tech/signoff.py`.
 
@@ -25,23 +29,24 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make setup` | apt/pip packages (poppler-utils, pytest, pytest-xdist, klayout module, matplotlib for the datasheet plots), checks the tools and the kit |
 | `make gds` | `cells/build.py`: every cell of the cell table -> `build/gds/*.gds`; `build/arrays.gds` (cells between taps, abutment array) |
 | `make drc` | kit `run_drc.py --no_density --antenna` (main + antenna + extra rules, one thread per run) per cell between taps, and on the abutment array; a run in which any deck did not complete fails, whatever the others found |
-| `make lvs` | kit `run_lvs.py` per cell against the hand-written CDL in `cdl/` (verdict from the .lvsdb, never the exit code) |
+| `make lvs` | kit `run_lvs.py` per cell against the hand-written CDL in `cdl/`, wrapped in `ALONE_<cell>` whose ports and instance follow the cell table's order (outputs, inputs, VDD, VSS), so a .subckt line in another order fails; the verdict comes from the .lvsdb (its circuit pairs and the error entries of its comparison log), never the exit code |
 | `make template` | Ruby template deck (`verification/template/template.drc`): rails, pins on tracks, well edges, site multiple, tap distance |
 | `make kitxor` | Activ/GatPoly/Metal1 XOR against every kit cell of the same size: no cell equals a kit cell |
 | `make pex` | Magic R+C extraction of each cell between taps |
 | `make sim` | ngspice on the extracted netlists, every input vector reached from every other, typ (1.2 V 25 C) and slow (1.08 V 125 C) |
-| `make lib` | `characterization/char.py`: ngspice on the extracted netlists, every arc, typ/slow/fast: 7x7 slew x load for every state of a pin pair with at most two sensitizing states and for the first state per sense of the others, whose other states are derived from a 3x2 sub-grid plus two validation points (a state that misses one by more than 5 % gets its own 7x7 grid), in parallel (`NT_JOBS`, default every core; one line per cell) -> `views/lib/nibbletree_*.lib`; the writer splits an input edge's internal energy among the outputs that toggle (OpenSTA adds every toggling output: counted once) and merges `when` states whose tables agree within 5 % (header states both rules and the capacitance/leakage conventions); from scratch 88-92 min per corner with 2 workers each, the three corners at once on the shared 8-core machine |
+| `make lib` | `characterization/char.py`: ngspice on the extracted netlists, every arc, typ/slow/fast: 7x7 slew x load for every state of a pin pair with at most two sensitizing states and for the first state per sense of the others, whose other states are derived from a 3x2 sub-grid plus two validation points (a state that misses one by more than 5 % gets its own 7x7 grid), in parallel (`NT_JOBS`, default every core; one line per cell) -> `views/lib/nibbletree_*.lib`; the writer splits an input edge's internal energy among the outputs that toggle (OpenSTA adds every toggling output: counted once) and merges `when` states whose tables agree within 5 % (header states both rules and the capacitance/leakage conventions); then `views/lib/libchecks.py sizes`: each corner file holds no more bytes per timing or internal_power group than the kit's file of the same corner (`tech/signoff.py` LIB_BYTES_PER_GROUP_VS_KIT; number lists joined by "," and table rows at column 0: typ 1823.6, slow 1813.9, fast 1826.2 B per group = 0.936 / 0.933 / 0.937 x the kit's, measured by `python3 views/lib/libchecks.py sizes` at 3fe5828, 2026-12-17) and the LEF at most 1 MB; from scratch 88-92 min per corner with 2 workers each, the three corners at once on the shared 8-core machine |
 | `make conventions` | `docs/conventions.md`: our pin-capacitance and leakage methods applied to the kit's own cells beside its Liberty, and the variant that reproduces the kit's numbers (what a fair comparison divides by); the datasheets quote it |
 | `make lef` | `views/lef/make_lef.py`: LEF from the GDS (site, pins, OBS, antenna areas; one line per cell) + tracks |
 | `make verilog` | `views/verilog/nibbletree.v` from the cell table and the typ Liberty |
 | `make lib-check` | full re-characterization; the committed Liberty must equal it (the test suite checks a seeded sample) |
 | `make char-bench` | characterization from scratch, time per corner, one random arc per cell re-simulated (worst error, seed) |
-| `make libcheck` | independent Liberty check (`verification/libcheck/`, no code shared with `characterization/`): the Liberty read as a user reads it, its own ngspice decks on the extracted netlists; per core cell one seeded pair at an off-grid point, every `when` state: timing, default = worst, sense, `when` coverage, internal power summed over the toggling outputs, pin capacitance, leakage; one line per check, typ/slow/fast |
+| `make libcheck` | independent Liberty check (`verification/libcheck/`, no code shared with `characterization/`): the Liberty read as a user reads it, its own ngspice decks on the extracted netlists; the cells and their pins come from the cell table: per core cell a structure line, decided without simulation (in the Liberty with timing groups, the table's pins, capacitance/rise_capacitance/fall_capacitance > 0 on every input, every output's function equal to the table's with a timing and an internal_power group per input it depends on; a cell failing it is a FAIL and is not simulated); per core cell one seeded pair at an off-grid point, every `when` state: timing, default = worst, sense, `when` coverage, internal power summed over the toggling outputs, pin capacitance, leakage; one line per check, typ/slow/fast |
 | `make datasheets` | `docs/datasheets/<cell>.md`: layout, delay plot, ours vs the nearest kit cell at typ and slow; compressors also state their output swing from `docs/compressors.md`; `verification/libcheck/datasheet_figures.py` re-derives every simulated figure of the nt_xor2_1, nt_mux2_1 and nt_nand2_1 pages (typ, slow) with libcheck's own decks, within `DATASHEET_FIGURE_TOL` plus the printing (tests/test_datasheet_figures.py, ~11 ngspice CPU-s) |
 | `make report` | `docs/report.md` from the verdicts, with the table of every gate and the tests that fail it just past its limit (`verification/gates.py`) |
 | `make unmet` | prints [docs/unmet.md](docs/unmet.md), the one list of figures not yet met (also printed at the end of `make test`) |
-| `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row** |
+| `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row or cannot be read as the list** |
 | `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists, and a datasheet page for each compressor outside the library table (p48, p28, p28r: flagged when not full swing); delay over every single-input change (160 steps per cell and corner); 33 min with NT_JOBS=2 on a shared machine (53 CPU-min), not part of `make test`; `verification/libcheck/compressor_figures.py` re-derives nt_c42cfa_1's figures of it independently (tests/test_compressor_figures.py) |
+| `make x2published` | `docs/x2_published.md`: the review's 2-XOR-level compressor with its published gates (4 T XORs without feedback, 2 T pass muxes, 44 T) and the cell's first 54 T version as schematics in ngspice, every vector after every other at typ and slow; 309 s with NT_JOBS=2, not part of `make test` (tests/test_x2_published.py re-runs its first 12 vectors) |
 | `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC (with antenna)/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow/fast with the SDC, derates, limits and RC of `tech/signoff.py` (read back and compared), critical-path SPICE at each corner, mutations, each multiplier's typ power from fixed-seed vectors (Icarus with the models' delays -> VCD -> OpenSTA `read_vcd`, `tech/signoff.py` POWER_PERIODS/SEED), `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
 
 ## Folders (the flow, left to right)
@@ -63,7 +68,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 |---|---|---|---|---|
 | `nt_c42cfa_1` | two cascaded mirror full adders | 56 | yes (demo default, fastest) | |
 | `nt_c42xm3_1` | XOR/XNOR + MUX, 3 XOR levels | 60 | yes | static XOR2 levels (6 T pass pairs regenerated too slowly at slow) |
-| `nt_c42x2_1` | *Analysis and Design of High Speed 4-2 Compressor in CMOS Technology for High Speed Multipliers*, section 3, equations (2)-(4), 2 XOR levels | 62 | yes | level 1 pass XOR/XNOR pairs with feedback, level 2 static, muxes restored: that paper's non-full-swing gates (section 3, Fig. 10) fail the slow corner even as a schematic |
+| `nt_c42x2_1` | *Analysis and Design of High Speed 4-2 Compressor in CMOS Technology for High Speed Multipliers*, section 3, equations (2)-(4), 2 XOR levels | 62 | yes | level 1 pass XOR/XNOR pairs with feedback, level 2 static, muxes restored: that paper's non-full-swing gates (section 3, Fig. 10) fail at typ and at slow even as a schematic (docs/x2_published.md: 921 and 946 of 1025 vectors) |
 | `nt_c42p48_1` | the 28 T pass-logic form without inverters, made full swing | 48 | green in every check, no Liberty | its C/CO are TG muxes straight from the inputs: at slow input slews their output transition falls as the load grows (X3->CO at 1.5 ns: 1.492 -> 1.461 ns from 0.5 to 80 fF, physical), which the Liberty check (grows with load) rejects, so it is not offered to the placer |
 | `nt_c42p28_1` | the 28 T pass-logic form as published in *Low Power CMOS Pass Logic 4-2 Compressor for High-Speed Multiplication*, section IV, Fig. 6 | 28 | no: **flagged** | 2 T pass muxes pass weak levels (C 0.77 V for a 1 at typ); kept as the measured reference |
 | `nt_c42p28r_1` | p28 + restoring inverters | 36 | no | red at slow (chained 6 T pairs) |
@@ -78,3 +83,6 @@ Adding a cell: a row in `cells/celltable.py` (with a recipe from `pcells/primiti
 ## Notes
 - Tools are used where the image installs them (KLayout 0.30, Magic 8.3, ngspice 45, `$PYTHON_EXE` for the kit's runners); `make setup` fails with a clear message when one is missing.
 - Magic's capacitance values depend on its version (8.3.629 here).
+- One thread per ngspice run: every runner copies `build/ngspice/spiceinit` (`flow/common.py` NGSPICE_INIT: the kit's
+  .spiceinit plus `set num_threads=1`) as its `.spiceinit`. OMP_NUM_THREADS alone does not hold: ngspice 45 sets two
+  OpenMP threads when `num_threads` is unset (tests/test_ngspice_threads.py reads a run's own thread count).

@@ -97,6 +97,14 @@ The gates registered so far in verification/gates.py (not yet every gate of the 
 | LEF size | <= 1000000 bytes | views/lib/libchecks.py lef_size_verdict (make lef, libchecks.py sizes) | at the limit passes, one byte more fails, a missing LEF fails | `tests/test_view_size.py::test_lef_just_past_its_size_fails` |
 | process kit present | PDK_ROOT/NT_KIT is a folder | flow/common.py need_kit, scripts/setup.sh | a kit named nokit stops every driver naming it | `tests/test_kit_name.py::test_wrong_kit_name_stops_naming_it` |
 | no release while a figure is unmet | docs/unmet.md holds no row | flow/release.py | a row refuses, an empty list packs | `tests/test_unmet.py::test_release_refused_while_the_list_holds_a_row`<br>`tests/test_unmet.py::test_release_packs_the_library_when_nothing_is_unmet` |
+| resim checks every core cell of the table | every kind "core" row of cells/celltable.py in the Liberty, once, with a timing group whose side inputs are definite | characterization/resim.py structure (run, check_cell) | a core cell removed, its timing groups removed, or left with default arcs only fails (no ngspice); every other cell still checked; the CLI exits 1 | `tests/test_liberty.py::test_resim_fails_a_core_cell_missing_from_the_liberty`<br>`tests/test_liberty.py::test_resim_fails_a_core_cell_without_timing_groups`<br>`tests/test_liberty.py::test_resim_fails_a_cell_left_with_default_arcs_only`<br>`tests/test_liberty.py::test_resim_structure_of_the_committed_liberty` |
+| libcheck checks every core cell of the table | every kind "core" row of cells/celltable.py in the Liberty, once, with timing groups, its pins and no other, each with its direction | verification/libcheck/lcjudge.py judge_structure | a cell removed, its timing groups removed, an input or output pin removed, a direction garbled fail (structure line FAIL, not simulated, exit 1); the other cells still go to the simulation | `tests/test_libcheck.py::test_garbled_structure_fails`<br>`tests/test_libcheck.py::test_garbled_cells_fail_make_libcheck_without_simulation`<br>`tests/test_libcheck.py::test_garbled_cells_fail_the_cli_exit_code`<br>`tests/test_libcheck.py::test_committed_liberty_structure_passes` |
+| libcheck structural entries | every input: capacitance, rise_capacitance, fall_capacitance, each a number > 0; every output: the table's function (every input vector), a timing and an internal_power group per input it depends on | verification/libcheck/lcjudge.py judge_structure, judge_capacitance | each capacitance removed, 0, negative or garbled fails, 1e-07 passes; a function removed, inverted or reading another pin fails; one arc's timing or internal_power removed fails; a missing capacitance fails the simulated check too | `tests/test_libcheck.py::test_garbled_structure_fails`<br>`tests/test_libcheck.py::test_capacitance_just_above_zero_passes`<br>`tests/test_libcheck.py::test_damaged_capacitance_missing` |
+| the unmet list can be read | docs/unmet.md exists with one table: header of exactly the columns (figure, goal, measured, where measured, why), its separator, rows of 5 non-empty cells between pipes, no line with a pipe outside it | flow/unmet.py rows, flow/release.py | missing, empty, no table, each header, separator and row garbling refuses the release (exit 1, the file and what is wrong named, nothing packed) and fails make unmet; header + separator with no row reads empty | `tests/test_unmet.py::test_garbled_list_is_an_error_never_nothing_unmet`<br>`tests/test_unmet.py::test_garbled_list_refuses_the_release`<br>`tests/test_unmet.py::test_garbled_list_fails_make_unmet`<br>`tests/test_unmet.py::test_only_the_well_formed_empty_table_reads_as_nothing_unmet` |
+| unmet list holds every unbuilt spec item | every item of tech/spec.py its detector does not find built has its row in docs/unmet.md; no row names a built item or nothing of the spec | verification/spec_items.py compare | one item built and one not: the built one's row fails as stale, the other's missing row fails; a list without its rows, one row dropped, a row of nothing, a row twice, a group row naming a built part, a fixed row over built and unbuilt items, rows out of section order, a stale number, 'not built' missing fail; a detector that raises on a damaged input or answers no Finding fails the whole check | `tests/test_spec.py::test_one_item_built_and_one_not`<br>`tests/test_spec.py::test_an_unmet_list_without_its_rows_fails`<br>`tests/test_spec.py::test_a_row_dropped_or_added_fails`<br>`tests/test_spec.py::test_a_row_twice_fails`<br>`tests/test_spec.py::test_a_group_row_names_exactly_the_parts_not_built`<br>`tests/test_spec.py::test_a_fixed_row_over_built_and_unbuilt_items_fails`<br>`tests/test_spec.py::test_rows_out_of_section_order_fail`<br>`tests/test_spec.py::test_a_stale_number_and_a_missing_not_built_fail`<br>`tests/test_spec.py::test_a_detector_that_raises_fails_the_check`<br>`tests/test_spec.py::test_an_unknown_detector_or_a_wrong_answer_fails_the_check`<br>`tests/test_spec.py::test_garbled_lef_fails_the_check`<br>`tests/test_spec.py::test_missing_report_fails_the_check`<br>`tests/test_spec.py::test_the_command_line_agrees_and_fails_on_a_list_without_rows`<br>`tests/test_spec.py::test_every_unbuilt_item_has_its_row_and_no_row_is_stale` |
+| spec targets read from the tree | issue 13/14 width targets in sites (tech/spec.py), read from the LEF and docs/compressors.md; the kit's Liberty units and thresholds (issue 5), equal | verification/spec_items.py lef_sites, compressor_sites, lib_kit_units | a limit one site under the measured width fails, at it passes (nt_nand2_1, nt_fa_1, nt_c42cfa_1); a bench ratio against an unextracted kit row is not judged; one threshold 1 % off the kit's fails, the committed file passes | `tests/test_spec.py::test_width_target_just_past_its_limit`<br>`tests/test_spec.py::test_compressor_width_and_ratio_at_their_limits`<br>`tests/test_spec.py::test_liberty_threshold_one_percent_off_the_kits_is_not_built` |
 | PCell rail width | 0.26 .. 0.6 um in steps of 0.01 um, default 0.48 (template RAIL_W_MIN, RAIL_W_MAX, RAIL_W) | pcells/library.py parse_rail | 0.01 um below the minimum and above the maximum on every PCell fail naming rail_w and the range; the ends pass; a width between steps fails; the default is the template's | `tests/test_pcells.py::test_rail_width_one_step_past_each_end_raises`<br>`tests/test_pcells.py::test_rail_width_at_each_end_passes`<br>`tests/test_pcells.py::test_rail_width_between_steps_raises`<br>`tests/test_pcells.py::test_rail_default_is_the_template`<br>`tests/test_pcells.py::test_rail_width_maximum_keeps_rail_space_in_every_cell` |
 | R1 rail width, drawn through the PCell parameter | 0.48 um (template RAIL_W) | verification/template/template.drc R1 | nt_inv_1 redrawn by its Inverter PCell with rail_w 0.01 um under RAIL_W (verification/mutations/mutate.py rail) fails R1 | `tests/test_mutations.py::test_rail_parameter_under_template_caught_by_template_deck` |
 | provenance line on every generated page | `Made by `COMMAND` at commit HASH, YYYY-MM-DD HH:MM UTC[; note].` within the first 5 lines (flow/common.py PROVENANCE_RE, PROVENANCE_LINES) | flow/common.py page_provenance | each page with its line removed or pushed below line 5 fails; a garbled line (no hash, a short hash, no date or time, command unquoted) fails | `tests/test_provenance.py::test_every_generated_page_carries_the_line`<br>`tests/test_provenance.py::test_page_without_the_line_fails`<br>`tests/test_provenance.py::test_garbled_line_fails` |
+| kit LVS port order | the hand CDL's .subckt ports in the cell table's order (outputs, inputs, VDD, VSS) | verification/lvs/run_lvs.py wrapper_cdl, verdict_from_lvsdb (the lvsdb's comparison log) | two ports exchanged in a copy of cdl/ (nt_mux2_1 A0/A1, nt_fa_1 A/CI and S/CO) fail; the unchanged copy passes | `tests/test_mutations.py::test_hand_cdl_ports_swapped_caught_by_lvs`<br>`tests/test_mutations.py::test_lvs_wrapper_takes_the_table_port_order` |
+| ngspice threads per run | 1 (ngspice's Threads count in /proc, reported by the deck itself) | flow/common.py ngspice_init; every runner copies C.NGSPICE_INIT as .spiceinit | the kit's .spiceinit alone (setting removed) reads 2 threads; the project's reads 1 through characterization/spice.py, lcsim.py and block_power.py; a launcher without the file fails the scan | `tests/test_ngspice_threads.py::test_probe_sees_the_setting`<br>`tests/test_ngspice_threads.py::test_ngspice_run_reads_one_thread`<br>`tests/test_ngspice_threads.py::test_every_ngspice_launch_copies_the_project_init_file`<br>`tests/test_ngspice_threads.py::test_init_file_is_the_kits_plus_one_thread` |

@@ -34,7 +34,7 @@ read with `python3 verification/spec_items.py` on the tree of 88deec0 (2026-12-1
 | AOI21 x2: cell, hand CDL, Liberty typ, Liberty slow, Liberty fast, LEF, Verilog, datasheet | AOI21 x2: a row cell from our primitives on the half-pitch engine, Y = !((A1&A2)+B1) (Liberty notation) at drive 2, with a hand CDL, sizing reasoning in its row, every library check green, and its views (LEF, Liberty typ/slow/fast with internal power counted once, Verilog, a datasheet beside the kit cell of the same function) (issue 17) | not built: no row of the cell table computes !((A1&A2)+B1) at drive 2 | cells/celltable.py, cdl/, views/, docs/datasheets/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; tests/test_spec.py re-derives it) | issue 17 is open and depends on the half-pitch row cells (issue 13), the engine the new cells are to be drawn on; ABC falls back to nand2/nor2 chains on our library until they exist |
 | OAI21 x2: cell, hand CDL, Liberty typ, Liberty slow, Liberty fast, LEF, Verilog, datasheet | OAI21 x2: a row cell from our primitives on the half-pitch engine, Y = !((A1+A2)&B1) (Liberty notation) at drive 2, with a hand CDL, sizing reasoning in its row, every library check green, and its views (LEF, Liberty typ/slow/fast with internal power counted once, Verilog, a datasheet beside the kit cell of the same function) (issue 17) | not built: no row of the cell table computes !((A1+A2)&B1) at drive 2 | cells/celltable.py, cdl/, views/, docs/datasheets/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; tests/test_spec.py re-derives it) | issue 17 is open and depends on the half-pitch row cells (issue 13), the engine the new cells are to be drawn on; ABC falls back to nand2/nor2 chains on our library until they exist |
 | block benchmark: make blocks, docs/blocks.md | `make blocks` synthesizes and routes a few combinational blocks the project writes (e.g. a 16-bit adder, a 4x4 multiplier, an 8-bit comparator, an ALU slice) with ABC on our library and on the kit's; docs/blocks.md from a run of it: area, delay, power ours/kit, cell counts per type, with and without the new cells (issue 17) | not built: no `make blocks` target, no docs/blocks.md | Makefile and its includes, docs/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 17 is open; the benchmark judges the complex gates, which are not built yet |
-| primitive kinds as KLayout PCells in the NibbleTree library: 6T pass XOR/XNOR pair, pass-gate MUX2, rail width as a PCell parameter | all six primitive kinds as PCells of the KLayout library NibbleTree: lv MOS stack, transmission gate, 6T pass XOR/XNOR pair, static XOR2/XNOR2, pass-gate MUX2, well and substrate tap, parameters as strings with the clear errors they have today (issues 2, 16); the rail width a real PCell parameter (default the template value, range checked) through which the rail fault sets 0.01 um under the template value (issues 2, 21) | not built: the library registers Inverter, MosStack, StaticXor2, SubTap, TGate, Tap, WellTap; no PCell declares a rail parameter (rail_w is a hidden argument of the cell builder) | pcells/library.py as registered in KLayout (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | the 6T pair and the MUX2 exist as recipes (pcells/primitives.py xor_pair6, mux2_pass) that the cells use, but were never declared as PCells; issue 16 is open; the rail parameter is issue 21's, in progress |
+| primitive kinds as KLayout PCells in the NibbleTree library: 6T pass XOR/XNOR pair, pass-gate MUX2 | all six primitive kinds as PCells of the KLayout library NibbleTree: lv MOS stack, transmission gate, 6T pass XOR/XNOR pair, static XOR2/XNOR2, pass-gate MUX2, well and substrate tap, parameters as strings with the clear errors they have today (issues 2, 16) | not built: the library registers Inverter, MosStack, StaticXor2, SubTap, TGate, Tap, WellTap | pcells/library.py as registered in KLayout (`python3 verification/spec_items.py` on 735114a, 2026-12-17) | the 6T pair and the MUX2 exist as recipes (pcells/primitives.py xor_pair6, mux2_pass) that the cells use, but were never declared as PCells; issue 16 is open |
 | every library cell as a KLayout PCell: a PCell per cell family, GUI test under Xvfb with the XOR against the built cells, screenshot in docs/img | every library cell of the cell table as a PCell whose drive (where the family has several) is a parameter, drawn by the same recipe the build uses; a test under Xvfb places one instance of every PCell in the real KLayout GUI, checks the geometry equals the built cells by XOR and saves a small PNG in docs/img/ (issue 16) | not built: 1 of 18 cell families has a PCell (Tap, = nt_tap); no GUI test, no screenshot | pcells/library.py as registered, tests/, docs/img/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 16 is open: a designer who opens KLayout cannot put down nt_fa_1 or a compressor |
 | nt_c42p48_1: LEF, Verilog | committed views of nt_c42p48_1, as for every cell (issue 5; issue 14 names every compressor): LEF, Verilog | not built: views/lib/*.lib, views/lef/nibbletree.lef and views/verilog/nibbletree.v hold no nt_c42p48_1 (its hand CDL and datasheet are committed) | views/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | its Liberty is held back (see its Liberty row below), and `make lef`/`make verilog` write the library table's cells only, so a cell outside the table gets no committed LEF or Verilog (the demo generates them at run time into build/) |
 | nt_c42p28_1: Liberty typ, Liberty slow, Liberty fast, LEF, Verilog | committed views of nt_c42p28_1, as for every cell (issue 5; issue 14 names every compressor): Liberty typ, Liberty slow, Liberty fast, LEF, Verilog | not built: views/lib/*.lib, views/lef/nibbletree.lef and views/verilog/nibbletree.v hold no nt_c42p28_1 (its hand CDL and datasheet are committed) | views/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | not full swing (see its output-swing row below), so it stays out of the library table; `make lib`, `make lef` and `make verilog` write the table's cells only (the demo characterizes it at run time into build/) |
@@ -47,12 +47,10 @@ read with `python3 verification/spec_items.py` on the tree of 88deec0 (2026-12-1
 | 5-2 compressor: cell, hand CDL, Liberty typ, Liberty slow, Liberty fast, LEF, Verilog, datasheet | a 5-2 compressor (X1..X5 and two carries in; Sum, Carry and two carries out, X1+...+X5+Cin1+Cin2 = Sum + 2(Carry+Cout1+Cout2)) as library cells with every check green and their views (the library's stated scope: later work) | not built: no row of the cell table computes it | cells/celltable.py, cdl/, views/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector finds the cell by its function, whatever its name) | later work of the library's stated scope; no issue schedules it yet |
 | Booth encoder: cell, hand CDL, Liberty typ, Liberty slow, Liberty fast, LEF, Verilog, datasheet | a radix-4 Booth encoder (from three multiplier bits: the digit's sign and its x1 and x2 selects) as library cells with every check green and their views (the library's stated scope: later work) | not built: no row of the cell table computes it | cells/celltable.py, cdl/, views/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector finds the cell by its function, whatever its name) | later work of the library's stated scope; no issue schedules it yet |
 | approximate compressors: cell, hand CDL, Liberty typ, Liberty slow, Liberty fast, LEF, Verilog, datasheet | approximate compressors (at least two forms whose sum identity fails on some vectors by design) as library cells with every check green and their views (the library's stated scope: later work) | not built: no row of the cell table computes it | cells/celltable.py, cdl/, views/ (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector finds the cell by its function, whatever its name) | later work of the library's stated scope; no issue schedules it yet |
-| checks that pass what they could not check: unreadable unmet list, resim cells from the cell table, libcheck cells and pins from the cell table, ports swapped in a .subckt line, one thread per ngspice run | an unreadable (empty or garbled) docs/unmet.md refuses the release; resim and libcheck take their cells (and pins) from the cell table, a missing entry fails; LVS takes the port order from the cell table and alone catches two ports swapped in a .subckt line; every ngspice deck or .spiceinit we write sets num_threads=1 and a test reads a run's thread count; each with its removed/garbled-input test (issue 21) | not built: flow/unmet.py reads an empty file and a table without its separator line as a list; no gate row for resim or libcheck against the cell table; no port-swap test; no num_threads setting | flow/unmet.py run on two written files, verification/gates.py, tests/, the code (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 21 is open; these are in progress beside this list |
-| words and provenance: damages say they are deliberate test bugs, generated pages name their run, no numbered work periods, no process node of the papers, README's "every arc, 7x7", *.log in .gitignore | every damage in verification/mutations says in its first lines that it is a deliberate test bug; every generated page (report, compressors, multiplier, conventions, cells_vs_kit, datasheets) names the command, commit and date of its run; no mention of numbered work periods and no process node of the papers in the project; the claims that do not hold corrected; `*.log` in .gitignore (issue 21) | not built: verification/mutations/mutate.py does not say so; 38 of 38 generated pages name no commit and date; the acceptance grep hits 7 tracked files (a numbered work period or the papers' node in compressors/bench.py, recipes.py, rows.py, docs/compressors.md, docs/datasheets/nt_c42p28r_1.md; the kit rule M1.b 0.18 um in verification/gates.py and docs/report.md); README still says "every arc, 7x7"; no `*.log` in .gitignore | verification/mutations/, docs/, git ls-files, README.md, .gitignore (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 21 is open; the words are being corrected beside this list |
 | one item fails while the rest pass, caught: sim: one corner, sim: one vector, Liberty: one corner, power: one output, STA and path SPICE: one corner, Cout: one CI toggle, one product wrong, kitxor: one shape per layer, SDC and derates: one step | each multi-item check damaged in one item while the rest pass, caught: extracted simulation typ only and slow only, one vector of the exhaustive set; one Liberty corner for resim, regeneration and libcheck; internal power of one toggling output; STA and path SPICE one corner at a time; Cout at one CI toggle; one product of 65536; one shape per kitxor layer; SDC and derates at one step of the comparison's resolution (issue 22) | not built: no gate row in verification/gates.py names any of these cases (the SDC row damages the period by 0.5 ns) | verification/gates.py (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector reads the rows' words) | issue 22 is open |
 | worst, least, greatest tested both ways round: default arc and merged groups, capacitance ranges, default_max_transition, sim worst high and low, bench worst levels, step, latest crossing, slowest vector, validation error | each worst, least or greatest value we judge or write tested on unequal inputs in both orders, so that min and max changing places fails (issue 22) | not built: no gate row names a both-orders case | verification/gates.py (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector reads the rows' words) | issue 22 is open |
 | removed or garbled input fails: sim levels, Liberty regeneration, monotonicity, settle checks, bench Cout, compressor-doc readers, LVS report, kitxor, LEF pin check, path SPICE, block power VCD, 65536-product log, antenna and spacing reports | for every gate still without one, a test that removes or garbles its input and must fail (issue 22) | not built: no gate row names these removed/garbled-input cases | verification/gates.py (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector reads the rows' words) | issue 22 is open |
-| gate table rows: kitxor, every LVS damage kind, Liberty size, validation tolerance, LEF size/class/site/direction, Liberty structure, every-cell placement, R5 of the placed block | the gate table is every gate: rows for kitxor, every LVS damage kind, the Liberty size figure, the characterization validation tolerance, the LEF size/class/site/direction checks, the Liberty structure against the cell table, the demo's every-cell placement and the R5 check of the placed block, each naming the tests that fail just past it (issue 22) | not built: verification/gates.py's 50 rows hold none of these (one LVS row, device width; no contact-removed, inner-node-cut or swap row) | verification/gates.py (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 22 is open |
+| gate table rows: kitxor, every LVS damage kind, validation tolerance, LEF size/class/site/direction, Liberty structure, every-cell placement, R5 of the placed block | the gate table is every gate: rows for kitxor, every LVS damage kind, the Liberty size figure, the characterization validation tolerance, the LEF size/class/site/direction checks, the Liberty structure against the cell table, the demo's every-cell placement and the R5 check of the placed block, each naming the tests that fail just past it (issue 22) | not built: verification/gates.py holds none of these (LVS: device width and port order rows, no contact-removed, inner-node-cut or swap row; LEF: a size row, no class/site/direction row; the Liberty size figure now has its row, Liberty density) | verification/gates.py (`python3 verification/spec_items.py` on 735114a, 2026-12-17) | issue 22 is open |
 | figures re-derived by the independent simulation: every compressor figure, every datasheet page, multiplier slow/fast and power, conventions, tie cells, max_transition/max_capacitance, make rederive | every figure we publish re-derived by the independent simulation (verification/libcheck): every compressor's delay, power and levels at typ and slow, every datasheet page, the multiplier's path SPICE at slow and fast and every power column, docs/conventions.md, the tie cells, the Liberty's max_transition and max_capacitance; `make rederive` runs all of it (issue 22) | not built: libcheck re-derives nt_c42cfa_1 at typ, 3 of 33 datasheet pages and the multiplier's typ column; no gate row for the others; no `make rederive` | verification/gates.py, Makefile (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 22 is open |
 | nt_c42p28_1 (the 28 T pass-logic compressor as published): output swing | every output >= 0.8 VDD for a 1 and <= 0.2 VDD for a 0, at typ and slow | C 0.773 V for a 1 at typ (0.64 VDD, vector 00101); S 0.558 V for a 0 at slow (0.52 VDD, vector 00110) | docs/compressors.md (`make compressors` NT_JOBS=2 on the extracted netlists, committed in 7faab81, 2026-12-17) | its 2 T pass muxes pass VDD - Vtn / abs(Vtp) levels and the published form has no restoring stage; kept out of the library as the measured reference |
 | nt_c42p28r_1 (p28 + restoring inverters): slow corner | every library check green at slow | S 0.564 V for a 0 at slow (0.52 VDD, vector 00110); internal nsn 0.59 / 0.15 V | docs/compressors.md (`make compressors` NT_JOBS=2 on the extracted netlists, committed in 7faab81, 2026-12-17) | its chained 6 T pass pairs degrade the level before the restoring inverter; not in the library |
