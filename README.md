@@ -10,7 +10,8 @@ Magic and simulated in ngspice at typical and slow corners.
 make            # installs what the project needs (scripts/setup.sh, idempotent), builds the library, runs every check, writes docs/report.md
 make test       # the test suite (what CI runs via .ci/run): the library checks once, then pytest, the demo's
                 # route + sign-off (tests/test_demo.py) among the tests, then prints docs/unmet.md;
-                # 1086 tests: 16.5 min on 8 cores, 44 min pinned to 2 cores (clean clone, empty HOME, measured)
+                # 1417 tests: 35.7 min on 8 cores with two other flows running beside it (clean clone, empty
+                # HOME, CI=true, `bash .ci/run` at 286b48d, 2026-12-17); pinned to 2 cores: see the next line
 ```
 
 Figures the library does not meet yet stand in ONE list, [docs/unmet.md](docs/unmet.md), printed at the end of
