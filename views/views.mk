@@ -6,8 +6,13 @@ NT_JOBS ?= $(shell nproc)
 export NT_JOBS
 char: pex                   ## ngspice characterization of every cell on its R+C netlist (typ, slow, fast) -> build/char; NT_JOBS=n workers
 	$(PY) characterization/char.py
-lib: char                   ## Liberty per corner -> views/lib/nibbletree_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib, then its size figure (bytes per group vs the kit's)
-	$(PY) views/lib/make_liberty.py
+# make lib CELLS="nt_inv_1 nt_nand2_1": only the named cells characterized (every corner), their groups spliced into
+# the committed files, every other group kept as committed (make_liberty.py --cells); the committed files are
+# checked before any simulation (--preflight)
+lib: $(if $(CELLS),pex,char) ## Liberty per corner -> views/lib/nibbletree_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib, then its size figure (bytes per group vs the kit's); CELLS="..." re-characterizes only those
+	$(if $(CELLS),$(PY) views/lib/make_liberty.py --preflight --cells "$(CELLS)")
+	$(if $(CELLS),$(PY) characterization/char.py $(CELLS))
+	$(PY) views/lib/make_liberty.py $(if $(CELLS),--cells "$(CELLS)")
 	$(PY) views/lib/libchecks.py sizes
 lef: $(GDS)                 ## LEF from the layout -> views/lef/nibbletree.lef, make_tracks.tcl, tracks.info, then its size figure
 	$(PY) views/lef/make_lef.py $(GDS) views/lef/nibbletree.lef
