@@ -416,7 +416,7 @@ class SpliceError(Exception):
 
 
 _CELL_OPEN = re.compile(r"^  cell \((\S+)\) \{\n", re.M)
-_TMPL_DEF = re.compile(r"^  (?:lu_table_template|power_lut_template) \((\w+)\) \{\n(.*?)^  \}\n", re.M | re.S)
+_TMPL_DEF = re.compile(r"^  (?:lu_table_template|power_lut_template) \((\w+)\) \{\n((?:    .*\n)*?)  \}\n", re.M)
 _TMPL_USE = re.compile(r"^\s*(?:" + "|".join(TABLES + POWER) + r") \((\w+)\) \{$", re.M)
 _INDEX = re.compile(r'^\s*index_([12]) \("([^"]*)"\);$', re.M)
 _METHOD = re.compile(r"^ Characterization method sha1 ([0-9a-f]+) ", re.M)
@@ -617,7 +617,7 @@ def splice_main(a):
                       f", {len(names)} to re-characterize: {' '.join(names)}")
             return 0
         out = {c: splice_lib(c, names, a.char, lib_path(a.committed, c)) for c in a.corners}
-    except SpliceError as e:
+    except (SpliceError, C.ToolMissing) as e:
         print(f"lib: STOP {e}", file=sys.stderr)
         return 1
     for corner, (text, note) in out.items():
