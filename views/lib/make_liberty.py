@@ -2,6 +2,13 @@
 
 usage: python3 views/lib/make_liberty.py [--char DIR] [--out DIR] [corner ...]
   -> views/lib/nibbletree_<typ_1p20V_25C|slow_1p08V_125C|fast_1p32V_m40C>.lib
+       python3 views/lib/make_liberty.py --cells "CELL ..." [--preflight] [--committed DIR] [--char DIR] [--out DIR]
+  (`make lib CELLS=...`): the named cells' groups from --char, every other cell's group as the committed file
+  holds it (with its fingerprint comment), in cell-table order; header and templates computed from the cells
+  the file then holds, as a full run computes them. Stops, naming the cell, on a name the table does not hold,
+  a committed file without an unnamed cell's group or with one not characterized from the current layout
+  (area, netlist fingerprint), and a record of a named cell that char.py did not finish; no corner is written
+  unless every corner can be.
 
 Units, thresholds and table variables as the kit's sg13g2_stdcell Liberty (1ns, 1pf, 1uA, 1pW,
 1V; delay at 50 %, slew 20-80 %, slew_derate 1), so both libraries load side by side. Output is
@@ -538,7 +545,10 @@ def gds_areas(build, names):
     """{cell: area} of the library GDS (what char.py records)."""
     gds = os.path.join(build, "gds", "nibbletree.gds")
     C.need_file(gds, "library GDS (make gds)")
-    return {n: char.cell_area(gds, n)[0] for n in names}
+    try:
+        return {n: char.cell_area(gds, n)[0] for n in names}
+    except ValueError as e:
+        raise SpliceError(str(e)) from None
 
 
 def splice_plan(corner, names, committed_path, build):
