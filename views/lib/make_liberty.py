@@ -436,27 +436,28 @@ def parse_names(spec):
     names = [n for n in re.split(r"[\s,]+", spec or "") if n]
     if not names:
         raise SpliceError("no cell named (CELLS is empty)")
-    unknown = [n for n in names if n not in celltable.BY_NAME]
-    if unknown:
-        raise SpliceError(f"not in the cell table: {', '.join(unknown)} (cells: {', '.join(celltable.BY_NAME)})")
-    twice = sorted({n for n in names if names.count(n) > 1})
-    if twice:
-        raise SpliceError(f"named more than once: {', '.join(twice)}")
+    _table_cells_once(names, "not in the cell table: {} (cells: " + ", ".join(celltable.BY_NAME) + ")",
+                      "named more than once: {}")
     return names
+
+
+def _table_cells_once(names, unknown, twice):
+    """SpliceError (message `unknown` or `twice` with the names in its {}) when a name is not a cell of the
+    table or stands more than once."""
+    import celltable
+    for bad, msg in (([n for n in names if n not in celltable.BY_NAME], unknown),
+                     (sorted({n for n in names if names.count(n) > 1}), twice)):
+        if bad:
+            raise SpliceError(msg.replace("{}", ", ".join(bad), 1))
 
 
 def committed_parts(text, path):
     """(groups {cell: text with its fingerprint comment}, templates {name: (slews, loads)}, method sha1)
     of a committed Liberty text. Every cell group must be a cell of the table, once, and the text outside
     the groups the header and the closing brace alone."""
-    import celltable
     found = _CELL_OPEN.findall(text)
-    extra = [c for c in found if c not in celltable.BY_NAME]
-    if extra:
-        raise SpliceError(f"{path}: holds cells the table does not: {', '.join(extra)} (a full `make lib`)")
-    twice = sorted({c for c in found if found.count(c) > 1})
-    if twice:
-        raise SpliceError(f"{path}: more than one group of {', '.join(twice)}")
+    _table_cells_once(found, f"{path}: holds cells the table does not: {{}} (a full `make lib`)",
+                      f"{path}: more than one group of {{}}")
     groups = {c: cell_group(text, c) for c in found}
     first = min((text.index(g) for g in groups.values()), default=len(text))
     rest = text
