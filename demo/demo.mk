@@ -13,3 +13,12 @@
 DEMO_THREADS ?= 3
 demo:                       ## multiplier + every-cell wrapper, our ORFS platform, P&R, DRC/LVS, 65536 products, STA, path SPICE
 	$(PY) demo/run_demo.py $(if $(C42),--compressor $(C42)) --threads $(DEMO_THREADS) $(if $(DEMO_STAGES),--stages $(DEMO_STAGES))
+
+# make dense [DENSE_THREADS=2]: issue 13's pin access at density. A block of every row cell kind (demo/dense_block.py,
+# fixed seed) placed at tech/signoff.py DENSE_UTILIZATION (CORE_UTILIZATION 65) and routed by ORFS on the demo's
+# platform in $(BUILD)/dense/; one line per stage, then one verdict line (0 violations in the detailed route's own
+# report, >= DENSE_CELLS_MIN row cells, >= 65 % of the core). CI runs it in tests/test_dense_route.py.
+.PHONY: dense
+DENSE_THREADS ?= 2
+dense:                      ## 200+ row cells placed at 65 % and routed on our ORFS platform, 0 routing DRC violations
+	$(PY) demo/dense_block.py --threads $(DENSE_THREADS) --out $(BUILD)/dense

@@ -176,7 +176,9 @@ class Demo:
                 f"export CORNERS = {' '.join(S.STA_CORNERS)}\n"
                 f"export PRE_FLOORPLAN_TCL = {os.path.join(ROOT, 'demo', 'platform', 'keep_every_cell.tcl')}\n")
 
-    def write_config(self, d, name, nick, verilog, extra):
+    def write_config(self, d, name, nick, verilog, extra, utilization=35, density=0.60):
+        """DESIGN_CONFIG of a block: CORE_UTILIZATION (%) and PLACE_DENSITY as given (the demo's 35 / 0.60 by
+        default; demo/dense_block.py passes tech/signoff.py's DENSE_UTILIZATION / DENSE_PLACE_DENSITY)."""
         os.makedirs(d, exist_ok=True)
         with open(os.path.join(d, "constraint.sdc"), "w") as f:
             f.write(S.sdc_text())
@@ -187,8 +189,8 @@ export DESIGN_NICKNAME = {nick}
 export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = {verilog}
 export SDC_FILE = {d}/constraint.sdc
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = {utilization}
+export PLACE_DENSITY = {density:.2f}
 export USE_FILL = 0
 export NUM_CORES = {self.threads}
 export OR_SEED = {ORFS_SEED}

@@ -145,3 +145,17 @@ def sdc_text():
             f"set_load {s['output_load']} [all_outputs]\n"
             f"set_timing_derate -early {DERATES['early']}\n"
             f"set_timing_derate -late {DERATES['late']}\n")
+
+
+# ---- pin access at density (issue 13: demo/dense_block.py, `make dense`, tests/test_dense_route.py) -----------
+# A block of the library's row cells (every kind with signal pins, no compressor) placed and routed by ORFS on our
+# platform. The block is refused below DENSE_CELLS_MIN routed row cells or when its row cells fill less than
+# DENSE_UTILIZATION % of the core (taps, fills and the flow's buffers not counted); the route passes with at most
+# DENSE_ROUTE_DRC_MAX violations in the detailed route's own report (5_route_drc.rpt).
+DENSE_CELLS_MIN = 200          # routed row cells, count
+DENSE_UTILIZATION = 65         # %, the floorplan's CORE_UTILIZATION and the least share of the core the row cells fill
+DENSE_PLACE_DENSITY = 0.75     # global placement target density. The least gpl accepts at CORE_UTILIZATION 65 is 0.72
+                               # (GPL-0302/GPL-1004 on today's cells: the taps' 3.2 % of the rows, a 1 % pin-density
+                               # adjustment, the core rounded to whole rows); a lower target it raises by itself, so
+                               # the stated density would not be the one used. 0.03 over that minimum.
+DENSE_ROUTE_DRC_MAX = 0        # detailed-route DRC violations, count
