@@ -327,6 +327,26 @@ GATES = [
        "tests/test_ngspice_threads.py::test_ngspice_run_reads_one_thread",
        "tests/test_ngspice_threads.py::test_every_ngspice_launch_copies_the_project_init_file",
        "tests/test_ngspice_threads.py::test_init_file_is_the_kits_plus_one_thread"),
+    # --- pin access at density (issue 13): the dense block of every row cell kind, routed by ORFS on our platform
+    _g("routing DRC of the dense block", f"{S.DENSE_ROUTE_DRC_MAX} violations in the detailed route's report "
+       f"(5_route_drc.rpt, equal to its log's last count); at least {S.DENSE_CELLS_MIN} row cells of every kind covering "
+       f"at least {S.DENSE_UTILIZATION} % of the core (CORE_UTILIZATION {S.DENSE_UTILIZATION}), placed at density "
+       f"{S.DENSE_PLACE_DENSITY} (signoff DENSE_*)", "demo/dense_block.py judge (make dense)",
+       "1 violation fails, 0 passes (committed report excerpt and the routed block's own report damaged in a copy); a "
+       "missing or garbled report, a report the log disagrees with, an unfinished route and a crashed flow fail; "
+       f"{S.DENSE_CELLS_MIN - 1} cells and {S.DENSE_UTILIZATION - 0.01} % are refused, {S.DENSE_CELLS_MIN} and "
+       f"{S.DENSE_UTILIZATION} % pass; a kind not routed or another placement density fails",
+       "tests/test_dense_route.py::test_judge_fails_on_one_violation",
+       "tests/test_dense_route.py::test_judge_passes_on_zero_violations",
+       "tests/test_dense_route.py::test_judge_fails_on_a_missing_report",
+       "tests/test_dense_route.py::test_garbled_report_is_an_error_and_fails",
+       "tests/test_dense_route.py::test_judge_fails_when_report_and_log_disagree",
+       "tests/test_dense_route.py::test_judge_fails_when_the_route_did_not_finish",
+       "tests/test_dense_route.py::test_judge_fails_on_a_crashed_flow",
+       "tests/test_dense_route.py::test_block_under_the_cell_count_or_utilisation_is_refused",
+       "tests/test_dense_route.py::test_judge_fails_without_every_kind_or_with_foreign_cells_or_figures",
+       "tests/test_dense_route.py::test_judge_fails_when_placement_used_another_density",
+       "tests/test_dense_route.py::test_make_dense_routes_the_block_without_violations"),
 ]
 
 
