@@ -39,6 +39,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make conventions` | `docs/conventions.md`: our pin-capacitance and leakage methods applied to the kit's own cells beside its Liberty, and the variant that reproduces the kit's numbers (what a fair comparison divides by); the datasheets quote it |
 | `make lef` | `views/lef/make_lef.py`: LEF from the GDS (site, pins, OBS, antenna areas; one line per cell) + tracks |
 | `make verilog` | `views/verilog/nibbletree.v` from the cell table and the typ Liberty |
+| `make lib CELLS="nt_inv_1 ..."` | only the named cells re-characterized (`characterization/char.py <cells>`, typ/slow/fast, `NT_JOBS` workers) and their groups spliced into the committed Liberty files by `views/lib/make_liberty.py --cells`; every other cell's group kept as committed (with its fingerprint comment), cells in cell-table order, header and templates computed as a full run computes them; checked before any simulation (a name the table does not hold, a committed file without an unnamed cell's group, a kept group whose area or netlist fingerprint is not the current one, another method sha1 stop it naming the cell); then the size figure. The 27 row cells at typ: 10.7 min on 2 workers (full run: 88-92 min per corner) |
 | `make lib-check` | full re-characterization; the committed Liberty must equal it (the test suite checks a seeded sample) |
 | `make char-bench` | characterization from scratch, time per corner, one random arc per cell re-simulated (worst error, seed) |
 | `make libcheck` | independent Liberty check (`verification/libcheck/`, no code shared with `characterization/`): the Liberty read as a user reads it, its own ngspice decks on the extracted netlists; the cells and their pins come from the cell table: per core cell a structure line, decided without simulation (in the Liberty with timing groups, the table's pins, capacitance/rise_capacitance/fall_capacitance > 0 on every input, every output's function equal to the table's with a timing and an internal_power group per input it depends on; a cell failing it is a FAIL and is not simulated); per core cell one seeded pair at an off-grid point, every `when` state: timing, default = worst, sense, `when` coverage, internal power summed over the toggling outputs, pin capacitance, leakage; one line per check, typ/slow/fast |
@@ -48,6 +49,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row or cannot be read as the list** |
 | `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists, and a datasheet page for each compressor outside the library table (p48, p28, p28r: flagged when not full swing); delay over every single-input change (160 steps per cell and corner); 33 min with NT_JOBS=2 on a shared machine (53 CPU-min), not part of `make test`; `verification/libcheck/compressor_figures.py` re-derives nt_c42cfa_1's figures of it independently (tests/test_compressor_figures.py) |
 | `make x2published` | `docs/x2_published.md`: the review's 2-XOR-level compressor with its published gates (4 T XORs without feedback, 2 T pass muxes, 44 T) and the cell's first 54 T version as schematics in ngspice, every vector after every other at typ and slow; 309 s with NT_JOBS=2, not part of `make test` (tests/test_x2_published.py re-runs its first 12 vectors) |
+| `make dense` | issue 13's routability at density: every row cell kind with signal pins x10 (230 cells, `demo/dense_block.py`, seed 13) placed at CORE_UTILIZATION 65 (row cells 68.65 % of the core, PLACE_DENSITY 0.75: `tech/signoff.py` DENSE_*) and routed on our ORFS platform in `build/dense/`; passes on 0 violations in the detailed route's own report (5_route_drc.rpt, equal to the route log's last count), >= 200 row cells, >= 65 %; 153 s with 2 threads on a loaded machine (tests/test_dense_route.py) |
 | `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC (with antenna)/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow/fast with the SDC, derates, limits and RC of `tech/signoff.py` (read back and compared), critical-path SPICE at each corner, mutations, each multiplier's typ power from fixed-seed vectors (Icarus with the models' delays -> VCD -> OpenSTA `read_vcd`, `tech/signoff.py` POWER_PERIODS/SEED), `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
 
 ## Folders (the flow, left to right)

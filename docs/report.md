@@ -108,3 +108,4 @@ The gates registered so far in verification/gates.py (not yet every gate of the 
 | provenance line on every generated page | `Made by `COMMAND` at commit HASH, YYYY-MM-DD HH:MM UTC[; note].` within the first 5 lines (flow/common.py PROVENANCE_RE, PROVENANCE_LINES) | flow/common.py page_provenance | each page with its line removed or pushed below line 5 fails; a garbled line (no hash, a short hash, no date or time, command unquoted) fails | `tests/test_provenance.py::test_every_generated_page_carries_the_line`<br>`tests/test_provenance.py::test_page_without_the_line_fails`<br>`tests/test_provenance.py::test_garbled_line_fails` |
 | kit LVS port order | the hand CDL's .subckt ports in the cell table's order (outputs, inputs, VDD, VSS) | verification/lvs/run_lvs.py wrapper_cdl, verdict_from_lvsdb (the lvsdb's comparison log) | two ports exchanged in a copy of cdl/ (nt_mux2_1 A0/A1, nt_fa_1 A/CI and S/CO) fail; the unchanged copy passes | `tests/test_mutations.py::test_hand_cdl_ports_swapped_caught_by_lvs`<br>`tests/test_mutations.py::test_lvs_wrapper_takes_the_table_port_order` |
 | ngspice threads per run | 1 (ngspice's Threads count in /proc, reported by the deck itself) | flow/common.py ngspice_init; every runner copies C.NGSPICE_INIT as .spiceinit | the kit's .spiceinit alone (setting removed) reads 2 threads; the project's reads 1 through characterization/spice.py, lcsim.py and block_power.py; a launcher without the file fails the scan | `tests/test_ngspice_threads.py::test_probe_sees_the_setting`<br>`tests/test_ngspice_threads.py::test_ngspice_run_reads_one_thread`<br>`tests/test_ngspice_threads.py::test_every_ngspice_launch_copies_the_project_init_file`<br>`tests/test_ngspice_threads.py::test_init_file_is_the_kits_plus_one_thread` |
+| routing DRC of the dense block | 0 violations in the detailed route's report (5_route_drc.rpt, equal to its log's last count); at least 200 row cells of every kind covering at least 65 % of the core (CORE_UTILIZATION 65), placed at density 0.75 (signoff DENSE_*) | demo/dense_block.py judge (make dense) | 1 violation fails, 0 passes (committed report excerpt and the routed block's own report damaged in a copy); a missing or garbled report, a report the log disagrees with, an unfinished route and a crashed flow fail; 199 cells and 64.99 % are refused, 200 and 65 % pass; a kind not routed or another placement density fails | `tests/test_dense_route.py::test_judge_fails_on_one_violation`<br>`tests/test_dense_route.py::test_judge_passes_on_zero_violations`<br>`tests/test_dense_route.py::test_judge_fails_on_a_missing_report`<br>`tests/test_dense_route.py::test_garbled_report_is_an_error_and_fails`<br>`tests/test_dense_route.py::test_judge_fails_when_report_and_log_disagree`<br>`tests/test_dense_route.py::test_judge_fails_when_the_route_did_not_finish`<br>`tests/test_dense_route.py::test_judge_fails_on_a_crashed_flow`<br>`tests/test_dense_route.py::test_block_under_the_cell_count_or_utilisation_is_refused`<br>`tests/test_dense_route.py::test_judge_fails_without_every_kind_or_with_foreign_cells_or_figures`<br>`tests/test_dense_route.py::test_judge_fails_when_placement_used_another_density`<br>`tests/test_dense_route.py::test_make_dense_routes_the_block_without_violations` |
