@@ -35,21 +35,21 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make kitxor` | Activ/GatPoly/Metal1 XOR against every kit cell of the same size: no cell equals a kit cell |
 | `make pex` | Magic R+C extraction of each cell between taps |
 | `make sim` | ngspice on the extracted netlists, every input vector reached from every other, typ (1.2 V 25 C) and slow (1.08 V 125 C) |
-| `make lib` | `characterization/char.py`: ngspice on the extracted netlists, every arc, typ/slow/fast: 7x7 slew x load for every state of a pin pair with at most two sensitizing states and for the first state per sense of the others, whose other states are derived from a 3x2 sub-grid plus two validation points (a state that misses one by more than 5 % gets its own 7x7 grid), in parallel (`NT_JOBS`, default every core; one line per cell) -> `views/lib/nibbletree_*.lib`; the writer splits an input edge's internal energy among the outputs that toggle (OpenSTA adds every toggling output: counted once) and merges `when` states whose tables agree within 5 % (header states both rules and the capacitance/leakage conventions); then `views/lib/libchecks.py sizes`: each corner file holds no more bytes per timing or internal_power group than the kit's file of the same corner (`tech/signoff.py` LIB_BYTES_PER_GROUP_VS_KIT; number lists joined by "," and table rows at column 0: typ 1823.6, slow 1813.9, fast 1826.2 B per group = 0.936 / 0.933 / 0.937 x the kit's, measured by `python3 views/lib/libchecks.py sizes` at 3fe5828, 2026-12-17) and the LEF at most 1 MB; from scratch 88-92 min per corner with 2 workers each, the three corners at once on the shared 8-core machine |
+| `make lib` | `characterization/char.py`: ngspice on the extracted netlists, every arc, typ/slow/fast: 7x7 slew x load for every state of a pin pair with at most two sensitizing states and for the first state per sense of the others, whose other states are derived from a 3x2 sub-grid plus two validation points (a state that misses one by more than 5 % gets its own 7x7 grid), in parallel (`NT_JOBS`, default every core; one line per cell) -> `views/lib/nibbletree_*.lib`; the writer splits an input edge's internal energy among the outputs that toggle (OpenSTA adds every toggling output: counted once) and merges `when` states whose tables agree within 5 % (header states both rules and the capacitance/leakage conventions); then `views/lib/libchecks.py sizes`: each corner file holds no more bytes per timing or internal_power group than the kit's file of the same corner (`tech/signoff.py` LIB_BYTES_PER_GROUP_VS_KIT; number lists joined by "," and table rows at column 0: typ 1823.6, slow 1813.9, fast 1826.2 B per group = 0.936 / 0.933 / 0.937 x the kit's, measured by `python3 views/lib/libchecks.py sizes` at 3fe5828, 2026-12-17) and the LEF at most 1 MB; from scratch 88-92 min per corner with 2 workers each, the three corners at once on the shared 8-core machine (`make lib` committed in 6bf8dcb, 2026-12-17) |
 | `make conventions` | `docs/conventions.md`: our pin-capacitance and leakage methods applied to the kit's own cells beside its Liberty, and the variant that reproduces the kit's numbers (what a fair comparison divides by); the datasheets quote it |
 | `make lef` | `views/lef/make_lef.py`: LEF from the GDS (site, pins, OBS, antenna areas; one line per cell) + tracks |
 | `make verilog` | `views/verilog/nibbletree.v` from the cell table and the typ Liberty |
-| `make lib CELLS="nt_inv_1 ..."` | only the named cells re-characterized (`characterization/char.py <cells>`, typ/slow/fast, `NT_JOBS` workers) and their groups spliced into the committed Liberty files by `views/lib/make_liberty.py --cells`; every other cell's group kept as committed (with its fingerprint comment), cells in cell-table order, header and templates computed as a full run computes them; checked before any simulation (a name the table does not hold, a committed file without an unnamed cell's group, a kept group whose area or netlist fingerprint is not the current one, another method sha1 stop it naming the cell); then the size figure. The 27 row cells at typ: 10.7 min on 2 workers (full run: 88-92 min per corner) |
+| `make lib CELLS="nt_inv_1 ..."` | only the named cells re-characterized (`characterization/char.py <cells>`, typ/slow/fast, `NT_JOBS` workers) and their groups spliced into the committed Liberty files by `views/lib/make_liberty.py --cells`; every other cell's group kept as committed (with its fingerprint comment), cells in cell-table order, header and templates computed as a full run computes them; checked before any simulation (a name the table does not hold, a committed file without an unnamed cell's group, a kept group whose area or netlist fingerprint is not the current one, another method sha1 stop it naming the cell); then the size figure. The 27 row cells at typ: 10.7 min on 2 workers at load 11-12 (`make lib CELLS=<the 27 row cells>` at typ, 58f5a63, 2026-12-17; full run: 88-92 min per corner) |
 | `make lib-check` | full re-characterization; the committed Liberty must equal it (the test suite checks a seeded sample) |
 | `make char-bench` | characterization from scratch, time per corner, one random arc per cell re-simulated (worst error, seed) |
 | `make libcheck` | independent Liberty check (`verification/libcheck/`, no code shared with `characterization/`): the Liberty read as a user reads it, its own ngspice decks on the extracted netlists; the cells and their pins come from the cell table: per core cell a structure line, decided without simulation (in the Liberty with timing groups, the table's pins, capacitance/rise_capacitance/fall_capacitance > 0 on every input, every output's function equal to the table's with a timing and an internal_power group per input it depends on; a cell failing it is a FAIL and is not simulated); per core cell one seeded pair at an off-grid point, every `when` state: timing, default = worst, sense, `when` coverage, internal power summed over the toggling outputs, pin capacitance, leakage; one line per check, typ/slow/fast |
-| `make datasheets` | `docs/datasheets/<cell>.md`: layout, delay plot, ours vs the nearest kit cell at typ and slow; compressors also state their output swing from `docs/compressors.md`; `verification/libcheck/datasheet_figures.py` re-derives every simulated figure of the nt_xor2_1, nt_mux2_1 and nt_nand2_1 pages (typ, slow) with libcheck's own decks, within `DATASHEET_FIGURE_TOL` plus the printing (tests/test_datasheet_figures.py, ~11 ngspice CPU-s) |
+| `make datasheets` | `docs/datasheets/<cell>.md`: layout, delay plot, ours vs the nearest kit cell at typ and slow; compressors also state their output swing from `docs/compressors.md`; `verification/libcheck/datasheet_figures.py` re-derives every simulated figure of the nt_xor2_1, nt_mux2_1 and nt_nand2_1 pages (typ, slow) with libcheck's own decks, within `DATASHEET_FIGURE_TOL` plus the printing (tests/test_datasheet_figures.py, ~11 ngspice CPU-s, measured with the test at a916644, 2026-12-17) |
 | `make report` | `docs/report.md` from the verdicts, with the table of every gate and the tests that fail it just past its limit (`verification/gates.py`) |
 | `make unmet` | prints [docs/unmet.md](docs/unmet.md), the one list of figures not yet met (also printed at the end of `make test`) |
 | `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row or cannot be read as the list** |
-| `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists, and a datasheet page for each compressor outside the library table (p48, p28, p28r: flagged when not full swing); delay over every single-input change (160 steps per cell and corner); 33 min with NT_JOBS=2 on a shared machine (53 CPU-min), not part of `make test`; `verification/libcheck/compressor_figures.py` re-derives nt_c42cfa_1's figures of it independently (tests/test_compressor_figures.py) |
-| `make x2published` | `docs/x2_published.md`: the review's 2-XOR-level compressor with its published gates (4 T XORs without feedback, 2 T pass muxes, 44 T) and the cell's first 54 T version as schematics in ngspice, every vector after every other at typ and slow; 309 s with NT_JOBS=2, not part of `make test` (tests/test_x2_published.py re-runs its first 12 vectors) |
-| `make dense` | issue 13's routability at density: every row cell kind with signal pins x10 (230 cells, `demo/dense_block.py`, seed 13) placed at CORE_UTILIZATION 65 (row cells 68.65 % of the core, PLACE_DENSITY 0.75: `tech/signoff.py` DENSE_*) and routed on our ORFS platform in `build/dense/`; passes on 0 violations in the detailed route's own report (5_route_drc.rpt, equal to the route log's last count), >= 200 row cells, >= 65 %; 153 s with 2 threads on a loaded machine (tests/test_dense_route.py) |
+| `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists, and a datasheet page for each compressor outside the library table (p48, p28, p28r: flagged when not full swing); delay over every single-input change (160 steps per cell and corner); 33 min with NT_JOBS=2 on a shared machine (53 CPU-min; `make compressors` committed in 7faab81, 2026-12-17), not part of `make test`; `verification/libcheck/compressor_figures.py` re-derives nt_c42cfa_1's figures of it independently (tests/test_compressor_figures.py) |
+| `make x2published` | `docs/x2_published.md`: the review's 2-XOR-level compressor with its published gates (4 T XORs without feedback, 2 T pass muxes, 44 T) and the cell's first 54 T version as schematics in ngspice, every vector after every other at typ and slow; 309 s with NT_JOBS=2 (`make x2published` at e7af69e, 2026-12-17), not part of `make test` (tests/test_x2_published.py re-runs its first 12 vectors) |
+| `make dense` | issue 13's routability at density: every row cell kind with signal pins x10 (230 cells, `demo/dense_block.py`, seed 13) placed at CORE_UTILIZATION 65 (row cells 68.65 % of the core, PLACE_DENSITY 0.75: `tech/signoff.py` DENSE_*) and routed on our ORFS platform in `build/dense/`; passes on 0 violations in the detailed route's own report (5_route_drc.rpt, equal to the route log's last count), >= 200 row cells, >= 65 %; 153 s with 2 threads on a loaded machine (`make dense` at baddb86, 2026-12-17; tests/test_dense_route.py) |
 | `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC (with antenna)/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow/fast with the SDC, derates, limits and RC of `tech/signoff.py` (read back and compared), critical-path SPICE at each corner, mutations, each multiplier's typ power from fixed-seed vectors (Icarus with the models' delays -> VCD -> OpenSTA `read_vcd`, `tech/signoff.py` POWER_PERIODS/SEED), `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
 
 ## Folders (the flow, left to right)
@@ -72,7 +72,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `nt_c42cfa_1` | two cascaded mirror full adders | 56 | yes (demo default, fastest) | |
 | `nt_c42xm3_1` | XOR/XNOR + MUX, 3 XOR levels | 60 | yes | static XOR2 levels (6 T pass pairs regenerated too slowly at slow) |
 | `nt_c42x2_1` | *Analysis and Design of High Speed 4-2 Compressor in CMOS Technology for High Speed Multipliers*, section 3, equations (2)-(4), 2 XOR levels | 62 | yes | level 1 pass XOR/XNOR pairs with feedback, level 2 static, muxes restored: that paper's non-full-swing gates (section 3, Fig. 10) fail at typ and at slow even as a schematic (docs/x2_published.md: 921 and 946 of 1025 vectors) |
-| `nt_c42p48_1` | the 28 T pass-logic form without inverters, made full swing | 48 | green in every check, no Liberty | its C/CO are TG muxes straight from the inputs: at slow input slews their output transition falls as the load grows (X3->CO at 1.5 ns: 1.492 -> 1.461 ns from 0.5 to 80 fF, physical), which the Liberty check (grows with load) rejects, so it is not offered to the placer |
+| `nt_c42p48_1` | the 28 T pass-logic form without inverters, made full swing | 48 | green in every check, no Liberty | its C/CO are TG muxes straight from the inputs: at slow input slews their output transition falls as the load grows (X3->CO at 1.5 ns: 1.492 -> 1.461 ns from 0.5 to 80 fF, physical; `python3 characterization/monotone.py nt_c42p48_1`, recorded in 419c660, 2026-12-16), which the Liberty check (grows with load) rejects, so it is not offered to the placer |
 | `nt_c42p28_1` | the 28 T pass-logic form as published in *Low Power CMOS Pass Logic 4-2 Compressor for High-Speed Multiplication*, section IV, Fig. 6 | 28 | no: **flagged** | 2 T pass muxes pass weak levels (C 0.77 V for a 1 at typ); kept as the measured reference |
 | `nt_c42p28r_1` | p28 + restoring inverters | 36 | no | red at slow (chained 6 T pairs) |
 
