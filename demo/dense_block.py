@@ -339,6 +339,7 @@ def summary(ev, ok, why):
 class Dense(R.Demo):
     """The demonstrator's runner (platform, ORFS run, block figures) on the dense block: OUT/views, OUT/platform, OUT/design,
     OUT/run (ORFS WORK_HOME), OUT/logs, OUT/result.json."""
+    STOPPING = ("views", "platform")   # no route without views and platform; a failed route is still judged
 
     def __init__(self, threads, out=None):  # noqa: D107 - no compressor: the library's own rows only
         self.topo, self.cell, self.threads = "dense", "", threads
@@ -395,24 +396,6 @@ class Dense(R.Demo):
         ok, why = judge(ev)
         self.result["why"] = why
         return ok, summary(ev, ok, why)
-
-    def run(self, stages):
-        ok_all = True
-        try:
-            for st in stages:
-                t = time.time()
-                try:
-                    ok, text = getattr(self, st + "_stage")()
-                except Exception as e:  # noqa: BLE001 - the verdict line names the stage that broke
-                    ok, text = False, f"error: {e}"
-                ok_all &= self.verdict(st, ok, text, time.time() - t)
-                if not ok and st in ("views", "platform"):
-                    break
-        finally:
-            if self.tmp:
-                import shutil
-                shutil.rmtree(self.tmp, ignore_errors=True)
-        return ok_all
 
 
 def main(argv):

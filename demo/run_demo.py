@@ -43,6 +43,9 @@ TOP = "nibble_demo"
 
 
 class Demo:
+    # a failed stage of these ends the run: the later stages need its output
+    STOPPING = ("fit", "views", "platform", "orfs")
+
     def __init__(self, topo, threads, out=None):
         self.topo, self.threads = topo, threads
         self.cell = G.COMPRESSORS[topo]
@@ -515,7 +518,7 @@ write_def {os.path.join(d, f"fit_{topo}.def")}
                 except Exception as e:  # noqa: BLE001 - the verdict line names the stage that broke
                     ok, summary = False, f"error: {e}"
                 ok_all &= self.verdict(st, ok, summary, time.time() - t)
-                if not ok and st in ("fit", "views", "platform", "orfs"):
+                if not ok and st in self.STOPPING:
                     break
         finally:
             if self.tmp:
