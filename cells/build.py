@@ -73,7 +73,7 @@ def build_cell(layout, row):
     else:
         fn, kw = row["recipe"]
         cols = P.PRIMITIVES[fn](**kw)
-        info = GM.build(layout, cell, cols, pins=row["inputs"] + row["outputs"])
+        info = GM.build(layout, cell, cols, pins=row["inputs"] + row["outputs"], pitch=row.get("pitch", "full"))
         info["ties"] = inner_tie_x(info["width"])
         h = T.TAP_SITES * T.SITE_W / 2 - T.NW_ENC_TIE
         for x in info["ties"]:      # wider than a tap stretch: ties of the tap primitive inside (LU.a/LU.b)

@@ -8,50 +8,52 @@ drive     drive strength label
 kit       nearest sg13g2_stdcell cell (for comparison tables), or None
 recipe    'module.function' building the columns from primitives, with its keyword arguments
 why       sizing reasoning, shown in the datasheet
+pitch     device column pitch of the engine: "half" (pcells/gatematrix.build_half, docs/template.md section 8) or,
+          without the key, the full pitch (one column per Metal2 track; the compressors keep it for now)
 """
 CELLS = [
-    dict(name="nt_inv_1", kind="core", function={"Y": "~A"}, inputs=["A"], outputs=["Y"], drive=1,
+    dict(name="nt_inv_1", kind="core", pitch="half", function={"Y": "~A"}, inputs=["A"], outputs=["Y"], drive=1,
          kit="sg13g2_inv_1", recipe=("inverter", dict(a="A", y="Y", wn_="0.74u", wp_="1.12u")),
          why="wp/wn = 1.5: pMOS mobility about half of nMOS in SG13G2 lv; 1.5 balances rise/fall within ~15% at 1.2 V "
              "while keeping input capacitance near the kit inv_1 (0.74/1.12)."),
-    dict(name="nt_xor2_1", kind="core", function={"X": "A ^ B"}, inputs=["A", "B"], outputs=["X"], drive=1,
+    dict(name="nt_xor2_1", kind="core", pitch="half", function={"X": "A ^ B"}, inputs=["A", "B"], outputs=["X"], drive=1,
          kit="sg13g2_xor2_1", recipe=("static_xor2", dict(a="A", b="B", y="X", wn_="0.74u", wp_="1.34u")),
          why="NOR2 + AOI21: two pMOS in series in each pull-up, so wp is at the row maximum 1.34 (1.8 x wn)."),
     # ---- inverters and buffers: every finger at the row maximum wn 0.96 / wp 1.34 ----------------
-    dict(name="nt_inv_2", kind="core", function={"Y": "~A"}, inputs=["A"], outputs=["Y"], drive=2,
+    dict(name="nt_inv_2", kind="core", pitch="half", function={"Y": "~A"}, inputs=["A"], outputs=["Y"], drive=2,
          kit="sg13g2_inv_2", recipe=("inverter", dict(a="A", y="Y", wn_="0.96u", wp_="1.34u", fingers=2)),
          why="Taller row: a finger can be 0.96/1.34 (kit row: 0.74/1.12), so 2 fingers give 1.92/2.68, 1.3x the kit "
              "inv_2 in the same two-finger footprint. wp/wn = 1.4 (row maximum): FO4 rise 13% slower than fall at "
              "1.2 V typ (balance would need ~1.75, i.e. a narrower nMOS; we keep the nMOS at the row maximum)."),
-    dict(name="nt_inv_4", kind="core", function={"Y": "~A"}, inputs=["A"], outputs=["Y"], drive=4,
+    dict(name="nt_inv_4", kind="core", pitch="half", function={"Y": "~A"}, inputs=["A"], outputs=["Y"], drive=4,
          kit="sg13g2_inv_4", recipe=("inverter", dict(a="A", y="Y", wn_="0.96u", wp_="1.34u", fingers=3)),
          why="3 fingers of 0.96/1.34 = 2.88/4.02 um: 97% of the kit inv_4 nMOS (2.96) and 90% of its pMOS (4.48) with "
              "one finger fewer (the taller row's wider fingers); wp/wn 1.4 as inv_2."),
-    dict(name="nt_inv_8", kind="core", function={"Y": "~A"}, inputs=["A"], outputs=["Y"], drive=8,
+    dict(name="nt_inv_8", kind="core", pitch="half", function={"Y": "~A"}, inputs=["A"], outputs=["Y"], drive=8,
          kit="sg13g2_inv_8", recipe=("inverter", dict(a="A", y="Y", wn_="0.96u", wp_="1.34u", fingers=6)),
          why="6 fingers of 0.96/1.34 = 5.76/8.04 um: 97%/90% of the kit inv_8 (5.92/8.96, 8 fingers) with 2 fingers "
              "fewer; wp/wn 1.4 as inv_2."),
-    dict(name="nt_buf_2", kind="core", function={"X": "A"}, inputs=["A"], outputs=["X"], drive=2,
+    dict(name="nt_buf_2", kind="core", pitch="half", function={"X": "A"}, inputs=["A"], outputs=["X"], drive=2,
          kit="sg13g2_buf_2", recipe=("buffer", dict(a="A", y="X", wn1="0.96u", wp1="1.34u", wn2="0.96u", wp2="1.34u",
                                                     fingers=2, fingers1=1)),
          why="Output stage = nt_inv_2 (2 fingers 0.96/1.34); first stage 1 finger of the same width (stage effort 2), "
              "so both stages share one diffusion run (a width step would cost a diffusion break)."),
-    dict(name="nt_buf_4", kind="core", function={"X": "A"}, inputs=["A"], outputs=["X"], drive=4,
+    dict(name="nt_buf_4", kind="core", pitch="half", function={"X": "A"}, inputs=["A"], outputs=["X"], drive=4,
          kit="sg13g2_buf_4", recipe=("buffer", dict(a="A", y="X", wn1="0.96u", wp1="1.34u", wn2="0.96u", wp2="1.34u",
                                                     fingers=3, fingers1=1)),
          why="Output stage = nt_inv_4 (3 fingers 0.96/1.34); first stage 1 finger (stage effort 3, near the FO4 optimum "
              "for two stages), one diffusion run."),
-    dict(name="nt_buf_8", kind="core", function={"X": "A"}, inputs=["A"], outputs=["X"], drive=8,
+    dict(name="nt_buf_8", kind="core", pitch="half", function={"X": "A"}, inputs=["A"], outputs=["X"], drive=8,
          kit="sg13g2_buf_8", recipe=("buffer", dict(a="A", y="X", wn1="0.96u", wp1="1.34u", wn2="0.96u", wp2="1.34u",
                                                     fingers=6, fingers1=2)),
          why="Output stage = nt_inv_8 (6 fingers 0.96/1.34); first stage 2 fingers (stage effort 3), one diffusion run; "
              "input load 2 fingers (kit buf_8: 3 fingers of 0.74/1.12)."),
     # ---- simple gates ------------------------------------------------------------------------------
-    dict(name="nt_nand2_1", kind="core", function={"Y": "~(A & B)"}, inputs=["A", "B"], outputs=["Y"], drive=1,
+    dict(name="nt_nand2_1", kind="core", pitch="half", function={"Y": "~(A & B)"}, inputs=["A", "B"], outputs=["Y"], drive=1,
          kit="sg13g2_nand2_1", recipe=("nand2", dict(a="A", b="B", y="Y", wn_="0.96u", wp_="1.12u")),
          why="Two nMOS in series: wn at the row maximum 0.96 (stack 0.48 effective, 65% of inv_1; 1.48 would be "
              "needed for equal pull-down); each pMOS alone pulls up, so wp = inv_1's 1.12."),
-    dict(name="nt_nor2_1", kind="core", function={"Y": "~(A | B)"}, inputs=["A", "B"], outputs=["Y"], drive=1,
+    dict(name="nt_nor2_1", kind="core", pitch="half", function={"Y": "~(A | B)"}, inputs=["A", "B"], outputs=["Y"], drive=1,
          kit="sg13g2_nor2_1", recipe=("nor2", dict(a="A", b="B", y="Y", wn_="0.74u", wp_="1.34u")),
          why="Two pMOS in series: wp at the row maximum 1.34 (stack 0.67 effective, weak rise is the known cost of a "
              "NOR at 1.2 V); each nMOS alone pulls down, so wn = inv_1's 0.74."),
@@ -61,16 +63,16 @@ CELLS = [
          why="NAND2 + inverter; the NAND2 only drives the inverter's gate (~1.9 um of gate), so inv_1 sizes 0.74/1.12 "
              "suffice for it; output inverter = nt_inv_1."),
     # ---- XOR / XNOR ------------------------------------------------------------------------------------
-    dict(name="nt_xnor2_1", kind="core", function={"Y": "~(A ^ B)"}, inputs=["A", "B"], outputs=["Y"], drive=1,
+    dict(name="nt_xnor2_1", kind="core", pitch="half", function={"Y": "~(A ^ B)"}, inputs=["A", "B"], outputs=["Y"], drive=1,
          kit="sg13g2_xnor2_1", recipe=("static_xor2", dict(a="A", b="B", y="Y", wn_="0.96u", wp_="1.34u", xnor=True)),
          why="NAND2 + OAI21 (dual of nt_xor2_1): every pull-down and the OAI pull-up are two-high stacks, so both "
              "widths sit at the row maximum 0.96/1.34."),
-    dict(name="nt_xor2_2", kind="core", function={"X": "A ^ B"}, inputs=["A", "B"], outputs=["X"], drive=2,
+    dict(name="nt_xor2_2", kind="core", pitch="half", function={"X": "A ^ B"}, inputs=["A", "B"], outputs=["X"], drive=2,
          kit="sg13g2_xor2_1", recipe=("xor2_drive", dict(a="A", b="B", y="X", wn_="0.96u", wp_="1.34u", wno="0.96u",
                                                         wpo="1.34u", fingers=2, xnor=False)),
          why="Static XNOR2 (0.96/1.34, two-high stacks) followed by a 2-finger 0.96/1.34 output inverter (= nt_inv_2): "
              "the drive no longer depends on a stack, and the load never reaches the complex gate."),
-    dict(name="nt_xnor2_2", kind="core", function={"Y": "~(A ^ B)"}, inputs=["A", "B"], outputs=["Y"], drive=2,
+    dict(name="nt_xnor2_2", kind="core", pitch="half", function={"Y": "~(A ^ B)"}, inputs=["A", "B"], outputs=["Y"], drive=2,
          kit="sg13g2_xnor2_1", recipe=("xor2_drive", dict(a="A", b="B", y="Y", wn_="0.96u", wp_="1.34u", wno="0.96u",
                                                          wpo="1.34u", fingers=2, xnor=True)),
          why="Static XOR2 (NOR2 + AOI21, 0.96/1.34) followed by a 2-finger 0.96/1.34 output inverter (= nt_inv_2)."),
@@ -123,11 +125,11 @@ CELLS = [
                                    wpo="1.34u", fingers=2)),
          why="nt_fapass_1 with 2-finger output inverters (= nt_inv_2), 28 T."),
     # ---- ties --------------------------------------------------------------------------------------------------
-    dict(name="nt_tiehi", kind="tie", function={"L_HI": "1"}, inputs=[], outputs=["L_HI"], drive=0, kit="sg13g2_tiehi",
+    dict(name="nt_tiehi", kind="tie", pitch="half", function={"L_HI": "1"}, inputs=[], outputs=["L_HI"], drive=0, kit="sg13g2_tiehi",
          recipe=("tie", dict(level="hi", y="L_HI", wn_="0.3u", wp_="1.12u")),
          why="Diode-connected minimum nMOS (0.30) holds the gate node low; the 1.12 pMOS (kit tiehi: 1.155) drives "
              "L_HI, so no gate ever sees VDD directly."),
-    dict(name="nt_tielo", kind="tie", function={"L_LO": "0"}, inputs=[], outputs=["L_LO"], drive=0, kit="sg13g2_tielo",
+    dict(name="nt_tielo", kind="tie", pitch="half", function={"L_LO": "0"}, inputs=[], outputs=["L_LO"], drive=0, kit="sg13g2_tielo",
          recipe=("tie", dict(level="lo", y="L_LO", wn_="0.74u", wp_="0.3u")),
          why="Diode-connected minimum pMOS (0.30) holds the gate node high; the 0.74 nMOS (kit tielo: 0.88) drives "
              "L_LO, so no gate ever sees VSS directly."),

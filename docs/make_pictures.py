@@ -3,6 +3,8 @@
 
 usage: python3 docs/make_pictures.py [BUILD]        (BUILD defaults to build/)
        python3 docs/make_pictures.py --only GDS CELL...   (those cells of an existing GDS, no row picture)
+       python3 docs/make_pictures.py --halfpitch GDS      (docs/img/halfpitch.png: nt_nand2_1 and nt_xor2_1 of
+                                                           the GDS with their half-pitch columns and the Metal2 tracks)
   1. python3 cells/build.py BUILD/gds               (the library GDS)
   2. writes BUILD/pictures/row.gds: tap inv_1 xor2_1 fill_1 tap, and the same row FS-flipped above
      (sharing VDD), plus a guide layer with the Metal1 tracks (y = k*0.42) and the device columns
@@ -66,6 +68,59 @@ def make_row_gds(lib_gds, out_gds):
     return out_gds
 
 
+def make_halfpitch_gds(lib_gds, out_gds, seq=("nt_nand2_1", "nt_xor2_1")):
+    """Half-pitch cells side by side with guides: Metal2 tracks x = k*0.48 (ticks above the row), device columns
+    at the half pitch (ticks below the row, from the cell table's recipes), cell edges."""
+    sys.path[:0] = [os.path.join(ROOT, "tech"), os.path.join(ROOT, "pcells"), os.path.join(ROOT, "cells")]
+    import klayout.db as db
+    import template as T
+    import gatematrix as GM
+    import primitives as P
+    import celltable
+
+    ly = db.Layout()
+    ly.read(lib_gds)
+    H = T.ROW_HEIGHT
+    top = ly.create_cell("ROW")
+    g = ly.layer(*GUIDE)
+    x, edges, cols = 0.0, [0.0], []
+    for name in seq:
+        c = ly.cell(name)
+        w = c.dbbox_per_layer(ly.layer(*T.LAYERS["prBoundary"])).width()
+        top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(x, 0)))
+        r = celltable.get(name)
+        fn, kw = r["recipe"]
+        xs, _w = GM.half_x(GM._drop_pin_jumps(P.PRIMITIVES[fn](**kw), set(r["inputs"] + r["outputs"])))
+        cols += [x + xi for xi in xs]
+        x += w
+        edges.append(x)
+    t = 0.012
+    for k in range(int(round(x / T.M2_PITCH)) + 1):
+        xx = k * T.M2_PITCH
+        top.shapes(g).insert(db.DBox(xx - t, H + 0.35, xx + t, H + 0.55))
+    for xx in cols:
+        top.shapes(g).insert(db.DBox(xx - t, -0.55, xx + t, -0.35))
+    for xx in edges:
+        top.shapes(g).insert(db.DBox(xx - 0.015, -0.3, xx + 0.015, H + 0.3))
+    os.makedirs(os.path.dirname(out_gds), exist_ok=True)
+    ly.write(out_gds)
+    return out_gds
+
+
+def halfpitch(gds):
+    """docs/img/halfpitch.png from the cells of an existing GDS (built with the half pitch)."""
+    klayout = shutil.which("klayout")
+    if not klayout:
+        sys.exit("klayout not found on PATH (needed for pya.LayoutView)")
+    row = make_halfpitch_gds(gds, os.path.join(os.path.dirname(os.path.abspath(gds)), "..", "pictures", "halfpitch.gds"))
+    env = dict(os.environ, NT_PIC_LIB=os.path.abspath(gds), NT_PIC_ROW=row, QT_QPA_PLATFORM="offscreen",
+               NT_PIC_CELLS="", NT_PIC_ROWPNG="halfpitch.png")
+    subprocess.run([klayout, "-zz", "-nc", "-rx", "-r", os.path.abspath(__file__)], check=True, env=env)
+    png = os.path.join(IMG, "halfpitch.png")
+    shrink(png)
+    return png
+
+
 # ------------------------------------------------------------------------------------------
 # step 3 (inside KLayout)
 def _view(gds, cell):
@@ -115,9 +170,10 @@ def render(gds, cell, png, width_px=None, height_px=None, margin=0.6):
 def render_all():
     lib = os.environ["NT_PIC_LIB"]
     row = os.environ["NT_PIC_ROW"]
-    cells = os.environ["NT_PIC_CELLS"].split(",")
+    cells = [c for c in os.environ["NT_PIC_CELLS"].split(",") if c]
     os.makedirs(os.path.join(IMG, "cells"), exist_ok=True)
-    out = [render(row, "ROW", os.path.join(IMG, "row.png"), width_px=1000, margin=0.7)] if row else []
+    png = os.environ.get("NT_PIC_ROWPNG", "row.png")
+    out = [render(row, "ROW", os.path.join(IMG, png), width_px=1000, margin=0.7)] if row else []
     for c in cells:
         out.append(render(lib, c, os.path.join(IMG, "cells", c + ".png"), height_px=300, margin=0.3))
     for p in out:
@@ -152,6 +208,10 @@ def only(gds, cells):
 
 
 def main(argv):
+    if len(argv) > 2 and argv[1] == "--halfpitch":  # make_pictures.py --halfpitch GDS
+        p = halfpitch(argv[2])
+        print(f"{os.path.relpath(p, ROOT):32s} {os.path.getsize(p) / 1000:6.1f} kB")
+        return
     if len(argv) > 2 and argv[1] == "--only":      # make_pictures.py --only GDS CELL...
         for p in only(argv[2], argv[3:]):
             print(f"{os.path.relpath(p, ROOT):32s} {os.path.getsize(p) / 1000:6.1f} kB")

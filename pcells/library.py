@@ -177,6 +177,13 @@ SPECS = {
 }
 for _spec in SPECS.values():      # every PCell takes the rail width
     _spec[1].append(RAIL)
+# the device column pitch (tech/template.py, docs/template.md section 8): the PCells that draw row cells of the
+# table (Inverter: nt_inv_*, StaticXor2: nt_xor2_1, nt_xnor2_1) default to the half pitch those cells use; a
+# lone MOS stack or transmission gate defaults to the full pitch (at the half pitch every pin needs a Metal2
+# track of its own inside the cell: a TGate's four pins do not fit its three sites)
+for _name, _spec in SPECS.items():
+    _spec[1].append(("pitch", "device column pitch: half (row cells) / full (compressors)",
+                     "half" if _name in ("Inverter", "StaticXor2") else "full"))
 TAPS = {   # name: (keep the tie under VSS (substrate), keep the tie under VDD (NWell), description)
     "Tap": (True, True, "NWell + substrate tie (as nt_tap)"),
     "WellTap": (False, True, "NWell tie under VDD"),
@@ -213,10 +220,11 @@ def check(pcell, params, dry_run=True):
     p = {k: params.get(k, d) for k, _, d in plist}
     cols, pins = recipe(p)
     _check_power_rows(pcell, cols)
+    pitch = P.parse_choice("pitch", p["pitch"], T.PITCHES)
     if dry_run:                 # every GeometryError of the engine, before the real cell is drawn
         scratch = db.Layout()
         scratch.dbu = T.DBU
-        GM.build(scratch, scratch.create_cell(pcell), cols, pins=pins, rail_w=rail_w)
+        GM.build(scratch, scratch.create_cell(pcell), cols, pins=pins, rail_w=rail_w, pitch=pitch)
     return cols, pins
 
 
@@ -267,7 +275,7 @@ class _Primitive(db.PCellDeclarationHelper):
     def produce_impl(self):
         p = self._params()
         cols, pins = check(self.pcell, p, dry_run=False)
-        GM.build(self.layout, self.cell, cols, pins=pins, rail_w=rail_width(p))
+        GM.build(self.layout, self.cell, cols, pins=pins, rail_w=rail_width(p), pitch=p["pitch"].strip().lower())
 
 
 class _TapCell(db.PCellDeclarationHelper):

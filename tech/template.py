@@ -45,6 +45,7 @@ V1_ENDCAP = 0.05  # V1.c1
 M2_W = 0.20       # Mn.a
 M2_S = 0.21       # Mn.b
 M2_ENDCAP = 0.05  # Vn.c1 / Mn.c1
+M2_ENC = 0.005    # Mn.c: Metal2 enclosure of Via1
 M2_AREA = 0.144   # Mn.d
 NW_ENC_PACT = 0.31  # NW.c
 NW_S_NACT = 0.31    # NW.d
@@ -54,9 +55,41 @@ PSD_S_NGATE = 0.30    # pSD.j
 PSD_ENC_PACT = 0.18   # pSD.c
 LU_MAX = 20.0         # LU.a / LU.b: max distance from any P+/N+ Activ to its tie
 
+def _grid_up(v):
+    """v rounded up to the manufacturing grid (a tiny float excess does not add a step)."""
+    import math
+    return round(math.ceil(round(v / GRID, 6)) * GRID, 3)
+
+
+# --- device columns: the half pitch (row cells) and the full pitch (compressors) -----------------
+# The engine (pcells/gatematrix.py) carries both; a cell-table row chooses with its 'pitch' key (default
+# "full"). The 27 row cells are drawn at the half pitch; the 4-2 compressors keep the full pitch until
+# they move (docs/template.md section 7).
+# Half pitch: a gate and its neighbouring S/D contact are Gat.a/2 + Cnt.f + Cnt.a/2 apart, so the
+# contacted gate pitch (gate, contact, gate) is Gat.a + 2 Cnt.f + Cnt.a = 0.51, i.e. 0.255 a column.
+COL_PITCH = round(GAT_L / 2 + CNT_ACT_GAT_S + CNT / 2, 3)          # 0.255 (Gat.a, Cnt.f, Cnt.a)
+# first contact centre from the cell edge: Activ ends Cnt.c + Cnt.a/2 beyond it, i.e. Act.b/2 = 0.105 from
+# the edge, so two abutted cells keep Act.b between their Activ (also mirrored)
+FIRST_COL_X = round(ACT_S / 2 + CNT_ACT_ENC + CNT / 2, 3)         # 0.255 (Act.b, Cnt.c, Cnt.a)
+SERIES_PITCH = round(GAT_L + GAT_S, 3)     # 0.31: two gates with an uncontacted diffusion between (Gat.a + Gat.b)
+BREAK_PITCH = round(ACT_S + 2 * CNT_ACT_ENC + CNT, 3)   # 0.51: contact to contact across a diffusion break
+                                           # (Act.b + 2 Cnt.c + Cnt.a), i.e. two columns
+HEAD = round(CNT + 2 * CNT_GAT_ENC, 3)     # 0.30: GatPoly head of a gate contact (Cnt.a + 2 Cnt.d)
+HEAD_SHIFT = round((HEAD - GAT_L) / 2, 3)  # 0.085: an offset head sits flush with one gate edge (still overlaps it)
+M2_COL_S = round(M2_W + M2_S, 3)           # 0.41: centre to centre of two vertical Metal2 lines (Mn.a + Mn.b)
+WIRE_W = M1_W                              # 0.16: channel wire (M1.a); a gate Cont on it needs no pad (M1.c 0)
+CNT_LAND_L = round(CNT + 2 * M1_ENDCAP, 3)  # 0.26: a channel wire runs M1.c1 past a gate Cont on it
+V1_LAND_L = round(V1 + 2 * V1_ENDCAP, 3)    # 0.29: Via1 landing along a channel wire (V1.c1 endcaps)
+V1_LAND_W = round(V1 + 2 * V1_ENC, 3)       # 0.21: Via1 landing across it (V1.c): the smaller landing
+M1_WIRE_MIN_L = _grid_up(M1_AREA / WIRE_W)  # 0.565 (0.5625 up to the grid): a channel wire at least this long (M1.d)
+M2_MIN_L = _grid_up(M2_AREA / M2_W)         # 0.72: a vertical Metal2 line at least this long (Mn.d)
+# Full pitch (compressors): one device column (S/D contact or gate) per Metal2 track, first column one
+# site in (Activ 0.33 from the edge)
+COL_PITCH_FULL = M2_PITCH                   # 0.48
+FIRST_COL_X_FULL = 0.48
+PITCHES = ("full", "half")
+
 # --- device geometry derived from the rules ----------------------------------------------------
-COL_PITCH = M2_PITCH           # one device column (S/D contact or gate) per Metal2 track
-FIRST_COL_X = 0.48             # first column one site in: keeps Activ 0.33 from the edge (Act.b across abutment)
 W_MIN = round(CNT + 2 * CNT_ACT_ENC, 3)  # 0.30: a contacted diffusion must hold one Cont (Cnt.a + 2*Cnt.c); kit minimum is 0.15
 N_ACT_BOT = 0.50               # nMOS Activ on the VSS side: 0.32 from the tap's substrate-tie pSD (pSD.j 0.30)
 N_ACT_TOP_MAX = 1.46           # = channel track 4 (1.68) - Cont/2 - Cnt.e
@@ -107,8 +140,15 @@ def channel_y(level):
 
 
 def col_x(i):
-    return round(FIRST_COL_X + i * COL_PITCH, 3)
+    """x of column i at the full pitch (the half pitch places columns by their kinds: gatematrix.half_x)."""
+    return round(FIRST_COL_X_FULL + i * COL_PITCH_FULL, 3)
 
 
 def cell_width(ncols):
-    return round((ncols + 1) * COL_PITCH, 3)
+    """Cell width of ncols columns at the full pitch."""
+    return round((ncols + 1) * COL_PITCH_FULL, 3)
+
+
+def sites_up(width):
+    """Width rounded up to whole sites."""
+    return round(-(-round(width / GRID) // round(SITE_W / GRID)) * SITE_W, 3)

@@ -327,6 +327,35 @@ GATES = [
        "tests/test_ngspice_threads.py::test_ngspice_run_reads_one_thread",
        "tests/test_ngspice_threads.py::test_every_ngspice_launch_copies_the_project_init_file",
        "tests/test_ngspice_threads.py::test_init_file_is_the_kits_plus_one_thread"),
+    # --- half-pitch engine: its own rule checks (pcells/gatematrix.py check_rules, check_pin_access; issue 13)
+    _g("half pitch Gat.b (diagonals between moved contact heads)", f"GatPoly space >= {T.GAT_S} um, Euclidean",
+       "pcells/gatematrix.py check_rules", "two GatPoly corners 0.175 apart (3-4-5 diagonal) fail, 0.180 pass",
+       "tests/test_halfpitch.py::test_gat_b_diagonal_just_past_fails",
+       "tests/test_halfpitch.py::test_gat_b_diagonal_at_rule_passes"),
+    _g("half pitch Cnt.c (contacts a diffusion holds)", f"Activ enclosure of an S/D Cont >= {T.CNT_ACT_ENC} um",
+       "pcells/gatematrix.py check_rules, sd_contact_ys",
+       "a contact 0.065 from the Activ edge of a 0.96 nMOS fails, 0.07 passes; a third contact at the Cnt.b pitch "
+       "fails, the engine's stack holds two", "tests/test_halfpitch.py::test_cnt_c_third_contact_in_a_096_nmos_fails",
+       "tests/test_halfpitch.py::test_cnt_c_at_rule_passes",
+       "tests/test_halfpitch.py::test_cnt_c_three_contacts_at_pitch_fail"),
+    _g("half pitch M1.b at Via1 landings", f"Metal1 space >= {T.M1_S} um", "pcells/gatematrix.py check_rules",
+       "a strap 0.175 from a Via1 landing fails, 0.18 passes",
+       "tests/test_halfpitch.py::test_m1_b_at_via1_landing_just_past_fails",
+       "tests/test_halfpitch.py::test_m1_b_at_via1_landing_at_rule_passes"),
+    _g("half pitch V1.c1 (Via1 endcaps)", f"Metal1 {T.V1_ENC} um around a Via1 and {T.V1_ENDCAP} um on two opposite "
+       "sides", "pcells/gatematrix.py check_rules", "endcaps 0.045 fail, 0.05 pass",
+       "tests/test_halfpitch.py::test_v1_c1_endcap_just_past_fails",
+       "tests/test_halfpitch.py::test_v1_c1_endcap_at_rule_passes"),
+    _g("half pitch Act.b across the abutment", f"Activ >= {T.ACT_S / 2} um from the cell edge",
+       "pcells/gatematrix.py check_rules", "Activ 0.100 from the edge fails, 0.105 passes",
+       "tests/test_halfpitch.py::test_act_b_half_space_at_the_cell_edge_just_past_fails",
+       "tests/test_halfpitch.py::test_act_b_half_space_at_the_cell_edge_passes"),
+    _g("half pitch pin access", f"a pin's Via1 landing on a Metal2 track (x = k * {T.M2_PITCH}); no other Metal2 "
+       f"closer than {T.M2_COL_S} um (Mn.a + Mn.b) to the track between the landing and one cell edge",
+       "pcells/gatematrix.py check_pin_access", "another net's Metal2 0.405 from the track fails, 0.41 passes; a "
+       "landing 0.005 off the track fails", "tests/test_halfpitch.py::test_pin_access_metal2_just_past_fails",
+       "tests/test_halfpitch.py::test_pin_access_metal2_at_rule_passes",
+       "tests/test_halfpitch.py::test_pin_landing_off_track_fails"),
 ]
 
 

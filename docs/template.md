@@ -12,7 +12,8 @@ Written against `template.py` at commit 6479e32 (six channel levels, tracks 3..8
 `nt_xor2_1`, `nt_fill_1`, `nt_tap`. Grey guides: Metal1 tracks y = k*0.42 (numbered at the left),
 Metal2 tracks / device columns x = k*0.48 (ticks top and bottom), cell edges (long vertical
 lines). Kit colours (`sg13g2.lyp`); pin shapes and prBoundary hidden. Made by
-`docs/make_pictures.py`.*
+`docs/make_pictures.py`. These pictures show the cells at the full pitch (one column per 0.48 track), as they
+were before the row cells moved to the half pitch; section 8 shows the half pitch.*
 
 | cell | | cell | |
 |---|---|---|---|
@@ -39,9 +40,10 @@ lines). Kit colours (`sg13g2.lyp`); pin shapes and prBoundary hidden. Made by
 **Why a whole number of Metal1 tracks.** The rails sit on tracks 0 and 12. Rows are placed
 N, FS, N, ... sharing rails, so row r starts at r*5.04; as 5.04 is a multiple of 0.42 every row's
 internal tracks coincide with the router's global Metal1 grid (an FS flip maps track k to
-track 24-k, still a track). Likewise the cell width is a whole number of 0.48 sites and every device
-column is at x = k*0.48, so every Metal2 drop/pin sits on a router Metal2 track in any placement
-(a mirrored cell keeps its columns on the grid because its width is a whole number of sites).
+track 24-k, still a track). Likewise the cell width is a whole number of 0.48 sites, and every pin's Via1
+landing (at the half pitch, section 8) or every device column (at the full pitch) is at x = k*0.48, so every
+pin sits on a router Metal2 track in any placement (a mirrored cell keeps them on the grid because its width
+is a whole number of sites).
 
 **Why 12 and not the kit's 9.** The extra 1.26 buys wider devices (nMOS up to 0.96, pMOS up to 1.34,
 see §5) and six in-cell routing levels (§6) -- no rule changes. Track use inside one row:
@@ -172,12 +174,67 @@ Spacings that follow (and that set the routing rules of `gatematrix`):
 The NWell and pSD are drawn over the full cell width in every cell (fill cells included), so they
 are continuous along a row; NW.a 0.62 (NWell height 3.12) and pSD.a 0.31 hold trivially.
 
-## 8. Device column grid
+## 8. Device column grid: the half pitch and the full pitch
+
+The engine (`pcells/gatematrix.py`) carries two pitches, chosen per cell by the cell table's `pitch` key:
+**half** for the 27 row cells (`cells/celltable.py`: the core cells and the ties; the tap and the fills have no
+columns) and **full** for the 4-2 compressors (`compressors/rows.py`, recipes in `compressors/recipes.py`), which
+keep one column per Metal2 track until a later issue moves them (a row without the key is full pitch).
+
+![nt_nand2_1 and nt_xor2_1 at the half pitch](img/halfpitch.png)
+
+*`nt_nand2_1` (4 sites) and `nt_xor2_1` (8 sites) at the half pitch. Ticks above the row: Metal2 tracks
+x = k*0.48; ticks below: the device columns (0.255 apart, 0.31 between series gates); long lines: cell edges.
+Every pin has a Via1 landing on a track (the output's Metal2 runs on its track). Made by
+`python3 docs/make_pictures.py --halfpitch build/gds/nibbletree.gds`.*
+
+### Half pitch (row cells)
 
 | name | value | derivation |
 |---|---|---|
-| `COL_PITCH` | 0.48 | one device column (S/D contact column or gate) per Metal2 track. The binding rule: two Metal1 pads on neighbouring columns, 0.30 + M1.b 0.18 = 0.48. |
-| `FIRST_COL_X` | 0.48 | first column one site in, last column one site before the right edge (`cell_width(n) = (n+1)*0.48`). Activ then ends 0.48 - 0.08 - 0.07 = 0.33 from the cell edge, so two abutting cells keep 0.66 >= Act.b 0.21, and all columns stay on Metal2 tracks. |
+| `COL_PITCH` | 0.255 | gate centre to S/D contact centre: Gat.a/2 + Cnt.f + Cnt.a/2 = 0.065 + 0.11 + 0.08. The contacted gate pitch (gate, contact, gate) is Gat.a + 2 Cnt.f + Cnt.a = 0.51, i.e. 0.255 a column. |
+| `FIRST_COL_X` | 0.255 | first contact centre from the cell edge: Act.b/2 + Cnt.c + Cnt.a/2 = 0.105 + 0.07 + 0.08. Activ stops 0.105 from the edge, so two abutted (or mirrored) cells keep Act.b 0.21 between their Activ. The last contact keeps the same distance from the right edge before the width is rounded up to whole sites (`template.sites_up`). |
+| `SERIES_PITCH` | 0.31 | two gates with an uncontacted diffusion between them: Gat.a + Gat.b. |
+| `BREAK_PITCH` | 0.51 | contact to contact across a diffusion break (a `GAP` column): Act.b + 2 Cnt.c + Cnt.a, i.e. two columns. |
+| `HEAD` | 0.30 | GatPoly head of a gate contact: Cnt.a + 2 Cnt.d. |
+| `HEAD_SHIFT` | 0.085 | an offset head sits flush with the gate edge away from a series neighbour: (0.30 - 0.13)/2. Two series gates with heads moved apart keep 0.31 (0.065 + 0.065 + Gat.b); a gate with series neighbours on both sides keeps its head centred and the pitch opens to 0.15 + 0.065 + Gat.b = 0.395 on each side. Heads facing each other across a contact open that pitch the same way (Gat.b is checked on the diagonal too). |
+| `WIRE_W` | 0.16 | channel wire = M1.a; a gate Cont on it needs no pad (M1.c 0, the wire runs M1.c1 0.05 past it: `CNT_LAND_L` 0.26) |
+| `V1_LAND_L` x `V1_LAND_W` | 0.29 x 0.21 | the smaller Via1 landing on a channel wire: V1.a + 2 V1.c1 along, V1.a + 2 V1.c across. Landings on neighbouring levels (0.42 apart) keep 0.21 >= M1.b; the former 0.30 x 0.32 pads needed 0.48 columns. |
+| `M2_COL_S` | 0.41 | centre to centre of two vertical Metal2 lines: Mn.a + Mn.b. |
+| `M1_WIRE_MIN_L`, `M2_MIN_L` | 0.565, 0.72 | shortest channel wire and Metal2 line: M1.d / M1.a and Mn.d / Mn.a, up to the grid. |
+
+How a half-pitch cell is drawn (`gatematrix.build_half`):
+
+* **Columns** (`half_x`): each column stands as close to the ones before it as the rules above allow;
+  uncontacted series nodes sit half way between their gates; two columns that may both carry Metal2 keep 0.41.
+* **Wires**: as before, channel levels 0..5 (tracks 3..8), gate contacts on levels 1..4; two wires of different
+  nets on one level keep M1.b between their x extents (at 0.255 a column, neighbouring columns cannot share a
+  level). A net on the S/D contacts of one row prefers the level over its own diffusion (level 0 over the nMOS,
+  5 over the pMOS): its straps reach the wire on Metal1, so it needs no Metal2.
+* **Pin access**: columns are no longer on Metal2 tracks, so every signal pin gets a track of its own, x = k*0.48
+  strictly inside the cell: each of its wires (its n-row contacts, its p-row contacts, its gates) reaches the
+  track with a Via1 landing there, and a pin with more than one wire has its own Metal2 on the track joining
+  them (an output: level 0 to level 5). Pins are the wires and landings (Metal1) and that Metal2, so the
+  template deck's R2 finds a landing centred on a track in each. Metal2 of every other net (drops at S/D
+  columns, jumps) keeps 0.41 from a pin's track over its Metal2, or -- a pin with one wire -- from the landing
+  to the top or to the bottom cell edge, so the router reaches every pin along its track
+  (`check_pin_access`). A pin's aliases meet on its track, so recipe jumps of pin nets are dropped.
+* **Search by count**: pin tracks nearest the pin first (`PIN_TRACK_TRIES` 300 choices), a few channel-level
+  assignments per choice (`PLANS_PER_TRACKS` 40), `BUILD_TRIES` 4000 drawn layouts in all; the first layout
+  that passes every check is kept, else `GeometryError` with the last reason.
+* **Own rule checks** (`check_rules`, on every drawn cell; `GeometryError` names the nearest column and the
+  rule): Gat.b (diagonals between moved heads included), Cnt.b, Cnt.c (a 0.96 nMOS holds two contacts, bottoms
+  0.57 and 0.91), Cnt.d, Cnt.e, Cnt.f, Act.b (also half of it to the cell edge), M1.a, M1.b (Via1 landings,
+  gate contacts, straps), M1.c1 of every Cont, V1.c/V1.c1 and Mn.c/Mn.c1 around every Via1, Mn.a, Mn.b,
+  M1.d, Mn.d, and half of Gat.b, M1.b, Mn.b to the cell edge. Each is tested just past its rule and at it in
+  `tests/test_halfpitch.py`.
+
+### Full pitch (compressors)
+
+| name | value | derivation |
+|---|---|---|
+| `COL_PITCH_FULL` | 0.48 | one device column (S/D contact column or gate) per Metal2 track. The binding rule: two Metal1 pads on neighbouring columns, 0.30 + M1.b 0.18 = 0.48. |
+| `FIRST_COL_X_FULL` | 0.48 | first column one site in, last column one site before the right edge (`cell_width(n) = (n+1)*0.48`). Activ then ends 0.48 - 0.08 - 0.07 = 0.33 from the cell edge, so two abutting cells keep 0.66 >= Act.b 0.21, and all columns stay on Metal2 tracks. |
 
 What one column of pitch 0.48 gives (S/D column to gate column):
 
@@ -228,6 +285,7 @@ NWell 31/0, pSD 14/0, prBoundary 189/4.
 ## Regenerating the pictures
 
     python3 docs/make_pictures.py            # builds build/gds, build/pictures/row.gds, then docs/img/*.png
+    python3 docs/make_pictures.py --halfpitch build/gds/nibbletree.gds   # docs/img/halfpitch.png
 
 It runs `cells/build.py`, composes the two-row placement with `klayout.db`, and calls
 `klayout -zz -r docs/make_pictures.py` to render with `pya.LayoutView` and the kit
