@@ -57,11 +57,13 @@ CELLS = [
          kit="sg13g2_nor2_1", recipe=("nor2", dict(a="A", b="B", y="Y", wn_="0.74u", wp_="1.34u")),
          why="Two pMOS in series: wp at the row maximum 1.34 (stack 0.67 effective, weak rise is the known cost of a "
              "NOR at 1.2 V); each nMOS alone pulls down, so wn = inv_1's 0.74."),
-    dict(name="nt_and2_1", kind="core", function={"X": "A & B"}, inputs=["A", "B"], outputs=["X"], drive=1,
+    dict(name="nt_and2_1", kind="core", pitch="half", function={"X": "A & B"}, inputs=["A", "B"], outputs=["X"], drive=1,
          kit="sg13g2_and2_1", recipe=("and2", dict(a="A", b="B", y="X", wn_="0.74u", wp_="1.12u", wn2="0.74u",
-                                                  wp2="1.12u")),
+                                                  wp2="1.12u", shared_rail=True)),
          why="NAND2 + inverter; the NAND2 only drives the inverter's gate (~1.9 um of gate), so inv_1 sizes 0.74/1.12 "
-             "suffice for it; output inverter = nt_inv_1."),
+             "suffice for it; output inverter = nt_inv_1. At the half pitch the NAND2 stands unmirrored so its rail "
+             "column is the inverter's (one diffusion run, 7 columns, 5 sites); the widths stay: the row height, not "
+             "the pitch, bounds a finger."),
     # ---- XOR / XNOR ------------------------------------------------------------------------------------
     dict(name="nt_xnor2_1", kind="core", pitch="half", function={"Y": "~(A ^ B)"}, inputs=["A", "B"], outputs=["Y"], drive=1,
          kit="sg13g2_xnor2_1", recipe=("static_xor2", dict(a="A", b="B", y="Y", wn_="0.96u", wp_="1.34u", xnor=True)),
@@ -90,22 +92,24 @@ CELLS = [
          why="nt_mux2_1 with the output inverter of nt_inv_2 (2 fingers 0.96/1.34); the width step costs one "
              "diffusion break."),
     # ---- adders ----------------------------------------------------------------------------------------------
-    dict(name="nt_ha_1", kind="core", function={"S": "A ^ B", "CO": "A & B"}, inputs=["A", "B"], outputs=["S", "CO"],
+    dict(name="nt_ha_1", kind="core", pitch="half", function={"S": "A ^ B", "CO": "A & B"}, inputs=["A", "B"], outputs=["S", "CO"],
          drive=1, kit=None,
          recipe=("half_adder", dict(a="A", b="B", s="S", co="CO", wn_="0.96u", wp_="1.34u", wno="0.96u", wpo="1.34u")),
          why="Static XNOR2 (NAND2 + OAI21) sharing its NAND2 node for the carry: 14 T instead of XOR2 + AND2 (16 T). "
              "Two-high stacks at the row maximum 0.96/1.34; both outputs through 0.96/1.34 inverters (one diffusion "
              "width throughout)."),
-    dict(name="nt_fa_1", kind="core", function={"S": "A ^ B ^ CI", "CO": "A & B | CI & (A | B)"},
+    dict(name="nt_fa_1", kind="core", pitch="half", function={"S": "A ^ B ^ CI", "CO": "A & B | CI & (A | B)"},
          inputs=["A", "B", "CI"], outputs=["S", "CO"], drive=1, kit=None,
          recipe=("fa_mirror28", dict(a="A", b="B", c="CI", s="S", co="CO", wn_="0.96u", wp_="1.34u", wno="0.96u",
-                                     wpo="1.34u", fingers=1)),
+                                     wpo="1.34u", fingers=1, jump_sn=True)),
          why="Static mirror adder, 28 T: the sum mirror has three-high stacks (A.B.CI), so all devices sit at the row "
-             "maximum 0.96/1.34; the output inverters use the same width so the whole cell is one diffusion run."),
-    dict(name="nt_fa_2", kind="core", function={"S": "A ^ B ^ CI", "CO": "A & B | CI & (A | B)"},
+             "maximum 0.96/1.34; the output inverters use the same width so the whole cell is one diffusion run. At the "
+             "half pitch the S inverter's gate is an alias of sN joined by a jump on the rail column before it, so sN's "
+             "contacts (right beside coN's gate) take a wire of their own: 17 sites."),
+    dict(name="nt_fa_2", kind="core", pitch="half", function={"S": "A ^ B ^ CI", "CO": "A & B | CI & (A | B)"},
          inputs=["A", "B", "CI"], outputs=["S", "CO"], drive=2, kit=None,
          recipe=("fa_mirror28", dict(a="A", b="B", c="CI", s="S", co="CO", wn_="0.96u", wp_="1.34u", wno="0.96u",
-                                     wpo="1.34u", fingers=2)),
+                                     wpo="1.34u", fingers=2, jump_sn=True)),
          why="nt_fa_1 with 2-finger output inverters (= nt_inv_2), 32 T."),
     dict(name="nt_fapass_1", kind="core", function={"S": "A ^ B ^ CI", "CO": "A & B | CI & (A | B)"},
          inputs=["A", "B", "CI"], outputs=["S", "CO"], drive=1, kit=None,

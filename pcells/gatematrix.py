@@ -170,13 +170,7 @@ def _route_plan(cols, max_steps=None):
                     pins.setdefault(c.nnet, []).append((i, "gn"))
                 if c.pnet:
                     pins.setdefault(c.pnet, []).append((i, "gp"))
-    for i, c in enumerate(cols):
-        for net in getattr(c, "jump", []):
-            aliases = sorted(n for n in pins if base(n) == net)
-            if len(aliases) < 2:
-                raise GeometryError(f"column {i}: JUMP({net}) needs at least two aliases {net}, {net}#2 in use")
-            for a in aliases:
-                pins[a].append((i, "j"))
+    _add_jumps(cols, pins, lambda i: (i, "j"))
     tracked = {}
     for net, ps in pins.items():
         colset = {p[0] for p in ps}
@@ -198,14 +192,6 @@ def _route_plan(cols, max_steps=None):
 
     gated = {n for n, ps in pins.items() if any(p[1] in ("g", "gn", "gp") for p in ps)}
 
-    def stack_ok(ln, lp, kind):
-        # two drops in one column: the n-side one from below, the p-side one from above. Metal2
-        # ends (and pads) need two levels between them; an S/D net on the outer level joins its
-        # strap on Metal1 directly and leaves Metal2 free (see build()).
-        if lp >= ln + 2:
-            return True
-        return kind == "sd" and ((ln == 0 and lp >= 1) or (lp == nlev - 1 and ln <= nlev - 2))
-
     def ok(net, lev):
         if net in gated and not T.GATE_LEVEL_MIN <= lev <= T.GATE_LEVEL_MAX:
             return False
@@ -214,33 +200,53 @@ def _route_plan(cols, max_steps=None):
             b0, b1 = tracked[other]
             if ol == lev and not (a1 < b0 or b1 < a0):
                 return False
-        for lo, hi, kind in cons:
-            if lo == net and hi in assign and not stack_ok(lev, assign[hi], kind):
-                return False
-            if hi == net and lo in assign and not stack_ok(assign[lo], lev, kind):
-                return False
-        return True
+        return _stacks_ok(net, lev, assign, cons, nlev)
 
+    inner_first = sorted(range(nlev), key=lambda v: (v in (0, nlev - 1), v))
+    if next(_level_search(nets, lambda n: inner_first, ok, assign, max_steps), None) is None:
+        raise GeometryError(f"channel routing failed: {len(nets)} nets {nets} do not fit in {nlev} Metal1 channel "
+                            f"tracks with constraints {cons}; reorder the columns")
+    return assign, tracked
+
+
+def _stack_ok(ln, lp, kind, nlev):
+    """Two drops in one column: the n-side one from below, the p-side one from above. Metal2 ends (and pads) need
+    two levels between them; an S/D net on the outer level joins its strap on Metal1 directly and leaves Metal2
+    free (see build()). Split-gate poly (kind 'g') always needs the two levels."""
+    if lp >= ln + 2:
+        return True
+    return kind == "sd" and ((ln == 0 and lp >= 1) or (lp == nlev - 1 and ln <= nlev - 2))
+
+
+def _stacks_ok(name, lev, assign, cons, nlev):
+    """Level lev for 'name' keeps every column stack (cons: (n-side, p-side, kind)) with the levels assigned."""
+    for lo, hi, kind in cons:
+        if lo == name and hi in assign and not _stack_ok(lev, assign[hi], kind, nlev):
+            return False
+        if hi == name and lo in assign and not _stack_ok(assign[lo], lev, kind, nlev):
+            return False
+    return True
+
+
+def _level_search(names, levels, ok, assign, max_steps):
+    """Depth-first level assignment of names in order (levels(name): the levels to try, in order; ok(name, lev)
+    against 'assign'); yields every complete assignment (assign itself holds it while the caller looks).
+    max_steps: GeometryError after that many steps (a count, never a time)."""
     steps = [0]
 
     def bt(k):
         steps[0] += 1
         if max_steps is not None and steps[0] > max_steps:
             raise GeometryError(f"channel routing gave up after {max_steps} backtracking steps")
-        if k == len(nets):
-            return True
-        for lev in sorted(range(nlev), key=lambda v: (v in (0, nlev - 1), v)):   # inner levels first
-            if ok(nets[k], lev):
-                assign[nets[k]] = lev
-                if bt(k + 1):
-                    return True
-                del assign[nets[k]]
-        return False
-
-    if not bt(0):
-        raise GeometryError(f"channel routing failed: {len(nets)} nets {nets} do not fit in {nlev} Metal1 channel "
-                            f"tracks with constraints {cons}; reorder the columns")
-    return assign, tracked
+        if k == len(names):
+            yield assign
+            return
+        for lev in levels(names[k]):
+            if ok(names[k], lev):
+                assign[names[k]] = lev
+                yield from bt(k + 1)
+                del assign[names[k]]
+    return bt(0)
 
 
 def diffusion_boxes(cols, run_w):
@@ -588,14 +594,19 @@ def _half_pins(cols, xs, shifts):
                 for where, net in (("gn", c.nnet), ("gp", c.pnet)):
                     if net:
                         pins.setdefault(net, []).append((i, where, xc))
+    _add_jumps(cols, pins, lambda i: (i, "j", xs[i]))
+    return pins
+
+
+def _add_jumps(cols, pins, entry):
+    """Append entry(col) to every alias of a net a column jumps (pins: net -> landings)."""
     for i, c in enumerate(cols):
         for net in getattr(c, "jump", []):
             aliases = sorted(n for n in pins if base(n) == net)
             if len(aliases) < 2:
                 raise GeometryError(f"column {i}: JUMP({net}) needs at least two aliases {net}, {net}#2 in use")
             for a in aliases:
-                pins[a].append((i, "j", xs[i]))
-    return pins
+                pins[a].append(entry(i))
 
 
 def _reach(where):
@@ -608,7 +619,10 @@ def _wire_extent(ps, extra=()):
     at least M1_WIRE_MIN_L long (M1.d)."""
     lo = min([x - _reach(w) for _, w, x in ps] + [x - T.V1_LAND_L / 2 for x in extra])
     hi = max([x + _reach(w) for _, w, x in ps] + [x + T.V1_LAND_L / 2 for x in extra])
-    if hi - lo < T.M1_WIRE_MIN_L:
+    # a wire with an S/D landing carries a strap or a Via1 landing there and the pin's landing: M1.d is met
+    # without growing it (check_rules measures it on the drawn cell)
+    sd = any(w in ("n", "p") for _, w, _x in ps)
+    if not sd and hi - lo < T.M1_WIRE_MIN_L:
         grow = (T.M1_WIRE_MIN_L - (hi - lo)) / 2
         lo, hi = lo - grow, hi + grow
     return (snap(lo), snap(hi))
@@ -676,64 +690,49 @@ def _half_route_plans(cols, segs, max_steps=None):
         if a and b and segs[a]["net"] != segs[b]["net"]:
             cons.append((a, b, c.kind))
 
-    def stack_ok(ln, lp, kind):
-        if lp >= ln + 2:
-            return True
-        return kind == "sd" and ((ln == 0 and lp >= 1) or (lp == nlev - 1 and ln <= nlev - 2))
-
-    names = sorted(segs, key=lambda n: (len(segs[n]["levels"]), segs[n]["extent"], n))
+    # wires of other nets with Metal2 drops last: the enumeration varies them first (their drops decide pin access)
+    drops = {n for n, sg in segs.items() if not sg["pin"] and any(p[1] in ("n", "p") for p in sg["ps"])}
+    names = sorted(segs, key=lambda n: (n in drops, len(segs[n]["levels"]), segs[n]["extent"], n))
     assign = {}
 
     def ok(name, lev):
         sg = segs[name]
         for other, ol in assign.items():
-            if ol == lev and segs[other]["net"] != sg["net"] and _clash(sg["extent"], segs[other]["extent"]):
-                return False
-        for lo, hi, kind in cons:
-            if lo == name and hi in assign and not stack_ok(lev, assign[hi], kind):
-                return False
-            if hi == name and lo in assign and not stack_ok(assign[lo], lev, kind):
-                return False
-        return True
-
-    steps = [0]
-
-    def bt(k):
-        steps[0] += 1
-        if max_steps is not None and steps[0] > max_steps:
-            raise GeometryError(f"channel routing gave up after {max_steps} backtracking steps")
-        if k == len(names):
-            yield dict(assign)
-            return
-        for lev in segs[names[k]]["levels"]:
-            if ok(names[k], lev):
-                assign[names[k]] = lev
-                yield from bt(k + 1)
-                del assign[names[k]]
+            if ol == lev and _clash(sg["extent"], segs[other]["extent"]):
+                if segs[other]["net"] != sg["net"]:
+                    return False
+                a, b = sg["extent"], segs[other]["extent"]
+                if a[0] > b[1] or b[0] > a[1]:
+                    return False          # one net's wires on one level: they overlap (one shape) or keep M1.b
+        return _stacks_ok(name, lev, assign, cons, nlev)
 
     found = False
-    for a in bt(0):
+    for a in _level_search(names, lambda n: segs[n]["levels"], ok, assign, max_steps):
         found = True
-        yield a
+        yield dict(a)
     if not found:
         raise GeometryError(f"channel routing failed at the half pitch: {len(names)} wires {names} do not fit in "
                             f"{nlev} Metal1 channel tracks with constraints {cons}; reorder the columns")
 
 
-def pin_tracks(width, pinmap, pins):
+def pin_tracks(width, pinmap, pins, cols, xs):
     """Candidate Metal2 tracks of each pin: x = k * M2_PITCH strictly inside the cell, within one track of the
-    pin's landings, nearest first."""
+    pin's landings; tracks inside the pin's span first, among them those clear (M2_COL_S) of every column that
+    may carry another net's Metal2, then the nearest to the pin's middle."""
+    busy = [xs[i] for i, c in enumerate(cols) if getattr(c, "jump", None) or (c.kind == "sd" and any(
+        n is not None and n not in POWER and not n.startswith("~") and base(n) not in pins for n in (c.nnet, c.pnet)))]
     out = {}
     for net in pins:
-        xs = [x for n, ps in pinmap.items() if base(n) == net for _c, _w, x in ps]
-        lo, hi = min(xs), max(xs)
+        px = [x for n, ps in pinmap.items() if base(n) == net for _c, _w, x in ps]
+        lo, hi = min(px), max(px)
         cand = []
         for k in range(1, int(round(width / T.M2_PITCH))):
             x = round(T.M2_TRACK_OFFSET + k * T.M2_PITCH, 3)
             d = max(lo - x, x - hi, 0.0)
             if d <= T.M2_PITCH + 1e-9:
-                cand.append((round(d, 3), k, x))
-        out[net] = [x for _d, _k, x in sorted(cand)]
+                clear = all(abs(x - b) >= T.M2_COL_S - 1e-9 for b in busy)
+                cand.append((round(d, 3) > 0, not clear, round(abs(x - (lo + hi) / 2), 3), k, x))
+        out[net] = [c[-1] for c in sorted(cand)]
         if not out[net]:
             raise GeometryError(f"pin {net}: no Metal2 track within {T.M2_PITCH} um of its landings (pin access)")
     return out
@@ -971,7 +970,7 @@ def build_half(layout, cell, cols, pins=(), label=True, rail_w=None):
     for net in pins:
         if not any(base(n) == net for n in pinmap):
             raise GeometryError(f"pin {net} has no shape in this primitive")
-    combos = _combos(pin_tracks(W, pinmap, pins), PIN_TRACK_TRIES)
+    combos = _combos(pin_tracks(W, pinmap, pins, cols, xs), PIN_TRACK_TRIES)
     last, tries, done = None, 0, False
     for pin_x in combos:
         segs = _half_segments(pinmap, pin_x)

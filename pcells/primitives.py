@@ -229,9 +229,12 @@ def buffer(a, y, wn1, wp1, wn2, wp2, fingers, fingers1=1):
     return concat(_rev(inverter(a, mid, wn1, wp1, fingers1)), inverter(mid, y, wn2, wp2, fingers))
 
 
-def and2(a, b, y, wn_, wp_, wn2, wp2):
+def and2(a, b, y, wn_, wp_, wn2, wp2, shared_rail=False):
+    """NAND2 + inverter. shared_rail: the NAND2 unmirrored, so its rail column (VSS/VDD) is the inverter's
+    (7 columns instead of 9 when the widths agree; the half-pitch row cell)."""
     mid = "_" + y + "_nd"
-    return concat(_rev(nand2(a, b, mid, wn_, wp_)), inverter(mid, y, wn2, wp2))
+    first = nand2(a, b, mid, wn_, wp_)
+    return concat(first if shared_rail else _rev(first), inverter(mid, y, wn2, wp2))
 
 
 def tie(level, y, wn_, wp_):
@@ -287,10 +290,12 @@ def mux2_pass(a0, a1, s, y, wn_, wp_, wno, wpo, fingers=1):
     return assemble(pieces, _MUX_ORDER[1 if fingers == 1 else 2])
 
 
-def fa_mirror28(a, b, c, s, co, wn_, wp_, wno, wpo, fingers=1):
+def fa_mirror28(a, b, c, s, co, wn_, wp_, wno, wpo, fingers=1, jump_sn=False):
     """Static mirror full adder, 28 T: carry mirror (10 T) coN = !(AB + C(A+B)), sum mirror (14 T)
     sN = !(ABC + coN(A+B+C)), output inverters (4 T; 'fingers' fingers each, so 24 + 4*fingers T).
-    Every gate is shared by both rows."""
+    Every gate is shared by both rows. jump_sn: the S inverter's gate on an alias of sN joined by a jump on
+    the rail column before it, so sN's S/D wire may take a level of its own (the half-pitch row cells: at
+    0.255 a column, sN's contacts stand right beside coN's gate)."""
     wn_, wp_, wno, wpo = wn(wn_), wp(wp_), wn(wno, "wno"), wp(wpo, "wpo")
     con, sn = "_" + co + "_n", "_" + s + "_n"
     n2, p2, n3, p3 = "_c_n2", "_c_p2", "_s_n3", "_s_p3"
@@ -302,6 +307,8 @@ def fa_mirror28(a, b, c, s, co, wn_, wp_, wno, wpo, fingers=1):
     carry = [SD(*R), g(a), SD("~c1", "~c1"), g(b), SD(con, con), g(c), SD(n2, p2), g(a), SD(*R), g(b), SD(n2, p2)]
     summ = [SD(*R), g(a), SD(n3, p3), g(b), SD(*R), g(c), SD(n3, p3), g(con), SD(sn, sn), g(c), SD("~s1", "~s1"),
             g(b), SD("~s2", "~s2"), g(a), SD(*R)]
+    if jump_sn:
+        return concat(inv_co, carry, summ, [JUMP(sn)], inverter(sn + "#2", s, wno, wpo, fingers))
     inv_s = inverter(sn, s, wno, wpo, fingers)
     return concat(inv_co, carry, summ, inv_s)
 
