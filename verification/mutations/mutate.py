@@ -311,8 +311,10 @@ def mut_arrayspacing(arrays_gds, out, cell, layer="Metal1", delta=None):
 def mut_antenna(arrays_gds, out, cell, pin, ratio, steps=0):
     """DELIBERATE TEST BUG (the kit antenna deck must catch it at RATIO >= Ant.b): a metal antenna of ratio RATIO on
     PIN of the lone placement ALONE_CELL (see the usage above). The pin's net
-    is its Metal1 polygon (one pad over a poly contact: PIN must drive gates only), its gate area the GatPoly
-    under that pad's contacts intersected with Activ: the quantities of the kit's antenna deck."""
+    is its Metal1 polygon (one pad over a poly contact at the full pitch, the pin's wire with its Via1 landing at the
+    half pitch: PIN must drive gates only), its gate area the GatPoly under that polygon's contacts intersected with
+    Activ: the quantities of the kit's antenna deck. The Via1 stands at the pin's label (the pad's centre at the
+    full pitch, the landing on the pin's Metal2 track at the half pitch)."""
     ly = db.Layout()
     ly.read(arrays_gds)
     top = ly.cell("ALONE_" + cell)
@@ -325,25 +327,30 @@ def mut_antenna(arrays_gds, out, cell, pin, ratio, steps=0):
     if not labels:
         raise SystemExit(f"ALONE_{cell}: no Metal1 label {pin}")
     pad = [p for p in m1.each() if p.inside(labels[0].position())]
-    if len(pad) != 1 or not pad[0].is_box():
-        raise SystemExit(f"ALONE_{cell}: pin {pin} is not one rectangular Metal1 pad")
+    if len(pad) != 1:
+        raise SystemExit(f"ALONE_{cell}: pin {pin} is not one Metal1 polygon")
+    box = pad[0].is_box()
+    pad_reg = db.Region(pad[0])
     pad = pad[0].bbox()
-    conts = db.Region(top.begin_shapes_rec(L(ly, "Cont"))) & db.Region(pad)
+    conts = db.Region(top.begin_shapes_rec(L(ly, "Cont"))) & pad_reg
     poly = db.Region(top.begin_shapes_rec(L(ly, "GatPoly"))).merged().interacting(conts)
     gate = poly & db.Region(top.begin_shapes_rec(L(ly, "Activ")))
     if not conts.count() or not gate.area():
         raise SystemExit(f"ALONE_{cell}: pin {pin} drives no gate through its pad")
-    if db.Region(top.begin_shapes_rec(L(ly, "Metal2"))).interacting(db.Region(pad)).count():
+    if db.Region(top.begin_shapes_rec(L(ly, "Metal2"))).interacting(pad_reg).count():
         raise SystemExit(f"ALONE_{cell}: pin {pin} already has Metal2 over its pad")
-    g_um2, m1_um2 = gate.area() * um * um, pad.area() * um * um
-    # Via1 centred on the pad, Metal2 pad = the Metal1 pad, a strip M2_W wide up to the plate, the plate above the row
-    cx, cy = pad.center().x, pad.center().y
+    g_um2, m1_um2 = gate.area() * um * um, pad_reg.area() * um * um
+    # Via1 on the pad (its centre) or on the landing (the label), Metal2 pad = the Metal1 pad (full pitch) or a
+    # Via1 landing on the track (half pitch), a strip M2_W wide up to the plate, the plate above the row
+    cx, cy = (pad.center().x, pad.center().y) if box else (labels[0].x, labels[0].y)
     v = int(round(0.19 / um)) // 2
     top.shapes(L(ly, "Via1")).insert(db.Box(cx - v, cy - v, cx + v, cy + v))
     w = int(round(T.M2_W / um)) // 2
     y_plate = int(round((T.ROW_HEIGHT + 1.0) / um))
     width = int(round(10.0 / um))
-    m2 = db.Region(pad) + db.Region(db.Box(cx - w, pad.top, cx + w, y_plate))
+    e = int(round(T.V1_LAND_L / um)) // 2
+    m2 = (db.Region(pad) if box else db.Region(db.Box(cx - w, cy - e, cx + w, cy + e))) + \
+        db.Region(db.Box(cx - w, pad.top if box else cy + e, cx + w, y_plate))
     target = float(ratio) * g_um2 - m1_um2                      # Metal2 area that makes the ratio
     g = int(round(T.GRID / um))     # the plate height on the grid: the lowest that reaches RATIO, plus STEPS steps
     h = g * (math.ceil((target - m2.merged().area() * um * um) / (width * um) / um / g - 1e-9) + int(steps))
