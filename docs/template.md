@@ -177,9 +177,10 @@ are continuous along a row; NW.a 0.62 (NWell height 3.12) and pSD.a 0.31 hold tr
 ## 8. Device column grid: the half pitch and the full pitch
 
 The engine (`pcells/gatematrix.py`) carries two pitches, chosen per cell by the cell table's `pitch` key:
-**half** for the 27 row cells (`cells/celltable.py`: the core cells and the ties; the tap and the fills have no
-columns) and **full** for the 4-2 compressors (`compressors/rows.py`, recipes in `compressors/recipes.py`), which
-keep one column per Metal2 track until a later issue moves them (a row without the key is full pitch).
+**half** for the row cells (`cells/celltable.py`: 19 of the 23 core and tie cells; the tap and the fills have no
+columns; `nt_mux2_1`, `nt_mux2_2`, `nt_fapass_1`, `nt_fapass_2` stay at the full pitch until their recipes route
+at the half one) and **full** for the 4-2 compressors (`compressors/rows.py`, recipes in `compressors/recipes.py`),
+which keep one column per Metal2 track until a later issue moves them (a row without the key is full pitch).
 
 ![nt_nand2_1 and nt_xor2_1 at the half pitch](img/halfpitch.png)
 
