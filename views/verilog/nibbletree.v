@@ -21,12 +21,12 @@ module nt_xor2_1 (X, A, B);
   input B;
   assign X = A ^ B;
   specify
-    if (B == 1'b0) (A => X) = (126, 136);
-    if (B == 1'b1) (A => X) = (105, 99);
-    (A => X) = (126, 136);
-    if (A == 1'b0) (B => X) = (124, 128);
-    if (A == 1'b1) (B => X) = (97, 94);
-    (B => X) = (124, 128);
+    if (B == 1'b0) (A => X) = (121, 129);
+    if (B == 1'b1) (A => X) = (99, 93);
+    (A => X) = (121, 129);
+    if (A == 1'b0) (B => X) = (119, 124);
+    if (A == 1'b1) (B => X) = (92, 89);
+    (B => X) = (119, 124);
   endspecify
 endmodule
 `endcelldefine
@@ -48,7 +48,7 @@ module nt_inv_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (44, 40);
+    (A => Y) = (42, 38);
   endspecify
 endmodule
 `endcelldefine
@@ -59,7 +59,7 @@ module nt_inv_8 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (40, 37);
+    (A => Y) = (37, 34);
   endspecify
 endmodule
 `endcelldefine
@@ -70,7 +70,7 @@ module nt_buf_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (85, 94);
+    (A => X) = (84, 92);
   endspecify
 endmodule
 `endcelldefine
@@ -81,7 +81,7 @@ module nt_buf_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (95, 107);
+    (A => X) = (92, 104);
   endspecify
 endmodule
 `endcelldefine
@@ -92,7 +92,7 @@ module nt_buf_8 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (91, 103);
+    (A => X) = (87, 99);
   endspecify
 endmodule
 `endcelldefine
@@ -104,8 +104,8 @@ module nt_nand2_1 (Y, A, B);
   input B;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (65, 67);
-    (B => Y) = (71, 72);
+    (A => Y) = (64, 65);
+    (B => Y) = (69, 69);
   endspecify
 endmodule
 `endcelldefine
@@ -117,8 +117,8 @@ module nt_nor2_1 (Y, A, B);
   input B;
   assign Y = ~(A | B);
   specify
-    (A => Y) = (81, 61);
-    (B => Y) = (88, 66);
+    (A => Y) = (78, 59);
+    (B => Y) = (83, 64);
   endspecify
 endmodule
 `endcelldefine
@@ -130,8 +130,8 @@ module nt_and2_1 (X, A, B);
   input B;
   assign X = A & B;
   specify
-    (A => X) = (110, 94);
-    (B => X) = (116, 100);
+    (A => X) = (107, 92);
+    (B => X) = (111, 97);
   endspecify
 endmodule
 `endcelldefine
@@ -143,12 +143,12 @@ module nt_xnor2_1 (Y, A, B);
   input B;
   assign Y = ~(A ^ B);
   specify
-    if (B == 1'b0) (A => Y) = (110, 90);
-    if (B == 1'b1) (A => Y) = (119, 119);
-    (A => Y) = (119, 119);
-    if (A == 1'b0) (B => Y) = (104, 83);
-    if (A == 1'b1) (B => Y) = (113, 114);
-    (B => Y) = (113, 114);
+    if (B == 1'b0) (A => Y) = (105, 85);
+    if (B == 1'b1) (A => Y) = (114, 115);
+    (A => Y) = (114, 115);
+    if (A == 1'b0) (B => Y) = (99, 78);
+    if (A == 1'b1) (B => Y) = (109, 111);
+    (B => Y) = (109, 111);
   endspecify
 endmodule
 `endcelldefine
@@ -160,12 +160,12 @@ module nt_xor2_2 (X, A, B);
   input B;
   assign X = A ^ B;
   specify
-    if (B == 1'b0) (A => X) = (139, 170);
-    if (B == 1'b1) (A => X) = (166, 159);
-    (A => X) = (166, 170);
-    if (A == 1'b0) (B => X) = (129, 163);
-    if (A == 1'b1) (B => X) = (163, 153);
-    (B => X) = (163, 163);
+    if (B == 1'b0) (A => X) = (130, 160);
+    if (B == 1'b1) (A => X) = (159, 152);
+    (A => X) = (159, 160);
+    if (A == 1'b0) (B => X) = (122, 155);
+    if (A == 1'b1) (B => X) = (157, 148);
+    (B => X) = (157, 155);
   endspecify
 endmodule
 `endcelldefine
@@ -177,12 +177,12 @@ module nt_xnor2_2 (Y, A, B);
   input B;
   assign Y = ~(A ^ B);
   specify
-    if (B == 1'b0) (A => Y) = (177, 181);
-    if (B == 1'b1) (A => Y) = (135, 172);
-    (A => Y) = (177, 181);
-    if (A == 1'b0) (B => Y) = (169, 184);
-    if (A == 1'b1) (B => Y) = (129, 158);
-    (B => Y) = (169, 184);
+    if (B == 1'b0) (A => Y) = (168, 173);
+    if (B == 1'b1) (A => Y) = (127, 161);
+    (A => Y) = (168, 173);
+    if (A == 1'b0) (B => Y) = (162, 175);
+    if (A == 1'b1) (B => Y) = (123, 150);
+    (B => Y) = (162, 175);
   endspecify
 endmodule
 `endcelldefine
@@ -238,14 +238,14 @@ module nt_ha_1 (S, CO, A, B);
   assign S = A ^ B;
   assign CO = A & B;
   specify
-    if (B == 1'b0) (A => S) = (131, 154);
-    if (B == 1'b1) (A => S) = (180, 178);
-    (A => S) = (180, 178);
-    if (A == 1'b0) (B => S) = (121, 146);
-    if (A == 1'b1) (B => S) = (181, 172);
-    (B => S) = (181, 172);
-    (A => CO) = (136, 118);
-    (B => CO) = (130, 112);
+    if (B == 1'b0) (A => S) = (125, 147);
+    if (B == 1'b1) (A => S) = (176, 172);
+    (A => S) = (176, 172);
+    if (A == 1'b0) (B => S) = (117, 142);
+    if (A == 1'b1) (B => S) = (176, 168);
+    (B => S) = (176, 168);
+    (A => CO) = (131, 115);
+    (B => CO) = (127, 109);
   endspecify
 endmodule
 `endcelldefine
@@ -260,30 +260,30 @@ module nt_fa_1 (S, CO, A, B, CI);
   assign S = A ^ B ^ CI;
   assign CO = A & B | CI & (A | B);
   specify
-    if (B == 1'b0 && CI == 1'b0) (A => S) = (142, 220);
-    if (B == 1'b0 && CI == 1'b1) (A => S) = (274, 250);
-    if (B == 1'b1 && CI == 1'b0) (A => S) = (283, 243);
-    if (B == 1'b1 && CI == 1'b1) (A => S) = (170, 174);
-    (A => S) = (283, 250);
-    if (A == 1'b0 && CI == 1'b0) (B => S) = (137, 214);
-    if (A == 1'b0 && CI == 1'b1) (B => S) = (273, 257);
-    if (A == 1'b1 && CI == 1'b0) (B => S) = (276, 244);
-    if (A == 1'b1 && CI == 1'b1) (B => S) = (167, 162);
-    (B => S) = (276, 257);
-    if (A == 1'b0 && B == 1'b0) (CI => S) = (133, 207);
-    if (A == 1'b0 && B == 1'b1) (CI => S) = (265, 247);
-    if (A == 1'b1 && B == 1'b0) (CI => S) = (261, 239);
-    if (A == 1'b1 && B == 1'b1) (CI => S) = (166, 146);
-    (CI => S) = (265, 247);
-    if (B == 1'b0 && CI == 1'b1) (A => CO) = (155, 194);
-    if (B == 1'b1 && CI == 1'b0) (A => CO) = (155, 194);
-    (A => CO) = (155, 194);
-    if (A == 1'b0 && CI == 1'b1) (B => CO) = (151, 194);
-    if (A == 1'b1 && CI == 1'b0) (B => CO) = (155, 182);
-    (B => CO) = (155, 194);
-    if (A == 1'b0 && B == 1'b1) (CI => CO) = (142, 180);
-    if (A == 1'b1 && B == 1'b0) (CI => CO) = (144, 176);
-    (CI => CO) = (144, 180);
+    if (B == 1'b0 && CI == 1'b0) (A => S) = (132, 202);
+    if (B == 1'b0 && CI == 1'b1) (A => S) = (253, 230);
+    if (B == 1'b1 && CI == 1'b0) (A => S) = (259, 227);
+    if (B == 1'b1 && CI == 1'b1) (A => S) = (156, 163);
+    (A => S) = (259, 230);
+    if (A == 1'b0 && CI == 1'b0) (B => S) = (126, 199);
+    if (A == 1'b0 && CI == 1'b1) (B => S) = (255, 239);
+    if (A == 1'b1 && CI == 1'b0) (B => S) = (258, 230);
+    if (A == 1'b1 && CI == 1'b1) (B => S) = (158, 152);
+    (B => S) = (258, 239);
+    if (A == 1'b0 && B == 1'b0) (CI => S) = (126, 196);
+    if (A == 1'b0 && B == 1'b1) (CI => S) = (246, 228);
+    if (A == 1'b1 && B == 1'b0) (CI => S) = (244, 222);
+    if (A == 1'b1 && B == 1'b1) (CI => S) = (159, 140);
+    (CI => S) = (246, 228);
+    if (B == 1'b0 && CI == 1'b1) (A => CO) = (143, 178);
+    if (B == 1'b1 && CI == 1'b0) (A => CO) = (143, 178);
+    (A => CO) = (143, 178);
+    if (A == 1'b0 && CI == 1'b1) (B => CO) = (141, 182);
+    if (A == 1'b1 && CI == 1'b0) (B => CO) = (146, 174);
+    (B => CO) = (146, 182);
+    if (A == 1'b0 && B == 1'b1) (CI => CO) = (133, 168);
+    if (A == 1'b1 && B == 1'b0) (CI => CO) = (135, 164);
+    (CI => CO) = (135, 168);
   endspecify
 endmodule
 `endcelldefine
@@ -298,30 +298,30 @@ module nt_fa_2 (S, CO, A, B, CI);
   assign S = A ^ B ^ CI;
   assign CO = A & B | CI & (A | B);
   specify
-    if (B == 1'b0 && CI == 1'b0) (A => S) = (150, 246);
-    if (B == 1'b0 && CI == 1'b1) (A => S) = (322, 291);
-    if (B == 1'b1 && CI == 1'b0) (A => S) = (331, 283);
-    if (B == 1'b1 && CI == 1'b1) (A => S) = (183, 190);
-    (A => S) = (331, 291);
-    if (A == 1'b0 && CI == 1'b0) (B => S) = (144, 240);
-    if (A == 1'b0 && CI == 1'b1) (B => S) = (321, 299);
-    if (A == 1'b1 && CI == 1'b0) (B => S) = (325, 284);
-    if (A == 1'b1 && CI == 1'b1) (B => S) = (180, 177);
-    (B => S) = (325, 299);
-    if (A == 1'b0 && B == 1'b0) (CI => S) = (140, 234);
-    if (A == 1'b0 && B == 1'b1) (CI => S) = (314, 289);
-    if (A == 1'b1 && B == 1'b0) (CI => S) = (312, 280);
-    if (A == 1'b1 && B == 1'b1) (CI => S) = (174, 165);
-    (CI => S) = (314, 289);
-    if (B == 1'b0 && CI == 1'b1) (A => CO) = (160, 206);
-    if (B == 1'b1 && CI == 1'b0) (A => CO) = (160, 206);
-    (A => CO) = (160, 206);
-    if (A == 1'b0 && CI == 1'b1) (B => CO) = (155, 207);
-    if (A == 1'b1 && CI == 1'b0) (B => CO) = (160, 194);
-    (B => CO) = (160, 207);
-    if (A == 1'b0 && B == 1'b1) (CI => CO) = (145, 193);
-    if (A == 1'b1 && B == 1'b0) (CI => CO) = (149, 187);
-    (CI => CO) = (149, 193);
+    if (B == 1'b0 && CI == 1'b0) (A => S) = (139, 229);
+    if (B == 1'b0 && CI == 1'b1) (A => S) = (301, 271);
+    if (B == 1'b1 && CI == 1'b0) (A => S) = (308, 267);
+    if (B == 1'b1 && CI == 1'b1) (A => S) = (170, 178);
+    (A => S) = (308, 271);
+    if (A == 1'b0 && CI == 1'b0) (B => S) = (134, 226);
+    if (A == 1'b0 && CI == 1'b1) (B => S) = (304, 280);
+    if (A == 1'b1 && CI == 1'b0) (B => S) = (307, 270);
+    if (A == 1'b1 && CI == 1'b1) (B => S) = (171, 167);
+    (B => S) = (307, 280);
+    if (A == 1'b0 && B == 1'b0) (CI => S) = (133, 223);
+    if (A == 1'b0 && B == 1'b1) (CI => S) = (295, 270);
+    if (A == 1'b1 && B == 1'b0) (CI => S) = (295, 263);
+    if (A == 1'b1 && B == 1'b1) (CI => S) = (171, 156);
+    (CI => S) = (295, 270);
+    if (B == 1'b0 && CI == 1'b1) (A => CO) = (148, 191);
+    if (B == 1'b1 && CI == 1'b0) (A => CO) = (148, 191);
+    (A => CO) = (148, 191);
+    if (A == 1'b0 && CI == 1'b1) (B => CO) = (146, 195);
+    if (A == 1'b1 && CI == 1'b0) (B => CO) = (152, 186);
+    (B => CO) = (152, 195);
+    if (A == 1'b0 && B == 1'b1) (CI => CO) = (137, 181);
+    if (A == 1'b1 && B == 1'b0) (CI => CO) = (141, 176);
+    (CI => CO) = (141, 181);
   endspecify
 endmodule
 `endcelldefine
