@@ -14,6 +14,10 @@
 # can end up without a tap). Every other instance is then reset to unplaced so the flow's own global
 # placement starts from scratch. After tapcell, a tap abuts each side of every wide cell (side_taps).
 # Note: cut_rows cuts rows only around blocks, not around these standard cells; the rows stay whole.
+# Row ends. A tap also stands at both ends of every row (-endcap_master): the half-pitch row cells put their
+# first Activ 0.105 um from the cell edge (tech/template.py) and take NW.c (0.31) and pSD.c (0.18) from the NWell and
+# pSD of the cell beside them, as every abutted neighbour gives them; at an open row end nothing would (measured:
+# one NW.c and one pSD.c marker on the routed multiplier without it).
 # Without wide cells this is exactly cut_rows + tapcell.
 
 namespace eval nt_tap {
@@ -148,7 +152,7 @@ namespace eval nt_tap {
     }
     if {[llength $wide]} { place_wide $block $wide }
     cut_rows
-    tapcell -distance $distance -tapcell_master $master
+    tapcell -distance $distance -tapcell_master $master -endcap_master $master
     if {[llength $wide]} { side_taps $block $wide }
   }
 }
