@@ -1,6 +1,6 @@
 # nt_c42p28_1 (study cell: not green (see its row), not in the library)
 
-Made by `make compressors` at commit 7faab81, 2026-12-17 02:44 UTC; recorded afterwards from git log: the commit that committed this page and its date (the run wrote no line) (NT_JOBS=2); since then its Why line was edited by hand to the words compressors/rows.py now holds.
+Made by `python3 compressors/bench.py` at commit 28be3e0e47 + uncommitted changes, 2026-12-17 11:00 UTC; the change was demo/platform/tapcell.tcl, which the bench does not read (run 10:30-11:00 UTC with NT_JOBS=3, 30.8 min, on the layouts of 92e3120, unchanged since).
 
 **FLAGGED: outputs not full swing at 1.2 V** (library thresholds 0.8/0.2 VDD; first failing sample typ: C=0.773 V want 1 at vector 00101, slow: S=0.558 V want 0 at vector 00110). Not for use as a library cell.
 
@@ -16,8 +16,8 @@ From `make compressors` (compressors/bench.py, extracted netlists; method and ev
 |---|---|---|
 | transistors (CDL) | 28 | |
 | area (um^2) | 116.12 | |
-| worst delay, ps (path) | 2554 (X4->S fall; 10101->10111; 80 steps with a problem) | 2335 (X1->S fall; 01011->11011; 80 steps with a problem) |
-| average power at 1 MHz, uW | 31.609 (retry rshunt=1e12, 200p step; plain run: (exit 1: Timestep too small; time = 1.50011e-05)) | |
+| worst delay, ps (path) | 832 (X2->S rise; 01111->00111; 196 steps with a problem) | 2378 (X1->S fall; 01011->11011; 80 steps with a problem) |
+| average power at 1 MHz, uW | 23.865 (retry rshunt=1e12; plain run: (exit 1: Timestep too small; time = 1.70088e-05)) | |
 | outputs full swing | **NO** | **NO** |
 | CO at CI toggles | 28 mV, independent | 34 mV, independent |
 | chain of 8, every CO right and still at CI toggles | yes (retry rshunt=1e12; plain run: (exit 1)) | |

@@ -1,6 +1,6 @@
 # nt_c42p28r_1 (study cell: not green (see its row), not in the library)
 
-Made by `make compressors` at commit 7faab81, 2026-12-17 02:44 UTC; recorded afterwards from git log: the commit that committed this page and its date (the run wrote no line) (NT_JOBS=2); since then its Why line was edited by hand to the words compressors/rows.py now holds.
+Made by `python3 compressors/bench.py` at commit 28be3e0e47 + uncommitted changes, 2026-12-17 11:00 UTC; the change was demo/platform/tapcell.tcl, which the bench does not read (run 10:30-11:00 UTC with NT_JOBS=3, 30.8 min, on the layouts of 92e3120, unchanged since).
 
 **FLAGGED: outputs not full swing at 1.2 V** (library thresholds 0.8/0.2 VDD; first failing sample slow: S=0.564 V want 0 at vector 00110). Not for use as a library cell.
 
@@ -16,8 +16,8 @@ From `make compressors` (compressors/bench.py, extracted netlists; method and ev
 |---|---|---|
 | transistors (CDL) | 36 | |
 | area (um^2) | 145.15 | |
-| worst delay, ps (path) | 2893 (X2->C fall; 10010->11010; 113 steps with a problem) | 2807 (X1->C rise; 01101->11101; 84 steps with a problem) |
-| average power at 1 MHz, uW | 12.015 (retry rshunt=1e12; plain run: (exit 1: Timestep too small; time = 2.90017e-05)) | |
+| worst delay, ps (path) | 1529 (X2->CO fall; 01101->00101; 198 steps with a problem) | 2856 (X1->C rise; 01101->11101; 85 steps with a problem) |
+| average power at 1 MHz, uW | 51.836 | |
 | outputs full swing | yes | **NO** |
 | CO at CI toggles | 0 mV, independent | 1 mV, independent |
 | chain of 8, every CO right and still at CI toggles | yes | |

@@ -1,6 +1,6 @@
 # nt_c42p48_1 (study cell: green in every library check, not in the library table (no Liberty: see its row))
 
-Made by `make compressors` at commit 7faab81, 2026-12-17 02:44 UTC; recorded afterwards from git log: the commit that committed this page and its date (the run wrote no line) (NT_JOBS=2).
+Made by `python3 compressors/bench.py` at commit 28be3e0e47 + uncommitted changes, 2026-12-17 11:00 UTC; the change was demo/platform/tapcell.tcl, which the bench does not read (run 10:30-11:00 UTC with NT_JOBS=3, 30.8 min, on the layouts of 92e3120, unchanged since).
 
 Outputs full swing at typ and slow (every node below).
 
@@ -16,7 +16,7 @@ From `make compressors` (compressors/bench.py, extracted netlists; method and ev
 |---|---|---|
 | transistors (CDL) | 48 | |
 | area (um^2) | 212.89 | |
-| worst delay, ps (path) | 785 (X4->S rise; 00000->00010) | 1229 (X2->S rise; 01010->00010) |
+| worst delay, ps (path) | 788 (X4->S rise; 00000->00010) | 1231 (X2->S rise; 01010->00010) |
 | average power at 1 MHz, uW | 0.025 | |
 | outputs full swing | yes | yes |
 | CO at CI toggles | 3 mV, independent | 3 mV, independent |
