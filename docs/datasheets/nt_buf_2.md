@@ -1,6 +1,6 @@
 # nt_buf_2
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: X = A. Kind: core, drive 2.
 
@@ -16,16 +16,16 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 19.35 | 9.07 | 19.35 | 9.07 |
+| area (um^2) | 12.10 | 9.07 | 12.10 | 9.07 |
 | transistors | 6 | 4 | 6 | 4 |
 | leakage (nW) | 0.208 | 0.182 | 1.129 | 0.882 |
-| leakage, kit-like (nW) | 0.226 | 0.181 | 1.133 | 0.882 |
-| C(A) (fF) | 5.19 | 2.62 | 4.95 | 2.45 |
-| C(A), kit-like (fF) | 4.18 | 2.62 | 3.88 | 2.45 |
-| A->X delay rise (ps) | 85.1 | 91.7 | 116.8 | 128.6 |
-| A->X delay fall (ps) | 93.8 | 95.1 | 129.5 | 131.5 |
-| A->X transition rise (ps) | 22.3 | 25.4 | 34.5 | 37.2 |
-| A->X transition fall (ps) | 21.7 | 23.6 | 34.1 | 35.2 |
-| A->X internal energy (fJ) | 13.8 | 9.5 | 11.2 | 7.5 |
+| leakage, kit-like (nW) | 0.226 | 0.181 | 1.132 | 0.882 |
+| C(A) (fF) | 5.27 | 2.62 | 5.03 | 2.45 |
+| C(A), kit-like (fF) | 4.28 | 2.62 | 3.97 | 2.45 |
+| A->X delay rise (ps) | 83.6 | 91.7 | 113.9 | 128.6 |
+| A->X delay fall (ps) | 92.1 | 95.1 | 126.2 | 131.5 |
+| A->X transition rise (ps) | 21.5 | 25.4 | 32.8 | 37.2 |
+| A->X transition fall (ps) | 20.9 | 23.6 | 32.5 | 35.2 |
+| A->X internal energy (fJ) | 13.2 | 9.5 | 10.6 | 7.5 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_buf_2 (typ / slow) our method reads 1.26 / 1.27 x its C(A), 0.89 / 0.99 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

@@ -1,6 +1,6 @@
 # nt_buf_4
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: X = A. Kind: core, drive 4.
 
@@ -16,16 +16,16 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 24.19 | 14.52 | 24.19 | 14.52 |
+| area (um^2) | 14.52 | 14.52 | 14.52 | 14.52 |
 | transistors | 8 | 4 | 8 | 4 |
 | leakage (nW) | 0.283 | 0.337 | 1.507 | 1.653 |
 | leakage, kit-like (nW) | 0.301 | 0.337 | 1.510 | 1.653 |
-| C(A) (fF) | 5.19 | 3.70 | 4.95 | 3.46 |
-| C(A), kit-like (fF) | 4.16 | 3.70 | 3.87 | 3.46 |
-| A->X delay rise (ps) | 94.6 | 107.0 | 131.8 | 150.1 |
-| A->X delay fall (ps) | 107.3 | 94.7 | 149.9 | 129.4 |
-| A->X transition rise (ps) | 23.8 | 25.6 | 37.1 | 37.7 |
-| A->X transition fall (ps) | 25.5 | 21.5 | 39.9 | 31.3 |
-| A->X internal energy (fJ) | 20.3 | 17.8 | 16.3 | 13.9 |
+| C(A) (fF) | 5.27 | 3.70 | 5.03 | 3.46 |
+| C(A), kit-like (fF) | 4.25 | 3.70 | 3.95 | 3.46 |
+| A->X delay rise (ps) | 91.8 | 107.0 | 126.6 | 150.1 |
+| A->X delay fall (ps) | 103.9 | 94.7 | 143.9 | 129.4 |
+| A->X transition rise (ps) | 22.2 | 25.6 | 34.3 | 37.7 |
+| A->X transition fall (ps) | 24.0 | 21.5 | 37.3 | 31.3 |
+| A->X internal energy (fJ) | 18.9 | 17.8 | 15.1 | 13.9 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_buf_4 (typ / slow) our method reads 1.22 / 1.23 x its C(A), 0.91 / 0.99 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

@@ -1,6 +1,6 @@
 # nt_buf_8
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: X = A. Kind: core, drive 8.
 
@@ -16,16 +16,16 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 43.55 | 23.59 | 43.55 | 23.59 |
+| area (um^2) | 24.19 | 23.59 | 24.19 | 23.59 |
 | transistors | 16 | 4 | 16 | 4 |
-| leakage (nW) | 0.566 | 0.693 | 3.014 | 3.371 |
+| leakage (nW) | 0.566 | 0.693 | 3.013 | 3.371 |
 | leakage, kit-like (nW) | 0.601 | 0.693 | 3.020 | 3.371 |
-| C(A) (fF) | 10.35 | 8.57 | 9.88 | 8.00 |
-| C(A), kit-like (fF) | 8.29 | 8.57 | 7.70 | 8.01 |
-| A->X delay rise (ps) | 90.5 | 87.2 | 124.9 | 120.8 |
-| A->X delay fall (ps) | 103.0 | 93.7 | 142.7 | 127.9 |
-| A->X transition rise (ps) | 20.7 | 19.3 | 32.2 | 27.6 |
-| A->X transition fall (ps) | 23.3 | 19.8 | 36.2 | 28.5 |
-| A->X internal energy (fJ) | 38.9 | 35.8 | 31.2 | 28.1 |
+| C(A) (fF) | 10.28 | 8.57 | 9.81 | 8.00 |
+| C(A), kit-like (fF) | 8.23 | 8.57 | 7.63 | 8.01 |
+| A->X delay rise (ps) | 87.0 | 87.2 | 118.5 | 120.8 |
+| A->X delay fall (ps) | 98.6 | 93.7 | 135.1 | 127.9 |
+| A->X transition rise (ps) | 18.9 | 19.3 | 29.0 | 27.6 |
+| A->X transition fall (ps) | 21.4 | 19.8 | 32.9 | 28.5 |
+| A->X internal energy (fJ) | 35.7 | 35.8 | 28.3 | 28.1 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_buf_8 (typ / slow) our method reads 1.13 / 1.14 x its C(A), 0.90 / 0.99 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

@@ -1,6 +1,6 @@
 # nt_c42cfa_1
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: S = X1 ^ X2 ^ X3 ^ X4 ^ CI, C = ((X1 ^ X2 ^ X3) & X4) | (CI & ((X1 ^ X2 ^ X3) ^ X4)), CO = (X1 & X2) | (X3 & (X1 ^ X2)). Kind: core, drive 1.
 

@@ -1,6 +1,6 @@
 # nt_inv_1
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: Y = ~A. Kind: core, drive 1.
 
@@ -16,16 +16,16 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 9.68 | 5.44 | 9.68 | 5.44 |
+| area (um^2) | 7.26 | 5.44 | 7.26 | 5.44 |
 | transistors | 2 | 2 | 2 | 2 |
 | leakage (nW) | 0.047 | 0.063 | 0.302 | 0.307 |
 | leakage, kit-like (nW) | 0.060 | 0.063 | 0.304 | 0.306 |
-| C(A) (fF) | 4.31 | 2.87 | 4.12 | 2.70 |
-| C(A), kit-like (fF) | 3.55 | 2.87 | 3.27 | 2.70 |
-| A->Y delay rise (ps) | 59.4 | 50.5 | 76.8 | 69.9 |
-| A->Y delay fall (ps) | 55.9 | 48.4 | 72.6 | 67.3 |
-| A->Y transition rise (ps) | 39.5 | 40.5 | 51.3 | 54.1 |
-| A->Y transition fall (ps) | 32.2 | 33.4 | 41.9 | 46.2 |
+| C(A) (fF) | 4.42 | 2.87 | 4.23 | 2.70 |
+| C(A), kit-like (fF) | 3.64 | 2.87 | 3.35 | 2.70 |
+| A->Y delay rise (ps) | 59.4 | 50.5 | 76.6 | 69.9 |
+| A->Y delay fall (ps) | 55.8 | 48.4 | 72.3 | 67.3 |
+| A->Y transition rise (ps) | 39.3 | 40.5 | 50.8 | 54.1 |
+| A->Y transition fall (ps) | 32.0 | 33.4 | 41.3 | 46.2 |
 | A->Y internal energy (fJ) | 2.2 | 1.5 | 1.9 | 1.3 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_inv_1 (typ / slow) our method reads 1.31 / 1.31 x its C(A), 0.75 / 0.98 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

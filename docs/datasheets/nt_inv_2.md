@@ -1,6 +1,6 @@
 # nt_inv_2
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: Y = ~A. Kind: core, drive 2.
 
@@ -16,16 +16,16 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 14.52 | 7.26 | 14.52 | 7.26 |
+| area (um^2) | 9.68 | 7.26 | 9.68 | 7.26 |
 | transistors | 4 | 2 | 4 | 2 |
 | leakage (nW) | 0.115 | 0.126 | 0.749 | 0.613 |
 | leakage, kit-like (nW) | 0.150 | 0.126 | 0.755 | 0.613 |
-| C(A) (fF) | 10.39 | 5.67 | 9.92 | 5.34 |
-| C(A), kit-like (fF) | 8.61 | 5.67 | 7.87 | 5.34 |
-| A->Y delay rise (ps) | 45.3 | 37.9 | 60.4 | 52.9 |
-| A->Y delay fall (ps) | 41.3 | 37.3 | 54.9 | 51.7 |
-| A->Y transition rise (ps) | 30.5 | 29.4 | 35.2 | 37.7 |
-| A->Y transition fall (ps) | 24.4 | 24.6 | 28.7 | 32.7 |
-| A->Y internal energy (fJ) | 4.4 | 2.6 | 3.6 | 2.0 |
+| C(A) (fF) | 10.47 | 5.67 | 10.00 | 5.34 |
+| C(A), kit-like (fF) | 8.66 | 5.67 | 7.90 | 5.34 |
+| A->Y delay rise (ps) | 44.6 | 37.9 | 59.3 | 52.9 |
+| A->Y delay fall (ps) | 40.6 | 37.3 | 53.8 | 51.7 |
+| A->Y transition rise (ps) | 29.9 | 29.4 | 34.3 | 37.7 |
+| A->Y transition fall (ps) | 23.8 | 24.6 | 28.0 | 32.7 |
+| A->Y internal energy (fJ) | 4.1 | 2.6 | 3.3 | 2.0 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_inv_2 (typ / slow) our method reads 1.18 / 1.18 x its C(A), 0.75 / 0.98 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

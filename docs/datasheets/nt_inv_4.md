@@ -1,6 +1,6 @@
 # nt_inv_4
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: Y = ~A. Kind: core, drive 4.
 
@@ -16,16 +16,16 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 19.35 | 10.89 | 19.35 | 10.89 |
+| area (um^2) | 12.10 | 10.89 | 12.10 | 10.89 |
 | transistors | 6 | 2 | 6 | 2 |
 | leakage (nW) | 0.173 | 0.252 | 1.123 | 1.226 |
-| leakage, kit-like (nW) | 0.226 | 0.252 | 1.133 | 1.226 |
-| C(A) (fF) | 16.49 | 11.22 | 15.78 | 10.55 |
-| C(A), kit-like (fF) | 13.51 | 11.22 | 12.37 | 10.55 |
-| A->Y delay rise (ps) | 43.9 | 31.9 | 59.0 | 45.0 |
-| A->Y delay fall (ps) | 40.2 | 32.1 | 53.7 | 44.4 |
-| A->Y transition rise (ps) | 29.4 | 24.2 | 33.8 | 30.1 |
-| A->Y transition fall (ps) | 23.5 | 20.5 | 27.5 | 26.6 |
-| A->Y internal energy (fJ) | 7.5 | 5.1 | 6.2 | 3.9 |
+| leakage, kit-like (nW) | 0.226 | 0.252 | 1.132 | 1.226 |
+| C(A) (fF) | 15.79 | 11.22 | 15.07 | 10.55 |
+| C(A), kit-like (fF) | 13.02 | 11.22 | 11.87 | 10.55 |
+| A->Y delay rise (ps) | 41.7 | 31.9 | 56.0 | 45.0 |
+| A->Y delay fall (ps) | 38.2 | 32.1 | 51.0 | 44.4 |
+| A->Y transition rise (ps) | 28.2 | 24.2 | 32.1 | 30.1 |
+| A->Y transition fall (ps) | 22.6 | 20.5 | 26.3 | 26.6 |
+| A->Y internal energy (fJ) | 6.4 | 5.1 | 5.2 | 3.9 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_inv_4 (typ / slow) our method reads 1.13 / 1.13 x its C(A), 0.75 / 0.98 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

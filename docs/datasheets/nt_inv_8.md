@@ -1,6 +1,6 @@
 # nt_inv_8
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: Y = ~A. Kind: core, drive 8.
 
@@ -16,16 +16,16 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 33.87 | 18.14 | 33.87 | 18.14 |
+| area (um^2) | 19.35 | 18.14 | 19.35 | 18.14 |
 | transistors | 12 | 2 | 12 | 2 |
 | leakage (nW) | 0.346 | 0.504 | 2.246 | 2.451 |
 | leakage, kit-like (nW) | 0.451 | 0.504 | 2.265 | 2.451 |
-| C(A) (fF) | 33.35 | 22.45 | 31.92 | 21.12 |
-| C(A), kit-like (fF) | 27.37 | 22.45 | 25.03 | 21.12 |
-| A->Y delay rise (ps) | 39.5 | 29.1 | 53.8 | 41.2 |
-| A->Y delay fall (ps) | 36.6 | 29.6 | 49.4 | 41.0 |
-| A->Y transition rise (ps) | 26.7 | 21.6 | 30.7 | 26.5 |
-| A->Y transition fall (ps) | 21.8 | 18.5 | 25.4 | 23.6 |
-| A->Y internal energy (fJ) | 14.1 | 10.1 | 11.6 | 7.8 |
+| C(A) (fF) | 31.45 | 22.45 | 30.02 | 21.12 |
+| C(A), kit-like (fF) | 26.05 | 22.45 | 23.72 | 21.12 |
+| A->Y delay rise (ps) | 36.8 | 29.1 | 50.2 | 41.2 |
+| A->Y delay fall (ps) | 34.0 | 29.6 | 45.8 | 41.0 |
+| A->Y transition rise (ps) | 25.1 | 21.6 | 28.8 | 26.5 |
+| A->Y transition fall (ps) | 20.4 | 18.5 | 23.7 | 23.6 |
+| A->Y internal energy (fJ) | 11.8 | 10.1 | 9.3 | 7.8 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_inv_8 (typ / slow) our method reads 1.09 / 1.09 x its C(A), 0.75 / 0.98 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

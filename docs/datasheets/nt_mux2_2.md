@@ -1,6 +1,6 @@
 # nt_mux2_2
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: X = S ? A1 : A0. Kind: core, drive 2.
 

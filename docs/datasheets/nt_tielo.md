@@ -1,6 +1,6 @@
 # nt_tielo
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: L_LO = 0. Kind: tie, drive -.
 
@@ -14,7 +14,7 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 9.68 | 7.26 | 9.68 | 7.26 |
+| area (um^2) | 7.26 | 7.26 | 7.26 | 7.26 |
 | transistors | 2 | 4 | 2 | 4 |
 | leakage (nW) | 0.018 | 0.058 | 0.004 | 0.013 |
 | leakage, kit-like (nW) | 0.018 | 0.058 | 0.004 | 0.013 |

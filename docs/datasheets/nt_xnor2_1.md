@@ -1,6 +1,6 @@
 # nt_xnor2_1
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: Y = ~(A ^ B). Kind: core, drive 1.
 
@@ -16,23 +16,23 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 33.87 | 14.52 | 33.87 | 14.52 |
+| area (um^2) | 19.35 | 14.52 | 19.35 | 14.52 |
 | transistors | 10 | 10 | 10 | 10 |
-| leakage (nW) | 0.193 | 0.195 | 1.127 | 0.857 |
+| leakage (nW) | 0.193 | 0.195 | 1.126 | 0.857 |
 | leakage, kit-like (nW) | 0.253 | 0.195 | 1.137 | 0.857 |
-| C(A) (fF) | 10.92 | 5.62 | 10.46 | 5.20 |
-| C(A), kit-like (fF) | 10.34 | 5.62 | 9.71 | 5.20 |
-| C(B) (fF) | 9.79 | 5.09 | 9.43 | 4.79 |
-| C(B), kit-like (fF) | 9.40 | 5.09 | 8.86 | 4.79 |
-| A->Y delay rise (ps) | 118.9 | 100.3 | 177.3 | 144.6 |
-| A->Y delay fall (ps) | 118.8 | 89.2 | 171.7 | 130.1 |
-| A->Y transition rise (ps) | 85.1 | 76.0 | 132.1 | 112.4 |
-| A->Y transition fall (ps) | 52.6 | 54.5 | 84.5 | 83.7 |
-| A->Y internal energy (fJ) | 10.3 | 7.3 | 8.4 | 5.8 |
-| B->Y delay rise (ps) | 112.5 | 94.3 | 165.0 | 133.4 |
-| B->Y delay fall (ps) | 113.9 | 80.6 | 163.4 | 118.1 |
-| B->Y transition rise (ps) | 85.1 | 80.3 | 132.1 | 115.5 |
-| B->Y transition fall (ps) | 54.4 | 47.7 | 87.3 | 73.9 |
-| B->Y internal energy (fJ) | 9.7 | 7.3 | 8.0 | 5.9 |
+| C(A) (fF) | 9.70 | 5.62 | 9.24 | 5.20 |
+| C(A), kit-like (fF) | 9.15 | 5.62 | 8.51 | 5.20 |
+| C(B) (fF) | 8.76 | 5.09 | 8.40 | 4.79 |
+| C(B), kit-like (fF) | 8.39 | 5.09 | 7.85 | 4.79 |
+| A->Y delay rise (ps) | 113.7 | 100.3 | 167.6 | 144.6 |
+| A->Y delay fall (ps) | 114.9 | 89.2 | 164.2 | 130.1 |
+| A->Y transition rise (ps) | 79.4 | 76.0 | 121.9 | 112.4 |
+| A->Y transition fall (ps) | 49.5 | 54.5 | 78.5 | 83.7 |
+| A->Y internal energy (fJ) | 9.5 | 7.3 | 7.7 | 5.8 |
+| B->Y delay rise (ps) | 109.2 | 94.3 | 158.2 | 133.4 |
+| B->Y delay fall (ps) | 111.1 | 80.6 | 158.7 | 118.1 |
+| B->Y transition rise (ps) | 79.9 | 80.3 | 121.8 | 115.5 |
+| B->Y transition fall (ps) | 50.7 | 47.7 | 80.7 | 73.9 |
+| B->Y internal energy (fJ) | 8.9 | 7.3 | 7.2 | 5.9 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_xnor2_1 (typ / slow) our method reads 1.02 / 1.04 x its C(A), 1.00 / 1.01 x its C(B), 0.74 / 0.98 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

@@ -1,6 +1,6 @@
 # nt_xnor2_2
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: Y = ~(A ^ B). Kind: core, drive 2.
 
@@ -16,23 +16,23 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 48.38 | 14.52 | 48.38 | 14.52 |
+| area (um^2) | 26.61 | 14.52 | 26.61 | 14.52 |
 | transistors | 14 | 10 | 14 | 10 |
 | leakage (nW) | 0.331 | 0.195 | 1.877 | 0.857 |
 | leakage, kit-like (nW) | 0.391 | 0.195 | 1.888 | 0.857 |
-| C(A) (fF) | 10.64 | 5.62 | 10.18 | 5.20 |
-| C(A), kit-like (fF) | 10.07 | 5.62 | 9.45 | 5.20 |
-| C(B) (fF) | 9.56 | 5.09 | 9.21 | 4.79 |
-| C(B), kit-like (fF) | 9.08 | 5.09 | 8.59 | 4.79 |
-| A->Y delay rise (ps) | 176.6 | 100.3 | 268.3 | 144.6 |
-| A->Y delay fall (ps) | 180.8 | 89.2 | 268.8 | 130.1 |
-| A->Y transition rise (ps) | 32.1 | 76.0 | 50.4 | 112.4 |
-| A->Y transition fall (ps) | 36.9 | 54.5 | 58.1 | 83.7 |
-| A->Y internal energy (fJ) | 21.4 | 7.3 | 17.2 | 5.8 |
-| B->Y delay rise (ps) | 168.9 | 94.3 | 253.5 | 133.4 |
-| B->Y delay fall (ps) | 184.5 | 80.6 | 275.8 | 118.1 |
-| B->Y transition rise (ps) | 32.1 | 80.3 | 50.4 | 115.5 |
-| B->Y transition fall (ps) | 36.9 | 47.7 | 58.1 | 73.9 |
-| B->Y internal energy (fJ) | 20.6 | 7.3 | 16.6 | 5.9 |
+| C(A) (fF) | 9.86 | 5.62 | 9.40 | 5.20 |
+| C(A), kit-like (fF) | 9.30 | 5.62 | 8.68 | 5.20 |
+| C(B) (fF) | 9.01 | 5.09 | 8.66 | 4.79 |
+| C(B), kit-like (fF) | 8.54 | 5.09 | 8.05 | 4.79 |
+| A->Y delay rise (ps) | 167.6 | 100.3 | 251.6 | 144.6 |
+| A->Y delay fall (ps) | 172.7 | 89.2 | 254.1 | 130.1 |
+| A->Y transition rise (ps) | 30.3 | 76.0 | 47.1 | 112.4 |
+| A->Y transition fall (ps) | 34.8 | 54.5 | 54.4 | 83.7 |
+| A->Y internal energy (fJ) | 19.9 | 7.3 | 15.8 | 5.8 |
+| B->Y delay rise (ps) | 161.9 | 94.3 | 240.1 | 133.4 |
+| B->Y delay fall (ps) | 175.2 | 80.6 | 259.4 | 118.1 |
+| B->Y transition rise (ps) | 30.3 | 80.3 | 47.1 | 115.5 |
+| B->Y transition fall (ps) | 34.8 | 47.7 | 54.3 | 73.9 |
+| B->Y internal energy (fJ) | 19.3 | 7.3 | 15.3 | 5.9 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_xnor2_1 (typ / slow) our method reads 1.02 / 1.04 x its C(A), 1.00 / 1.01 x its C(B), 0.74 / 0.98 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.

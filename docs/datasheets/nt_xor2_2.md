@@ -1,6 +1,6 @@
 # nt_xor2_2
 
-Made by `python3 flow/datasheets.py` at commit 6f1e51e0c4, 2026-12-17 08:22 UTC.
+Made by `python3 flow/datasheets.py` at commit aebbc2c4a6 + uncommitted changes, 2026-12-17 11:02 UTC.
 
 Function: X = A ^ B. Kind: core, drive 2.
 
@@ -16,23 +16,23 @@ Corners: typ = kit models cornerMOSlv.lib mos_tt, 1.20 V, 25 C; slow = kit model
 
 | quantity | ours typ | kit typ | ours slow | kit slow |
 |---|---|---|---|---|
-| area (um^2) | 48.38 | 14.52 | 48.38 | 14.52 |
+| area (um^2) | 26.61 | 14.52 | 26.61 | 14.52 |
 | transistors | 14 | 10 | 14 | 10 |
 | leakage (nW) | 0.343 | 0.185 | 1.881 | 0.862 |
 | leakage, kit-like (nW) | 0.403 | 0.185 | 1.892 | 0.862 |
-| C(A) (fF) | 10.92 | 5.75 | 10.46 | 5.31 |
-| C(A), kit-like (fF) | 10.34 | 5.75 | 9.71 | 5.32 |
-| C(B) (fF) | 9.62 | 5.14 | 9.26 | 4.84 |
-| C(B), kit-like (fF) | 9.23 | 5.14 | 8.70 | 4.84 |
-| A->X delay rise (ps) | 165.5 | 105.4 | 246.7 | 151.9 |
-| A->X delay fall (ps) | 170.4 | 85.2 | 255.3 | 123.6 |
-| A->X transition rise (ps) | 32.2 | 73.1 | 50.4 | 108.3 |
-| A->X transition fall (ps) | 37.3 | 55.6 | 58.7 | 84.9 |
-| A->X internal energy (fJ) | 21.4 | 7.6 | 17.2 | 6.1 |
-| B->X delay rise (ps) | 162.8 | 95.6 | 241.6 | 139.2 |
-| B->X delay fall (ps) | 163.3 | 80.9 | 241.9 | 115.5 |
-| B->X transition rise (ps) | 32.2 | 66.2 | 50.4 | 98.7 |
-| B->X transition fall (ps) | 37.3 | 59.9 | 58.7 | 88.6 |
-| B->X internal energy (fJ) | 20.8 | 7.2 | 16.7 | 5.8 |
+| C(A) (fF) | 9.84 | 5.75 | 9.39 | 5.31 |
+| C(A), kit-like (fF) | 9.29 | 5.75 | 8.65 | 5.32 |
+| C(B) (fF) | 8.92 | 5.14 | 8.57 | 4.84 |
+| C(B), kit-like (fF) | 8.55 | 5.14 | 8.02 | 4.84 |
+| A->X delay rise (ps) | 159.5 | 105.4 | 234.7 | 151.9 |
+| A->X delay fall (ps) | 159.7 | 85.2 | 236.2 | 123.6 |
+| A->X transition rise (ps) | 30.4 | 73.1 | 47.1 | 108.3 |
+| A->X transition fall (ps) | 35.1 | 55.6 | 54.8 | 84.9 |
+| A->X internal energy (fJ) | 20.0 | 7.6 | 15.9 | 6.1 |
+| B->X delay rise (ps) | 156.9 | 95.6 | 231.1 | 139.2 |
+| B->X delay fall (ps) | 154.5 | 80.9 | 226.0 | 115.5 |
+| B->X transition rise (ps) | 30.4 | 66.2 | 47.2 | 98.7 |
+| B->X transition fall (ps) | 35.1 | 59.9 | 54.8 | 88.6 |
+| B->X internal energy (fJ) | 19.4 | 7.2 | 15.5 | 5.8 |
 
 **Conventions** ([docs/conventions.md](../conventions.md)). Input capacitance, ours: the charge into the pin over the full input edge / VDD (the switching output's Miller charge included), at the smallest table load, mean over every sensitizing state and slew. The kit's numbers are reproduced (0.90-1.06 x typ, 0.87-1.02 x slow on its own cells) by the charge between the input's 20 % and 50 % crossings / 0.3 VDD at 1 fF, which leaves out the Miller charge that flows after the input's 50 % point. Leakage, ours: the VDD supply's power alone (the gate leakage drawn through input pins at 1, supplied by the driver, is not counted); the kit's is reproduced (0.95 x typ, 0.99 x slow) by the power of every source, inputs included. Delays: the kit's input edge at a table slew is a predriver's (long tails), ours a linear ramp; on the kit's own sg13g2_inv_1 and sg13g2_nand2_1 that shape reproduces its tables within 2 %, our ramp misses them by up to 23 % (at slower slews). On the kit's own sg13g2_xor2_1 (typ / slow) our method reads 1.01 / 1.02 x its C(A), 1.01 / 1.02 x its C(B), 0.75 / 0.98 x its leakage; the 'kit-like' rows above apply the kit-like method to this cell, beside the kit's Liberty.
