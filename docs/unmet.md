@@ -52,9 +52,9 @@ read with `python3 verification/spec_items.py` on the tree of 88deec0 (2026-12-1
 | removed or garbled input fails: sim levels, Liberty regeneration, monotonicity, settle checks, bench Cout, compressor-doc readers, LVS report, kitxor, LEF pin check, path SPICE, block power VCD, 65536-product log, antenna and spacing reports | for every gate still without one, a test that removes or garbles its input and must fail (issue 22) | not built: no gate row names these removed/garbled-input cases | verification/gates.py (`python3 verification/spec_items.py` on 88deec0, 2026-12-17; the detector reads the rows' words) | issue 22 is open |
 | gate table rows: kitxor, every LVS damage kind, validation tolerance, LEF size/class/site/direction, Liberty structure, every-cell placement, R5 of the placed block | the gate table is every gate: rows for kitxor, every LVS damage kind, the Liberty size figure, the characterization validation tolerance, the LEF size/class/site/direction checks, the Liberty structure against the cell table, the demo's every-cell placement and the R5 check of the placed block, each naming the tests that fail just past it (issue 22) | not built: verification/gates.py holds none of these (LVS: device width and port order rows, no contact-removed, inner-node-cut or swap row; LEF: a size row, no class/site/direction row; the Liberty size figure now has its row, Liberty density) | verification/gates.py (`python3 verification/spec_items.py` on 735114a, 2026-12-17) | issue 22 is open |
 | figures re-derived by the independent simulation: every compressor figure, every datasheet page, multiplier slow/fast and power, conventions, tie cells, max_transition/max_capacitance, make rederive | every figure we publish re-derived by the independent simulation (verification/libcheck): every compressor's delay, power and levels at typ and slow, every datasheet page, the multiplier's path SPICE at slow and fast and every power column, docs/conventions.md, the tie cells, the Liberty's max_transition and max_capacitance; `make rederive` runs all of it (issue 22) | not built: libcheck re-derives nt_c42cfa_1 at typ, 3 of 33 datasheet pages and the multiplier's typ column; no gate row for the others; no `make rederive` | verification/gates.py, Makefile (`python3 verification/spec_items.py` on 88deec0, 2026-12-17) | issue 22 is open |
-| nt_c42p28_1 (the 28 T pass-logic compressor as published): output swing | every output >= 0.8 VDD for a 1 and <= 0.2 VDD for a 0, at typ and slow | C 0.773 V for a 1 at typ (0.64 VDD, vector 00101); S 0.558 V for a 0 at slow (0.52 VDD, vector 00110) | docs/compressors.md (`make compressors` NT_JOBS=2 on the extracted netlists, committed in 7faab81, 2026-12-17) | its 2 T pass muxes pass VDD - Vtn / abs(Vtp) levels and the published form has no restoring stage; kept out of the library as the measured reference |
-| nt_c42p28r_1 (p28 + restoring inverters): slow corner | every library check green at slow | S 0.564 V for a 0 at slow (0.52 VDD, vector 00110); internal nsn 0.59 / 0.15 V | docs/compressors.md (`make compressors` NT_JOBS=2 on the extracted netlists, committed in 7faab81, 2026-12-17) | its chained 6 T pass pairs degrade the level before the restoring inverter; not in the library |
+| nt_c42p28_1 (the 28 T pass-logic compressor as published): output swing | every output >= 0.8 VDD for a 1 and <= 0.2 VDD for a 0, at typ and slow | C 0.773 V for a 1 at typ (0.64 VDD, vector 00101); S 0.558 V for a 0 at slow (0.52 VDD, vector 00110) | docs/compressors.md (`make compressors` NT_JOBS=3 on the extracted netlists, committed in aebbc2c, 2026-12-17; the same figures as the run of 7faab81) | its 2 T pass muxes pass VDD - Vtn / abs(Vtp) levels and the published form has no restoring stage; kept out of the library as the measured reference |
+| nt_c42p28r_1 (p28 + restoring inverters): slow corner | every library check green at slow | S 0.564 V for a 0 at slow (0.52 VDD, vector 00110); internal nsn 0.59 / 0.15 V | docs/compressors.md (`make compressors` NT_JOBS=3 on the extracted netlists, committed in aebbc2c, 2026-12-17; the same figures as the run of 7faab81) | its chained 6 T pass pairs degrade the level before the restoring inverter; not in the library |
 | nt_c42p48_1 (the 28 T form made full swing, 48 T): Liberty | a Liberty view whose delay and transition grow with the load (tests/test_liberty_table.py) | X3->CO fall transition at 1.5 ns input slew 1.492 -> 1.461 ns from 0.5 to 80 fF; 54 non-increasing steps over the CO arcs, up to 2-4 % | `python3 characterization/monotone.py nt_c42p48_1` on its extracted netlist (typ, slow), recorded in compressors/rows.py by 419c660, 2026-12-16 | C and CO are TG muxes straight from the inputs, as the no-inverter form asks; green in DRC, LVS, template, pex and sim, but no Liberty, so not offered to the placer |
 | nt_c42x2_1 (the review's 2-XOR-level form): its non-full-swing gates | the published 4 T XOR/XNOR and 2 T muxes, passing every library check at typ and slow | published gates as a schematic (44 T: 4 T XORs without feedback, 2 T pass muxes, no restoring stage), 1025 vectors each reached from every other: typ FAIL, 921/1025 vectors (58 wrong, 863 off level; worst S 0.274 V for a 1 at 00001 from 10001; x low 0.615 V, CO high 0.773 V); slow FAIL, 946/1025 (62 wrong, 884 off level; worst S 0.046 V for a 1 at 00001 from 10001; x low 0.598 V, CO high 0.673 V); the cell's first 54 T version (same XORs, TG muxes restored) fails too: typ 19, slow 73 vectors (S 1.194 V for a 0 at 00000 from 01001, typ) | docs/x2_published.md (`make x2published` at e7af69e, 2026-12-17, 309 s with NT_JOBS=2: compressors/x2_published.py, ngspice schematic, nt_buf_2 drivers, 5 fF loads; tests/test_x2_published.py re-runs its first 12 vectors at typ and slow) | the library cell restores those gates (pass pairs with feedback, static second level, restored muxes): 62 T instead of the published form; the published gates fail at typ as well as at slow |
 | row-cell widths on the half-pitch engine, sites: nt_mux2_1 <= 10, the 27 row cells <= 230 | issue 13's targets in sites: nt_mux2_1 <= 10, the 27 row cells (tap and fills included) <= 230 (nt_nand2_1 <= 4, nt_nor2_1 <= 4, nt_xor2_1 <= 8, nt_fa_1 <= 18 are met: 4, 4, 8, 17) | nt_mux2_1 16 sites; the 27 row cells 264 sites | views/lef/nibbletree.lef MACRO SIZE (`python3 views/lef/make_lef.py` from the GDS at 21a815e, 2026-12-17; tests/test_spec.py re-reads it) | 19 row cells are on the half-pitch engine (373 -> 264 sites in all); nt_mux2_1, nt_mux2_2, nt_fapass_1 and nt_fapass_2 stay on the full pitch: the channel routing finds no half-pitch layout for them (the mux's split gates need 5 gate-level wires where 4 levels exist; the pass adder has 24 wires): they need recipe-level aliases and jumps as nt_fa_1 got; moving them would bring the total to about 219 |
-| compressor targets on the half-pitch engine: nt_c42cfa_1 <= 36 sites, nt_c42xm3_1 <= 50 sites, nt_c42x2_1 <= 51 sites, nt_c42p48_1 <= 87 sites, nt_c42p28_1 <= 47 sites, nt_c42p28r_1 <= 59 sites, delay typ <= 0.8 x the kit wiring, power 1 MHz <= 1.0 x the kit wiring, kit reference: two wirings, extracted | issue 14's targets: nt_c42cfa_1 <= 36 sites, nt_c42xm3_1 <= 50, nt_c42x2_1 <= 51, every other compressor narrower than today; in docs/compressors.md's bench delay typ <= 0.8 x and power at 1 MHz <= 1.0 x the better of two kit wirings (late sum into the carry input, naive cascade), both shown, the kit cells extracted from the kit's GDS by our Magic R+C flow | nt_c42cfa_1 64 sites; nt_c42xm3_1 90 sites; nt_c42x2_1 92 sites; nt_c42p48_1 88 sites; nt_c42p28_1 48 sites; nt_c42p28r_1 60 sites; delay nt_c42cfa_1 573 / kit_c42 639 = 0.90 x (kit reference not extracted); power nt_c42cfa_1 0.0488 / kit_c42 0.0694 = 0.70 x (kit reference not extracted); 1 kit row: kit cells: 4 xor2_1 + 2 mux2_1 (schematic, not extracted) | docs/compressors.md (`make compressors` NT_JOBS=2 on the extracted netlists, committed in 7faab81, 2026-12-17; tests/test_spec.py re-reads it) | issue 14 is open and depends on the half-pitch engine (issue 13); the power ratio is not judged against a kit reference that is not extracted, as the bench of issue 14 asks |
+| compressor targets on the half-pitch engine: nt_c42cfa_1 <= 36 sites, nt_c42xm3_1 <= 50 sites, nt_c42x2_1 <= 51 sites, nt_c42p48_1 <= 87 sites, nt_c42p28_1 <= 47 sites, nt_c42p28r_1 <= 59 sites, delay typ <= 0.8 x the kit wiring, power 1 MHz <= 1.0 x the kit wiring, kit reference: two wirings, extracted | issue 14's targets: nt_c42cfa_1 <= 36 sites, nt_c42xm3_1 <= 50, nt_c42x2_1 <= 51, every other compressor narrower than today; in docs/compressors.md's bench delay typ <= 0.8 x and power at 1 MHz <= 1.0 x the better of two kit wirings (late sum into the carry input, naive cascade), both shown, the kit cells extracted from the kit's GDS by our Magic R+C flow | nt_c42cfa_1 64 sites; nt_c42xm3_1 90 sites; nt_c42x2_1 92 sites; nt_c42p48_1 88 sites; nt_c42p28_1 48 sites; nt_c42p28r_1 60 sites; delay nt_c42cfa_1 573 / kit_c42 639 = 0.90 x (kit reference not extracted); power nt_c42cfa_1 0.049 / kit_c42 0.0696 = 0.70 x (kit reference not extracted); 1 kit row: kit cells: 4 xor2_1 + 2 mux2_1 (schematic, not extracted) | docs/compressors.md (`make compressors` NT_JOBS=3 on the extracted netlists, committed in aebbc2c, 2026-12-17; tests/test_spec.py re-reads it) | issue 14 is open and depends on the half-pitch engine (issue 13); the power ratio is not judged against a kit reference that is not extracted, as the bench of issue 14 asks |
