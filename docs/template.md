@@ -229,6 +229,12 @@ How a half-pitch cell is drawn (`gatematrix.build_half`):
   gate contacts, straps), M1.c1 of every Cont, V1.c/V1.c1 and Mn.c/Mn.c1 around every Via1, Mn.a, Mn.b,
   M1.d, Mn.d, and half of Gat.b, M1.b, Mn.b to the cell edge. Each is tested just past its rule and at it in
   `tests/test_halfpitch.py`.
+* **Row ends need a neighbour.** With Activ 0.105 from the edge, a half-pitch cell meets NW.c (NWell over pMOS
+  Activ, 0.31) and pSD.c (0.18) only through the NWell and pSD of the cell beside it, which every abutted cell,
+  tap and fill draws over the full width. At an open row end nothing does, so the ORFS platform stands a tap at
+  both ends of every row (`demo/platform/tapcell.tcl`, `-endcap_master nt_tap`). Without it the routed
+  multiplier showed one NW.c and one pSD.c marker at a row start (kit DRC, `make demo`). The library check places
+  every cell between taps and in abutted rows, so it does not see an open row end.
 
 ### Full pitch (compressors)
 
