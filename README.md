@@ -56,7 +56,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 ## Folders (the flow, left to right)
 - `tech/template.py` — the row template, the single source of truth for every number (explained in `docs/template.md`).
 - `tech/signoff.py` — the sign-off spec: corners (model section, VDD, temperature, Liberty name), the demo's SDC, derates, the STA's limits, the corner-RC pairing and every numeric gate limit.
-- `pcells/` — `gatematrix.py` (layout engine), `primitives.py` (primitive recipes), `library.py` (KLayout PCell library "NibbleTree", see `pcells/README.md`).
+- `pcells/` — `gatematrix.py` (layout engine with two column pitches: half, 0.255 um a column, for the row cells, and full, one column per 0.48 um track, for the compressors; `docs/template.md` section 8; a half-pitch cell needs a neighbour at a row end, so the platform puts a tap there), `primitives.py` (primitive recipes), `library.py` (KLayout PCell library "NibbleTree", see `pcells/README.md`).
 - `cells/celltable.py` — the cell table (name, function, pins, drive, recipe, nearest kit cell); `cells/build.py` assembles it.
 - `cdl/` — hand-written reference netlists, one per cell.
 - `verification/` — `drc/`, `lvs/`, `template/`, `kitxor/`, `pex/`, `sim/`, `mutations/` (damaged copies each check must catch); `gates.py`, the registry of the gates registered so far and the tests that prove each fails just past its limit.
