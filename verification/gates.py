@@ -348,7 +348,7 @@ GATES = [
        "tests/test_dense_route.py::test_judge_fails_when_placement_used_another_density",
        "tests/test_dense_route.py::test_make_dense_routes_the_block_without_violations"),
     # --- half-pitch engine: its own rule checks (pcells/gatematrix.py check_rules, check_pin_access; issue 13)
-    _g("half pitch Gat.b (diagonals between moved contact heads)", f"GatPoly space >= {T.GAT_S} um, Euclidean",
+    _g("half pitch Gat.b (diagonals between moved contact heads)", f"GatPoly space >= Gat.b = {T.GAT_S * 1000:.0f} nm, Euclidean",
        "pcells/gatematrix.py check_rules", "two GatPoly corners 0.175 apart (3-4-5 diagonal) fail, 0.180 pass",
        "tests/test_halfpitch.py::test_gat_b_diagonal_just_past_fails",
        "tests/test_halfpitch.py::test_gat_b_diagonal_at_rule_passes"),
@@ -358,7 +358,7 @@ GATES = [
        "fails, the engine's stack holds two", "tests/test_halfpitch.py::test_cnt_c_third_contact_in_a_096_nmos_fails",
        "tests/test_halfpitch.py::test_cnt_c_at_rule_passes",
        "tests/test_halfpitch.py::test_cnt_c_three_contacts_at_pitch_fail"),
-    _g("half pitch M1.b at Via1 landings", f"Metal1 space >= {T.M1_S} um", "pcells/gatematrix.py check_rules",
+    _g("half pitch M1.b at Via1 landings", f"Metal1 space >= M1.b = {T.M1_S * 1000:.0f} nm", "pcells/gatematrix.py check_rules",
        "a strap 0.175 from a Via1 landing fails, 0.18 passes",
        "tests/test_halfpitch.py::test_m1_b_at_via1_landing_just_past_fails",
        "tests/test_halfpitch.py::test_m1_b_at_via1_landing_at_rule_passes"),
