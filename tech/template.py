@@ -63,8 +63,8 @@ def _grid_up(v):
 
 # --- device columns: the half pitch (row cells) and the full pitch (compressors) -----------------
 # The engine (pcells/gatematrix.py) carries both; a cell-table row chooses with its 'pitch' key (default
-# "full"). The 27 row cells are drawn at the half pitch; the 4-2 compressors keep the full pitch until
-# they move (docs/template.md section 7).
+# "full"). 19 row cells are drawn at the half pitch; nt_mux2_1/2 and nt_fapass_1/2 (no half-pitch channel
+# routing found yet: docs/unmet.md) and the 4-2 compressors keep the full pitch (docs/template.md section 8).
 # Half pitch: a gate and its neighbouring S/D contact are Gat.a/2 + Cnt.f + Cnt.a/2 apart, so the
 # contacted gate pitch (gate, contact, gate) is Gat.a + 2 Cnt.f + Cnt.a = 0.51, i.e. 0.255 a column.
 COL_PITCH = round(GAT_L / 2 + CNT_ACT_GAT_S + CNT / 2, 3)          # 0.255 (Gat.a, Cnt.f, Cnt.a)
