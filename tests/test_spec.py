@@ -109,14 +109,17 @@ def test_every_cell_of_the_table_is_a_spec_cell(tree):
 
 
 def test_what_is_built_today(real):
-    """The state issue 21's reading of the tree at 88deec0 found, as the detectors see it."""
+    """The tree as the detectors see it now (a change that builds an item moves it from the second list to the
+    first): issue 21's reading at 88deec0, and issue 13's half-pitch row cells (nt_nand2_1 at 4 sites; nt_mux2_1
+    still 16)."""
     built = {k for k, f in real.items() if f.built}
     for i in ("cell.inv_1", "cell.fa_2", "cell.fapass_2", "cell.c42cfa_1", "view.c42x2_1.lib_fast", "prim.mos_stack",
-              "prim.tgate", "prim.static_xor2", "prim.well_tap", "prim.sub_tap", "demo.path_spice", "demo.fault_via"):
+              "prim.tgate", "prim.static_xor2", "prim.well_tap", "prim.sub_tap", "demo.path_spice", "demo.fault_via",
+              "widths.nt_nand2_1"):
         assert i in built, i
     for i in ("prim.pass_pair", "prim.mux2", "cell.antenna", "cell.c52", "cell.booth", "cell.approx",
               "view.c42p28_1.lef", "view.c42p28r_1.lib_typ", "view.c42p48_1.verilog", "form.two_xor_published",
-              "form.pass28", "shuttle.density_drc", "shuttle.named_top", "shuttle.seal_ring", "widths.nt_nand2_1"):
+              "form.pass28", "shuttle.density_drc", "shuttle.named_top", "shuttle.seal_ring", "widths.nt_mux2_1"):
         assert i not in built, i
 
 
@@ -271,8 +274,19 @@ def test_a_view_removed_is_not_built(copy):
         assert not f["view.ha_1.verilog"].built and f["view.fa_1.verilog"].built
 
 
-@pytest.mark.parametrize("cell,sites", [("nt_nand2_1", 6), ("nt_fa_1", 32)])
-def test_width_target_just_past_its_limit(tree, cell, sites):
+def _lef_sites(cell):
+    """The cell's width in sites as the committed LEF states it (MACRO ... SIZE w BY h), read here on its own."""
+    import re
+    text = open(os.path.join(ROOT, "views", "lef", "nibbletree.lef")).read()
+    m = re.search(rf"^MACRO {cell}\n(.*?)^END {cell}$", text, re.M | re.S)
+    w = float(re.search(r"SIZE ([0-9.]+) BY", m.group(1)).group(1))
+    return round(w / 0.48)
+
+
+@pytest.mark.parametrize("cell", ["nt_nand2_1", "nt_fa_1", "nt_mux2_1"])
+def test_width_target_just_past_its_limit(tree, cell):
+    """A target at the cell's measured width is met, one site under it is not."""
+    sites = _lef_sites(cell)
     assert SI.d_lef_sites(tree, cell, sites).built
     assert not SI.d_lef_sites(tree, cell, sites - 1).built
 
