@@ -154,8 +154,9 @@ def sdc_text():
 # DENSE_ROUTE_DRC_MAX violations in the detailed route's own report (5_route_drc.rpt).
 DENSE_CELLS_MIN = 200          # routed row cells, count
 DENSE_UTILIZATION = 65         # %, the floorplan's CORE_UTILIZATION and the least share of the core the row cells fill
-DENSE_PLACE_DENSITY = 0.75     # global placement target density. The least gpl accepts at CORE_UTILIZATION 65 is 0.72
-                               # (GPL-0302/GPL-1004 on today's cells: the taps' 3.2 % of the rows, a 1 % pin-density
-                               # adjustment, the core rounded to whole rows); a lower target it raises by itself, so
-                               # the stated density would not be the one used. 0.03 over that minimum.
+DENSE_PLACE_DENSITY = 0.80     # global placement target density. The least gpl accepts at CORE_UTILIZATION 65 is 0.76
+                               # (GPL-0302/GPL-1004 on the half-pitch row cells with a tap at both row ends: the taps,
+                               # a 1 % pin-density adjustment, the core rounded to whole rows; it was 0.72 on the
+                               # full-pitch cells); a lower target it raises by itself, so the stated density would
+                               # not be the one used. 0.04 over that minimum (make dense: 0 violations at 0.80).
 DENSE_ROUTE_DRC_MAX = 0        # detailed-route DRC violations, count
