@@ -50,7 +50,7 @@ Stages (each prints one verdict line per cell; everything generated goes to `bui
 | `make release` | `build/release/nibbletree-<version>/`: GDS rebuilt from source, LEF, Liberty, Verilog, CDL, docs, MANIFEST with sha256; **refused while docs/unmet.md holds a row or cannot be read as the list** |
 | `make compressors` | `docs/compressors.md`: the 4-2 compressor bench (levels, delay, 1 MHz power, 8-stage chain, kit-cell reference) on extracted netlists, and a datasheet page for each compressor outside the library table (p48, p28, p28r: flagged when not full swing); delay over every single-input change (160 steps per cell and corner); 33 min with NT_JOBS=2 on a shared machine (53 CPU-min; `make compressors` committed in 7faab81, 2026-12-17), not part of `make test`; `verification/libcheck/compressor_figures.py` re-derives nt_c42cfa_1's figures of it independently (tests/test_compressor_figures.py) |
 | `make x2published` | `docs/x2_published.md`: the review's 2-XOR-level compressor with its published gates (4 T XORs without feedback, 2 T pass muxes, 44 T) and the cell's first 54 T version as schematics in ngspice, every vector after every other at typ and slow; 309 s with NT_JOBS=2 (`make x2published` at e7af69e, 2026-12-17), not part of `make test` (tests/test_x2_published.py re-runs its first 12 vectors) |
-| `make dense` | issue 13's routability at density: every row cell kind with signal pins x10 (230 cells, `demo/dense_block.py`, seed 13) placed at CORE_UTILIZATION 65 (row cells 68.65 % of the core, PLACE_DENSITY 0.75: `tech/signoff.py` DENSE_*) and routed on our ORFS platform in `build/dense/`; passes on 0 violations in the detailed route's own report (5_route_drc.rpt, equal to the route log's last count), >= 200 row cells, >= 65 %; 153 s with 2 threads on a loaded machine (`make dense` at baddb86, 2026-12-17; tests/test_dense_route.py) |
+| `make dense` | issue 13's routability at density: every row cell kind with signal pins x10 (230 cells, `demo/dense_block.py`, seed 13) placed at CORE_UTILIZATION 65 (row cells 70.13 % of the core, PLACE_DENSITY 0.80: `tech/signoff.py` DENSE_*) and routed on our ORFS platform in `build/dense/`; passes on 0 violations in the detailed route's own report (5_route_drc.rpt, equal to the route log's last count), >= 200 row cells, >= 65 %; 112 s with 4 threads, 0 violations (`make dense` at 2cde2c6, 2026-12-17, the half-pitch cells; 153 s with 2 threads on the full-pitch cells at baddb86); tests/test_dense_route.py |
 | `make demo` | issue 6: 8x8 multiplier + every-cell block through our ORFS platform (built in `build/demo/`), kit DRC (with antenna)/LVS on the merged GDS, 65536 products in Icarus, OpenSTA typ/slow/fast with the SDC, derates, limits and RC of `tech/signoff.py` (read back and compared), critical-path SPICE at each corner, mutations, each multiplier's typ power from fixed-seed vectors (Icarus with the models' delays -> VCD -> OpenSTA `read_vcd`, `tech/signoff.py` POWER_PERIODS/SEED), `docs/multiplier.md`; `C42=<topology>` chooses the compressor (default cfa, the fastest green one; see `demo/demo.mk`) |
 
 ## Folders (the flow, left to right)
