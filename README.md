@@ -10,9 +10,11 @@ Magic and simulated in ngspice at typical and slow corners.
 make            # installs what the project needs (scripts/setup.sh, idempotent), builds the library, runs every check, writes docs/report.md
 make test       # the test suite (what CI runs via .ci/run): the library checks once, then pytest, the demo's
                 # route + sign-off (tests/test_demo.py) among the tests, then prints docs/unmet.md;
-                # 1417 tests: 35.7 min on 8 cores with two other flows running beside it (clean clone, empty
-                # HOME, CI=true, `bash .ci/run` at 286b48d, 2026-12-17); 80.4 min pinned to 2 cores
-                # (`taskset -c 0,1`, the other 6 cores busy, at 9e59782: checks 23 min, pytest 57.5 min)
+                # 1549 tests: 30.2 min on 8 cores (clean clone, empty HOME, CI=true, `bash .ci/run` at
+                # dac4e3e, 2026-12-17, beside a short second pytest run; 1548 passed, 1 failed: the report
+                # table, regenerated in 9552d9f; only it and this line follow); 80.4 min pinned to 2 cores
+                # (`taskset -c 0,1`, the other 6 cores busy, at 9e59782 before issue 13: 1417 tests, checks
+                # 23 min, pytest 57.5 min)
 ```
 
 Figures the library does not meet yet stand in ONE list, [docs/unmet.md](docs/unmet.md), printed at the end of
