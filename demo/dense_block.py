@@ -343,23 +343,10 @@ class Dense(R.Demo):
 
     def __init__(self, threads, out=None):  # noqa: D107 - no compressor: the library's own rows only
         self.topo, self.cell, self.threads = "dense", "", threads
-        self.base = self.d = os.path.abspath(out or os.path.join(C.BUILD, "dense"))
-        self.views = os.path.join(self.d, "views")
-        self.platform = os.path.join(self.d, "platform")
-        self.design = os.path.join(self.d, "design")
-        self.work = os.path.join(self.d, "run")
-        self.nick = TOP
-        self.res = os.path.join(self.work, "results", "ihp-sg13g2", TOP, "base")
+        self.base = os.path.abspath(out or os.path.join(C.BUILD, "dense"))
+        self.folders(self.base, os.path.join(self.base, "views"), TOP)
         self.reports = os.path.join(self.work, "reports", "ihp-sg13g2", TOP, "base")
         self.orfs_logs = os.path.join(self.work, "logs", "ihp-sg13g2", TOP, "base")
-        self.logs = os.path.join(self.d, "logs")
-        self.result_path = os.path.join(self.d, "result.json")
-        self.result = {}
-        os.makedirs(self.d, exist_ok=True)
-        if os.path.exists(self.result_path):
-            with open(self.result_path) as f:
-                self.result = json.load(f)
-        self.tmp = None
 
     def verdict(self, stage, ok, summary, secs):
         self.result[stage] = dict(ok=bool(ok), summary=summary, seconds=round(secs, 1))

@@ -50,21 +50,24 @@ class Demo:
         self.topo, self.threads = topo, threads
         self.cell = G.COMPRESSORS[topo]
         self.base = os.path.abspath(out or os.path.join(C.BUILD, "demo"))
-        self.d = os.path.join(self.base, topo)
-        self.views = os.path.join(self.base, "views_" + topo)
-        self.platform = os.path.join(self.d, "platform")
-        self.design = os.path.join(self.d, "design")
-        self.work = os.path.join(self.d, "run")
-        self.nick = f"{TOP}_{topo}"
-        self.res = os.path.join(self.work, "results", "ihp-sg13g2", self.nick, "base")
-        self.logs = os.path.join(self.d, "logs")
-        self.result_path = os.path.join(self.d, "result.json")
+        self.folders(os.path.join(self.base, topo), os.path.join(self.base, "views_" + topo), f"{TOP}_{topo}")
+        self.result.update(compressor=topo, cell=self.cell)
+
+    def folders(self, d, views, nick):
+        """The run's folders under d (platform, design, ORFS WORK_HOME run/, logs) and its result.json, read back
+        when an earlier run left one."""
+        self.d, self.views, self.nick = d, views, nick
+        self.platform = os.path.join(d, "platform")
+        self.design = os.path.join(d, "design")
+        self.work = os.path.join(d, "run")
+        self.res = os.path.join(self.work, "results", "ihp-sg13g2", nick, "base")
+        self.logs = os.path.join(d, "logs")
+        self.result_path = os.path.join(d, "result.json")
         self.result = {}
-        os.makedirs(self.d, exist_ok=True)
+        os.makedirs(d, exist_ok=True)
         if os.path.exists(self.result_path):
             with open(self.result_path) as f:
                 self.result = json.load(f)
-        self.result.update(compressor=topo, cell=self.cell)
         self.tmp = None
 
     def tmpdir(self):
